@@ -1,0 +1,210 @@
+# Characterisation of a set of cells at one corner: arcs from the netlist,
+# one deck an arc, side state and input edge, all decks through one pool, then
+# measurement and one Liberty file a cell. An arc with a failed deck or point
+# is left out of the cell's Liberty and written to the cell's .failed file.
+
+namespace eval ::nisense::characterise {
+    namespace import ::nisense::util::*
+}
+
+proc ::nisense::characterise::folders {scope corner} {
+    set build [file join $::nisense::root build]
+    return [dict create \
+        lib [file join $build $scope lib $corner] \
+        cells [file join $build $scope lib $corner cells] \
+        runs [file join $build runs $scope $corner]]
+}
+
+# Everything about CELL that comes before simulation.
+proc ::nisense::characterise::prepare {cell corner kit header} {
+    set netlist [::nisense::netlist::read [dict get $kit spice] $cell $kit]
+    set roles [::nisense::netlist::classify $netlist $kit]
+    set table [::nisense::logic::table $netlist $roles]
+    set functions [::nisense::logic::functions $table]
+    set arcs [::nisense::arcs::find $table]
+    set grids {}
+    foreach output [dict get $table outputs] {
+        dict set grids $output [::nisense::header::grid [dict get $corner liberty] $cell $output]
+    }
+    set area [::nisense::lef::area [dict get $kit lef] $cell]
+    return [dict create cell $cell netlist $netlist roles $roles table $table \
+        functions $functions arcs $arcs grids $grids area $area]
+}
+
+# Arc label as pending rows name it: CELL/INPUT-OUTPUT~WHEN/CORNER.
+proc ::nisense::characterise::arc_key {cell arc corner_name} {
+    return "$cell/[::nisense::arcs::label $arc]/$corner_name"
+}
+
+# Characterise CELLS at CORNER_NAME into build/SCOPE. Returns a dict cell ->
+# {failed {arc_key reason ...} seconds {tag seconds ...}}.
+proc ::nisense::characterise::run {cells corner_name scope workers {progress 0}} {
+    set kit [::nisense::config::kit]
+    set corner [::nisense::config::corner $corner_name]
+    set header [::nisense::header::read [dict get $corner liberty]]
+    set method [::nisense::config::method]
+    set where [folders $scope $corner_name]
+
+    # decks of every cell
+    set prepared {}
+    set jobs {}
+    foreach cell $cells {
+        set data [prepare $cell $corner $kit $header]
+        dict set prepared $cell $data
+        foreach arc [dict get $data arcs] {
+            set grid [dict get $data grids [dict get $arc output]]
+            foreach edge {rise fall} {
+                set tag [::nisense::deck::tag $arc $edge]
+                set deck [::nisense::deck::arc [dict get $data netlist] \
+                    [dict get $data roles] $arc $edge $header $grid $corner $kit $method]
+                set points [expr {[llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}]
+                dict set jobs $cell/$tag [dict create \
+                    folder [file join [dict get $where runs] $cell $tag] \
+                    deck $deck points $points]
+            }
+        }
+    }
+
+    set results [::nisense::pool::run $jobs $workers $progress]
+
+    set summary {}
+    foreach cell $cells {
+        set data [dict get $prepared $cell]
+        set written [write_cell $data $results $header $method $corner_name $where]
+        dict set summary $cell $written
+    }
+    return $summary
+}
+
+# Measure the decks of one cell and write its Liberty and failure files.
+proc ::nisense::characterise::write_cell {data results header method corner_name where} {
+    set cell [dict get $data cell]
+    set roles [dict get $data roles]
+    set time_scale [dict get $header time_scale]
+    set load_scale [dict get $header load_scale]
+    lassign [dict get $method capacitance_point] cap_row cap_column
+    set failed {}
+    set seconds {}
+    set groups {}
+    set charges {}
+    foreach arc [dict get $data arcs] {
+        set grid [dict get $data grids [dict get $arc output]]
+        set rows [llength [dict get $grid index_1]]
+        set columns [llength [dict get $grid index_2]]
+        set tables {}
+        set problem ""
+        foreach edge {rise fall} {
+            set tag [::nisense::deck::tag $arc $edge]
+            set result [dict get $results $cell/$tag]
+            dict set seconds $tag [dict get $result seconds]
+            if {![dict get $result ok]} {
+                set problem "$edge deck: [dict get $result reason]"
+                break
+            }
+            set levels [::nisense::deck::levels $header $roles $arc $edge]
+            if {[catch {::nisense::measure::arc [dict get $result log] $rows $columns \
+                    $levels $header $method} measured]} {
+                set problem "$edge deck: $measured"
+                break
+            }
+            dict set tables $edge $measured
+            set out_edge [dict get $levels out_edge]
+            dict set tables cell_$out_edge [scale [dict get $measured delay] $time_scale]
+            dict set tables ${out_edge}_transition [scale [dict get $measured transition] $time_scale]
+            set charge [lindex [dict get $measured charge] $cap_row $cap_column]
+            dict lappend charges [dict get $arc input],$edge \
+                [expr {$charge / [dict get $levels swing] / $load_scale}]
+        }
+        if {$problem ne ""} {
+            dict set failed [arc_key $cell $arc $corner_name] $problem
+            continue
+        }
+        dict lappend groups [dict get $arc output] [dict create \
+            related_pin [dict get $arc input] \
+            timing_type [dict get $arc timing_type] \
+            timing_sense [dict get $arc timing_sense] \
+            when [dict get $arc when] \
+            index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
+            cell_rise [dict get $tables cell_rise] cell_fall [dict get $tables cell_fall] \
+            rise_transition [dict get $tables rise_transition] \
+            fall_transition [dict get $tables fall_transition]]
+    }
+
+    # pins in port order
+    set pins {}
+    set pg_pins {}
+    set power ""
+    set ground ""
+    foreach port [dict get $data netlist ports] {
+        set role [dict get $roles $port]
+        switch -- $role {
+            power  { dict set pg_pins $port primary_power; set power $port }
+            ground { dict set pg_pins $port primary_ground; set ground $port }
+            nwell  { dict set pg_pins $port nwell }
+            pwell  { dict set pg_pins $port pwell }
+            input {
+                set pin [dict create name $port direction input]
+                foreach edge {rise fall} {
+                    if {![dict exists $charges $port,$edge]} {
+                        return -code error "$cell: no capacitance for $port ($edge), every arc from it failed: $failed"
+                    }
+                    dict set pin ${edge}_capacitance [largest [dict get $charges $port,$edge]]
+                }
+                dict set pin capacitance [largest [list [dict get $pin rise_capacitance] \
+                    [dict get $pin fall_capacitance]]]
+                lappend pins $pin
+            }
+            output {
+                set pin [dict create name $port direction output]
+                dict set pin function [dict get $data functions $port function]
+                if {[dict exists $data functions $port three_state]} {
+                    dict set pin three_state [dict get $data functions $port three_state]
+                }
+                if {[dict exists $groups $port]} {
+                    dict set pin timing [dict get $groups $port]
+                }
+                lappend pins $pin
+            }
+        }
+    }
+    set text [::nisense::liberty::cell_text [dict create name $cell \
+        area [dict get $data area] pg_pins $pg_pins pins $pins \
+        power $power ground $ground]]
+    write_file [file join [dict get $where cells] $cell.lib] $text
+    set failure_file [file join [dict get $where cells] $cell.failed]
+    file delete -force $failure_file
+    if {[dict size $failed]} {
+        set lines {}
+        dict for {key reason} $failed {
+            lappend lines "$key [string map {\n " | "} $reason]"
+        }
+        write_file $failure_file [join $lines \n]\n
+    }
+    return [dict create failed $failed seconds $seconds]
+}
+
+proc ::nisense::characterise::scale {rows factor} {
+    set result {}
+    foreach row $rows {
+        set scaled {}
+        foreach value $row {
+            lappend scaled [expr {$value / $factor}]
+        }
+        lappend result $scaled
+    }
+    return $result
+}
+
+# Greatest of a non-empty list of numbers.
+proc ::nisense::characterise::largest {values} {
+    if {![llength $values]} {
+        return -code error "no values to pick the largest from"
+    }
+    set best [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {$value > $best} {
+            set best $value
+        }
+    }
+    return $best
+}

@@ -1,0 +1,180 @@
+# Liberty writer. The library header repeats the kit's header for the corner
+# (units, thresholds, derate, operating conditions, nominal values,
+# voltage_map, default_max_transition, delay_model); each cell is written to
+# its own file and the files are joined under one library group.
+
+namespace eval ::nisense::liberty {
+    namespace import ::nisense::util::*
+}
+
+proc ::nisense::liberty::quote {text} {
+    return "\"$text\""
+}
+
+proc ::nisense::liberty::number {value} {
+    set text [format %.7g $value]
+    if {[string match *e* $text]} {
+        set text [format %.10f $value]
+    }
+    return $text
+}
+
+proc ::nisense::liberty::list_text {values} {
+    set parts {}
+    foreach value $values {
+        lappend parts [number $value]
+    }
+    return [quote [join $parts {, }]]
+}
+
+proc ::nisense::liberty::template_name {rows columns} {
+    return nisense_delay_${rows}x$columns
+}
+
+# Library name of a corner's file (nisense__tt_025C_1v80).
+proc ::nisense::liberty::library_name {header} {
+    return nisense__[dict get $header operating_conditions name]
+}
+
+# Opening of the library group, up to and including the table templates.
+proc ::nisense::liberty::header_text {header sizes} {
+    set out {}
+    lappend out "library ([quote [library_name $header]]) \{"
+    lappend out "  technology (cmos);"
+    lappend out "  delay_model : [dict get $header delay_model];"
+    foreach key {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
+        lappend out "  $key : [quote [dict get $header $key]];"
+    }
+    lassign [dict get $header capacitive_load_unit] scale unit
+    lappend out "  capacitive_load_unit ($scale, $unit);"
+    foreach key {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library nom_process nom_temperature nom_voltage
+        default_max_transition
+    } {
+        lappend out "  $key : [dict get $header $key];"
+    }
+    dict for {net level} [dict get $header voltage_map] {
+        lappend out "  voltage_map ([quote $net], $level);"
+    }
+    set conditions [dict get $header operating_conditions]
+    lappend out "  operating_conditions ([quote [dict get $conditions name]]) \{"
+    foreach key {process temperature voltage} {
+        lappend out "    $key : [dict get $conditions $key];"
+    }
+    if {[dict get $conditions tree_type] ne ""} {
+        lappend out "    tree_type : [quote [dict get $conditions tree_type]];"
+    }
+    lappend out "  \}"
+    lappend out "  default_operating_conditions : [quote [dict get $header default_operating_conditions]];"
+    foreach size [lsort -unique $sizes] {
+        lassign $size rows columns
+        set first {}
+        for {set i 1} {$i <= $rows} {incr i} {
+            lappend first $i
+        }
+        set second {}
+        for {set i 1} {$i <= $columns} {incr i} {
+            lappend second $i
+        }
+        lappend out "  lu_table_template ([template_name $rows $columns]) \{"
+        lappend out "    variable_1 : input_net_transition;"
+        lappend out "    variable_2 : total_output_net_capacitance;"
+        lappend out "    index_1 ([list_text $first]);"
+        lappend out "    index_2 ([list_text $second]);"
+        lappend out "  \}"
+    }
+    return [join $out \n]\n
+}
+
+proc ::nisense::liberty::table_text {name index_1 index_2 rows indent} {
+    set template [template_name [llength $index_1] [llength $index_2]]
+    set out [list "$indent$name ($template) \{" \
+        "$indent  index_1 ([list_text $index_1]);" \
+        "$indent  index_2 ([list_text $index_2]);"]
+    set lines {}
+    foreach row $rows {
+        lappend lines [list_text $row]
+    }
+    lappend out "$indent  values ([join $lines ", \\\n$indent    "]);"
+    lappend out "$indent\}"
+    return [join $out \n]
+}
+
+# Text of one cell group. CELL is a dict:
+#   name, area
+#   pg_pins   {VPWR primary_power ...}
+#   pins      list of pin dicts in port order: name direction, and for
+#             inputs capacitance rise_capacitance fall_capacitance, for
+#             outputs function (and three_state) and timing, a list of
+#             groups {related_pin timing_type timing_sense when index_1
+#             index_2 cell_rise cell_fall rise_transition fall_transition}
+#   power, ground: the pins named as related_power_pin and related_ground_pin
+proc ::nisense::liberty::cell_text {cell} {
+    set out [list "  cell ([quote [dict get $cell name]]) \{" \
+        "    area : [number [dict get $cell area]];"]
+    dict for {pin type} [dict get $cell pg_pins] {
+        lappend out "    pg_pin ([quote $pin]) \{" \
+            "      pg_type : $type;" \
+            "      voltage_name : [quote $pin];" \
+            "    \}"
+    }
+    foreach pin [dict get $cell pins] {
+        lappend out "    pin ([quote [dict get $pin name]]) \{" \
+            "      direction : [dict get $pin direction];" \
+            "      related_power_pin : [quote [dict get $cell power]];" \
+            "      related_ground_pin : [quote [dict get $cell ground]];"
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            if {[dict exists $pin $key]} {
+                lappend out "      $key : [number [dict get $pin $key]];"
+            }
+        }
+        foreach key {function three_state} {
+            if {[dict exists $pin $key]} {
+                lappend out "      $key : [quote [dict get $pin $key]];"
+            }
+        }
+        if {[dict exists $pin timing]} {
+            foreach group [dict get $pin timing] {
+                lappend out "      timing () \{" \
+                    "        related_pin : [quote [dict get $group related_pin]];" \
+                    "        timing_type : [dict get $group timing_type];" \
+                    "        timing_sense : [dict get $group timing_sense];"
+                if {[dict get $group when] ne ""} {
+                    lappend out "        when : [quote [dict get $group when]];"
+                }
+                foreach table {cell_rise rise_transition cell_fall fall_transition} {
+                    lappend out [table_text $table [dict get $group index_1] \
+                        [dict get $group index_2] [dict get $group $table] "        "]
+                }
+                lappend out "      \}"
+            }
+        }
+        lappend out "    \}"
+    }
+    lappend out "  \}"
+    return [join $out \n]\n
+}
+
+# Join the cell files of FOLDER/cells under one header into OUTPUT.
+proc ::nisense::liberty::merge {header folder output generator} {
+    set cells [lsort [glob -nocomplain -directory [file join $folder cells] *.lib]]
+    if {![llength $cells]} {
+        return -code error "no cell files under [file join $folder cells]"
+    }
+    set sizes {}
+    set bodies {}
+    foreach path $cells {
+        set text [slurp $path]
+        foreach {match rows columns} [regexp -all -inline {nisense_delay_(\d+)x(\d+)} $text] {
+            lappend sizes [list $rows $columns]
+        }
+        lappend bodies $text
+    }
+    set text "/* $generator */\n[header_text $header $sizes][join $bodies {}]\}\n"
+    write_file $output $text
+    return $output
+}

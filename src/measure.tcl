@@ -1,0 +1,127 @@
+# Delay, transition and input charge of every grid point from an arc deck's
+# log. A point fails on a failed measure, a second crossing of any threshold,
+# crossings in the wrong order, or an output that ends more than the rail
+# tolerance from its rail; one failed point fails the arc. Nothing gets a default.
+
+namespace eval ::nisense::measure {
+    namespace import ::nisense::util::*
+    variable fields {in out outlast lo lolast hi hilast qin final tmax}
+}
+
+# Point lines of LOG as a dict {i j} -> field dict. Every point of an
+# ROWS x COLUMNS grid must appear exactly once, and every field must be a
+# number or the word fail.
+proc ::nisense::measure::points {log rows columns} {
+    variable fields
+    set points {}
+    set number 0
+    foreach line [split $log \n] {
+        incr number
+        if {![string match "nisense point *" $line]} {
+            continue
+        }
+        set words [lrange [split [regsub -all {\s+} [string trim $line] " "] " "] 2 end]
+        lassign $words i j slew load
+        if {![string is integer -strict $i] || ![string is integer -strict $j]
+                || $i < 0 || $i >= $rows || $j < 0 || $j >= $columns} {
+            return -code error "line $number: point index out of the grid: $line"
+        }
+        if {![is_number $slew] || ![is_number $load]} {
+            return -code error "line $number: garbled slew or load: $line"
+        }
+        if {[dict exists $points [list $i $j]]} {
+            return -code error "line $number: point $i $j appears twice"
+        }
+        set values [dict create slew $slew load $load]
+        foreach word [lrange $words 4 end] {
+            if {![regexp {^([a-z]+)=(.*)$} $word -> key value]} {
+                return -code error "line $number: garbled field $word"
+            }
+            if {$key ni $fields} {
+                return -code error "line $number: unknown field $key"
+            }
+            if {$value ne "fail" && ![is_number $value]} {
+                return -code error "line $number: $key is not a number: $value"
+            }
+            dict set values $key $value
+        }
+        foreach key $fields {
+            if {![dict exists $values $key]} {
+                return -code error "line $number: point $i $j has no $key"
+            }
+        }
+        dict set points [list $i $j] $values
+    }
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $columns} {incr j} {
+            if {![dict exists $points [list $i $j]]} {
+                return -code error "no line for point $i $j"
+            }
+        }
+    }
+    return $points
+}
+
+# Delay, transition and input charge (seconds and coulombs) of one point.
+# LEVELS comes from deck::levels, TOLERANCE is the rail tolerance as a share
+# of the swing, SAME the largest gap (s) between a first and last crossing
+# that still counts as one crossing.
+proc ::nisense::measure::point {values levels derate tolerance same} {
+    foreach key {in out lo hi} {
+        if {[dict get $values $key] eq "fail"} {
+            return -code error "failed measure of $key"
+        }
+    }
+    if {[dict get $values in] <= 0} {
+        return -code error "the input never crossed its threshold"
+    }
+    foreach {first last} {out outlast lo lolast hi hilast} {
+        if {[dict get $values $last] eq "fail"} {
+            return -code error "failed measure of $last"
+        }
+        if {abs([dict get $values $last] - [dict get $values $first]) > $same} {
+            return -code error "the output crosses its $first threshold more than once"
+        }
+    }
+    set rising [expr {[dict get $levels out_edge] eq "rise"}]
+    set rail [expr {$rising ? [dict get $levels high] : [dict get $levels low]}]
+    set miss [expr {abs([dict get $values final] - $rail)}]
+    if {$miss > $tolerance * [dict get $levels swing]} {
+        return -code error "the output ends [format %.4g $miss] V from its rail"
+    }
+    set lo [dict get $values lo]
+    set hi [dict get $values hi]
+    set span [expr {$rising ? $hi - $lo : $lo - $hi}]
+    if {$span <= 0} {
+        return -code error "the output crosses its slew thresholds in the wrong order"
+    }
+    return [dict create delay [dict get $values out] \
+        transition [expr {$span / $derate}] \
+        charge [expr {abs([dict get $values qin])}]]
+}
+
+# Tables of one arc deck: delay, transition and charge, each a list of rows
+# (one row a slew, one column a load), in seconds and coulombs.
+proc ::nisense::measure::arc {log rows columns levels header method} {
+    set points [points $log $rows $columns]
+    set derate [dict get $header slew_derate_from_library]
+    set tolerance [dict get $method rail_tolerance]
+    set same [expr {[dict get $method crossing_tolerance_ns] * 1e-9}]
+    set tables [dict create delay {} transition {} charge {}]
+    for {set i 0} {$i < $rows} {incr i} {
+        set row [dict create delay {} transition {} charge {}]
+        for {set j 0} {$j < $columns} {incr j} {
+            set values [dict get $points [list $i $j]]
+            if {[catch {point $values $levels $derate $tolerance $same} result]} {
+                return -code error "point $i $j (slew [dict get $values slew] s, load [dict get $values load] F): $result"
+            }
+            dict for {key value} $result {
+                dict lappend row $key $value
+            }
+        }
+        dict for {key list} $row {
+            dict lappend tables $key $list
+        }
+    }
+    return $tables
+}

@@ -1,0 +1,9 @@
+package ifneeded nisense 0.1 [list apply {{dir} {
+    foreach file {
+        util config netlist stages switch logic arcs libread header lef
+        deck measure pool liberty characterise
+    } {
+        source [file join $dir $file.tcl]
+    }
+    package provide nisense 0.1
+}} $dir]

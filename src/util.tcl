@@ -1,0 +1,71 @@
+# Small helpers shared by every stage.
+
+namespace eval ::nisense {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+namespace eval ::nisense::util {
+    namespace export *
+}
+
+# Raise an error that names the file and line it came from.
+proc ::nisense::util::fail_at {file line message} {
+    return -code error -errorcode [list NISENSE INPUT $file $line] \
+        "$file:$line: $message"
+}
+
+# A SPICE number with an engineering suffix (650000u, 1e+06u, 2.5meg).
+proc ::nisense::util::spice_number {text} {
+    set lower [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} \
+            $lower -> mantissa suffix]} {
+        return -code error "not a number: $text"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scales {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+        set found 0
+        foreach {key value} $scales {
+            if {[string match $key* $suffix]} {
+                set scale $value
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            return -code error "unknown suffix in number: $text"
+        }
+    }
+    return [expr {$mantissa * $scale}]
+}
+
+# A number written with the fewest digits that read back the same.
+proc ::nisense::util::num {value} {
+    return [format %.10g $value]
+}
+
+# Read a whole file, failing clearly when it is missing.
+proc ::nisense::util::slurp {path} {
+    if {![file readable $path]} {
+        return -code error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a file through a temporary name and a rename.
+proc ::nisense::util::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+# A plain finite decimal number, as ngspice prints one.
+proc ::nisense::util::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}

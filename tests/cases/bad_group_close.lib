@@ -1,0 +1,5 @@
+library ("bad_group_close") {
+    delay_model : "table_lookup";
+    }
+    time_unit : "1ns";
+}

@@ -1,0 +1,8 @@
+* A good inverter followed by a second .ends.
+
+.subckt good_case A VGND VNB VPB VPWR Y
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends good_case
+
+.ends

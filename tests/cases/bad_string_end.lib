@@ -1,0 +1,3 @@
+library ("bad_string_end") {
+    delay_model : "table_lookup";
+    time_unit : "1ns
