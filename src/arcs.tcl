@@ -45,11 +45,11 @@ proc ::nisense::arcs::find {table} {
     return $arcs
 }
 
-# Short name of an arc for files and reports (D1-Y, S-Y~A0&!A1).
+# Name of an arc as signoff prints it (D1-Y, S-Y@A0&!A1).
 proc ::nisense::arcs::label {arc} {
     set text [dict get $arc input]-[dict get $arc output]
     if {[dict get $arc when] ne ""} {
-        append text ~[dict get $arc when]
+        append text @[dict get $arc when]
     }
     return $text
 }

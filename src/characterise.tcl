@@ -1,7 +1,8 @@
 # Characterisation of a set of cells at one corner: arcs from the netlist,
 # one deck an arc, side state and input edge, all decks through one pool, then
 # measurement and one Liberty file a cell. An arc with a failed deck or point
-# is left out of the cell's Liberty and written to the cell's .failed file.
+# is left out of the cell's Liberty and written to the cell's .failed file, and
+# so is an arc that signoff/pending lists as left out (a brief:arc row).
 
 namespace eval ::nisense::characterise {
     namespace import ::nisense::util::*
@@ -31,7 +32,21 @@ proc ::nisense::characterise::prepare {cell corner kit header} {
         functions $functions arcs $arcs grids $grids area $area]
 }
 
-# Arc label as pending rows name it: CELL/INPUT-OUTPUT~WHEN/CORNER.
+# Arcs that signoff/pending lists as left out of the written Liberty.
+proc ::nisense::characterise::listed_arcs {} {
+    set path [file join $::nisense::root signoff pending]
+    set listed {}
+    if {[file exists $path]} {
+        foreach line [split [slurp $path] \n] {
+            if {[regexp {^brief:arc:(\S+)\s+(.*)$} $line -> key reason]} {
+                dict set listed $key $reason
+            }
+        }
+    }
+    return $listed
+}
+
+# Arc label as pending rows name it: CELL/INPUT-OUTPUT@WHEN/CORNER.
 proc ::nisense::characterise::arc_key {cell arc corner_name} {
     return "$cell/[::nisense::arcs::label $arc]/$corner_name"
 }
@@ -67,23 +82,39 @@ proc ::nisense::characterise::run {cells corner_name scope workers {progress 0}}
 
     set results [::nisense::pool::run $jobs $workers $progress]
 
+    # every listed arc of these cells must exist
+    set listed [listed_arcs]
+    set known {}
+    foreach cell $cells {
+        foreach arc [dict get $prepared $cell arcs] {
+            dict set known [arc_key $cell $arc $corner_name] 1
+        }
+    }
+    foreach key [dict keys $listed] {
+        lassign [split $key /] cell
+        if {$cell in $cells && [string match */$corner_name $key] && ![dict exists $known $key]} {
+            return -code error "signoff/pending lists brief:arc:$key, which names no arc"
+        }
+    }
+
     set summary {}
     foreach cell $cells {
         set data [dict get $prepared $cell]
-        set written [write_cell $data $results $header $method $corner_name $where]
+        set written [write_cell $data $results $header $method $corner_name $where $listed]
         dict set summary $cell $written
     }
     return $summary
 }
 
 # Measure the decks of one cell and write its Liberty and failure files.
-proc ::nisense::characterise::write_cell {data results header method corner_name where} {
+proc ::nisense::characterise::write_cell {data results header method corner_name where listed} {
     set cell [dict get $data cell]
     set roles [dict get $data roles]
     set time_scale [dict get $header time_scale]
     set load_scale [dict get $header load_scale]
     lassign [dict get $method capacitance_point] cap_row cap_column
     set failed {}
+    set left_out {}
     set seconds {}
     set groups {}
     set charges {}
@@ -115,8 +146,13 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
             dict lappend charges [dict get $arc input],$edge \
                 [expr {$charge / [dict get $levels swing] / $load_scale}]
         }
+        set key [arc_key $cell $arc $corner_name]
         if {$problem ne ""} {
-            dict set failed [arc_key $cell $arc $corner_name] $problem
+            dict set failed $key $problem
+            continue
+        }
+        if {[dict exists $listed $key]} {
+            dict set left_out $key [dict get $listed $key]
             continue
         }
         dict lappend groups [dict get $arc output] [dict create \
@@ -180,7 +216,7 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
         }
         write_file $failure_file [join $lines \n]\n
     }
-    return [dict create failed $failed seconds $seconds]
+    return [dict create failed $failed left_out $left_out seconds $seconds]
 }
 
 proc ::nisense::characterise::scale {rows factor} {

@@ -167,5 +167,10 @@ proc ::nisense::header::grid {path cell pin} {
     if {![llength $found]} {
         return -code error "$path: $cell has no combinational table on $pin"
     }
+    foreach indices [lrange $found 1 end] {
+        if {$indices ne [lindex $found 0]} {
+            return -code error "$path: the tables of $cell/$pin do not share one grid"
+        }
+    }
     return [lindex $found 0]
 }

@@ -52,6 +52,13 @@ proc ::nisense::stages::build {netlist roles} {
     set members {}
     set index 0
     foreach device $devices {
+        set drain [dict get $device d]
+        set source [dict get $device s]
+        if {[dict exists $rails $drain] && [dict exists $rails $source]
+                && [dict get $rails $drain] != [dict get $rails $source]} {
+            fail_at [dict get $netlist file] [dict get $device line] \
+                "device [dict get $device name] joins the two rails"
+        }
         set anchor ""
         foreach key {d s} {
             set net [dict get $device $key]

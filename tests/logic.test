@@ -662,6 +662,6 @@ test arcs-label-1 {labels with and without a side state} {
     set inverter [lindex [nisense::arcs::find [table_of [case_cell inv.spice inv_case]]] 0]
     set mux [lindex [nisense::arcs::find [table_of [kit_cell mux2i_1]]] end]
     list [nisense::arcs::label $inverter] [nisense::arcs::label $mux]
-} {A-Y S-Y~A0&!A1}
+} {A-Y S-Y@A0&!A1}
 
 cleanupTests

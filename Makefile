@@ -1,0 +1,35 @@
+# nisense: Liberty from transistor netlists, every number from our own ngspice runs.
+
+WORKERS ?= 2
+CORNER ?= tt
+NISENSE = bin/nisense
+
+.PHONY: all ci check test signoff signoff-ci sample arcs clean
+
+all:
+	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
+	$(NISENSE) liberty --scope full --corner $(CORNER)
+
+ci:
+	$(NISENSE) characterise --scope ci --corner $(CORNER) --workers $(WORKERS)
+	$(NISENSE) liberty --scope ci --corner $(CORNER)
+
+check test:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run signoff/nisense.toml
+
+signoff-ci:
+	signoff run signoff/nisense.toml -D scope=ci
+
+# the committed sample is the CI library as last built
+sample:
+	{ echo "/* liberty/sample_tt.lib: the CI sample, copied by make sample from the library that make ci wrote */"; \
+	  cat build/ci/lib/tt/nisense__tt_025C_1v80.lib; } > liberty/sample_tt.lib
+
+arcs:
+	$(NISENSE) arcs
+
+clean:
+	rm -rf build

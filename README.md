@@ -1,0 +1,59 @@
+# nisense
+
+nisense derives the timing view of a standard cell from its transistor netlist.
+It reads a cell of sky130_fd_sc_hd from the kit's SPICE netlist, finds its function and every input-to-output arc by switch-level evaluation, simulates each arc in ngspice over the kit's slew-by-load grid, and writes Liberty (NLDM) that OpenSTA and Yosys read.
+Every number in the written Liberty comes from one of our own ngspice runs, and each table can be traced back to its deck under `build/runs/`.
+The kit's Liberty is read for its header and its index points only, never for a value.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | characterises every characterised cell into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
+| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` |
+| `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
+| `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
+| `make arcs` | prints the functions and arcs of every cell of the library, without simulation |
+| `make sample` | copies the CI library to `liberty/sample_tt.lib` |
+| `bin/nisense characterise --scope S --corner C --workers N CELL...` | the characterisation step alone |
+
+`make WORKERS=N` sets the number of ngspice processes that run at once (two by default).
+Each ngspice run has one thread (`OMP_NUM_THREADS=1`) and its own run folder.
+
+## Tools
+
+nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+`signoff` is the project's sign-off tool.
+`signoff run signoff/nisense.toml` simulates the written Liberty again and compares it with ngspice and with the kit's tables, and only a run whose last line is `SIGNOFF PASS` is signed off.
+`.ci/run` installs the Debian packages it uses, runs `make check`, prints `signoff/pending`, characterises the CI sample afresh and runs `signoff run signoff/nisense.toml -D scope=ci`.
+
+## How a cell is characterised
+
+1. `netlist.tcl` reads the cell's subcircuit and classifies each signal port: an input reaches only gates, an output reaches a drain or a source.
+2. `stages.tcl` and `switch.tcl` evaluate the cell for every input vector with a ternary switch-level model, and `logic.tcl` writes each output's function as a minimum sum of products.
+3. `arcs.tcl` finds every arc by Boolean difference. Each side state under which an input changes an output becomes its own timing group with a `when`.
+4. `header.tcl` reads the corner's header (units, thresholds, slew derate, operating conditions, `voltage_map`, `default_max_transition`) and the kit's index points for the cell.
+5. `deck.tcl` writes one deck an arc, side state and input edge from `decks/arc_sweep.sp`. The deck sweeps the whole grid in one ngspice session with `alterparam` and `reset`, and prints one line a point.
+6. `pool.tcl` runs the decks, at most two at once. A job passes only with exit status 0, the end marker and a line for every grid point.
+7. `measure.tcl` turns each line into a delay and a transition. A failed measure, a second crossing of a threshold or an output that ends more than 1% of the supply from its rail fails the arc, which is then left out of the Liberty.
+8. `liberty.tcl` writes one file a cell, and `nisense liberty` joins them under the corner's header.
+
+The input ramp is linear, and its 20% to 80% time is the index slew times `slew_derate_from_library`.
+The time step has a fixed ceiling of 1 ps, and each point's stop time grows with its slew and load.
+Input capacitance is the charge drawn from the input source over the swing, at the middle point of the grid, for both edges under every side state; the largest is written.
+Area is the SIZE of the cell in the kit's LEF.
+
+## Open items
+
+`signoff/pending` lists every part of the plan that is not built yet, every cell not characterised yet and every arc left out of the library with its measured error.
+CI prints it on every run, and nothing is released while it holds a row.
+
+## Measured times
+
+These figures come from the CI run described below (two workers, one thread a run, on this machine).
+
+| item | figure |
+|---|---|
+| one deck of sky130_fd_sc_hd__a2111oi_1 (49 points) | to be measured |
+| one deck of sky130_fd_sc_hd__mux2i_1 (49 points) | to be measured |
+| whole CI run | to be measured |
