@@ -637,7 +637,7 @@ test arcs-agree-2 {the arc check notices a wrong sense} {
     set arcs [nisense::arcs::find [table_of [kit_cell mux2i_1]]]
     lset arcs end [dict replace [lindex $arcs end] timing_sense negative_unate]
     arcs_agree $mux2i_inputs [column_of $mux2i_inputs $mux2i_rows] $arcs
-} {S-Y~A0&!A1 is positive_unate in the table}
+} {S-Y@A0&!A1 is positive_unate in the table}
 
 test arcs-cases-1 {inverter, NAND2 and TG XOR arcs} {
     lmap {file cell} {inv.spice inv_case nand2.spice nand2_case xor_tg.spice xor_tg} {
