@@ -17,8 +17,8 @@ let row = 0
 while row < length(slews)
   let column = 0
   while column < length(loads)
-    let slewnow = slews[row]
-    let loadnow = loads[column]
+    let slewnow = @SLEW_PICK@
+    let loadnow = @LOAD_PICK@
     alterparam slew = $&slewnow
     alterparam load = $&loadnow
     reset

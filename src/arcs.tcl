@@ -1,6 +1,8 @@
 # Timing arcs by Boolean difference. An arc from input x to output y exists
-# under each side state where y(x=0) and y(x=1) are both driven and differ, and
-# each such state becomes one unate timing group with its own `when`.
+# under each side state where y(x=0) and y(x=1) differ, and each such state
+# becomes one unate timing group with its own `when`. Where one of the two is
+# Z, the edge of x that drives the output is a three_state_enable arc and the
+# other edge a three_state_disable arc, each unate in the edge that causes it.
 
 namespace eval ::nisense::arcs {
     namespace import ::nisense::util::*
@@ -14,8 +16,13 @@ proc ::nisense::arcs::when_text {side} {
     return [join $literals &]
 }
 
+proc ::nisense::arcs::sense_of_edge {edge} {
+    return [expr {$edge eq "rise" ? "positive_unate" : "negative_unate"}]
+}
+
 # Arcs of a truth table from logic::table, each a dict with input, output,
-# side (input -> level), when, timing_type and timing_sense.
+# side (input -> level), when, timing_type and timing_sense. A three-state
+# arc also has input_edge (the edge of the input) and level (the driven level).
 proc ::nisense::arcs::find {table} {
     set inputs [dict get $table inputs]
     set n [llength $inputs]
@@ -31,14 +38,25 @@ proc ::nisense::arcs::find {table} {
                 }
                 set low [lindex $column $k]
                 set high [lindex $column [expr {$k | $bit}]]
-                if {$low eq $high || "Z" in [list $low $high]} {
+                if {$low eq $high} {
                     continue
                 }
                 set side [::nisense::logic::vector $inputs $k]
                 dict unset side $input
-                lappend arcs [dict create input $input output $output side $side \
-                    when [when_text $side] timing_type combinational \
-                    timing_sense [expr {$high ? "positive_unate" : "negative_unate"}]]
+                set arc [dict create input $input output $output side $side \
+                    when [when_text $side]]
+                if {"Z" ni [list $low $high]} {
+                    lappend arcs [dict replace $arc timing_type combinational \
+                        timing_sense [expr {$high ? "positive_unate" : "negative_unate"}]]
+                    continue
+                }
+                set driving [expr {$low eq "Z" ? "rise" : "fall"}]
+                set floating [expr {$driving eq "rise" ? "fall" : "rise"}]
+                set level [expr {$low eq "Z" ? $high : $low}]
+                lappend arcs [dict replace $arc timing_type three_state_enable \
+                    timing_sense [sense_of_edge $driving] input_edge $driving level $level]
+                lappend arcs [dict replace $arc timing_type three_state_disable \
+                    timing_sense [sense_of_edge $floating] input_edge $floating level $level]
             }
         }
     }

@@ -23,6 +23,11 @@ proc ::nisense::characterise::prepare {cell corner kit header} {
     set table [::nisense::logic::table $netlist $roles]
     set functions [::nisense::logic::functions $table]
     set arcs [::nisense::arcs::find $table]
+    foreach arc $arcs {
+        if {[dict get $arc timing_type] ne "combinational"} {
+            return -code error "$cell has [dict get $arc timing_type] arcs, which are not characterised yet"
+        }
+    }
     set grids {}
     foreach output [dict get $table outputs] {
         dict set grids $output [::nisense::header::grid [dict get $corner liberty] $cell $output]
@@ -134,7 +139,7 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
             }
             set levels [::nisense::deck::levels $header $roles $arc $edge]
             if {[catch {::nisense::measure::arc [dict get $result log] $rows $columns \
-                    $levels $header $method} measured]} {
+                    $levels $header $method $grid} measured]} {
                 set problem "$edge deck: $measured"
                 break
             }

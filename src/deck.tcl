@@ -101,6 +101,8 @@ proc ::nisense::deck::arc {netlist roles arc edge header grid corner kit method}
         set to [dict get $levels low]
     }
     set tstart [expr {[dict get $method tstart_ns] * 1e-9}]
+
+    # ngspice takes a one-value vector for a scalar, which cannot be indexed
     set map [list \
         @CELL@ [dict get $netlist cell] \
         @ARC@ [::nisense::arcs::label $arc] \
@@ -126,6 +128,8 @@ proc ::nisense::deck::arc {netlist roles arc edge header grid corner kit method}
         @SETTLE_PER_LOAD@ [num [expr {[dict get $method settle_ns_per_ff] * 1e-9 / 1e-15}]] \
         @TMAX@ [num [expr {[dict get $method step_ceiling_ns] * 1e-9}]] \
         @VIN@ [num [dict get $levels vin]] \
+        @SLEW_PICK@ [expr {[llength $slews] > 1 ? {slews[row]} : {slews}}] \
+        @LOAD_PICK@ [expr {[llength $loads] > 1 ? {loads[column]} : {loads}}] \
         @CROSSINGS@ $block \
         @FIELDS@ $fields]
     return [string map $map [template arc_sweep]]

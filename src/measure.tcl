@@ -22,8 +22,12 @@ proc ::nisense::measure::points {log rows columns} {
         }
         set words [lrange [split [regsub -all {\s+} [string trim $line] " "] " "] 2 end]
         lassign $words i j slew load
-        if {![string is integer -strict $i] || ![string is integer -strict $j]
-                || $i < 0 || $i >= $rows || $j < 0 || $j >= $columns} {
+        foreach index [list $i $j] {
+            if {![regexp {^(0|-?[1-9][0-9]*)$} $index]} {
+                return -code error "line $number: garbled point index $index: $line"
+            }
+        }
+        if {$i < 0 || $i >= $rows || $j < 0 || $j >= $columns} {
             return -code error "line $number: point index out of the grid: $line"
         }
         if {![is_number $slew] || ![is_number $load]} {
@@ -39,6 +43,9 @@ proc ::nisense::measure::points {log rows columns} {
             }
             if {$key ni $fields} {
                 return -code error "line $number: unknown field $key"
+            }
+            if {[dict exists $values $key]} {
+                return -code error "line $number: field $key appears twice"
             }
             if {$value ne "fail" && ![is_number $value]} {
                 return -code error "line $number: $key is not a number: $value"
@@ -67,7 +74,7 @@ proc ::nisense::measure::points {log rows columns} {
 # of the swing, SAME the largest gap (s) between a first and last crossing
 # that still counts as one crossing.
 proc ::nisense::measure::point {values levels derate tolerance same} {
-    foreach key {in out lo hi} {
+    foreach key {in out outlast lo lolast hi hilast qin final} {
         if {[dict get $values $key] eq "fail"} {
             return -code error "failed measure of $key"
         }
@@ -76,9 +83,6 @@ proc ::nisense::measure::point {values levels derate tolerance same} {
         return -code error "the input never crossed its threshold"
     }
     foreach {first last} {out outlast lo lolast hi hilast} {
-        if {[dict get $values $last] eq "fail"} {
-            return -code error "failed measure of $last"
-        }
         if {abs([dict get $values $last] - [dict get $values $first]) > $same} {
             return -code error "the output crosses its $first threshold more than once"
         }
@@ -101,9 +105,14 @@ proc ::nisense::measure::point {values levels derate tolerance same} {
 }
 
 # Tables of one arc deck: delay, transition and charge, each a list of rows
-# (one row a slew, one column a load), in seconds and coulombs.
-proc ::nisense::measure::arc {log rows columns levels header method} {
+# (one row a slew, one column a load), in seconds and coulombs. With GRID
+# ({index_1 .. index_2 ..} in the header's units) every point line must carry
+# the slew and load of its place in the grid.
+proc ::nisense::measure::arc {log rows columns levels header method {grid {}}} {
     set points [points $log $rows $columns]
+    if {$grid ne ""} {
+        check_grid $points $grid $header
+    }
     set derate [dict get $header slew_derate_from_library]
     set tolerance [dict get $method rail_tolerance]
     set same [expr {[dict get $method crossing_tolerance_ns] * 1e-9}]
@@ -124,4 +133,20 @@ proc ::nisense::measure::arc {log rows columns levels header method} {
         }
     }
     return $tables
+}
+
+# Each point's printed slew and load against its grid place, to six digits.
+proc ::nisense::measure::check_grid {points grid header} {
+    set slews [dict get $grid index_1]
+    set loads [dict get $grid index_2]
+    dict for {place values} $points {
+        lassign $place i j
+        foreach {key expected} [list slew [expr {[lindex $slews $i] * [dict get $header time_scale]}] \
+                load [expr {[lindex $loads $j] * [dict get $header load_scale]}]] {
+            set printed [dict get $values $key]
+            if {abs($printed - $expected) > 1e-5 * abs($expected)} {
+                return -code error "point $i $j ran $key $printed, the grid gives $expected"
+            }
+        }
+    }
 }

@@ -22,9 +22,13 @@ proc ::nisense::pool::judge {status log points} {
     if {![regexp -line {^nisense end\s*$} $log]} {
         return "the deck stopped before its end marker"
     }
+    set seen {}
+    foreach {line row column} [regexp -all -line -inline {^nisense point (\S+) (\S+)} $log] {
+        dict set seen [list $row $column] 1
+    }
     set count [regexp -all -line {^nisense point } $log]
-    if {$count != $points} {
-        return "the deck printed $count point lines of $points"
+    if {$count != $points || [dict size $seen] != $points} {
+        return "the deck printed $count point lines for [dict size $seen] of $points points"
     }
     return ""
 }
@@ -33,7 +37,13 @@ proc ::nisense::pool::start {id} {
     variable state
     variable simulator
     set job [dict get $state(jobs) $id]
-    set folder [dict get $job folder]
+    set folder [file normalize [dict get $job folder]]
+
+    # a run folder is emptied first, so it must lie inside the build tree
+    set build [file join $::nisense::root build]
+    if {![string match $build/?* $folder]} {
+        return -code error "run folder $folder is not inside $build"
+    }
     file delete -force $folder
     file mkdir $folder
     write_file [file join $folder deck.sp] [dict get $job deck]
@@ -88,7 +98,14 @@ proc ::nisense::pool::next {} {
     while {$state(running) < $state(workers) && [llength $state(queue)]} {
         set id [lindex $state(queue) 0]
         set state(queue) [lrange $state(queue) 1 end]
-        start $id
+
+        # A job that cannot start fails alone. Left to the event loop, the
+        # error would stop this loop and leave run waiting forever.
+        if {[catch {start $id} message]} {
+            dict set state(results) $id [dict create ok 0 log "" seconds 0 \
+                reason "the job could not start: $message"]
+            incr state(done)
+        }
     }
     if {$state(running) == 0 && ![llength $state(queue)]} {
         set state(finished) 1
@@ -102,6 +119,16 @@ proc ::nisense::pool::run {jobs {workers 2} {progress 0}} {
     if {![string is integer -strict $workers] || $workers < 1} {
         return -code error "the worker count must be a positive integer, not $workers"
     }
+    dict for {id job} $jobs {
+        foreach key {folder deck points} {
+            if {![dict exists $job $key]} {
+                return -code error "job $id has no $key"
+            }
+        }
+        if {![string is integer -strict [dict get $job points]] || [dict get $job points] < 0} {
+            return -code error "job $id: the point count [dict get $job points] is not a whole number"
+        }
+    }
     set ::env(OMP_NUM_THREADS) 1
     array unset state
     array set state [list jobs $jobs queue [dict keys $jobs] running 0 done 0 \
@@ -111,6 +138,8 @@ proc ::nisense::pool::run {jobs {workers 2} {progress 0}} {
         return {}
     }
     next
-    vwait ::nisense::pool::state(finished)
+    if {!$state(finished)} {
+        vwait ::nisense::pool::state(finished)
+    }
     return $state(results)
 }

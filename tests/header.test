@@ -608,4 +608,12 @@ test deck-bad-1 {a header without the level of a cell's supply fails} -body {
     mux_deck [nisense::header::read $path] [s_arc {A0 1 A1 0}] rise $hot_grid
 } -returnCodes error -match glob -result {*deck-no-vnb.lib: voltage_map has no VNB}
 
+test grid-bad-3 {tables of one pin on two grids fail} -body {
+    nisense::header::grid [file join $::cases grid_mismatch.lib] two_grids Y
+} -returnCodes error -match glob -result {*two_grids/Y do not share one grid}
+
+test grid-agree-1 {the same tables with one grid pass} {
+    dict get [nisense::header::grid $tt_path sky130_fd_sc_hd__mux2i_1 Y] index_1
+} {0.0100000000 0.0230506000 0.0531329000 0.1224740000 0.2823110000 0.6507430000 1.5000000000}
+
 cleanupTests

@@ -654,14 +654,27 @@ test arcs-cases-2 {every case arc is combinational and agrees with its table} {
     }
 } {{combinational agree} {combinational agree} {combinational agree}}
 
-test arcs-three-state-1 {floating vectors give no arcs, so EN has none} {
-    arc_rows [nisense::arcs::find [table_of [case_cell solver.spice tinv_case]]]
-} {{A Y EN negative_unate}}
+test arcs-three-state-1 {an active-high enable gives enable and disable arcs under each side state} {
+    set rows {}
+    foreach arc [nisense::arcs::find [table_of [case_cell solver.spice tinv_case]]] {
+        set row [list [dict get $arc input] [dict get $arc when] [dict get $arc timing_type] \
+            [dict get $arc timing_sense]]
+        if {[dict exists $arc input_edge]} {
+            lappend row [dict get $arc input_edge] [dict get $arc level]
+        }
+        lappend rows $row
+    }
+    lsort $rows
+} {{A EN combinational negative_unate} {EN !A three_state_disable negative_unate fall 1} {EN !A three_state_enable positive_unate rise 1} {EN A three_state_disable negative_unate fall 0} {EN A three_state_enable positive_unate rise 0}}
 
 test arcs-label-1 {labels with and without a side state} {
     set inverter [lindex [nisense::arcs::find [table_of [case_cell inv.spice inv_case]]] 0]
     set mux [lindex [nisense::arcs::find [table_of [kit_cell mux2i_1]]] end]
     list [nisense::arcs::label $inverter] [nisense::arcs::label $mux]
 } {A-Y S-Y@A0&!A1}
+
+test stages-rail-short-1 {a transistor across the rails fails at its line} -body {
+    stages_of [case_cell solver.spice rail_short_case]
+} -returnCodes error -match glob -result {*solver.spice:*: device XS joins the two rails}
 
 cleanupTests

@@ -40,3 +40,10 @@ XN4 m2 Q VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 XN1 Y loose VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
+
+* A transistor switched straight across the rails.
+.subckt rail_short_case A VGND VNB VPB VPWR Y
+XS VPWR A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

@@ -1,0 +1,73 @@
+Design review findings in this project
+======================================
+
+The plan of nisense went through two reviews before and while it was built.
+The first found nine failures of the plan, and each was fixed in the plan.
+The second, a reading of the plan and its specification, found two more cases.
+This table names each one with the case that shows it, its severity, the fix, and the test or run of this project that covers it.
+Where the covering part is not built yet, the table says so and names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix
+     - test or run here
+   * - 1
+     - A disable bench that pulls the output through a resistor measures the pull, not the cell. On ebufn_8 with A=1 the output starts past the 10% level, so only the feed-through kick crosses it, and at large loads or slow inputs nothing crosses.
+     - high
+     - Hold the output at half the supply with an ideal source and time the fall of its current to 10% of the value before the edge. The table is one-dimensional in input slew, and one point is checked by the enable device's gate crossing its fitted threshold.
+     - Not built yet (``brief:three-state``).
+   * - 2
+     - OpenSTA adds an output's own pin capacitance to its load, so a three-state output whose tables are indexed by the external capacitor is looked up about 10 fF too heavy.
+     - high
+     - Index such an output by total capacitance and simulate with the index less the pin capacitance. One ``signoff run --only arcs`` on ebufn_8 shows which convention signoff uses.
+     - Not built yet (``brief:three-state``).
+   * - 3
+     - The time budget of CI did not close: a rerun rule that always fired, one stop time for a whole deck, and playback and fault rebuilds left out.
+     - high
+     - Set the step ceiling and stop time of each point from its neighbour, rerun only when that guess was wrong, and budget every part. Time real decks before fixing the sample.
+     - The README's timing table comes from a real CI run. Each point's stop time already follows its own slew and load. The neighbour-guided ceiling and the count of transients a point are not built yet (``brief:step-control``, ``brief:convergence``).
+   * - 4
+     - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
+     - medium
+     - Play every waveform into inv_1 against the full-resolution waveform of the same run, use the chain where the load allows, and list the other points by name.
+     - Not built yet (``brief:playback``).
+   * - 5
+     - A cache key built from the first line of ``ngspice --version`` never changes, and the ``.spiceinit`` text was left out of it.
+     - medium
+     - Hash the whole version output, the ``.spiceinit`` text, the deck and the model digest.
+     - Not built yet (``brief:pool-cache``).
+   * - 6
+     - ``ngspice -b`` with analyses only inside ``.control`` and no ``quit`` exits with status 1, which a pool would read as a failed job.
+     - low
+     - End every control block with ``quit`` after the end marker, and pass a job only with status 0, the marker and every point line.
+     - ``decks/arc_sweep.sp`` ends with ``echo nisense end`` and ``quit``. ``nisense::pool::judge`` applies the rule, and ``tests/pool.test`` runs decks that stop early, omit a point line or exit non-zero.
+   * - 7
+     - ABC maps only single-output cells without high impedance, so a mapping check that requires every cell cannot place fa_2 or ebufn_8.
+     - medium
+     - Map single-output cells with ABC (with inv_1 and nand2_1 in the library), place fa_2 by ``extract_fa`` and a techmap, and ebufn_8 by ``tribuf`` and a techmap of ``$_TBUF_``.
+     - Not built yet (``brief:yosys-mapping``).
+   * - 8
+     - A header fixed to tt would give an ss library the wrong voltage and temperature, and a slew axis that stops at 1.5 ns.
+     - medium
+     - Read the header of each corner, and let every deck voltage and the slew axis follow it.
+     - ``tests/header.test`` builds decks from a second header (``tests/cases/hot_1v40.lib``, 1.40 V, 100 C, ``default_max_transition`` 10) and checks every rail, side input, ramp level, threshold and ``.temp`` against it.
+   * - 9
+     - A configuration that lists all six locked cells cannot be met by a CI sample of fewer cells.
+     - medium
+     - Name the configuration ``nisense-$scope``, run CI with ``-D scope=ci``, and list the cells outside the sample as ``nisense-ci:liberty:CELL/tt/present``.
+     - ``signoff/nisense.toml`` and the CI run (``.ci/run``), whose signoff output shows the four rows open.
+   * - 10
+     - The disable measurement of finding 1 ignores anything before the input threshold, yet the delay it must report is negative at slow inputs. A probe run of the bench (``tests/cases/probe_disable_ebufn_8.sp``, plain ebufn_8 at tt, A=1) found the pull-up current at 10% 32 ps before the input's 50% crossing at a 651 ps slew and 108 ps before it at 1.5 ns, with no later crossing, so the rule would fail those points or catch something else.
+     - high
+     - Search from the start of the input ramp, take the last fall of the current through 10%, and keep the sign. Place the second-method point at a slew where the delay is negative.
+     - Not built yet. The rule stands in the ``brief:three-state`` row.
+   * - 11
+     - A CI sample of three of the six cells leaves three ``nisense-ci`` rows open for good, which blocks every release, and the mapping check in CI cannot place fa_2 from a library without it. Characterising the other three cells in CI would break the 60 minute budget.
+     - medium
+     - Commit the generated NLDM files of the cells outside the sample, with their generator, and merge them into the CI library, so signoff and the mapping see all six cells.
+     - Not built yet (``brief:ci-sample``). CI now characterises a2111oi_1 and mux2i_1 and keeps four rows open.
