@@ -23,9 +23,9 @@ signoff:
 signoff-ci:
 	signoff run signoff/nisense.toml -D scope=ci
 
-# the committed sample is the CI library as last built
+# the committed sample is the CI library as make ci last wrote it
 sample:
-	{ echo "/* liberty/sample_tt.lib: the CI sample, copied by make sample from the library that make ci wrote */"; \
+	{ echo "/* liberty/sample_tt.lib: written by make ci, then copied by make sample, at commit $$(git rev-parse --short HEAD) */"; \
 	  cat build/ci/lib/tt/nisense__tt_025C_1v80.lib; } > liberty/sample_tt.lib
 
 arcs:

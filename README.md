@@ -14,7 +14,7 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
 | `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
 | `make arcs` | prints the functions and arcs of every cell of the library, without simulation |
-| `make sample` | copies the CI library to `liberty/sample_tt.lib` |
+| `make sample` | copies the CI library to `liberty/sample_tt.lib`, naming the commit |
 | `bin/nisense characterise --scope S --corner C --workers N CELL...` | the characterisation step alone |
 
 `make WORKERS=N` sets the number of ngspice processes that run at once (two by default).
@@ -50,10 +50,14 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 ## Measured times
 
-These figures come from the CI run described below (two workers, one thread a run, on this machine).
+The figures below come from one run of `.ci/run` on a clean clone of commit 400ed4c with an empty HOME, on this machine (two workers, one thread an ngspice run, fixed 1 ps step ceiling).
+A deck is one arc, side state and input edge over the 7 by 7 grid, so 49 transients in one ngspice session.
 
 | item | figure |
 |---|---|
-| one deck of sky130_fd_sc_hd__a2111oi_1 (49 points) | to be measured |
-| one deck of sky130_fd_sc_hd__mux2i_1 (49 points) | to be measured |
-| whole CI run | to be measured |
+| one deck of sky130_fd_sc_hd__a2111oi_1 (22 decks) | median 12.1 s, slowest 13.2 s |
+| one deck of sky130_fd_sc_hd__mux2i_1 (12 decks) | median 14.7 s, slowest 15.6 s |
+| characterising both cells on two workers | 218 s |
+| whole CI run (tests, characterisation, signoff) | 251 s |
+
+In the same run signoff gave `SIGNOFF OPEN`: the logic, reference and arcs checks passed (136 of 136 arc items), the median error against the kit's tables was 15.6% (plain netlists, bound 25%), and the liberty check held the four cells not characterised yet open as listed.
