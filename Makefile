@@ -30,6 +30,8 @@ sample:
 
 arcs:
 	$(NISENSE) arcs
+	$(NISENSE) findings --corner $(CORNER)
+	NISENSE_MODELS=build/arcs yosys -q -c synth/prove_functions.tcl
 
 clean:
 	rm -rf build

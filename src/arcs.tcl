@@ -71,3 +71,19 @@ proc ::nisense::arcs::label {arc} {
     }
     return $text
 }
+
+# Readable listing of a cell: functions, then one line an arc.
+proc ::nisense::arcs::listing {cell functions arcs} {
+    set lines [list "cell $cell"]
+    dict for {output entry} $functions {
+        dict for {key value} $entry {
+            lappend lines "  $output $key \"$value\""
+        }
+    }
+    foreach arc $arcs {
+        lappend lines [format "  %-6s -> %-6s %-19s %-15s when \"%s\"" \
+            [dict get $arc input] [dict get $arc output] [dict get $arc timing_type] \
+            [dict get $arc timing_sense] [dict get $arc when]]
+    }
+    return [join $lines \n]\n
+}

@@ -228,39 +228,107 @@ proc ::nisense::libread::header {path} {
     return $library
 }
 
-# The statement of cell group CELL of the Liberty file at PATH. The group is
-# cut out by counting braces first, so that only its own text is tokenised.
-proc ::nisense::libread::cell {path cell} {
+proc ::nisense::libread::last_line {text} {
+    return [expr {[regexp -all \n $text] + ([string index $text end] ne "\n")}]
+}
+
+# Text of cell CELL in the Liberty file at PATH and its first line. A missing
+# } inside a cell still lets the braces count out, one group later, so each }
+# is also checked against the indent of the line that opened its group. The
+# indent only says where a fault is, and the file fails only when the braces
+# after the cell do not close the library.
+proc ::nisense::libread::cell_text {path cell} {
+    # a missing file has no line to name, so the message gives line 0
+    if {![file readable $path]} {
+        fail_at $path 0 "cannot read the file"
+    }
     set text [slurp $path]
-    set pattern "(^|\n)\\s*cell\\s*\\(\\s*\"?[string map {. \\.} $cell]\"?\\s*\\)"
+    set name [regsub -all {[][\\.*+?(){}|^$]} $cell {\\&}]
+    set pattern "(^|\n)\\s*cell\\s*\\(\\s*\"?$name\"?\\s*\\)"
     if {![regexp -indices $pattern $text where]} {
-        return -code error "$path: no cell $cell"
+        fail_at $path [last_line $text] "no cell $cell up to the end of the file"
     }
     set start [lindex $where 0]
     if {[string index $text $start] eq "\n"} {
         incr start
     }
-    set line [expr {[regexp -all \n [string range $text 0 $start-1]] + 1}]
-    set open [string first "\{" $text $start]
-    set depth 0
-    set position $open
+    set first [expr {[regexp -all \n [string range $text 0 $start-1]] + 1}]
+
+    set line $first
+    set line_start $start
+    set position $start
+    set stack {}
+    set misplaced {}
     while 1 {
-        set next_open [string first "\{" $text $position]
-        set next_close [string first "\}" $text $position]
-        if {$next_close < 0} {
-            fail_at $path $line "cell $cell is not closed"
+        if {![regexp -start $position -indices {[{}"\n]|/\*} $text found]} {
+            set open [lindex $stack end]
+            fail_at $path [expr {[llength $misplaced] ? [lindex $misplaced 0] : [lindex $open 0]}] \
+                "group [lindex $open 2] is not closed"
         }
-        if {$next_open >= 0 && $next_open < $next_close} {
-            incr depth
-            set position [expr {$next_open + 1}]
+        set position [lindex $found 0]
+        set char [string index $text $position]
+        if {$char eq "\n"} {
+            incr line
+            set line_start [incr position]
+            continue
+        }
+        if {$char eq "/"} {
+            set close [string first "*/" $text $position+2]
+            if {$close < 0} {
+                fail_at $path $line "comment is not closed"
+            }
+            incr line [regexp -all \n [string range $text $position $close]]
+            set line_start [expr {[string last \n $text $close] + 1}]
+            set position [expr {$close + 2}]
+            continue
+        }
+        if {$char eq "\""} {
+            if {![regexp -start [expr {$position + 1}] -indices {\A(?:[^"\\\n]|\\.)*"} $text string]} {
+                fail_at $path $line "string is not terminated"
+            }
+            incr line [regexp -all \n [string range $text $position [lindex $string 1]]]
+            set line_start [expr {max($line_start, [string last \n $text [lindex $string 1]] + 1)}]
+            set position [expr {[lindex $string 1] + 1}]
+            continue
+        }
+        regexp -start $line_start {[ \t]*} $text indent
+        if {$char eq "\{"} {
+            regexp -start $line_start {\s*(\w*)} $text -> name
+            lappend stack [list $line [string length $indent] $name]
         } else {
-            incr depth -1
-            set position [expr {$next_close + 1}]
-            if {$depth == 0} {
+            lassign [lindex $stack end] open_line open_indent open_name
+            if {$open_indent != [string length $indent] && ![llength $misplaced]} {
+                set misplaced [list $open_line $open_name $line]
+            }
+            set stack [lrange $stack 0 end-1]
+            if {![llength $stack]} {
+                incr position
                 break
             }
         }
+        incr position
     }
-    set statements [parse [string range $text $start $position-1] $path $line]
-    return [lindex $statements 0]
+
+    # the rest of the file must close the library and nothing more
+    set rest [string range $text $position end]
+    set net [expr {[regexp -all {\{} $rest] - [regexp -all {\}} $rest]}]
+    if {$net != -1} {
+        if {[llength $misplaced]} {
+            lassign $misplaced open_line open_name close_line
+            fail_at $path $open_line "unbalanced braces, the \} at line $close_line that closes\
+                group $open_name has another indent"
+        }
+        fail_at $path [last_line $text] "the braces of the file are unbalanced"
+    }
+    return [list [string range $text $start $position-1] $first]
+}
+
+# The statement of cell group CELL of the Liberty file at PATH.
+proc ::nisense::libread::cell {path cell} {
+    lassign [cell_text $path $cell] text first
+    set statement [lindex [parse $text $path $first] 0]
+    if {[lindex $statement 0] ne "group" || [lindex $statement 1] ne "cell"} {
+        fail_at $path $first "cell $cell has no group"
+    }
+    return $statement
 }

@@ -124,11 +124,11 @@ test cell-1 {a2111oi_1 is cut out at its own line} {
 
 test cell-bad-1 {a cell name is matched whole, not as a prefix} -body {
     nisense::libread::cell $tt_path sky130_fd_sc_hd__a2111oi
-} -returnCodes error -match glob -result {*sky130_fd_sc_hd__tt_025C_1v80.lib: no cell sky130_fd_sc_hd__a2111oi}
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__tt_025C_1v80.lib:*: no cell sky130_fd_sc_hd__a2111oi up to the end of the file}
 
 test cell-bad-2 {a cell of another kit name is not there} -body {
     nisense::libread::cell $tt_path nokit__inv_1
-} -returnCodes error -match glob -result {*: no cell nokit__inv_1}
+} -returnCodes error -match glob -result {*: no cell nokit__inv_1 up to the end of the file}
 
 # the kit's tt header
 test header-tt-1 {every field of the tt header} {
@@ -374,7 +374,7 @@ test grid-bad-1 {an input pin has no timing tables} -body {
 
 test grid-bad-2 {a cell of another kit name is not there} -body {
     nisense::header::grid $tt_path nokit__inv_1 Y
-} -returnCodes error -match glob -result {*: no cell nokit__inv_1}
+} -returnCodes error -match glob -result {*: no cell nokit__inv_1 up to the end of the file}
 
 test grid-bad-3 {a table without index_2 fails at its line} -body {
     nisense::header::grid $hot_path no_index_2_case Y

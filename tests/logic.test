@@ -677,4 +677,202 @@ test stages-rail-short-1 {a transistor across the rails fails at its line} -body
     stages_of [case_cell solver.spice rail_short_case]
 } -returnCodes error -match glob -result {*solver.spice:*: device XS joins the two rails}
 
+# the other four cells of the library
+
+# fa_2: COUT is the majority of A, B and CIN, SUM their parity
+set fa_inputs {A B CIN}
+set fa_cout_rows {
+    0 0 0  0
+    0 0 1  0
+    0 1 0  0
+    0 1 1  1
+    1 0 0  0
+    1 0 1  1
+    1 1 0  1
+    1 1 1  1
+}
+set fa_sum_rows {
+    0 0 0  0
+    0 0 1  1
+    0 1 0  1
+    0 1 1  0
+    1 0 0  1
+    1 0 1  0
+    1 1 0  0
+    1 1 1  1
+}
+
+# xnor3_1: X is high when an even number of A, B and C are high
+set xnor3_inputs {A B C}
+set xnor3_rows {
+    0 0 0  1
+    0 0 1  0
+    0 1 0  0
+    0 1 1  1
+    1 0 0  0
+    1 0 1  1
+    1 1 0  1
+    1 1 1  0
+}
+
+# o2bb2ai_4: Y = !((!A1_N | !A2_N) & (B1 | B2))
+set o2bb2ai_inputs {A1_N A2_N B1 B2}
+set o2bb2ai_rows {
+    0 0 0 0  1
+    0 0 0 1  0
+    0 0 1 0  0
+    0 0 1 1  0
+    0 1 0 0  1
+    0 1 0 1  0
+    0 1 1 0  0
+    0 1 1 1  0
+    1 0 0 0  1
+    1 0 0 1  0
+    1 0 1 0  0
+    1 0 1 1  0
+    1 1 0 0  1
+    1 1 0 1  1
+    1 1 1 0  1
+    1 1 1 1  1
+}
+
+# ebufn_8: Z follows A while TE_B is low and floats while it is high
+set ebufn_inputs {A TE_B}
+set ebufn_rows {
+    0 0  0
+    0 1  Z
+    1 0  1
+    1 1  Z
+}
+
+# arcs of one output only
+proc arcs_of {arcs output} {
+    set kept {}
+    foreach arc $arcs {
+        if {[dict get $arc output] eq $output} {
+            lappend kept $arc
+        }
+    }
+    return $kept
+}
+
+# side states a input, counted by input and sense
+proc state_counts {arcs} {
+    set counts {}
+    foreach arc $arcs {
+        dict incr counts "[dict get $arc input] [dict get $arc timing_type] [dict get $arc timing_sense]"
+    }
+    return [lsort -stride 2 $counts]
+}
+
+test table-fa-1 {fa_2 has two outputs, each against its literal table} {
+    set table [table_of [kit_cell fa_2]]
+    list [dict get $table inputs] [dict get $table outputs] \
+        [expr {[dict get $table columns COUT] eq [column_of $fa_inputs $fa_cout_rows]}] \
+        [expr {[dict get $table columns SUM] eq [column_of $fa_inputs $fa_sum_rows]}]
+} {{A B CIN} {COUT SUM} 1 1}
+
+test table-xnor3-1 {xnor3_1 and its pass gates against the literal table} {
+    set table [table_of [kit_cell xnor3_1]]
+    list [dict get $table inputs] [dict get $table outputs] \
+        [expr {[dict get $table columns X] eq [column_of $xnor3_inputs $xnor3_rows]}]
+} {{A B C} X 1}
+
+test table-o2bb2ai-1 {o2bb2ai_4 against its literal table} {
+    set table [table_of [kit_cell o2bb2ai_4]]
+    list [dict get $table inputs] [dict get $table outputs] \
+        [expr {[dict get $table columns Y] eq [column_of $o2bb2ai_inputs $o2bb2ai_rows]}]
+} {{A1_N A2_N B1 B2} Y 1}
+
+test table-ebufn-1 {ebufn_8 floats where the literal table says Z} {
+    set table [table_of [kit_cell ebufn_8]]
+    list [dict get $table inputs] [dict get $table outputs] \
+        [expr {[dict get $table columns Z] eq [column_of $ebufn_inputs $ebufn_rows]}]
+} {{A TE_B} Z 1}
+
+test function-four-1 {functions of the four cells evaluate back to their literal tables} {
+    set results {}
+    foreach {cell output inputs rows} [list \
+            fa_2 COUT $fa_inputs $fa_cout_rows fa_2 SUM $fa_inputs $fa_sum_rows \
+            xnor3_1 X $xnor3_inputs $xnor3_rows o2bb2ai_4 Y $o2bb2ai_inputs $o2bb2ai_rows] {
+        set function [dict get [nisense::logic::functions [table_of [kit_cell $cell]]] $output function]
+        lappend results [expr {[column_from_function $inputs $function] eq [column_of $inputs $rows]}]
+    }
+    set results
+} {1 1 1 1}
+
+test function-four-2 {the strings of today's functions} {
+    set strings {}
+    foreach cell {fa_2 xnor3_1 o2bb2ai_4 ebufn_8} {
+        lappend strings $cell [nisense::logic::functions [table_of [kit_cell $cell]]]
+    }
+    set strings
+} {fa_2 {COUT {function {(A&B) | (A&CIN) | (B&CIN)}} SUM {function {(!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)}}} xnor3_1 {X {function {(!A&!B&!C) | (!A&B&C) | (A&!B&C) | (A&B&!C)}}} o2bb2ai_4 {Y {function {(!B1&!B2) | (A1_N&A2_N)}}} ebufn_8 {Z {function A three_state TE_B}}}
+
+test arcs-fa-1 {fa_2: two side states an input on COUT and four on SUM} {
+    set arcs [nisense::arcs::find [table_of [kit_cell fa_2]]]
+    list [state_counts [arcs_of $arcs COUT]] [state_counts [arcs_of $arcs SUM]]
+} {{{A combinational positive_unate} 2 {B combinational positive_unate} 2 {CIN combinational positive_unate} 2} {{A combinational negative_unate} 2 {A combinational positive_unate} 2 {B combinational negative_unate} 2 {B combinational positive_unate} 2 {CIN combinational negative_unate} 2 {CIN combinational positive_unate} 2}}
+
+test arcs-fa-2 {fa_2 arcs agree with the literal tables, output by output} {
+    set arcs [nisense::arcs::find [table_of [kit_cell fa_2]]]
+    list [arcs_agree $fa_inputs [column_of $fa_inputs $fa_cout_rows] [arcs_of $arcs COUT]] \
+        [arcs_agree $fa_inputs [column_of $fa_inputs $fa_sum_rows] [arcs_of $arcs SUM]]
+} {agree agree}
+
+test arcs-xnor3-1 {xnor3_1: four side states an input, two of each sense} {
+    state_counts [nisense::arcs::find [table_of [kit_cell xnor3_1]]]
+} {{A combinational negative_unate} 2 {A combinational positive_unate} 2 {B combinational negative_unate} 2 {B combinational positive_unate} 2 {C combinational negative_unate} 2 {C combinational positive_unate} 2}
+
+test arcs-xnor3-2 {xnor3_1 arcs, with when and sense} {
+    arc_rows [nisense::arcs::find [table_of [kit_cell xnor3_1]]]
+} [lsort {
+    {A X !B&!C negative_unate} {A X !B&C positive_unate} {A X B&!C positive_unate} {A X B&C negative_unate}
+    {B X !A&!C negative_unate} {B X !A&C positive_unate} {B X A&!C positive_unate} {B X A&C negative_unate}
+    {C X !A&!B negative_unate} {C X !A&B positive_unate} {C X A&!B positive_unate} {C X A&B negative_unate}
+}]
+
+test arcs-xnor3-3 {xnor3_1 arcs agree with the literal table} {
+    arcs_agree $xnor3_inputs [column_of $xnor3_inputs $xnor3_rows] \
+        [nisense::arcs::find [table_of [kit_cell xnor3_1]]]
+} agree
+
+test arcs-o2bb2ai-1 {o2bb2ai_4 arcs, with when and sense} {
+    arc_rows [nisense::arcs::find [table_of [kit_cell o2bb2ai_4]]]
+} [lsort {
+    {A1_N Y A2_N&!B1&B2 positive_unate} {A1_N Y A2_N&B1&!B2 positive_unate} {A1_N Y A2_N&B1&B2 positive_unate}
+    {A2_N Y A1_N&!B1&B2 positive_unate} {A2_N Y A1_N&B1&!B2 positive_unate} {A2_N Y A1_N&B1&B2 positive_unate}
+    {B1 Y !A1_N&!A2_N&!B2 negative_unate} {B1 Y !A1_N&A2_N&!B2 negative_unate} {B1 Y A1_N&!A2_N&!B2 negative_unate}
+    {B2 Y !A1_N&!A2_N&!B1 negative_unate} {B2 Y !A1_N&A2_N&!B1 negative_unate} {B2 Y A1_N&!A2_N&!B1 negative_unate}
+}]
+
+test arcs-o2bb2ai-2 {o2bb2ai_4 arcs agree with the literal table} {
+    arcs_agree $o2bb2ai_inputs [column_of $o2bb2ai_inputs $o2bb2ai_rows] \
+        [nisense::arcs::find [table_of [kit_cell o2bb2ai_4]]]
+} agree
+
+test arcs-ebufn-1 {ebufn_8: A under TE_B low, and TE_B enabling on its fall and disabling on its rise} {
+    set rows {}
+    foreach arc [nisense::arcs::find [table_of [kit_cell ebufn_8]]] {
+        set row [list [dict get $arc input] [dict get $arc when] [dict get $arc timing_type] \
+            [dict get $arc timing_sense]]
+        if {[dict exists $arc input_edge]} {
+            lappend row [dict get $arc input_edge] [dict get $arc level]
+        }
+        lappend rows $row
+    }
+    lsort $rows
+} {{A !TE_B combinational positive_unate} {TE_B !A three_state_disable positive_unate rise 0} {TE_B !A three_state_enable negative_unate fall 0} {TE_B A three_state_disable positive_unate rise 1} {TE_B A three_state_enable negative_unate fall 1}}
+
+test arcs-listing-1 {the listing names every function and arc of a cell} {
+    set table [table_of [kit_cell ebufn_8]]
+    nisense::arcs::listing sky130_fd_sc_hd__ebufn_8 [nisense::logic::functions $table] \
+        [lrange [nisense::arcs::find $table] 0 1]
+} {cell sky130_fd_sc_hd__ebufn_8
+  Z function "A"
+  Z three_state "TE_B"
+  A      -> Z      combinational       positive_unate  when "!TE_B"
+  TE_B   -> Z      three_state_enable  negative_unate  when "!A"
+}
+
 cleanupTests

@@ -1,0 +1,16 @@
+/* sky130_fd_sc_hd__ebufn_8 with the function of Z left unterminated */
+library ("findings_string") {
+    cell ("sky130_fd_sc_hd__ebufn_8") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("TE_B") {
+            direction : "input";
+        }
+        pin ("Z") {
+            direction : "output";
+            function : "(A);
+            three_state : "(TE_B)";
+        }
+    }
+}

@@ -13,9 +13,10 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` |
 | `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
 | `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
-| `make arcs` | prints the functions and arcs of every cell of the library, without simulation |
+| `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
 | `make sample` | copies the CI library to `liberty/sample_tt.lib`, naming the commit |
 | `bin/nisense characterise --scope S --corner C --workers N CELL...` | the characterisation step alone |
+| `bin/nisense findings --corner C` | the findings report alone |
 
 `make WORKERS=N` sets the number of ngspice processes that run at once (two by default).
 Each ngspice run has one thread (`OMP_NUM_THREADS=1`) and its own run folder.
@@ -31,7 +32,7 @@ nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, 
 
 1. `netlist.tcl` reads the cell's subcircuit and classifies each signal port: an input reaches only gates, an output reaches a drain or a source.
 2. `stages.tcl` and `switch.tcl` evaluate the cell for every input vector with a ternary switch-level model, and `logic.tcl` writes each output's function as a minimum sum of products.
-3. `arcs.tcl` finds every arc by Boolean difference. Each side state under which an input changes an output becomes its own timing group with a `when`.
+3. `arcs.tcl` finds every arc by Boolean difference. Each side state under which an input changes an output becomes its own timing group with a `when`. Where an input floats the output, its driving edge gives a three_state_enable arc and the other edge a three_state_disable arc.
 4. `header.tcl` reads the corner's header (units, thresholds, slew derate, operating conditions, `voltage_map`, `default_max_transition`) and the kit's index points for the cell.
 5. `deck.tcl` writes one deck an arc, side state and input edge from `decks/arc_sweep.sp`. The deck sweeps the whole grid in one ngspice session with `alterparam` and `reset`, and prints one line a point.
 6. `pool.tcl` runs the decks, at most two at once. A job passes only with exit status 0, the end marker and a line for every grid point.
@@ -42,6 +43,12 @@ The input ramp is linear, and its 20% to 80% time is the index slew times `slew_
 The time step has a fixed ceiling of 1 ps, and each point's stop time grows with its slew and load.
 Input capacitance is the charge drawn from the input source over the swing, at the middle point of the grid, for both edges under every side state; the largest is written.
 Area is the SIZE of the cell in the kit's LEF.
+
+## Findings and the function proof
+
+`make arcs` runs no ngspice and takes a few seconds.
+It writes a listing a cell to `build/arcs/` and compares our functions and arcs with the kit's shipped Liberty in `reports/findings_tt.md`, by truth table for functions and by the side states each timing group covers for arcs.
+It also writes our functions as a Liberty function-model library and our truth tables as Verilog, and `synth/prove_functions.tcl` proves each cell equal to its table in Yosys, floating condition included.
 
 ## Open items
 
