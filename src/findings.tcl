@@ -690,7 +690,9 @@ proc ::nisense::findings::commit {} {
         return "an unknown commit (git could not name it)"
     }
     set text "commit $hash"
-    if {![catch {exec git -C $root status --porcelain} status] && $status ne ""} {
+
+    # the reports themselves are left out, so that rewriting one is no change
+    if {![catch {exec git -C $root status --porcelain -- . :!reports} status] && $status ne ""} {
         append text " with uncommitted changes"
     }
     return $text
