@@ -1,6 +1,6 @@
 # Findings against the shipped Liberty
 
-This report was written by `make arcs` at commit a8c39f7 with uncommitted changes.
+This report was written by `make arcs` at commit 93e6dda.
 It sets the functions and arcs that nisense finds in the transistor netlists against those of the kit's shipped Liberty `sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` below `$PDK_ROOT`, for six cells.
 From the shipped file we read only pins, directions, `function`, `three_state` and the `related_pin`, `timing_type`, `timing_sense` and `when` of each timing group, and nothing read there reaches a Liberty we write.
 
