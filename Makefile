@@ -4,7 +4,7 @@ WORKERS ?= 2
 CORNER ?= tt
 NISENSE = bin/nisense
 
-.PHONY: all ci check test signoff signoff-ci sample arcs clean
+.PHONY: all ci check test signoff signoff-ci sample arcs bench clean
 
 all:
 	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
@@ -32,6 +32,10 @@ arcs:
 	$(NISENSE) arcs
 	$(NISENSE) findings --corner $(CORNER)
 	NISENSE_MODELS=build/arcs yosys -q -c synth/prove_functions.tcl
+
+# not a test: timings of one deck, run three ways
+bench:
+	$(NISENSE) bench
 
 clean:
 	rm -rf build

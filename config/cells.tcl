@@ -10,6 +10,10 @@ library {
 characterised {
     sky130_fd_sc_hd__a2111oi_1
     sky130_fd_sc_hd__mux2i_1
+    sky130_fd_sc_hd__fa_2
+    sky130_fd_sc_hd__xnor3_1
+    sky130_fd_sc_hd__o2bb2ai_4
+    sky130_fd_sc_hd__ebufn_8
 }
 ci {
     sky130_fd_sc_hd__a2111oi_1

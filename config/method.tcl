@@ -1,9 +1,18 @@
-# Deck and measurement settings.
-tstart_ns        0.05
-step_ceiling_ns  0.001
-settle_ns        0.5
-settle_ns_per_ff 0.2
-rail_tolerance   0.01
+# Deck, step control, convergence and measurement settings.
+tstart_ns             0.05
+probe_settle_ns       0.5
+probe_settle_ns_per_ff 0.2
+ceiling_divisor       40
+delay_span            5
+edge_span             10
+rerun_ceilings        20
+smallest_ceiling_ns   1e-7
+most_extensions       2
+fine_reltol           1e-4
+most_halvings         2
+converge_pct          0.5
+converge_ps           0.1
+rail_tolerance        0.01
 crossing_tolerance_ns 1e-6
-workers          2
-capacitance_point {3 3}
+workers               2
+capacitance_point     {3 3}

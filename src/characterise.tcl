@@ -22,10 +22,13 @@ proc ::nisense::characterise::prepare {cell corner kit header} {
     set roles [::nisense::netlist::classify $netlist $kit]
     set table [::nisense::logic::table $netlist $roles]
     set functions [::nisense::logic::functions $table]
-    set arcs [::nisense::arcs::find $table]
-    foreach arc $arcs {
-        if {[dict get $arc timing_type] ne "combinational"} {
-            return -code error "$cell has [dict get $arc timing_type] arcs, which are not characterised yet"
+    set arcs {}
+    set skipped {}
+    foreach arc [::nisense::arcs::find $table] {
+        if {[dict get $arc timing_type] eq "combinational"} {
+            lappend arcs $arc
+        } else {
+            lappend skipped $arc
         }
     }
     set grids {}
@@ -34,7 +37,7 @@ proc ::nisense::characterise::prepare {cell corner kit header} {
     }
     set area [::nisense::lef::area [dict get $kit lef] $cell]
     return [dict create cell $cell netlist $netlist roles $roles table $table \
-        functions $functions arcs $arcs grids $grids area $area]
+        functions $functions arcs $arcs skipped $skipped grids $grids area $area]
 }
 
 # Arcs that signoff/pending lists as left out of the written Liberty.
@@ -121,6 +124,8 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
     set failed {}
     set left_out {}
     set seconds {}
+    set transients {}
+    set cached 0
     set groups {}
     set charges {}
     foreach arc [dict get $data arcs] {
@@ -133,6 +138,7 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
             set tag [::nisense::deck::tag $arc $edge]
             set result [dict get $results $cell/$tag]
             dict set seconds $tag [dict get $result seconds]
+            incr cached [dict get $result cached]
             if {![dict get $result ok]} {
                 set problem "$edge deck: [dict get $result reason]"
                 break
@@ -144,6 +150,7 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
                 break
             }
             dict set tables $edge $measured
+            lappend transients {*}[concat {*}[dict get $measured transients]]
             set out_edge [dict get $levels out_edge]
             dict set tables cell_$out_edge [scale [dict get $measured delay] $time_scale]
             dict set tables ${out_edge}_transition [scale [dict get $measured transition] $time_scale]
@@ -221,7 +228,17 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
         }
         write_file $failure_file [join $lines \n]\n
     }
-    return [dict create failed $failed left_out $left_out seconds $seconds]
+    set not_built {}
+    foreach arc [dict get $data skipped] {
+        dict set not_built [arc_key $cell $arc $corner_name] \
+            "[dict get $arc timing_type] arcs have no bench yet"
+    }
+    set average 0
+    if {[llength $transients]} {
+        set average [expr {[::tcl::mathop::+ {*}$transients] / double([llength $transients])}]
+    }
+    return [dict create failed $failed left_out $left_out not_built $not_built \
+        seconds $seconds cached $cached transients_per_point $average]
 }
 
 proc ::nisense::characterise::scale {rows factor} {

@@ -44,24 +44,132 @@ proc ::nisense::deck::levels {header roles arc edge} {
     return $levels
 }
 
-# The measure block: each crossing relative to the input threshold, or "fail".
-proc ::nisense::deck::crossings {output levels} {
+# Crossings a deck measures: name, level and which crossing. Each first
+# crossing has a last one of the same level, so a second crossing shows.
+proc ::nisense::deck::crossing_list {levels} {
+    set list {}
+    foreach {name key} {out vout lo vlo hi vhi} {
+        lappend list $name [dict get $levels $key] 1 ${name}last [dict get $levels $key] last
+    }
+    return $list
+}
+
+# Names of the first crossings, which convergence compares.
+proc ::nisense::deck::compared {levels} {
+    set names {}
+    foreach {name level cross} [crossing_list $levels] {
+        if {$cross ne "last"} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Control-block text: measures and checks of one run, the values kept for
+# the convergence comparison, the comparison itself, and the printed fields.
+proc ::nisense::deck::blocks {input output levels method} {
+    set rail [expr {[dict get $levels out_edge] eq "rise" ? [dict get $levels high] : [dict get $levels low]}]
+    set tolerance [expr {[dict get $method rail_tolerance] * [dict get $levels swing]}]
+    set same [expr {[dict get $method crossing_tolerance_ns] * 1e-9}]
+    set list [crossing_list $levels]
+
+    # Measures and checks. An output that has not settled is not measured,
+    # so that no measure fails and prints an error the pool would count.
+    set lines [list \
+        "      let final = v($output)\[length(v($output)) - 1\]" \
+        "      let settled = 0" \
+        "      if abs(final - [num $rail]) <= [num $tolerance]" \
+        "        let settled = 1" \
+        "      end" \
+        "      let good = settled" \
+        "      let tin = -1" \
+        "      let qin = 0"]
+    foreach {name level cross} $list {
+        lappend lines "      let t$name = -1"
+    }
+    lappend lines "      if settled = 1" \
+        "        meas tran tin when v($input)=[num [dict get $levels vin]] cross=1"
+    foreach {name level cross} $list {
+        lappend lines "        meas tran t$name when v($output)=[num $level] cross=$cross"
+    }
+    lappend lines "        meas tran qin integ i(vin) from=0 to=\$&tstop" \
+        "      end" \
+        "      if tin <= 0" \
+        "        let good = 0" \
+        "      end"
+    foreach {name level cross} $list {
+        lappend lines "      if t$name <= 0" "        let good = 0" "      end"
+        if {$cross eq "last"} {
+            set first [string range $name 0 end-4]
+            lappend lines "      if abs(t$name - t$first) > [num $same]" "        let good = 0" "      end"
+        }
+    }
+    set measures [join $lines \n]
+
+    # values kept for the next comparison
+    set compared [compared $levels]
+    set lines {}
+    foreach name $compared {
+        lappend lines "            let keep$name = t$name - tin"
+    }
+    lappend lines "            let keeptransition = abs(thi - tlo)"
+    set keep [join $lines \n]
+
+    # the worst gap as a share of its allowance, and the gap itself
+    set allowance_share [expr {[dict get $method converge_pct] / 100.0}]
+    set allowance_floor [expr {[dict get $method converge_ps] * 1e-12}]
+    set lines [list "          let worst = 0" "          let spread = 0"]
+    foreach name [concat $compared transition] {
+        if {$name eq "transition"} {
+            lappend lines "          let now = abs(thi - tlo)"
+        } else {
+            lappend lines "          let now = t$name - tin"
+        }
+        lappend lines \
+            "          let gap = abs(now - keep$name)" \
+            "          let allowed = [num $allowance_share] * abs(keep$name)" \
+            "          if allowed < [num $allowance_floor]" \
+            "            let allowed = [num $allowance_floor]" \
+            "          end" \
+            "          if gap / allowed > worst" \
+            "            let worst = gap / allowed" \
+            "            let spread = gap" \
+            "          end"
+    }
+    set compare [join $lines \n]
+
+    # printed fields, each relative to the input crossing or the word fail
     set lines {}
     set fields {}
-    foreach {name level cross} [list \
-            out [dict get $levels vout] 1 outlast [dict get $levels vout] last \
-            lo [dict get $levels vlo] 1 lolast [dict get $levels vlo] last \
-            hi [dict get $levels vhi] 1 hilast [dict get $levels vhi] last] {
-        lappend lines "    let t$name = -1" \
-            "    meas tran t$name when v($output)=[num $level] cross=$cross" \
-            "    set ${name}text = fail" \
-            "    if t$name > 0 & tin > 0" \
-            "      let $name = t$name - tin" \
-            "      set ${name}text = \"\$&$name\"" \
+    foreach {name level cross} $list {
+        lappend lines "    set ${name}text = fail" \
+            "    if t$name > 0" \
+            "      if tin > 0" \
+            "        let $name = t$name - tin" \
+            "        set ${name}text = \"\$&$name\"" \
+            "      end" \
             "    end"
         lappend fields "$name=\$${name}text"
     }
-    return [list [join $lines \n] [join $fields]]
+    # vectors that outlive a run
+    set names {
+        row column slewnow loadnow edge2080 tramp faster ceiling lead tstop
+        transients phase halvings extensions converged spread finished
+        neighbourdelay neighbourtrans rerun worst now gap allowed good settled
+        tin qin final keeptransition
+    }
+    foreach {name level cross} $list {
+        lappend names t$name $name
+    }
+    foreach name $compared {
+        lappend names keep$name
+    }
+    set init {}
+    foreach name $names {
+        lappend init "let $name = 0"
+    }
+    return [dict create measures $measures keep $keep compare $compare \
+        texts [join $lines \n] fields [join $fields] init [join $init \n]]
 }
 
 # Deck text for ARC of NETLIST, input EDGE (rise or fall), over GRID
@@ -92,7 +200,7 @@ proc ::nisense::deck::arc {netlist roles arc edge header grid corner kit method}
     foreach load [dict get $grid index_2] {
         lappend loads [num [expr {$load * $load_scale}]]
     }
-    lassign [crossings $output $levels] block fields
+    set blocks [blocks $input $output $levels $method]
     if {$edge eq "rise"} {
         set from [dict get $levels low]
         set to [dict get $levels high]
@@ -101,6 +209,7 @@ proc ::nisense::deck::arc {netlist roles arc edge header grid corner kit method}
         set to [dict get $levels low]
     }
     set tstart [expr {[dict get $method tstart_ns] * 1e-9}]
+    set derate [dict get $header slew_derate_from_library]
 
     # ngspice takes a one-value vector for a scalar, which cannot be indexed
     set map [list \
@@ -124,14 +233,25 @@ proc ::nisense::deck::arc {netlist roles arc edge header grid corner kit method}
         @RAMP@ [num [dict get $levels ramp]] \
         @SLEWS@ [join $slews] \
         @LOADS@ [join $loads] \
-        @SETTLE@ [num [expr {[dict get $method settle_ns] * 1e-9}]] \
-        @SETTLE_PER_LOAD@ [num [expr {[dict get $method settle_ns_per_ff] * 1e-9 / 1e-15}]] \
-        @TMAX@ [num [expr {[dict get $method step_ceiling_ns] * 1e-9}]] \
-        @VIN@ [num [dict get $levels vin]] \
+        @DERATE@ [num $derate] \
+        @CEILING_DIVISOR@ [num [dict get $method ceiling_divisor]] \
+        @DELAY_SPAN@ [num [dict get $method delay_span]] \
+        @EDGE_SPAN@ [num [dict get $method edge_span]] \
+        @PROBE_SETTLE@ [num [expr {[dict get $method probe_settle_ns] * 1e-9}]] \
+        @PROBE_SETTLE_PER_LOAD@ [num [expr {[dict get $method probe_settle_ns_per_ff] * 1e-9 / 1e-15}]] \
+        @RERUN_CEILINGS@ [num [dict get $method rerun_ceilings]] \
+        @SMALLEST_CEILING@ [num [expr {[dict get $method smallest_ceiling_ns] * 1e-9}]] \
+        @MOST_EXTENSIONS@ [dict get $method most_extensions] \
+        @FINE_RELTOL@ [num [dict get $method fine_reltol]] \
+        @MOST_HALVINGS@ [dict get $method most_halvings] \
         @SLEW_PICK@ [expr {[llength $slews] > 1 ? {slews[row]} : {slews}}] \
         @LOAD_PICK@ [expr {[llength $loads] > 1 ? {loads[column]} : {loads}}] \
-        @CROSSINGS@ $block \
-        @FIELDS@ $fields]
+        @INIT@ [dict get $blocks init] \
+        @MEASURES@ [dict get $blocks measures] \
+        @KEEP@ [dict get $blocks keep] \
+        @COMPARE@ [dict get $blocks compare] \
+        @TEXTS@ [dict get $blocks texts] \
+        @FIELDS@ [dict get $blocks fields]]
     return [string map $map [template arc_sweep]]
 }
 

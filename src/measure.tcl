@@ -5,7 +5,9 @@
 
 namespace eval ::nisense::measure {
     namespace import ::nisense::util::*
-    variable fields {in out outlast lo lolast hi hilast qin final tmax}
+    variable fields {
+        in out outlast lo lolast hi hilast qin final tmax tstop transients converged spread
+    }
 }
 
 # Point lines of LOG as a dict {i j} -> field dict. Every point of an
@@ -93,6 +95,10 @@ proc ::nisense::measure::point {values levels derate tolerance same} {
     if {$miss > $tolerance * [dict get $levels swing]} {
         return -code error "the output ends [format %.4g $miss] V from its rail"
     }
+    if {[dict get $values converged] != 1} {
+        return -code error [format "the point did not converge: successive runs differ by %.3g ps after %s transients" \
+            [expr {[dict get $values spread] * 1e12}] [dict get $values transients]]
+    }
     set lo [dict get $values lo]
     set hi [dict get $values hi]
     set span [expr {$rising ? $hi - $lo : $lo - $hi}]
@@ -101,7 +107,8 @@ proc ::nisense::measure::point {values levels derate tolerance same} {
     }
     return [dict create delay [dict get $values out] \
         transition [expr {$span / $derate}] \
-        charge [expr {abs([dict get $values qin])}]]
+        charge [expr {abs([dict get $values qin])}] \
+        transients [dict get $values transients]]
 }
 
 # Tables of one arc deck: delay, transition and charge, each a list of rows
@@ -116,9 +123,9 @@ proc ::nisense::measure::arc {log rows columns levels header method {grid {}}} {
     set derate [dict get $header slew_derate_from_library]
     set tolerance [dict get $method rail_tolerance]
     set same [expr {[dict get $method crossing_tolerance_ns] * 1e-9}]
-    set tables [dict create delay {} transition {} charge {}]
+    set tables [dict create delay {} transition {} charge {} transients {}]
     for {set i 0} {$i < $rows} {incr i} {
-        set row [dict create delay {} transition {} charge {}]
+        set row [dict create delay {} transition {} charge {} transients {}]
         for {set j 0} {$j < $columns} {incr j} {
             set values [dict get $points [list $i $j]]
             if {[catch {point $values $levels $derate $tolerance $same} result]} {

@@ -1,12 +1,18 @@
-# Runs ngspice jobs, at most WORKERS at once, through Tcl's event loop. Each
-# job has its own run folder with its deck, a .spiceinit and the log. A job
-# passes only with exit status 0, the end marker and a line for every grid
-# point it was given; anything else fails it with the tail of its log.
+# Runs ngspice jobs, at most WORKERS at once, through Tcl's event loop, and
+# keeps every passed job's result in a cache. Each job has its own run folder
+# with its deck, a .spiceinit and the log. A job passes only with exit status
+# 0, the end marker, a line for every grid point and no line with Error;
+# anything else fails it with the tail of its log. The cache key hashes the
+# deck, the .spiceinit, every model file and the whole ngspice --version.
 
 namespace eval ::nisense::pool {
     namespace import ::nisense::util::*
     variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\n"
     variable simulator ngspice
+    variable cache_folder {}
+    variable models_folder {}
+    variable models_digest {}
+    variable version_text {}
 }
 
 proc ::nisense::pool::tail {text {count 8}} {
@@ -22,6 +28,9 @@ proc ::nisense::pool::judge {status log points} {
     if {![regexp -line {^nisense end\s*$} $log]} {
         return "the deck stopped before its end marker"
     }
+    if {[regexp -line {^.*Error.*$} $log line]} {
+        return "ngspice reported an error: [string trim $line]"
+    }
     set seen {}
     foreach {line row column} [regexp -all -line -inline {^nisense point (\S+) (\S+)} $log] {
         dict set seen [list $row $column] 1
@@ -32,6 +41,132 @@ proc ::nisense::pool::judge {status log points} {
     }
     return ""
 }
+
+# cache
+
+proc ::nisense::pool::sha256 {text} {
+    set digest [exec sha256sum << $text]
+    return [lindex $digest 0]
+}
+
+# One digest of every file under the kit's model folder, taken once a run.
+proc ::nisense::pool::models_digest {} {
+    variable models_digest
+    variable models_folder
+    if {$models_digest eq ""} {
+        set folder $models_folder
+        if {$folder eq ""} {
+            set folder [file dirname [dict get [::nisense::config::kit] models]]
+        }
+        set files [lsort [files_under $folder]]
+        if {![llength $files]} {
+            return -code error "no model files under $folder"
+        }
+        set models_digest [sha256 [exec sha256sum {*}$files]]
+    }
+    return $models_digest
+}
+
+proc ::nisense::pool::files_under {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $path]} {
+            lappend found {*}[files_under $path]
+        } else {
+            lappend found $path
+        }
+    }
+    return $found
+}
+
+# The whole output of the simulator's --version, whose first line is only a
+# banner of asterisks.
+proc ::nisense::pool::version_text {} {
+    variable version_text
+    variable simulator
+    if {$version_text eq ""} {
+        if {[catch {exec $simulator --version 2>@1} text]} {
+            return -code error "cannot ask $simulator for its version: $text"
+        }
+        set version_text $text
+    }
+    return $version_text
+}
+
+proc ::nisense::pool::cache_key {deck} {
+    variable spiceinit
+    return [sha256 [join [list $deck $spiceinit [models_digest] [version_text]] "\n\0\n"]]
+}
+
+proc ::nisense::pool::cache_path {key} {
+    variable cache_folder
+    set folder $cache_folder
+    if {$folder eq ""} {
+        set folder [file join $::nisense::root build cache]
+    }
+    return [file join $folder $key.meas]
+}
+
+# A cached result holds the key, then the point lines and the end marker.
+proc ::nisense::pool::cache_text {key log} {
+    set lines [list "nisense cache $key"]
+    foreach line [split $log \n] {
+        if {[string match "nisense point *" $line]} {
+            lappend lines $line
+        }
+    }
+    lappend lines "nisense end"
+    return [join $lines \n]\n
+}
+
+# The cached log of KEY, or "" when there is none. An entry that does not
+# parse is deleted, so the job runs again.
+proc ::nisense::pool::cached {key points} {
+    set path [cache_path $key]
+    if {![file exists $path]} {
+        return ""
+    }
+    set text [slurp $path]
+    set lines [split [string trimright $text \n] \n]
+    set ok [expr {[lindex $lines 0] eq "nisense cache $key" && [lindex $lines end] eq "nisense end"
+                  && [judge 0 $text $points] eq ""}]
+    if {$ok} {
+        foreach line [lrange $lines 1 end-1] {
+            if {![well_formed $line]} {
+                set ok 0
+                break
+            }
+        }
+    }
+    if {!$ok} {
+        file delete -force $path
+        return ""
+    }
+    return $text
+}
+
+# A point line whose indices are whole numbers and whose every other value
+# is a number or the word fail.
+proc ::nisense::pool::well_formed {line} {
+    set words [split $line " "]
+    if {[lrange $words 0 1] ne {nisense point} || [llength $words] < 7} {
+        return 0
+    }
+    lassign [lrange $words 2 5] row column slew load
+    if {![regexp {^\d+$} $row] || ![regexp {^\d+$} $column]
+            || ![is_number $slew] || ![is_number $load]} {
+        return 0
+    }
+    foreach word [lrange $words 6 end] {
+        if {![regexp {^[a-z]+=(.*)$} $word -> value]
+                || ($value ne "fail" && ![is_number $value])} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# running
 
 proc ::nisense::pool::start {id} {
     variable state
@@ -80,17 +215,33 @@ proc ::nisense::pool::collect {id channel} {
     set seconds [expr {([clock milliseconds] - $state(start,$id)) / 1000.0}]
     set reason [judge $status $log [dict get $job points]]
     if {$reason eq ""} {
-        dict set state(results) $id [dict create ok 1 log $log seconds $seconds]
+        set key [dict get $state(keys) $id]
+        write_file [cache_path $key] [cache_text $key $log]
+        finish $id [dict create ok 1 log $log seconds $seconds cached 0]
     } else {
-        dict set state(results) $id [dict create ok 0 log $log seconds $seconds \
+        finish $id [dict create ok 0 log $log seconds $seconds cached 0 \
             reason "$reason; log tail:\n[tail $log]"]
     }
     incr state(running) -1
-    incr state(done)
-    if {$state(progress)} {
-        puts stderr "nisense: $state(done) of $state(total) jobs done"
-    }
     next
+}
+
+proc ::nisense::pool::finish {id result} {
+    variable state
+    dict set state(results) $id $result
+    incr state(done)
+    incr state(points_done) [dict get $state(jobs) $id points]
+    if {[dict get $result cached]} {
+        incr state(hits)
+    }
+    if {![dict get $result ok]} {
+        incr state(failures)
+    }
+    if {$state(progress)} {
+        puts stderr [format "nisense: %d of %d jobs, %d of %d points, %d from the cache, %d failed" \
+            $state(done) $state(total) $state(points_done) $state(points_total) \
+            $state(hits) $state(failures)]
+    }
 }
 
 proc ::nisense::pool::next {} {
@@ -102,9 +253,8 @@ proc ::nisense::pool::next {} {
         # A job that cannot start fails alone. Left to the event loop, the
         # error would stop this loop and leave run waiting forever.
         if {[catch {start $id} message]} {
-            dict set state(results) $id [dict create ok 0 log "" seconds 0 \
+            finish $id [dict create ok 0 log "" seconds 0 cached 0 \
                 reason "the job could not start: $message"]
-            incr state(done)
         }
     }
     if {$state(running) == 0 && ![llength $state(queue)]} {
@@ -113,7 +263,7 @@ proc ::nisense::pool::next {} {
 }
 
 # Run JOBS, a dict id -> {folder deck points}, and return id -> {ok log
-# seconds reason}.
+# seconds cached reason}. A job whose result is in the cache does not run.
 proc ::nisense::pool::run {jobs {workers 2} {progress 0}} {
     variable state
     if {![string is integer -strict $workers] || $workers < 1} {
@@ -131,9 +281,25 @@ proc ::nisense::pool::run {jobs {workers 2} {progress 0}} {
     }
     set ::env(OMP_NUM_THREADS) 1
     array unset state
-    array set state [list jobs $jobs queue [dict keys $jobs] running 0 done 0 \
+    set points 0
+    dict for {id job} $jobs {
+        incr points [dict get $job points]
+    }
+    array set state [list jobs $jobs queue {} running 0 done 0 keys {} \
         total [dict size $jobs] workers $workers results {} finished 0 \
-        progress $progress]
+        progress $progress points_total $points points_done 0 hits 0 failures 0]
+
+    # cached results first
+    dict for {id job} $jobs {
+        set key [cache_key [dict get $job deck]]
+        dict set state(keys) $id $key
+        set log [cached $key [dict get $job points]]
+        if {$log ne ""} {
+            finish $id [dict create ok 1 log $log seconds 0 cached 1]
+        } else {
+            lappend state(queue) $id
+        }
+    }
     if {![dict size $jobs]} {
         return {}
     }

@@ -7,10 +7,14 @@ file copy -force [file join $::cases pool_stub.sh] $stub
 file attributes $stub -permissions 0755
 set nisense::pool::simulator $stub
 set runs [scratch pool-runs]
+set cache [scratch pool-cache]
+set nisense::pool::cache_folder $cache
 
 # Run JOBS under a watchdog, so that a pool that never finishes fails its test
 # instead of stopping the suite. Gives the pool's answer, or the word hung.
 proc guarded_run {jobs workers {seconds 60}} {
+    file delete -force $::cache
+    set ::nisense::pool::version_text ""
     set ::hung 0
     set watchdog [after [expr {$seconds * 1000}] {
         set ::hung 1
@@ -143,13 +147,13 @@ test pool-judge-8 {a deck with no point lines and no points to give passes} {
 } 0
 } {1 {}}
 
-test pool-missing-1 {a missing simulator fails the job without hanging} -setup {
+test pool-missing-1 {a missing simulator fails the run without hanging} -setup {
     set nisense::pool::simulator [file join $stub_folder no_such_simulator]
 } -body {
     verdict absent $good_deck 2
 } -cleanup {
     set nisense::pool::simulator $stub
-} -match glob -result {0 {ngspice exited with status 127*}}
+} -returnCodes error -match glob -result {cannot ask */no_such_simulator for its version*}
 
 test pool-env-1 {a job runs in its folder with .spiceinit and one thread} -setup {
     set ::env(OMP_NUM_THREADS) 4
@@ -271,5 +275,158 @@ test pool-folder-1 {a run folder outside the build tree is refused, not emptied}
     list [file exists [file join $::root tests all.tcl]] [dict get $results outside ok] \
         [string match "*is not inside*" [dict get $results outside reason]]
 } -result {1 0 1}
+
+# the cache
+
+# a job whose stub notes each time it really runs
+proc counted_deck {note} {
+    return "* pool test: a counted job
+*stub echo ran >> $note
+*stub echo \"nisense point 0 0 1E-11 5E-16 in=1E-10\"
+*stub echo \"nisense end\"
+"
+}
+
+proc runs_noted {note} {
+    if {![file exists $note]} {
+        return 0
+    }
+    return [llength [split [string trim [nisense::util::slurp $note]] \n]]
+}
+
+test pool-error-1 {a log line with Error fails the job} -body {
+    verdict error {* pool test: an error among good lines
+*stub echo "nisense point 0 0 1E-11 5E-16 in=1E-10"
+*stub echo "Error: measure  tout  when(WHEN) : out of interval"
+*stub echo "nisense end"
+} 1
+} -match glob -result {0 {ngspice reported an error: Error: measure*}}
+
+test pool-cache-1 {a second run of the same job comes from the cache} {
+    set note [file join $runs cache-1.note]
+    file delete -force $note
+    set jobs [dict create counted [job counted [counted_deck $note] 1]]
+    set first [guarded_run $jobs 1]
+    set second [nisense::pool::run $jobs 1]
+    list [dict get $first counted cached] [dict get $second counted cached] \
+        [dict get $second counted ok] [runs_noted $note] \
+        [regexp -all {nisense point} [dict get $second counted log]]
+} {0 1 1 1 1}
+
+test pool-cache-2 {the key follows the deck, the .spiceinit, the models and the version} -setup {
+    set models [scratch pool-models]
+    nisense::util::write_file [file join $models a.spice] "* one\n"
+    nisense::util::write_file [file join $models sub b.spice] "* two\n"
+    set nisense::pool::models_folder $models
+    set nisense::pool::models_digest ""
+    set nisense::pool::version_text ""
+    set saved_init $nisense::pool::spiceinit
+} -body {
+    set deck "* a deck\n"
+    set keys [list [nisense::pool::cache_key $deck]]
+    lappend keys [nisense::pool::cache_key "* another deck\n"]
+
+    set nisense::pool::spiceinit "$saved_init* one more line\n"
+    lappend keys [nisense::pool::cache_key $deck]
+    set nisense::pool::spiceinit $saved_init
+
+    nisense::util::write_file [file join $models sub b.spice] "* two, changed\n"
+    set nisense::pool::models_digest ""
+    lappend keys [nisense::pool::cache_key $deck]
+
+    set ::env(STUB_VERSION) 2
+    set nisense::pool::version_text ""
+    lappend keys [nisense::pool::cache_key $deck]
+    unset ::env(STUB_VERSION)
+
+    list [llength $keys] [llength [lsort -unique $keys]]
+} -cleanup {
+    set nisense::pool::spiceinit $saved_init
+    set nisense::pool::models_folder ""
+    set nisense::pool::models_digest ""
+    set nisense::pool::version_text ""
+    unset -nocomplain ::env(STUB_VERSION)
+} -result {5 5}
+
+test pool-cache-3 {a version that differs only below the banner line changes the key} -body {
+    set nisense::pool::version_text ""
+    set first [nisense::pool::version_text]
+    set ::env(STUB_VERSION) 3
+    set nisense::pool::version_text ""
+    set second [nisense::pool::version_text]
+    list [expr {[lindex [split $first \n] 0] eq [lindex [split $second \n] 0]}] \
+        [expr {[nisense::pool::sha256 $first] ne [nisense::pool::sha256 $second]}]
+} -cleanup {
+    unset -nocomplain ::env(STUB_VERSION)
+    set nisense::pool::version_text ""
+} -result {1 1}
+
+# a cached entry damaged in a way, then the job asked for again
+proc damaged_rerun {name damage} {
+    set note [file join $::runs $name.note]
+    file delete -force $note
+    set jobs [dict create $name [job $name [counted_deck $note] 1]]
+    guarded_run $jobs 1
+    set key [nisense::pool::cache_key [counted_deck $note]]
+    set path [nisense::pool::cache_path $key]
+    nisense::util::write_file $path [{*}$damage [nisense::util::slurp $path]]
+    set again [nisense::pool::run $jobs 1]
+    return [list [dict get $again $name cached] [dict get $again $name ok] [runs_noted $note] \
+        [string match "nisense cache $key\n*nisense end\n" [nisense::util::slurp $path]]]
+}
+
+proc truncated {text} {
+    return [string range $text 0 end-12]
+}
+
+proc garbled {text} {
+    return [string map {"in=1E-10" "in=1E-1O"} $text]
+}
+
+proc other_key {text} {
+    return [regsub {^nisense cache \S+} $text "nisense cache 0123"]
+}
+
+test pool-cache-4 {a truncated entry runs again and is written anew} {
+    damaged_rerun truncated truncated
+} {0 1 2 1}
+
+test pool-cache-5 {a garbled entry runs again and is written anew} {
+    damaged_rerun garbled garbled
+} {0 1 2 1}
+
+test pool-cache-6 {an entry under another key runs again} {
+    damaged_rerun other other_key
+} {0 1 2 1}
+
+test pool-cache-7 {a failed job leaves nothing in the cache} {
+    set deck {* pool test: a failing job
+*stub echo "nisense point 0 0 1E-11 5E-16 in=1E-10"
+*stub exit 3
+}
+    guarded_run [dict create failing [job failing $deck 1]] 1
+    file exists [nisense::pool::cache_path [nisense::pool::cache_key $deck]]
+} 0
+
+test pool-cache-8 {a stub ngspice on PATH with another version gives another key} -setup {
+    set saved_path $::env(PATH)
+    set saved_simulator $nisense::pool::simulator
+    set nisense::pool::simulator ngspice
+    set nisense::pool::version_text ""
+} -body {
+    set deck "* a deck\n"
+    set real [nisense::pool::cache_key $deck]
+    set bin [scratch pool-path]
+    file copy -force $::stub [file join $bin ngspice]
+    file attributes [file join $bin ngspice] -permissions 0755
+    set ::env(PATH) $bin:$saved_path
+    set nisense::pool::version_text ""
+    set stubbed [nisense::pool::cache_key $deck]
+    list [string match "*pool_stub*" [nisense::pool::version_text]] [expr {$real ne $stubbed}]
+} -cleanup {
+    set ::env(PATH) $saved_path
+    set nisense::pool::simulator $saved_simulator
+    set nisense::pool::version_text ""
+} -result {1 1}
 
 cleanupTests

@@ -1,0 +1,105 @@
+# How far one Liberty's timing tables lie from another's for the same cell,
+# point by point, as used to size a planted fault before signoff relies on it.
+
+namespace eval ::nisense::shift {
+    namespace import ::nisense::util::*
+}
+
+proc ::nisense::shift::numbers {text} {
+    set values {}
+    foreach part [split $text ,] {
+        set part [string trim $part]
+        if {![is_number $part]} {
+            return -code error "not a number in a table: $part"
+        }
+        lappend values $part
+    }
+    return $values
+}
+
+# Timing tables of CELL in the Liberty file at PATH, keyed by
+# {output related_pin timing_type when table}, each {index_1 index_2 rows}.
+proc ::nisense::shift::tables {path cell} {
+    set group [::nisense::libread::cell $path $cell]
+    set tables {}
+    foreach pin [::nisense::libread::all [::nisense::libread::children $group] group pin] {
+        set output [lindex $pin 2 0]
+        foreach timing [::nisense::libread::all [::nisense::libread::children $pin] group timing] {
+            set body [::nisense::libread::children $timing]
+            set related [::nisense::libread::attribute $body related_pin]
+            set type [::nisense::libread::attribute $body timing_type combinational]
+            set when [::nisense::libread::attribute $body when {}]
+            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                foreach table [::nisense::libread::all $body group $name] {
+                    set parts [::nisense::libread::children $table]
+                    set entry {}
+                    foreach axis {index_1 index_2} {
+                        set found [::nisense::libread::all $parts complex $axis]
+                        dict set entry $axis [numbers [lindex $found 0 2 0]]
+                    }
+                    set rows {}
+                    foreach row [lindex [::nisense::libread::all $parts complex values] 0 2] {
+                        lappend rows [numbers $row]
+                    }
+                    dict set entry rows $rows
+                    dict set tables [list $output $related $type $when $name] $entry
+                }
+            }
+        }
+    }
+    return $tables
+}
+
+# Every point of every table the two files share: key, row, column, the
+# clean and the shifted value, and the shift in percent and in the file's
+# time unit. Tables on different grids, or in one file only, are an error.
+proc ::nisense::shift::compare {clean shifted cell} {
+    set before [tables $clean $cell]
+    set after [tables $shifted $cell]
+    if {[lsort [dict keys $before]] ne [lsort [dict keys $after]]} {
+        return -code error "$cell: the two files hold different timing tables"
+    }
+    set points {}
+    dict for {key entry} $before {
+        set other [dict get $after $key]
+        foreach axis {index_1 index_2} {
+            if {[dict get $entry $axis] ne [dict get $other $axis]} {
+                return -code error "$cell [join $key /]: the two tables have different $axis"
+            }
+        }
+        set i 0
+        foreach row [dict get $entry rows] row_after [dict get $other rows] {
+            set j 0
+            foreach value $row value_after $row_after {
+                set difference [expr {$value_after - $value}]
+                set percent [expr {$value != 0 ? 100.0 * $difference / abs($value) : 0.0}]
+                lappend points [list $key $i $j $value $value_after $percent $difference]
+                incr j
+            }
+            incr i
+        }
+    }
+    return $points
+}
+
+# Smallest shift of each table, as {key percent difference row column
+# margin}, smallest margin first. The margin is the shift over the larger of
+# PERCENT of the clean value and ABSOLUTE (time unit), the bound within which
+# signoff takes a table to agree with ngspice, so past 1 it is caught.
+proc ::nisense::shift::smallest {points percent absolute} {
+    set best {}
+    foreach point $points {
+        lassign $point key i j value after shift difference
+        set bound [expr {max($percent / 100.0 * abs($value), $absolute)}]
+        set margin [expr {abs($difference) / $bound}]
+        if {![dict exists $best $key] || $margin < [lindex [dict get $best $key] 0]} {
+            dict set best $key [list $margin $shift $difference $i $j]
+        }
+    }
+    set rows {}
+    dict for {key entry} $best {
+        lassign $entry margin shift difference i j
+        lappend rows [list $key $shift $difference $i $j $margin]
+    }
+    return [lsort -real -index 5 $rows]
+}
