@@ -4,7 +4,7 @@ WORKERS ?= 2
 CORNER ?= tt
 NISENSE = bin/nisense
 
-.PHONY: all ci check test signoff signoff-ci sample arcs clean
+.PHONY: all ci check test signoff signoff-ci sample arcs fits ranking clean
 
 all:
 	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
@@ -32,6 +32,13 @@ arcs:
 	$(NISENSE) arcs
 	$(NISENSE) findings --corner $(CORNER)
 	NISENSE_MODELS=build/arcs yosys -q -c synth/prove_functions.tcl
+
+# device fits and the side-state ranking, confirmed in ngspice
+fits:
+	echo 'lappend auto_path src; package require nisense; nisense::devicefit::report $(CORNER)' | tclsh
+
+ranking:
+	echo 'lappend auto_path src; package require nisense; nisense::rank::write_report [nisense::config::cells library] $(CORNER) reports/ranking_$(CORNER).md' | tclsh
 
 clean:
 	rm -rf build

@@ -30,23 +30,40 @@ proc ::nisense::squarelaw::device {params} {
                 return -code error "missing parameter $key (or k)"
             }
         }
-        foreach key {w l} {
-            if {[dict get $device $key] <= 0} {
-                return -code error "$key must be positive, not [dict get $device $key]"
-            }
-        }
-        dict set device k [expr {[dict get $device kp] * [dict get $device w] / [dict get $device l]}]
     }
-    foreach key {k vt0 gamma phi lambda} {
-        if {![string is double -strict [dict get $device $key]]} {
+    foreach key {k kp w l vt0 gamma phi lambda} {
+        if {[dict exists $device $key] && ![string is double -strict [dict get $device $key]]} {
             return -code error "$key is not a number: [dict get $device $key]"
         }
+    }
+    foreach key {w l} {
+        if {[dict exists $device $key] && [dict get $device $key] <= 0} {
+            return -code error "$key must be positive, not [dict get $device $key]"
+        }
+    }
+    if {![dict exists $device k]} {
+        dict set device k [expr {[dict get $device kp] * [dict get $device w] / [dict get $device l]}]
     }
     if {[dict get $device k] <= 0} {
         return -code error "k must be positive, not [dict get $device k]"
     }
     if {[dict get $device phi] <= 0} {
         return -code error "phi must be positive, not [dict get $device phi]"
+    }
+    foreach key {gamma lambda} {
+        if {[dict get $device $key] < 0} {
+            return -code error "$key must not be negative, not [dict get $device $key]"
+        }
+    }
+
+    # Refuse a threshold of the other sign. ngspice reads it as a depletion
+    # device, while threshold below takes only its magnitude.
+    set vt0 [dict get $device vt0]
+    if {[dict get $device type] eq "nmos" && $vt0 < 0} {
+        return -code error "vt0 of an nmos device must not be negative, not $vt0"
+    }
+    if {[dict get $device type] eq "pmos" && $vt0 > 0} {
+        return -code error "vt0 of a pmos device must not be positive, not $vt0"
     }
     return $device
 }
@@ -95,8 +112,15 @@ proc ::nisense::squarelaw::forward {device vgs vds vbs} {
 
 # Drain current (into the drain), gm, gds, gmb and region at terminal
 # voltages VGS, VDS and VBS, for either polarity and either sign of VDS.
+# When swapped is 1 the conductances are those of the swapped device, taken
+# against VGD, VSD and VBD as SPICE keeps them, and not against VGS and VDS.
 proc ::nisense::squarelaw::evaluate {params vgs vds vbs} {
     set device [device $params]
+    foreach name {vgs vds vbs} {
+        if {![string is double -strict [set $name]]} {
+            return -code error "$name is not a number: [set $name]"
+        }
+    }
     set sign [expr {[dict get $device type] eq "pmos" ? -1.0 : 1.0}]
 
     # n-channel view of the voltages
@@ -126,8 +150,18 @@ proc ::nisense::squarelaw::drain_current {params vgs vds vbs} {
 # Switching threshold of an inverter with lambda = 0: kn and vtn of the
 # n-channel device, kp and the magnitude of the p-channel threshold, supply vdd.
 proc ::nisense::squarelaw::switching_threshold {kn vtn kp vtp vdd} {
+    foreach name {kn vtn kp vtp vdd} {
+        if {![string is double -strict [set $name]]} {
+            return -code error "$name is not a number: [set $name]"
+        }
+    }
     if {$kn <= 0 || $kp <= 0} {
         return -code error "kn and kp must be positive"
+    }
+
+    # both devices are saturated at V_M only if the supply exceeds both thresholds
+    if {$vtn < 0 || $vdd <= $vtn + abs($vtp)} {
+        return -code error "the switching threshold needs vtn not below 0 and vdd above vtn + |vtp| (vtn $vtn, vtp $vtp, vdd $vdd)"
     }
     set r [expr {sqrt($kp / $kn)}]
     return [expr {($vtn + $r * ($vdd - abs($vtp))) / (1.0 + $r)}]

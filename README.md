@@ -14,6 +14,8 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
 | `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
+| `make fits` | fits KP, VTO and LAMBDA of the kit's two devices to ngspice DC sweeps, into `reports/device_fits_tt.md` |
+| `make ranking` | ranks the side states of every arc by the square-law strength of the driving network and checks the order in ngspice, into `reports/ranking_tt.md` |
 | `make sample` | copies the CI library to `liberty/sample_tt.lib`, naming the commit |
 | `bin/nisense characterise --scope S --corner C --workers N CELL...` | the characterisation step alone |
 | `bin/nisense findings --corner C` | the findings report alone |
@@ -49,6 +51,14 @@ Area is the SIZE of the cell in the kit's LEF.
 `make arcs` runs no ngspice and takes a few seconds.
 It writes a listing a cell to `build/arcs/` and compares our functions and arcs with the kit's shipped Liberty in `reports/findings_tt.md`, by truth table for functions and by the side states each timing group covers for arcs.
 It also writes our functions as a Liberty function-model library and our truth tables as Verilog, and `synth/prove_functions.tcl` proves each cell equal to its table in Yosys, floating condition included.
+
+## Square-law model and side-state ranking
+
+`squarelaw.tcl` holds the Shichman-Hodges (level 1) model as the reference "Shichman-Hodges model" gives it, and `make check` recomputes the reference's worked values and runs a level 1 inverter in ngspice (`decks/level1_inverter.sp`), whose tpHL and V_M must lie within 2% of the formulas.
+`devicefit.tcl` fits KP, VTO and LAMBDA of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` to ngspice sweeps of one device.
+`rank.tcl` reduces the network that drives each arc's output edge under each side state to one effective transconductance by nodal analysis, predicts the delay with the discharge-time formula, and ranks the states of each arc.
+Every ranking is then checked against ngspice delays at the middle grid point.
+The agreement rate is reported and gates nothing.
 
 ## Open items
 
