@@ -4,7 +4,7 @@ WORKERS ?= 2
 CORNER ?= tt
 NISENSE = bin/nisense
 
-.PHONY: all ci check test signoff signoff-ci sample arcs fits ranking bench clean
+.PHONY: all ci check test signoff signoff-ci sample arcs fits ranking bench fault-shift clean
 
 all:
 	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
@@ -39,6 +39,19 @@ fits:
 
 ranking:
 	echo 'lappend auto_path src; package require nisense; nisense::rank::write_report [nisense::config::cells library] $(CORNER) reports/ranking_$(CORNER).md' | tclsh
+
+# the length fault planted in a copy of the tree, characterised, and set
+# against the clean full library
+FAULT_COPY = build/fault-length
+fault-shift:
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/length_doubled.patch
+	cd $(FAULT_COPY) && bin/nisense characterise --scope fault --workers $(WORKERS) sky130_fd_sc_hd__a2111oi_1
+	$(NISENSE) faultshift --clean build/full/lib/tt/cells/sky130_fd_sc_hd__a2111oi_1.lib \
+	  --faulty $(FAULT_COPY)/build/fault/lib/tt/cells/sky130_fd_sc_hd__a2111oi_1.lib \
+	  --cell sky130_fd_sc_hd__a2111oi_1 --edge rise --output reports/faults_tt.md \
+	  --command "make fault-shift" --title "Planted fault: doubled length in the PMOS stack of a2111oi_1"
 
 # not a test: timings of one deck, run three ways
 bench:

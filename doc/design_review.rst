@@ -30,7 +30,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The time budget of CI did not close: a rerun rule that always fired, one stop time for a whole deck, and playback and fault rebuilds left out.
      - high
      - Set the step ceiling and stop time of each point from its neighbour, rerun only when that guess was wrong, and budget every part. Time real decks before fixing the sample.
-     - The README's timing table comes from a real CI run. Each point's stop time already follows its own slew and load. The neighbour-guided ceiling and the count of transients a point are not built yet (``brief:step-control``, ``brief:convergence``).
+     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1, ``tests/convergence.test`` runs the deck's own convergence rule, and the README's timing table comes from a real CI run.
    * - 4
      - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
      - medium
@@ -40,7 +40,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - A cache key built from the first line of ``ngspice --version`` never changes, and the ``.spiceinit`` text was left out of it.
      - medium
      - Hash the whole version output, the ``.spiceinit`` text, the deck and the model digest.
-     - Not built yet (``brief:pool-cache``).
+     - ``nisense::pool::cache_key`` hashes all four. ``tests/pool.test`` changes each part in turn, and puts a stub ``ngspice`` on PATH whose banner line is the same but whose version differs.
    * - 6
      - ``ngspice -b`` with analyses only inside ``.control`` and no ``quit`` exits with status 1, which a pool would read as a failed job.
      - low

@@ -107,11 +107,12 @@ proc ::nisense::pool::cache_path {key} {
     return [file join $folder $key.meas]
 }
 
-# A cached result holds the key, then the point lines and the end marker.
+# A cached result holds the key, then the deck's result lines (those that
+# start with "nisense") and the end marker.
 proc ::nisense::pool::cache_text {key log} {
     set lines [list "nisense cache $key"]
     foreach line [split $log \n] {
-        if {[string match "nisense point *" $line]} {
+        if {[string match "nisense *" $line] && $line ne "nisense end"} {
             lappend lines $line
         }
     }
@@ -145,21 +146,27 @@ proc ::nisense::pool::cached {key points} {
     return $text
 }
 
-# A point line whose indices are whole numbers and whose every other value
-# is a number or the word fail.
+# A result line: a point line whose indices are whole numbers, or another
+# line of a name and values, where every value is a number, the word fail or
+# key=value with such a value.
 proc ::nisense::pool::well_formed {line} {
     set words [split $line " "]
-    if {[lrange $words 0 1] ne {nisense point} || [llength $words] < 7} {
+    if {[lindex $words 0] ne "nisense" || [llength $words] < 3} {
         return 0
     }
-    lassign [lrange $words 2 5] row column slew load
-    if {![regexp {^\d+$} $row] || ![regexp {^\d+$} $column]
-            || ![is_number $slew] || ![is_number $load]} {
+    set values [lrange $words 2 end]
+    if {[lindex $words 1] eq "point"} {
+        lassign $values row column
+        if {![regexp {^\d+$} $row] || ![regexp {^\d+$} $column] || [llength $values] < 3} {
+            return 0
+        }
+        set values [lrange $values 2 end]
+    } elseif {![regexp {^[a-z_]+$} [lindex $words 1]]} {
         return 0
     }
-    foreach word [lrange $words 6 end] {
-        if {![regexp {^[a-z]+=(.*)$} $word -> value]
-                || ($value ne "fail" && ![is_number $value])} {
+    foreach word $values {
+        regexp {^[a-z]+=(.*)$} $word -> word
+        if {$word ne "fail" && ![is_number $word]} {
             return 0
         }
     }

@@ -103,3 +103,43 @@ proc ::nisense::shift::smallest {points percent absolute} {
     }
     return [lsort -real -index 5 $rows]
 }
+
+# Markdown report of a planted fault's shifts on CELL, smallest first, for
+# the tables of OUTPUT_EDGE (rise or fall) that the fault is meant to move.
+proc ::nisense::shift::report {clean shifted cell edge percent absolute command title} {
+    set points [compare $clean $shifted $cell]
+    set rows [smallest $points $percent $absolute]
+    set lines [list "# $title" "" \
+        "This report was written by `$command` at [::nisense::findings::commit]." \
+        "It compares every table of $cell in the clean library with the same table characterised with the fault planted, point by point over the grid." \
+        "A point is caught when its shift is larger than ${percent}% of the clean value or $absolute ns, whichever is larger, which is the bound of signoff's arcs check." \
+        "" "| table | smallest shift | at slew, load (index) | margin over the bound |" "|---|---|---|---|"]
+    set caught 0
+    set moved 0
+    foreach row $rows {
+        lassign $row key shift difference i j margin
+        lassign $key output related type when table
+        if {![string match *$edge* $table]} {
+            continue
+        }
+        incr moved
+        if {$margin > 1} {
+            incr caught
+        }
+        set name "$related-$output[expr {$when ne "" ? "@$when" : ""}] $table"
+        lappend lines [format "| %s | %+.1f%% (%+.2f ps) | %d, %d | %.2f |" \
+            $name $shift [expr {$difference * 1000.0}] $i $j $margin]
+    }
+    lappend lines "" "Of $moved tables of the ${edge}ing output, $caught move past the bound at every point of the grid."
+    set others {}
+    foreach row $rows {
+        lassign $row key shift difference i j margin
+        if {![string match *$edge* [lindex $key end]] && $margin > 1} {
+            lappend others [lindex $key 1]-[lindex $key 0]@[lindex $key 3]/[lindex $key end]
+        }
+    }
+    if {[llength $others]} {
+        lappend lines "Tables of the other edge that also move past it everywhere: [join $others {, }]."
+    }
+    return [join $lines \n]\n
+}

@@ -128,9 +128,13 @@ test level1-run-5 {V_M of the inverter with kp = 4 kn within 2% of the formula} 
     list [within $measured [dict get $expected vm_skewed] 0.02] [format %.3f [dict get $expected vm_skewed]]
 } {1 3.000}
 
-test level1-run-6 {a measurement that cannot cross in ngspice fails the reading} {
-    set broken [level1_run broken [deck_variant {when v(out)=2.5 fall=1} {when v(out)=6 fall=1}]]
-    list [catch {level1_results $broken} message] $message
+test level1-run-6 {a measurement that cannot cross in ngspice fails the run on its error line} {
+    list [catch {level1_run broken [deck_variant {when v(out)=2.5 fall=1} {when v(out)=6 fall=1}]} message] \
+        [string match {the level 1 run failed: ngspice reported an error: Error: measure*} $message]
+} {1 1}
+
+test level1-run-6b {a result line with no value fails the reading} {
+    list [catch {level1_results "nisense tphl \nnisense end\n"} message] $message
 } {1 {garbled measurement: nisense tphl }}
 
 test level1-run-7 {an oxide thickness on the n-channel model shows as capacitance} {
@@ -146,9 +150,11 @@ test level1-run-9 {a simulator that is not there fails the run} {
     set saved $nisense::pool::simulator
     set nisense::pool::simulator nisense-no-such-simulator
     try {
-        list [catch {level1_run missing $deck_text} message] [string match {the level 1 run failed: ngspice exited with status 127*} $message]
+        set nisense::pool::version_text ""
+        list [catch {level1_run missing $deck_text} message] [string match {cannot ask nisense-no-such-simulator for its version*} $message]
     } finally {
         set nisense::pool::simulator $saved
+        set nisense::pool::version_text ""
     }
 } {1 1}
 

@@ -76,42 +76,42 @@ test measure-sweep-1 {a real 2x2 log with a derate of 0.5} {
     set tables [nisense::measure::arc $sweep 2 2 $falling $half $method]
     concat \
         [table_differences delay [dict get $tables delay] \
-            {{1.3337e-11 2.49135e-11} {3.22796e-11 5.83981e-11}}] \
+            {{1.33371e-11 2.49213e-11} {3.22808e-11 5.83987e-11}}] \
         [table_differences transition [dict get $tables transition] \
-            {{1.544002e-11 4.4506e-11} {4.88462e-11 8.09978e-11}}] \
+            {{1.539108e-11 4.4492e-11} {4.88318e-11 8.09806e-11}}] \
         [table_differences charge [dict get $tables charge] \
-            {{3.70268e-15 3.70185e-15} {3.70163e-15 3.70161e-15}}]
+            {{3.70155e-15 3.70141e-15} {3.70158e-15 3.70157e-15}}]
 } {}
 
 test measure-sweep-2 {the same log with a derate of 1 halves every transition} {
     set tables [nisense::measure::arc $sweep 2 2 $falling $whole $method]
     table_differences transition [dict get $tables transition] \
-        {{7.72001e-12 2.2253e-11} {2.44231e-11 4.04989e-11}}
+        {{7.69554e-12 2.2246e-11} {2.44159e-11 4.04903e-11}}
 } {}
 
 test measure-point-1 {a falling output: delay, 20-80 time over the derate, charge} {
-    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling]] \
+    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling]] \
         {1.3337e-11 1.544002e-11 3.70268e-15}
 } match
 
 test measure-point-2 {a rising output: delay, 20-80 time over the derate, charge} {
-    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=1.79999 tmax=1e-12} $rising]] \
+    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=1.79999 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $rising]] \
         {2.1e-11 4.2e-11 3.1e-15}
 } match
 
 test measure-point-3 {a falling output read as rising fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=1.8 tmax=1e-12} $rising
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=1.8 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $rising
 } -returnCodes error -match glob -result {*slew thresholds in the wrong order*}
 
 test measure-point-4 {a rising output read as falling fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=0 tmax=1e-12} $falling
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling
 } -returnCodes error -match glob -result {*slew thresholds in the wrong order*}
 
 test measure-order-1 {lines out of order land in their own row and column} {
-    set log "nisense point 1 1 2E-10 4E-15 in=1E-10 out=4E-11 outlast=4E-11 lo=5E-11 lolast=5E-11 hi=3E-11 hilast=3E-11 qin=-4E-15 final=0 tmax=1e-12
-nisense point 0 1 1E-11 4E-15 in=1E-10 out=2E-11 outlast=2E-11 lo=3E-11 lolast=3E-11 hi=1E-11 hilast=1E-11 qin=-2E-15 final=0 tmax=1e-12
-nisense point 1 0 2E-10 5E-16 in=1E-10 out=3E-11 outlast=3E-11 lo=4.5E-11 lolast=4.5E-11 hi=1.5E-11 hilast=1.5E-11 qin=-3E-15 final=0 tmax=1e-12
-nisense point 0 0 1E-11 5E-16 in=1E-10 out=1E-11 outlast=1E-11 lo=1.2E-11 lolast=1.2E-11 hi=0.8E-11 hilast=0.8E-11 qin=-1E-15 final=0 tmax=1e-12
+    set log "nisense point 1 1 2E-10 4E-15 in=1E-10 out=4E-11 outlast=4E-11 lo=5E-11 lolast=5E-11 hi=3E-11 hilast=3E-11 qin=-4E-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
+nisense point 0 1 1E-11 4E-15 in=1E-10 out=2E-11 outlast=2E-11 lo=3E-11 lolast=3E-11 hi=1E-11 hilast=1E-11 qin=-2E-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
+nisense point 1 0 2E-10 5E-16 in=1E-10 out=3E-11 outlast=3E-11 lo=4.5E-11 lolast=4.5E-11 hi=1.5E-11 hilast=1.5E-11 qin=-3E-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
+nisense point 0 0 1E-11 5E-16 in=1E-10 out=1E-11 outlast=1E-11 lo=1.2E-11 lolast=1.2E-11 hi=0.8E-11 hilast=0.8E-11 qin=-1E-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
 nisense end"
     set tables [nisense::measure::arc $log 2 2 $falling $whole $method]
     concat \
@@ -121,17 +121,17 @@ nisense end"
 } {}
 
 test measure-order-2 {a bad point is named by its row and column} -body {
-    set log "nisense point 0 0 1E-11 5E-16 in=1E-10 out=1E-11 outlast=1E-11 lo=1.2E-11 lolast=1.2E-11 hi=0.8E-11 hilast=0.8E-11 qin=-1E-15 final=0 tmax=1e-12
-nisense point 0 1 1E-11 4E-15 in=1E-10 out=2E-11 outlast=2E-11 lo=3E-11 lolast=3E-11 hi=1E-11 hilast=1E-11 qin=-2E-15 final=0 tmax=1e-12
-nisense point 1 0 2E-10 5E-16 in=1E-10 out=fail outlast=3E-11 lo=4.5E-11 lolast=4.5E-11 hi=1.5E-11 hilast=1.5E-11 qin=-3E-15 final=0 tmax=1e-12
-nisense point 1 1 2E-10 4E-15 in=1E-10 out=4E-11 outlast=4E-11 lo=5E-11 lolast=5E-11 hi=3E-11 hilast=3E-11 qin=-4E-15 final=0 tmax=1e-12"
+    set log "nisense point 0 0 1E-11 5E-16 in=1E-10 out=1E-11 outlast=1E-11 lo=1.2E-11 lolast=1.2E-11 hi=0.8E-11 hilast=0.8E-11 qin=-1E-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
+nisense point 0 1 1E-11 4E-15 in=1E-10 out=2E-11 outlast=2E-11 lo=3E-11 lolast=3E-11 hi=1E-11 hilast=1E-11 qin=-2E-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
+nisense point 1 0 2E-10 5E-16 in=1E-10 out=fail outlast=3E-11 lo=4.5E-11 lolast=4.5E-11 hi=1.5E-11 hilast=1.5E-11 qin=-3E-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
+nisense point 1 1 2E-10 4E-15 in=1E-10 out=4E-11 outlast=4E-11 lo=5E-11 lolast=5E-11 hi=3E-11 hilast=3E-11 qin=-4E-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0"
     nisense::measure::arc $log 2 2 $falling $whole $method
 } -returnCodes error -match glob -result {point 1 0 (slew 2E-10 s, load 5E-16 F): failed measure of out}
 
 # point lines that must not be read
 
 test measure-lines-1 {a missing point line fails} {
-    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} 1 2
+    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} 1 2
 } {no line for point 0 1}
 
 test measure-lines-2 {the real log less one line fails} {
@@ -145,34 +145,34 @@ test measure-lines-2 {the real log less one line fails} {
 } {no line for point 1 0}
 
 test measure-lines-3 {a point line twice fails} -body {
-    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12
-nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12
-nisense point 0 1 1E-11 4E-15 in=5.83333E-11 out=2.49135E-11 outlast=2.49135E-11 lo=3.69521E-11 lolast=3.69521E-11 hi=1.46991E-11 hilast=1.46991E-11 qin=-3.70185E-15 final=4.66458E-09 tmax=1e-12} 1 2
+    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
+nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
+nisense point 0 1 1E-11 4E-15 in=5.83333E-11 out=2.49135E-11 outlast=2.49135E-11 lo=3.69521E-11 lolast=3.69521E-11 hi=1.46991E-11 hilast=1.46991E-11 qin=-3.70185E-15 final=4.66458E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} 1 2
 } -match glob -result {line 2: point 0 0 appears twice}
 
 test measure-lines-4 {garbled numbers fail} {
     list \
-        [points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-1l outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} 1 1] \
-        [points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76.253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} 1 1] \
-        [points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final= tmax=1e-12} 1 1] \
-        [points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=nan final=2.43719E-09 tmax=1e-12} 1 1] \
-        [points_error {nisense point 0 0 1E-11s 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} 1 1]
-} {{line 1: out is not a number: 1.3337E-1l} {line 1: lo is not a number: 1.76.253E-11} {line 1: final is not a number: } {line 1: qin is not a number: nan} {line 1: garbled slew or load: nisense point 0 0 1E-11s 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12}}
+        [points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-1l outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} 1 1] \
+        [points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76.253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} 1 1] \
+        [points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final= tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} 1 1] \
+        [points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=nan final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} 1 1] \
+        [points_error {nisense point 0 0 1E-11s 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} 1 1]
+} {{line 1: out is not a number: 1.3337E-1l} {line 1: lo is not a number: 1.76.253E-11} {line 1: final is not a number: } {line 1: qin is not a number: nan} {line 1: garbled slew or load: nisense point 0 0 1E-11s 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}}
 
 test measure-lines-5 {an unknown field fails} {
-    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 mid=1.1E-11} 1 1
+    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0 mid=1.1E-11} 1 1
 } {line 1: unknown field mid}
 
 test measure-lines-6 {a word without a value fails} {
-    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final 2.43719E-09 tmax=1e-12} 1 1
+    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final 2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} 1 1
 } {line 1: garbled field final}
 
 test measure-lines-7 {a missing field fails} {
-    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 final=2.43719E-09 tmax=1e-12} 1 1
+    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} 1 1
 } {line 1: point 0 0 has no qin}
 
 test measure-lines-8 {a field given twice in one line fails} {
-    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 out=2.5E-11} 1 1
+    points_error {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0 out=2.5E-11} 1 1
 } {line 1: field out appears twice}
 
 test measure-lines-9 {a line cut after its indices fails} {
@@ -182,7 +182,7 @@ test measure-lines-9 {a line cut after its indices fails} {
 test measure-grid-1 {indices just outside a 2x2 grid fail} {
     set outcomes {}
     foreach indices {{2 0} {0 2} {-1 0} {0 -1}} {
-        lappend outcomes [string match "*out of the grid*" [points_error "nisense point $indices 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12" 2 2]]
+        lappend outcomes [string match "*out of the grid*" [points_error "nisense point $indices 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0" 2 2]]
     }
     set outcomes
 } {1 1 1 1}
@@ -194,8 +194,8 @@ test measure-grid-2 {the corner point of a 2x2 grid is inside it} {
 test measure-grid-3 {indices that are not plain decimal fail, next to a good line} {
     set outcomes {}
     foreach index {00 0x0 +0 -0 0.0 {}} {
-        lappend outcomes [points_error "nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12
-nisense point $index 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12" 1 1]
+        lappend outcomes [points_error "nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0
+nisense point $index 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0" 1 1]
     }
     set failed 0
     foreach outcome $outcomes {
@@ -211,15 +211,15 @@ nisense point $index 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E
 test measure-fail-1 {a fail in any measure fails the point} {
     set outcomes {}
     foreach line {
-        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=fail outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12}
-        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=fail lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12}
-        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=fail lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12}
-        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=fail hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12}
-        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=fail hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12}
-        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=fail qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12}
-        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=fail final=2.43719E-09 tmax=1e-12}
-        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=fail tmax=1e-12}
-        {nisense point 0 0 1E-11 5E-16 in=fail out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12}
+        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=fail outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
+        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=fail lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
+        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=fail lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
+        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=fail hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
+        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=fail hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
+        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=fail qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
+        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=fail final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
+        {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=fail tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
+        {nisense point 0 0 1E-11 5E-16 in=fail out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
     } {
         catch {one_point $line $falling} message
         lappend outcomes [regsub {^point 0 0 \([^)]*\): } $message ""]
@@ -228,83 +228,83 @@ test measure-fail-1 {a fail in any measure fails the point} {
 } {{failed measure of out} {failed measure of outlast} {failed measure of lo} {failed measure of lolast} {failed measure of hi} {failed measure of hilast} {failed measure of qin} {failed measure of final} {failed measure of in}}
 
 test measure-fail-2 {an input that never crossed its threshold fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=-1 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling
+    one_point {nisense point 0 0 1E-11 5E-16 in=-1 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling
 } -returnCodes error -match glob -result {*the input never crossed its threshold}
 
 # The crossing tolerance is 1e-6 ns, so last crossings 2e-15 s after the
 # first fail and 5e-16 s after pass.
 
 test measure-cross-1 {a second crossing of the output threshold fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=4.1E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=4.1E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling
 } -returnCodes error -match glob -result {*crosses its out threshold more than once}
 
 test measure-cross-2 {a last output crossing just past the tolerance fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3339E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3339E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling
 } -returnCodes error -match glob -result {*crosses its out threshold more than once}
 
 test measure-cross-3 {a last output crossing within the tolerance passes} {
-    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.33375E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling]] \
+    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.33375E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling]] \
         {1.3337e-11 1.544002e-11 3.70268e-15}
 } match
 
 test measure-cross-4 {a second crossing of the lower slew threshold fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76273E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76273E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling
 } -returnCodes error -match glob -result {*crosses its lo threshold more than once}
 
 test measure-cross-5 {a last lower crossing within the tolerance passes} {
-    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76258E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling]] \
+    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76258E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling]] \
         {1.3337e-11 1.544002e-11 3.70268e-15}
 } match
 
 test measure-cross-6 {a second crossing of the upper slew threshold fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90729E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90729E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling
 } -returnCodes error -match glob -result {*crosses its hi threshold more than once}
 
 test measure-cross-7 {a last upper crossing within the tolerance passes} {
-    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90579E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling]] \
+    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90579E-12 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling]] \
         {1.3337e-11 1.544002e-11 3.70268e-15}
 } match
 
 # The rail tolerance is 1% of the 1.8 V swing, 18 mV.
 
 test measure-rail-1 {a falling output 18.1 mV above ground fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=0.0181 tmax=1e-12} $falling
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=0.0181 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling
 } -returnCodes error -match glob -result {*the output ends 0.0181 V from its rail}
 
 test measure-rail-2 {a falling output 17.9 mV above ground passes} {
-    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=0.0179 tmax=1e-12} $falling]] \
+    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=0.0179 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling]] \
         {1.3337e-11 1.544002e-11 3.70268e-15}
 } match
 
 test measure-rail-3 {a falling output 18.1 mV below ground fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=-0.0181 tmax=1e-12} $falling
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=-0.0181 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling
 } -returnCodes error -match glob -result {*the output ends 0.0181 V from its rail}
 
 test measure-rail-4 {a rising output 18.1 mV below the supply fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=1.7819 tmax=1e-12} $rising
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=1.7819 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $rising
 } -returnCodes error -match glob -result {*the output ends 0.0181 V from its rail}
 
 test measure-rail-5 {a rising output 17.9 mV below the supply passes} {
-    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=1.7821 tmax=1e-12} $rising]] \
+    match [first_point [one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=1.7821 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $rising]] \
         {2.1e-11 4.2e-11 3.1e-15}
 } match
 
 test measure-rail-6 {a rising output 18.1 mV above the supply fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=1.8181 tmax=1e-12} $rising
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=1.8181 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $rising
 } -returnCodes error -match glob -result {*the output ends 0.0181 V from its rail}
 
 # slew crossings out of order
 
 test measure-slew-1 {a falling output that crosses 20% before 80% fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=9.90529E-12 lolast=9.90529E-12 hi=1.76253E-11 hilast=1.76253E-11 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12} $falling
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=9.90529E-12 lolast=9.90529E-12 hi=1.76253E-11 hilast=1.76253E-11 qin=-3.70268E-15 final=2.43719E-09 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $falling
 } -returnCodes error -match glob -result {*slew thresholds in the wrong order}
 
 test measure-slew-2 {a rising output that crosses 80% before 20% fails} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=3.3E-11 lolast=3.3E-11 hi=1.2E-11 hilast=1.2E-11 qin=3.1E-15 final=1.8 tmax=1e-12} $rising
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=3.3E-11 lolast=3.3E-11 hi=1.2E-11 hilast=1.2E-11 qin=3.1E-15 final=1.8 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $rising
 } -returnCodes error -match glob -result {*slew thresholds in the wrong order}
 
 test measure-slew-3 {slew crossings at one instant fail} -body {
-    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=2.1E-11 lolast=2.1E-11 hi=2.1E-11 hilast=2.1E-11 qin=3.1E-15 final=1.8 tmax=1e-12} $rising
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=2.1E-11 lolast=2.1E-11 hi=2.1E-11 hilast=2.1E-11 qin=3.1E-15 final=1.8 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0} $rising
 } -returnCodes error -match glob -result {*slew thresholds in the wrong order}
 
 # the printed slew and load against the grid
@@ -325,5 +325,19 @@ test measure-grid-3 {slews and loads swapped between the axes fail} -body {
     set grid {index_1 {0.0005 0.00394575} index_2 {0.01 0.122474}}
     nisense::measure::arc $sweep 2 2 $falling $scaled $method $grid
 } -returnCodes error -match glob -result {point * ran slew *, the grid gives *}
+
+# convergence as the deck reports it
+
+test measure-converged-1 {a point whose runs never agreed fails with its spread} -body {
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=0 tmax=1e-12 tstop=1e-9 transients=5 converged=0 spread=2.5E-13} $falling
+} -returnCodes error -match glob -result {*did not converge: successive runs differ by 0.25 ps after 5 transients*}
+
+test measure-converged-2 {a line without the convergence fields fails} -body {
+    one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=1.8 tmax=1e-12} $falling
+} -returnCodes error -match glob -result {*has no tstop*}
+
+test measure-transients-1 {the transient count of every point comes back with its tables} {
+    dict get [nisense::measure::arc $sweep 2 2 $falling $whole $method] transients
+} {{2 2} {3 2}}
 
 cleanupTests

@@ -9,13 +9,15 @@ The kit's Liberty is read for its header and its index points only, never for a 
 
 | command | what it does |
 |---|---|
-| `make` | characterises every characterised cell into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
+| `make` | characterises every cell of the library into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
 | `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` |
 | `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
 | `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
 | `make fits` | fits KP, VTO and LAMBDA of the kit's two devices to ngspice DC sweeps, into `reports/device_fits_tt.md` |
 | `make ranking` | ranks the side states of every arc by the square-law strength of the driving network and checks the order in ngspice, into `reports/ranking_tt.md` |
+| `make bench` | times one deck three ways (not a test): our sweep, one ngspice process a point, and ngspice's own transient time |
+| `make fault-shift` | plants the length fault in a copy of the tree, characterises a2111oi_1 there and writes `reports/faults_tt.md` |
 | `make sample` | copies the CI library to `liberty/sample_tt.lib`, naming the commit |
 | `bin/nisense characterise --scope S --corner C --workers N CELL...` | the characterisation step alone |
 | `bin/nisense findings --corner C` | the findings report alone |
@@ -37,12 +39,28 @@ nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, 
 3. `arcs.tcl` finds every arc by Boolean difference. Each side state under which an input changes an output becomes its own timing group with a `when`. Where an input floats the output, its driving edge gives a three_state_enable arc and the other edge a three_state_disable arc.
 4. `header.tcl` reads the corner's header (units, thresholds, slew derate, operating conditions, `voltage_map`, `default_max_transition`) and the kit's index points for the cell.
 5. `deck.tcl` writes one deck an arc, side state and input edge from `decks/arc_sweep.sp`. The deck sweeps the whole grid in one ngspice session with `alterparam` and `reset`, and prints one line a point.
-6. `pool.tcl` runs the decks, at most two at once. A job passes only with exit status 0, the end marker and a line for every grid point.
-7. `measure.tcl` turns each line into a delay and a transition. A failed measure, a second crossing of a threshold or an output that ends more than 1% of the supply from its rail fails the arc, which is then left out of the Liberty.
+6. `pool.tcl` runs the decks, at most two at once, and keeps each passed result in `build/cache/`. A job passes only with exit status 0, the end marker, a line for every grid point and no line with `Error`.
+7. `measure.tcl` turns each line into a delay and a transition. A failed measure, a second crossing of a threshold, an output that ends more than 1% of the supply from its rail, or a point that did not converge fails the arc, which is then left out of the Liberty.
 8. `liberty.tcl` writes one file a cell, and `nisense liberty` joins them under the corner's header.
 
 The input ramp is linear, and its 20% to 80% time is the index slew times `slew_derate_from_library`.
-The time step has a fixed ceiling of 1 ps, and each point's stop time grows with its slew and load.
+
+## Step control and convergence
+
+The grid is swept row by row in order of load, and each point takes its time-step ceiling and stop time from the point before it on the same row.
+The ceiling is a fortieth of the faster of the input's 20% to 80% time and the neighbour's output transition, and the stop time covers the ramp, five times the neighbour's delay and ten times its transition.
+The first point of a row is a probe with a ceiling from the input alone and a stop time that grows with the load.
+A point runs again only when its own output edge turns out faster than twenty ceilings, and its stop time doubles (twice at most) when the output has not settled by then.
+Every point then runs a second time with half the ceiling and `reltol=1e-4`, and it has converged when delay, transition and every crossing the deck measures agree within 0.5% or 0.1 ps.
+Otherwise the ceiling is halved again, two more times at most, and a point that still has not converged fails its arc with its spread.
+All of this happens inside the deck's control block, so a whole grid stays in one ngspice session, and the deck reports the transients each point took.
+
+## Cache
+
+The cache key is the SHA-256 of the deck text, the `.spiceinit` text, the digest of every file under the kit's `libs.tech/combined`, and the whole output of `ngspice --version`.
+A passed job's result lines go to `build/cache/KEY.meas` through a temporary file and a rename.
+An entry that does not parse is deleted and its job runs again, so a second `make` with nothing changed runs no ngspice.
+A progress line on the terminal counts jobs, points, cache hits and failures.
 Input capacitance is the charge drawn from the input source over the swing, at the middle point of the grid, for both edges under every side state; the largest is written.
 Area is the SIZE of the cell in the kit's LEF.
 
