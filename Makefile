@@ -4,7 +4,7 @@ WORKERS ?= 2
 CORNER ?= tt
 NISENSE = bin/nisense
 
-.PHONY: all ci check test signoff signoff-ci sample arcs fits ranking bench fault-shift clean
+.PHONY: all ci rebuild check test signoff signoff-ci sample arcs fits ranking bench fault-shift clean
 
 all:
 	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
@@ -13,6 +13,11 @@ all:
 ci:
 	$(NISENSE) characterise --scope ci --corner $(CORNER) --workers $(WORKERS)
 	$(NISENSE) liberty --scope ci --corner $(CORNER)
+
+# every library already built, built again (the planted faults use this)
+rebuild:
+	if [ -d build/ci/lib ]; then $(MAKE) ci; fi
+	if [ -d build/full/lib ]; then $(MAKE) all; fi
 
 check test:
 	tclsh tests/all.tcl
@@ -45,13 +50,15 @@ ranking:
 FAULT_COPY = build/fault-length
 fault-shift:
 	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
-	git ls-files | tar -cf - -T - | tar -xf - -C $(FAULT_COPY)
+	git archive HEAD | tar -xf - -C $(FAULT_COPY)
 	cd $(FAULT_COPY) && patch -p1 < tests/faults/length_doubled.patch
 	cd $(FAULT_COPY) && bin/nisense characterise --scope fault --workers $(WORKERS) sky130_fd_sc_hd__a2111oi_1
-	$(NISENSE) faultshift --clean build/full/lib/tt/cells/sky130_fd_sc_hd__a2111oi_1.lib \
-	  --faulty $(FAULT_COPY)/build/fault/lib/tt/cells/sky130_fd_sc_hd__a2111oi_1.lib \
+	cd $(FAULT_COPY) && bin/nisense liberty --scope fault
+	$(NISENSE) faultshift --clean build/full/lib/tt/nisense__tt_025C_1v80.lib \
+	  --faulty $(FAULT_COPY)/build/fault/lib/tt/nisense__tt_025C_1v80.lib \
 	  --cell sky130_fd_sc_hd__a2111oi_1 --edge rise --output reports/faults_tt.md \
-	  --command "make fault-shift" --title "Planted fault: doubled length in the PMOS stack of a2111oi_1"
+	  --command "make fault-shift" --title "Planted fault: doubled length in the PMOS stack of a2111oi_1" \
+	  --signoff build/signoff/nisense-ci/faults/length_doubled/run.log
 
 # not a test: timings of one deck, run three ways
 bench:

@@ -69,6 +69,9 @@ proc ::nisense::arcs::label {arc} {
     if {[dict get $arc when] ne ""} {
         append text @[dict get $arc when]
     }
+    if {[dict get $arc timing_type] ne "combinational"} {
+        append text ~[dict get $arc timing_type]
+    }
     return $text
 }
 

@@ -192,6 +192,20 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
             pwell  { dict set pg_pins $port pwell }
             input {
                 set pin [dict create name $port direction input]
+
+                # a pin whose every arc is one without a bench yet has no
+                # deck to draw its charge from, so it goes without
+                set benched 0
+                foreach arc [dict get $data arcs] {
+                    if {[dict get $arc input] eq $port} {
+                        set benched 1
+                    }
+                }
+                if {!$benched} {
+                    dict set pin no_capacitance "every arc from $port is of a type with no bench yet"
+                    lappend pins $pin
+                    continue
+                }
                 foreach edge {rise fall} {
                     if {![dict exists $charges $port,$edge]} {
                         return -code error "$cell: no capacitance for $port ($edge), every arc from it failed: $failed"

@@ -106,7 +106,7 @@ proc ::nisense::shift::smallest {points percent absolute} {
 
 # Markdown report of a planted fault's shifts on CELL, smallest first, for
 # the tables of OUTPUT_EDGE (rise or fall) that the fault is meant to move.
-proc ::nisense::shift::report {clean shifted cell edge percent absolute command title} {
+proc ::nisense::shift::report {clean shifted cell edge percent absolute command title {signoff_log {}}} {
     set points [compare $clean $shifted $cell]
     set rows [smallest $points $percent $absolute]
     set lines [list "# $title" "" \
@@ -130,7 +130,8 @@ proc ::nisense::shift::report {clean shifted cell edge percent absolute command 
         lappend lines [format "| %s | %+.1f%% (%+.2f ps) | %d, %d | %.2f |" \
             $name $shift [expr {$difference * 1000.0}] $i $j $margin]
     }
-    lappend lines "" "Of $moved tables of the ${edge}ing output, $caught move past the bound at every point of the grid."
+    set word [dict get {rise rising fall falling} $edge]
+    lappend lines "" "Of $moved tables of the $word output, $caught move past the bound at every point of the grid."
     set others {}
     foreach row $rows {
         lassign $row key shift difference i j margin
@@ -140,6 +141,24 @@ proc ::nisense::shift::report {clean shifted cell edge percent absolute command 
     }
     if {[llength $others]} {
         lappend lines "Tables of the other edge that also move past it everywhere: [join $others {, }]."
+    }
+
+    # the items that signoff's own fault run failed
+    lappend lines "" "## Points signoff used" ""
+    if {$signoff_log eq "" || ![file exists $signoff_log]} {
+        lappend lines "No log of signoff's fault run was given, so the points it checked are not listed here."
+    } else {
+        set failed {}
+        foreach line [split [slurp $signoff_log] \n] {
+            if {[regexp {^\s*fail (\S+): (.*)$} $line -> item text]} {
+                lappend failed "- `$item`: $text"
+            }
+        }
+        lappend lines "In the run of signoff's faults check whose log is `$signoff_log`, these items of the arcs check passed on the clean library and failed with the fault planted:" ""
+        if {![llength $failed]} {
+            lappend failed "- none"
+        }
+        lappend lines {*}$failed
     }
     return [join $lines \n]\n
 }

@@ -45,4 +45,18 @@ test shift-missing-1 {a file without the cell fails} -body {
     nisense::shift::compare $clean [file join $::cases hot_1v40.lib] small_inv
 } -returnCodes error -match glob -result {*no cell small_inv*}
 
+test shift-report-1 {the report lists the tables smallest first and the items signoff failed} {
+    set text [nisense::shift::report $clean $faulty small_inv rise 5 0.002 "shift.test" "Shift case" \
+        [file join $::cases shift_signoff.txt]]
+    list [regexp -line {^\| A-Y cell_rise \| \+4\.9% \(\+14\.70 ps\) \| 1, 0 \| 0\.98 \|$} $text] \
+        [regexp {Of 1 tables of the rising output, 0 move past the bound} $text] \
+        [regexp -line {^- `small_inv/tt/delay/A-Y/rise`: the table gives 112 ps} $text] \
+        [string match "*cell_fall*" [lindex [split $text \n] 8]]
+} {1 1 1 0}
+
+test shift-report-2 {without a signoff log the report says the points are not listed} {
+    string match "*points it checked are not listed*" \
+        [nisense::shift::report $clean $faulty small_inv rise 5 0.002 "shift.test" "Shift case"]
+} 1
+
 cleanupTests
