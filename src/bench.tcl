@@ -9,7 +9,7 @@ namespace eval ::nisense::bench {
 
 # The deck with ngspice's transient time printed after every transient.
 proc ::nisense::bench::timed {deck} {
-    return [regsub -all -line {^(\s*)(tran .*)$} $deck "\\1\\2\\n\\1rusage trantime"]
+    return [regsub -all -line {^(\s*)(tran .*)$} $deck "\\1\\2\n\\1rusage trantime"]
 }
 
 proc ::nisense::bench::transient_seconds {log} {
@@ -84,6 +84,9 @@ proc ::nisense::bench::run {cell label edge corner_name} {
         set ::nisense::pool::cache_folder $saved
     }
     set points [expr {$rows * $columns}]
+    if {[dict get $sweep floor] <= 0} {
+        return -code error "the sweep reported no transient analysis time"
+    }
     return [dict create cell $cell arc $label edge $edge points $points \
         sweep $sweep single $single \
         speedup [expr {[dict get $single wall] / [dict get $sweep wall]}] \

@@ -78,6 +78,21 @@ It also writes our functions as a Liberty function-model library and our truth t
 Every ranking is then checked against ngspice delays at the middle grid point.
 The agreement rate is reported and gates nothing.
 
+## Benchmark
+
+`make bench` runs one deck (a2111oi_1, arc `D1-Y@!A1&A2&!B1&!C1`, input falling, 49 points) three ways in one run, with no cache.
+It is a timing, not a test.
+The figures below come from one run on this machine at commit 9db6557 with nothing else running.
+
+| way | wall time | ngspice transient analysis time | transients a point |
+|---|---|---|---|
+| our sweep, one ngspice session for the grid | 20.2 s | 15.8 s | 2.06 |
+| one ngspice process a grid point | 145.7 s | 11.3 s | 2.22 |
+
+One process a point takes 7.2 times the wall time of our sweep, because every process loads the models again.
+Our sweep takes 1.28 times the sum of its own transient analysis times, which is the floor for this deck.
+Over the full library `make` averaged 2.08 to 2.10 transients a point, cell by cell.
+
 ## Open items
 
 `signoff/pending` lists every part of the plan that is not built yet, every cell not characterised yet and every arc left out of the library with its measured error.
