@@ -82,7 +82,7 @@ The agreement rate is reported and gates nothing.
 
 `make bench` runs one deck (a2111oi_1, arc `D1-Y@!A1&A2&!B1&!C1`, input falling, 49 points) three ways in one run, with no cache.
 It is a timing, not a test.
-The figures below come from one run on this machine at commit 9db6557 with nothing else running.
+The figures below come from one run on this machine, with the code that commit bc22bd8 holds and nothing else running.
 
 | way | wall time | ngspice transient analysis time | transients a point |
 |---|---|---|---|
