@@ -65,6 +65,15 @@ The agreement rate is reported and gates nothing.
 `signoff/pending` lists every part of the plan that is not built yet, every cell not characterised yet and every arc left out of the library with its measured error.
 CI prints it on every run, and nothing is released while it holds a row.
 
+## Results
+
+| figure | value | run that made it |
+|---|---|---|
+| median error of our tables against the kit's (plain netlists, bound 25%) | 15.6% | signoff in the CI run below |
+| level 1 inverter in ngspice against the formulas | tpHL 322.15 ps against 322.11 ps, V_M 2.5 V against 2.5 V | `tests/level1.test` in `make check` |
+| side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit aa6b1bf, `reports/ranking_tt.md` |
+| device fits (KP, VTO, LAMBDA) | nfet_01v8 57.7 µA/V², 0.406 V, 0.172/V; pfet_01v8_hvt 21.6 µA/V², -0.670 V, 0.300/V | `make fits` at commit aa6b1bf, `reports/device_fits_tt.md` |
+
 ## Measured times
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 400ed4c with an empty HOME, on this machine (two workers, one thread an ngspice run, fixed 1 ps step ceiling).
