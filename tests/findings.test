@@ -298,7 +298,7 @@ test findings-arcs-11 {a flipped three_state_enable sense is named} {
 test findings-arcs-12 {an enable group written as disable leaves our enable groups alone and a wrong sense} {
     set path [variant swapped.lib $ebufn "timing_type : \"three_state_enable\";" "timing_type : \"three_state_disable\";"]
     lrange [messages ebufn_8 $path] 0 2
-} {{Our group `TE_B-Z@!A` (three_state_enable, negative_unate) has no counterpart in the kit.} {Our group `TE_B-Z@A` (three_state_enable, negative_unate) has no counterpart in the kit.} {The sense of `TE_B-Z` (three_state_disable) at `!A` and `A` is positive_unate for us and negative_unate and positive_unate in the kit.}}
+} {{Our group `TE_B-Z@!A~three_state_enable` (three_state_enable, negative_unate) has no counterpart in the kit.} {Our group `TE_B-Z@A~three_state_enable` (three_state_enable, negative_unate) has no counterpart in the kit.} {The sense of `TE_B-Z` (three_state_disable) at `!A` and `A` is positive_unate for us and negative_unate and positive_unate in the kit.}}
 
 test findings-arcs-13 {a timing_sense left out matches either sense} {
     set path [variant no_sense.lib $a2111oi $a1_group \

@@ -319,7 +319,7 @@ test rank-predict-4 {a disable arc has no network to rank} -body {
     }
     nisense::rank::predict [dict get $ebufn netlist] [dict get $ebufn roles] \
         [dict get $ebufn stages] $arc [dict get $arc input_edge] $fits 1.8 10e-15
-} -returnCodes error -result {TE_B-Z@!A is three_state_disable, which ends with no network driving the output}
+} -returnCodes error -result {TE_B-Z@!A~three_state_disable is three_state_disable, which ends with no network driving the output}
 
 test rank-predict-5 {a threshold of half the supply fails in the discharge time} -body {
     set arc [arc_of $a2111oi B1 {A1 0 A2 0 C1 0 D1 0}]
