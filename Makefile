@@ -14,8 +14,11 @@ ci:
 	$(NISENSE) characterise --scope ci --corner $(CORNER) --workers $(WORKERS)
 	$(NISENSE) liberty --scope ci --corner $(CORNER)
 
-# every library already built, built again (the planted faults use this)
+# every library already built, built again (the planted faults use this);
+# with none built there is nothing to rebuild, which is an error
 rebuild:
+	if [ ! -d build/ci/lib ] && [ ! -d build/full/lib ]; then \
+	  echo "make rebuild: no library under build/ci/lib or build/full/lib to rebuild" >&2; exit 1; fi
 	if [ -d build/ci/lib ]; then $(MAKE) ci; fi
 	if [ -d build/full/lib ]; then $(MAKE) all; fi
 
@@ -45,20 +48,28 @@ fits:
 ranking:
 	echo 'lappend auto_path src; package require nisense; nisense::rank::write_report [nisense::config::cells library] $(CORNER) reports/ranking_$(CORNER).md' | tclsh
 
-# the length fault planted in a copy of the tree, characterised, and set
-# against the clean full library
+# the length fault planted in one archive copy of HEAD and not in another,
+# both characterised alike and set against each other. The clean copy's decks
+# are the main tree's, so it shares build/cache through a relative link,
+# which still points at the right cache when the tree is copied.
 FAULT_COPY = build/fault-length
+FAULT_CLEAN = build/fault-clean
 fault-shift:
-	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	rm -rf $(FAULT_COPY) $(FAULT_CLEAN)
+	mkdir -p build/cache $(FAULT_COPY) $(FAULT_CLEAN)/build
 	git archive HEAD | tar -xf - -C $(FAULT_COPY)
+	git archive HEAD | tar -xf - -C $(FAULT_CLEAN)
+	ln -s $$(realpath --relative-to=$(FAULT_CLEAN)/build build/cache) $(FAULT_CLEAN)/build/cache
 	cd $(FAULT_COPY) && patch -p1 < tests/faults/length_doubled.patch
-	cd $(FAULT_COPY) && bin/nisense characterise --scope fault --workers $(WORKERS) sky130_fd_sc_hd__a2111oi_1
-	cd $(FAULT_COPY) && bin/nisense liberty --scope fault
-	$(NISENSE) faultshift --clean build/full/lib/tt/nisense__tt_025C_1v80.lib \
+	for copy in $(FAULT_CLEAN) $(FAULT_COPY); do \
+	  (cd $$copy && bin/nisense characterise --scope fault --workers $(WORKERS) sky130_fd_sc_hd__a2111oi_1 \
+	    && bin/nisense liberty --scope fault) || exit 1; done
+	$(NISENSE) faultshift --clean $(FAULT_CLEAN)/build/fault/lib/tt/nisense__tt_025C_1v80.lib \
 	  --faulty $(FAULT_COPY)/build/fault/lib/tt/nisense__tt_025C_1v80.lib \
 	  --cell sky130_fd_sc_hd__a2111oi_1 --edge rise --output reports/faults_tt.md \
 	  --command "make fault-shift" --title "Planted fault: doubled length in the PMOS stack of a2111oi_1" \
-	  --signoff build/signoff/nisense-ci/faults/length_doubled/run.log
+	  --clean-report build/signoff/nisense-ci/report.json \
+	  --fault-report build/signoff/nisense-ci/faults/length_doubled/run/report.json
 
 # not a test: timings of one deck, run three ways
 bench:

@@ -65,9 +65,9 @@ Where the covering part is not built yet, the table says so and names its row in
      - The disable measurement of finding 1 ignores anything before the input threshold, yet the delay it must report is negative at slow inputs. A probe run of the bench (``tests/cases/probe_disable_ebufn_8.sp``, plain ebufn_8 at tt, A=1) found the pull-up current at 10% 32 ps before the input's 50% crossing at a 651 ps slew and 108 ps before it at 1.5 ns, with no later crossing, so the rule would fail those points or catch something else.
      - high
      - Search from the start of the input ramp, take the last fall of the current through 10%, and keep the sign. Place the second-method point at a slew where the delay is negative.
-     - Not built yet. The rule stands in the ``brief:three-state`` row.
+     - Not built yet. The rule stands in the ``brief:three-state`` row, and ``tests/disable_probe.test`` runs the probe in ``make check`` and holds the sign of the delay at each of the four slews.
    * - 11
      - A CI sample of three of the six cells leaves three ``nisense-ci`` rows open for good, which blocks every release, and the mapping check in CI cannot place fa_2 from a library without it. Characterising the other three cells in CI would break the 60 minute budget.
      - medium
      - Commit the generated NLDM files of the cells outside the sample, with their generator, and merge them into the CI library, so signoff and the mapping see all six cells.
-     - Not built yet (``brief:ci-sample``). CI now characterises a2111oi_1 and mux2i_1 and keeps four rows open.
+     - Not built yet (``brief:ci-sample`` and ``brief:committed-nldm``). CI now characterises a2111oi_1 and mux2i_1 and keeps four rows open.

@@ -12,12 +12,44 @@ proc ::nisense::bench::timed {deck} {
     return [regsub -all -line {^(\s*)(tran .*)$} $deck "\\1\\2\n\\1rusage trantime"]
 }
 
-proc ::nisense::bench::transient_seconds {log} {
-    set total 0.0
-    foreach {line seconds} [regexp -all -line -inline {^Transient analysis time = (\S+)} $log] {
-        set total [expr {$total + $seconds}]
+# Seconds of every timing line in LOG, in order. A line that names the
+# timing without a plain number fails rather than being skipped.
+proc ::nisense::bench::transient_times {log} {
+    set times {}
+    foreach line [regexp -all -line -inline {^.*Transient analysis time.*$} $log] {
+        if {![regexp {^Transient analysis time = ((\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$} \
+                $line -> seconds]} {
+            return -code error "garbled timing line: [string trim $line]"
+        }
+        lappend times $seconds
     }
-    return $total
+    return $times
+}
+
+proc ::nisense::bench::transient_seconds {log} {
+    set times [transient_times $log]
+    if {![llength $times]} {
+        return -code error "the log has no transient analysis time"
+    }
+    return [::tcl::mathop::+ 0.0 {*}$times]
+}
+
+# Floor and transient count of a passed log. Every point line reports its
+# transients, and each transient must have left exactly one timing line.
+proc ::nisense::bench::figures {log} {
+    set transients 0
+    foreach line [regexp -all -line -inline {^nisense point .*$} $log] {
+        if {![regexp { transients=(\d+)(\s|$)} $line -> count]} {
+            return -code error "point line without a transient count: $line"
+        }
+        incr transients $count
+    }
+    set floor [transient_seconds $log]
+    set lines [llength [transient_times $log]]
+    if {$lines != $transients} {
+        return -code error "$lines timing lines for $transients transients"
+    }
+    return [dict create floor $floor transients $transients]
 }
 
 proc ::nisense::bench::run_one {folder deck points} {
@@ -29,12 +61,7 @@ proc ::nisense::bench::run_one {folder deck points} {
     if {![dict get $result ok]} {
         return -code error "benchmark deck failed: [dict get $result reason]"
     }
-    set transients 0
-    foreach {match count} [regexp -all -inline {transients=(\d+)} [dict get $result log]] {
-        incr transients $count
-    }
-    return [dict create wall $seconds floor [transient_seconds [dict get $result log]] \
-        transients $transients]
+    return [dict merge [dict create wall $seconds] [figures [dict get $result log]]]
 }
 
 # Run the benchmark on CELL's arc with LABEL and input EDGE, and return the

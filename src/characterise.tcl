@@ -2,7 +2,9 @@
 # one deck an arc, side state and input edge, all decks through one pool, then
 # measurement and one Liberty file a cell. An arc with a failed deck or point
 # is left out of the cell's Liberty and written to the cell's .failed file, and
-# so is an arc that signoff/pending lists as left out (a brief:arc row).
+# so is an arc that signoff/pending lists as left out (a brief:arc row). An
+# input needs a charge under every side state and edge of its arcs, so a
+# failed arc takes its input's capacitance, and with it the whole cell, away.
 
 namespace eval ::nisense::characterise {
     namespace import ::nisense::util::*
@@ -40,18 +42,23 @@ proc ::nisense::characterise::prepare {cell corner kit header} {
         functions $functions arcs $arcs skipped $skipped grids $grids area $area]
 }
 
-# Arcs that signoff/pending lists as left out of the written Liberty.
-proc ::nisense::characterise::listed_arcs {} {
+# Rows of signoff/pending that leave a KIND (arc or cell) out of the
+# written Liberty, as key -> reason.
+proc ::nisense::characterise::listed {kind} {
     set path [file join $::nisense::root signoff pending]
-    set listed {}
+    set rows {}
     if {[file exists $path]} {
         foreach line [split [slurp $path] \n] {
-            if {[regexp {^brief:arc:(\S+)\s+(.*)$} $line -> key reason]} {
-                dict set listed $key $reason
+            if {[regexp "^brief:$kind:(\\S+)\\s+(.*)\$" $line -> key reason]} {
+                dict set rows $key $reason
             }
         }
     }
-    return $listed
+    return $rows
+}
+
+proc ::nisense::characterise::listed_arcs {} {
+    return [listed arc]
 }
 
 # Arc label as pending rows name it: CELL/INPUT-OUTPUT@WHEN/CORNER.
@@ -59,16 +66,15 @@ proc ::nisense::characterise::arc_key {cell arc corner_name} {
     return "$cell/[::nisense::arcs::label $arc]/$corner_name"
 }
 
-# Characterise CELLS at CORNER_NAME into build/SCOPE. Returns a dict cell ->
-# {failed {arc_key reason ...} seconds {tag seconds ...}}.
-proc ::nisense::characterise::run {cells corner_name scope workers {progress 0}} {
+# Prepared data and pool jobs of CELLS at CORNER_NAME for build/SCOPE, as
+# {prepared {cell data ...} jobs {cell/tag job ...} header .. method ..}.
+proc ::nisense::characterise::decks {cells corner_name scope} {
     set kit [::nisense::config::kit]
     set corner [::nisense::config::corner $corner_name]
     set header [::nisense::header::read [dict get $corner liberty]]
     set method [::nisense::config::method]
     set where [folders $scope $corner_name]
 
-    # decks of every cell
     set prepared {}
     set jobs {}
     foreach cell $cells {
@@ -87,6 +93,15 @@ proc ::nisense::characterise::run {cells corner_name scope workers {progress 0}}
             }
         }
     }
+    return [dict create prepared $prepared jobs $jobs header $header method $method where $where]
+}
+
+# Characterise CELLS at CORNER_NAME into build/SCOPE. Returns a dict cell ->
+# {failed {arc_key reason ...} left_out .. not_built .. cell_failed reason
+# seconds {tag seconds ...} ...}.
+proc ::nisense::characterise::run {cells corner_name scope workers {progress 0}} {
+    set decks [decks $cells $corner_name $scope]
+    dict with decks {}
 
     set results [::nisense::pool::run $jobs $workers $progress]
 
@@ -155,7 +170,7 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
             dict set tables cell_$out_edge [scale [dict get $measured delay] $time_scale]
             dict set tables ${out_edge}_transition [scale [dict get $measured transition] $time_scale]
             set charge [lindex [dict get $measured charge] $cap_row $cap_column]
-            dict lappend charges [dict get $arc input],$edge \
+            dict set charges [dict get $arc input] [list [state_name $arc] $edge] \
                 [expr {$charge / [dict get $levels swing] / $load_scale}]
         }
         set key [arc_key $cell $arc $corner_name]
@@ -180,6 +195,7 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
 
     # pins in port order
     set pins {}
+    set missing {}
     set pg_pins {}
     set power ""
     set ground ""
@@ -195,26 +211,22 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
 
                 # a pin whose every arc is one without a bench yet has no
                 # deck to draw its charge from, so it goes without
-                set benched 0
-                foreach arc [dict get $data arcs] {
-                    if {[dict get $arc input] eq $port} {
-                        set benched 1
-                    }
-                }
-                if {!$benched} {
+                set states [input_states $data $port]
+                if {![llength $states]} {
                     dict set pin no_capacitance "every arc from $port is of a type with no bench yet"
                     lappend pins $pin
                     continue
                 }
-                foreach edge {rise fall} {
-                    if {![dict exists $charges $port,$edge]} {
-                        return -code error "$cell: no capacitance for $port ($edge), every arc from it failed: $failed"
-                    }
-                    dict set pin ${edge}_capacitance [largest [dict get $charges $port,$edge]]
+                set found {}
+                if {[dict exists $charges $port]} {
+                    set found [dict get $charges $port]
                 }
-                dict set pin capacitance [largest [list [dict get $pin rise_capacitance] \
-                    [dict get $pin fall_capacitance]]]
-                lappend pins $pin
+                if {[catch {pin_capacitance $port $states $found} values]} {
+                    lappend missing $values
+                    lappend pins $pin
+                    continue
+                }
+                lappend pins [dict merge $pin $values]
             }
             output {
                 set pin [dict create name $port direction output]
@@ -229,14 +241,26 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
             }
         }
     }
-    set text [::nisense::liberty::cell_text [dict create name $cell \
-        area [dict get $data area] pg_pins $pg_pins pins $pins \
-        power $power ground $ground]]
-    write_file [file join [dict get $where cells] $cell.lib] $text
+
+    # a cell with an input that lacks a capacitance is not written at all
+    set cell_file [file join [dict get $where cells] $cell.lib]
+    set cell_failed ""
+    if {[llength $missing]} {
+        set cell_failed [join $missing "; "]
+        file delete -force $cell_file
+    } else {
+        set text [::nisense::liberty::cell_text [dict create name $cell \
+            area [dict get $data area] pg_pins $pg_pins pins $pins \
+            power $power ground $ground]]
+        write_file $cell_file $text
+    }
     set failure_file [file join [dict get $where cells] $cell.failed]
     file delete -force $failure_file
-    if {[dict size $failed]} {
+    if {[dict size $failed] || $cell_failed ne ""} {
         set lines {}
+        if {$cell_failed ne ""} {
+            lappend lines "$cell/$corner_name $cell_failed"
+        }
         dict for {key reason} $failed {
             lappend lines "$key [string map {\n " | "} $reason]"
         }
@@ -252,7 +276,55 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
         set average [expr {[::tcl::mathop::+ {*}$transients] / double([llength $transients])}]
     }
     return [dict create failed $failed left_out $left_out not_built $not_built \
-        seconds $seconds cached $cached transients_per_point $average]
+        cell_failed $cell_failed seconds $seconds cached $cached transients_per_point $average]
+}
+
+# Side state of an arc as its when, or "no side input".
+proc ::nisense::characterise::state_name {arc} {
+    set when [dict get $arc when]
+    return [expr {$when eq "" ? "no side input" : $when}]
+}
+
+# Every {state edge} pair whose charge an input's capacitance needs: both
+# edges under each side state of each benched arc from PORT.
+proc ::nisense::characterise::input_states {data port} {
+    set states {}
+    foreach arc [dict get $data arcs] {
+        if {[dict get $arc input] eq $port} {
+            foreach edge {rise fall} {
+                lappend states [list [state_name $arc] $edge]
+            }
+        }
+    }
+    return $states
+}
+
+# Capacitances of input PORT from FOUND, a dict {state edge} -> farads per
+# load unit, which must hold every pair of STATES. The largest of each edge
+# is its capacitance and the larger of the two the pin's.
+proc ::nisense::characterise::pin_capacitance {port states found} {
+    set lacking {}
+    foreach state $states {
+        if {![dict exists $found $state]} {
+            lappend lacking "[lindex $state 0] ([lindex $state 1])"
+        }
+    }
+    if {[llength $lacking]} {
+        return -code error "$port has no capacitance, because no charge was measured under [join $lacking {, }]"
+    }
+    set values {}
+    foreach edge {rise fall} {
+        set list {}
+        dict for {state value} $found {
+            if {[lindex $state 1] eq $edge && $state in $states} {
+                lappend list $value
+            }
+        }
+        dict set values ${edge}_capacitance [largest $list]
+    }
+    dict set values capacitance [largest [list [dict get $values rise_capacitance] \
+        [dict get $values fall_capacitance]]]
+    return $values
 }
 
 proc ::nisense::characterise::scale {rows factor} {

@@ -684,15 +684,20 @@ proc ::nisense::findings::shown_path {file} {
     return "`[file tail $file]`"
 }
 
-proc ::nisense::findings::commit {} {
-    set root $::nisense::root
+proc ::nisense::findings::commit {{root {}}} {
+    if {$root eq ""} {
+        set root $::nisense::root
+    }
     if {[catch {exec git -C $root rev-parse --short HEAD} hash]} {
-        return "an unknown commit (git could not name it)"
+        return -code error "git cannot name the commit of $root: $hash"
     }
     set text "commit $hash"
 
     # the reports themselves are left out, so that rewriting one is no change
-    if {![catch {exec git -C $root status --porcelain -- . :!reports} status] && $status ne ""} {
+    if {[catch {exec git -C $root status --porcelain -- . :!reports} status]} {
+        return -code error "git cannot tell whether $root has uncommitted changes: $status"
+    }
+    if {$status ne ""} {
         append text " with uncommitted changes"
     }
     return $text

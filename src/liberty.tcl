@@ -11,12 +11,30 @@ proc ::nisense::liberty::quote {text} {
     return "\"$text\""
 }
 
+# VALUE with seven significant digits in plain decimal. Some Liberty readers
+# handle exponents poorly, so the digits are placed by hand and trailing
+# zeros dropped.
 proc ::nisense::liberty::number {value} {
-    set text [format %.7g $value]
-    if {[string match *e* $text]} {
-        set text [format %.10f $value]
+    if {![string is double -strict $value] || [catch {format %.6e $value} text]
+            || ![regexp {^(-?)(\d)\.(\d{6})e([-+]\d+)$} $text -> sign first rest exponent]} {
+        return -code error "not a finite number: $value"
     }
-    return $text
+    if {$value == 0} {
+        return 0
+    }
+    set digits $first$rest
+    set exponent [scan $exponent %d]
+    if {$exponent < 0} {
+        set text 0.[string repeat 0 [expr {-$exponent - 1}]]$digits
+    } elseif {$exponent >= 6} {
+        set text $digits[string repeat 0 [expr {$exponent - 6}]]
+    } else {
+        set text [string range $digits 0 $exponent].[string range $digits $exponent+1 end]
+    }
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $sign$text
 }
 
 proc ::nisense::liberty::list_text {values} {

@@ -7,7 +7,9 @@
 
 namespace eval ::nisense::pool {
     namespace import ::nisense::util::*
-    variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    # ngspice 45 starts a second thread despite OMP_NUM_THREADS=1, unless
+    # num_threads is set here
+    variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     variable simulator ngspice
     variable cache_folder {}
     variable models_folder {}

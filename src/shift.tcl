@@ -104,14 +104,80 @@ proc ::nisense::shift::smallest {points percent absolute} {
     return [lsort -real -index 5 $rows]
 }
 
+# Every item of CHECK in the signoff report.json at PATH, in its order, as
+# {name status text}. A file that is missing or is no JSON, a report without
+# the check, and an item without a name, with a status other than pass or
+# fail, or named twice are errors that name the file.
+proc ::nisense::shift::signoff_items {path check} {
+    package require json
+    set text [slurp $path]
+    if {![::json::validate $text] || [catch {::json::json2dict $text} report]} {
+        return -code error "$path: not a JSON report of signoff"
+    }
+    if {[catch {dict get $report checks $check items} items]} {
+        return -code error "$path: the report holds no items of the $check check"
+    }
+    set result {}
+    set seen {}
+    foreach item $items {
+        if {[catch {dict get $item name} name] || [catch {dict get $item status} status]} {
+            return -code error "$path: an item of the $check check has no name or status: $item"
+        }
+        if {$status ni {pass fail}} {
+            return -code error "$path: item $name of the $check check has status $status"
+        }
+        if {[dict exists $seen $name]} {
+            return -code error "$path: item $name of the $check check is listed twice"
+        }
+        dict set seen $name 1
+        set description [expr {[dict exists $item text] ? [dict get $item text] : ""}]
+        lappend result [list $name $status $description]
+    }
+    return $result
+}
+
+# The items of signoff's arcs check that the fault caught: those that
+# passed in the clean run (report.json at CLEAN) and failed in the fault
+# run (report.json at FAULTY). Returns a dict of caught ({name text}, in the
+# fault run's order), failed (how many failed in the fault run), both (how
+# many of those failed in the clean run too) and absent (how many the clean
+# run does not hold).
+proc ::nisense::shift::caught_items {clean faulty} {
+    set before {}
+    foreach item [signoff_items $clean arcs] {
+        dict set before [lindex $item 0] [lindex $item 1]
+    }
+    set result [dict create caught {} failed 0 both 0 absent 0]
+    foreach item [signoff_items $faulty arcs] {
+        lassign $item name status text
+        if {$status ne "fail"} {
+            continue
+        }
+        dict incr result failed
+        if {![dict exists $before $name]} {
+            dict incr result absent
+        } elseif {[dict get $before $name] eq "fail"} {
+            dict incr result both
+        } else {
+            dict lappend result caught [list $name $text]
+        }
+    }
+    return $result
+}
+
 # Markdown report of a planted fault's shifts on CELL, smallest first, for
 # the tables of OUTPUT_EDGE (rise or fall) that the fault is meant to move.
-proc ::nisense::shift::report {clean shifted cell edge percent absolute command title {signoff_log {}}} {
+# CLEAN_REPORT and FAULT_REPORT are signoff's report.json of a clean run and
+# of its fault run, both or neither.
+proc ::nisense::shift::report {clean shifted cell edge percent absolute command title {clean_report {}} {fault_report {}}} {
+    if {($clean_report eq "") != ($fault_report eq "")} {
+        return -code error "signoff's clean report and fault report must be named together"
+    }
     set points [compare $clean $shifted $cell]
     set rows [smallest $points $percent $absolute]
     set lines [list "# $title" "" \
         "This report was written by `$command` at [::nisense::findings::commit]." \
-        "It compares every table of $cell in the clean library with the same table characterised with the fault planted, point by point over the grid." \
+        "It compares every table of $cell in `$clean` with the same table in `$shifted`, which was characterised with the fault planted, point by point over the grid." \
         "A point is caught when its shift is larger than ${percent}% of the clean value or $absolute ns, whichever is larger, which is the bound of signoff's arcs check." \
         "" "| table | smallest shift | at slew, load (index) | margin over the bound |" "|---|---|---|---|"]
     set caught 0
@@ -143,22 +209,27 @@ proc ::nisense::shift::report {clean shifted cell edge percent absolute command 
         lappend lines "Tables of the other edge that also move past it everywhere: [join $others {, }]."
     }
 
-    # the items that signoff's own fault run failed
-    lappend lines "" "## Points signoff used" ""
-    if {$signoff_log eq "" || ![file exists $signoff_log]} {
-        lappend lines "No log of signoff's fault run was given, so the points it checked are not listed here."
-    } else {
-        set failed {}
-        foreach line [split [slurp $signoff_log] \n] {
-            if {[regexp {^\s*fail (\S+): (.*)$} $line -> item text]} {
-                lappend failed "- `$item`: $text"
-            }
-        }
-        lappend lines "In the run of signoff's faults check whose log is `$signoff_log`, these items of the arcs check passed on the clean library and failed with the fault planted:" ""
-        if {![llength $failed]} {
-            lappend failed "- none"
-        }
-        lappend lines {*}$failed
+    # items of signoff's arcs check
+    lappend lines "" "## Items signoff caught" ""
+    if {$clean_report eq ""} {
+        lappend lines "No report of signoff was named, so the items it checked are not listed here."
+        return [join $lines \n]\n
+    }
+    set items [caught_items $clean_report $fault_report]
+    set listed [llength [dict get $items caught]]
+    lappend lines "Signoff's arcs check failed [dict get $items failed] items with the fault planted (`$fault_report`)." \
+        "The $listed listed below passed in the clean run (`$clean_report`)."
+    set both [dict get $items both]
+    set absent [dict get $items absent]
+    if {$both || $absent} {
+        lappend lines "We leave out $both failures that the clean run failed too and $absent that the clean run does not hold."
+    }
+    lappend lines ""
+    foreach item [dict get $items caught] {
+        lappend lines "- `[lindex $item 0]`: [lindex $item 1]"
+    }
+    if {!$listed} {
+        lappend lines "- none"
     }
     return [join $lines \n]\n
 }

@@ -8,8 +8,68 @@ test bench-floor-1 {the transient times of a log are summed} {
     nisense::bench::transient_seconds "Transient analysis time = 0.25\nnoise\nTransient analysis time = 1.5\n"
 } 1.75
 
-test bench-floor-2 {a log with no timing line sums to zero, which the caller must not divide by} {
+test bench-floor-2 {a log with no timing line fails} -body {
     nisense::bench::transient_seconds "nisense end\n"
-} 0.0
+} -returnCodes error -result {the log has no transient analysis time}
+
+test bench-floor-3 {a timing line without a plain number fails, whatever stands in its place} {
+    set outcomes {}
+    foreach value {nan inf -0.25 0x10 {} 0.25s {0.25 0.5}} {
+        lappend outcomes [catch {nisense::bench::transient_seconds \
+            "Transient analysis time = 0.25\nTransient analysis time = $value\n"}]
+    }
+    set outcomes
+} {1 1 1 1 1 1 1}
+
+test bench-floor-4 {a timing line with a prefix or a changed wording fails} -body {
+    nisense::bench::transient_seconds "Transient analysis time = 0.25\nTotal Transient analysis time: 0.5\n"
+} -returnCodes error -result {garbled timing line: Total Transient analysis time: 0.5}
+
+test bench-floor-5 {whole seconds and exponents are numbers} {
+    nisense::bench::transient_seconds "Transient analysis time = 2\nTransient analysis time = 5e-01\n"
+} 2.5
+
+# the timing lines against the transients the point lines report
+
+proc point_log {transients timings} {
+    set lines {}
+    set column 0
+    foreach count $transients {
+        for {set i 0} {$i < $count && $timings > 0} {incr i; incr timings -1} {
+            lappend lines "Transient analysis time = 0.25"
+        }
+        lappend lines "nisense point 0 $column 1E-11 5E-16 tstop=1e-9 transients=$count converged=1 spread=0"
+        incr column
+    }
+    for {} {$timings > 0} {incr timings -1} {
+        lappend lines "Transient analysis time = 0.25"
+    }
+    lappend lines "nisense end"
+    return [join $lines \n]\n
+}
+
+test bench-count-1 {a line for every transient gives the floor and the count} {
+    nisense::bench::figures [point_log {2 3} 5]
+} {floor 1.25 transients 5}
+
+test bench-count-2 {one timing line fewer than the transients fails} -body {
+    nisense::bench::figures [point_log {2 3} 4]
+} -returnCodes error -result {4 timing lines for 5 transients}
+
+test bench-count-3 {one timing line more than the transients fails} -body {
+    nisense::bench::figures [point_log {2 3} 6]
+} -returnCodes error -result {6 timing lines for 5 transients}
+
+test bench-count-4 {a point line without its transient count fails} -body {
+    nisense::bench::figures [string map {transients=3 transients=} [point_log {2 3} 5]]
+} -returnCodes error -match glob -result {point line without a transient count: nisense point 0 1 *}
+
+test bench-count-5 {a one-point run with no timing line fails} -body {
+    nisense::bench::figures [point_log {2} 0]
+} -returnCodes error -result {the log has no transient analysis time}
+
+test bench-count-6 {a garbled timing line fails even when the count agrees} -body {
+    nisense::bench::figures [string map {{time = 0.25} {time = x}} [point_log {1} 1]]
+} -returnCodes error -result {garbled timing line: Transient analysis time = x}
 
 cleanupTests

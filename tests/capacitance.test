@@ -33,6 +33,32 @@ test capacitance-largest-7 {an empty list fails} -body {
     largest {}
 } -returnCodes error -result {no values to pick the largest from}
 
+# every side state and edge of an input gives its charge
+
+interp alias {} pin_capacitance {} ::nisense::characterise::pin_capacitance
+set two_states {{!B rise} {!B fall} {C rise} {C fall}}
+
+test capacitance-states-1 {each edge takes its largest state and the pin the larger edge} {
+    pin_capacitance A $two_states {{!B rise} 0.0021 {!B fall} 0.0017 {C rise} 0.0024 {C fall} 0.0016}
+} {rise_capacitance 0.0024 fall_capacitance 0.0017 capacitance 0.0024}
+
+test capacitance-states-2 {the larger edge wins in either order} {
+    list [dict get [pin_capacitance A $two_states {{!B rise} 0.0015 {!B fall} 0.0019 {C rise} 0.0014 {C fall} 0.0018}] capacitance] \
+        [dict get [pin_capacitance A $two_states {{!B rise} 0.0019 {!B fall} 0.0015 {C rise} 0.0018 {C fall} 0.0014}] capacitance]
+} {0.0019 0.0019}
+
+test capacitance-states-3 {one edge of one state missing gives no capacitance and names it} -body {
+    pin_capacitance A $two_states {{!B rise} 0.0021 {!B fall} 0.0017 {C rise} 0.0024}
+} -returnCodes error -result {A has no capacitance, because no charge was measured under C (fall)}
+
+test capacitance-states-4 {no charge at all names every state and edge} -body {
+    pin_capacitance A $two_states {}
+} -returnCodes error -result {A has no capacitance, because no charge was measured under !B (rise), !B (fall), C (rise), C (fall)}
+
+test capacitance-states-5 {a charge of a state the input does not have is not taken} {
+    pin_capacitance A {{!B rise} {!B fall}} {{!B rise} 0.0021 {!B fall} 0.0017 {C rise} 0.0090 {C fall} 0.0090}
+} {rise_capacitance 0.0021 fall_capacitance 0.0017 capacitance 0.0021}
+
 # input capacitance of a2111oi_1 D1, transient charge against a small-signal sweep
 
 # The AC sweep's bias step (V) and frequency (Hz).

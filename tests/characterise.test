@@ -24,4 +24,23 @@ test characterise-transients-2 {every point runs at least its main and its conve
     expr {$mean >= 2.0}
 } 1
 
+test characterise-failed-arc-1 {a failed arc takes its input's capacitance and the cell away, naming the states} {
+    set decks [nisense::characterise::decks [list $cell] tt test]
+    set results [nisense::pool::run [dict get $decks jobs] 2]
+    set tag [nisense::deck::tag [lindex [dict get $decks prepared $cell arcs] 0] rise]
+    set arc [lindex [dict get $decks prepared $cell arcs] 0]
+    dict set results $cell/$tag [dict create ok 0 log "" seconds 0 cached 0 reason "planted failure"]
+    set folder [scratch characterise-failed-arc-1]
+    set where [dict create lib $folder cells [file join $folder cells] runs [file join $folder runs]]
+    nisense::util::write_file [file join $folder cells $cell.lib] "stale\n"
+    set written [nisense::characterise::write_cell [dict get $decks prepared $cell] $results \
+        [dict get $decks header] [dict get $decks method] tt $where {}]
+    set input [dict get $arc input]
+    set state [nisense::characterise::state_name $arc]
+    list [dict size [dict get $written failed]] \
+        [expr {[dict get $written cell_failed] eq "$input has no capacitance, because no charge was measured under $state (rise), $state (fall)"}] \
+        [file exists [file join $folder cells $cell.lib]] \
+        [string match "$cell/tt $input has no capacitance*" [nisense::util::slurp [file join $folder cells $cell.failed]]]
+} {1 1 0 1}
+
 cleanupTests

@@ -9,18 +9,18 @@ set levels [dict create low 0.0 high 1.8 swing 1.8 out_edge fall ramp 1.6666667 
 set blocks [nisense::deck::blocks A Y $levels $method]
 set runs [scratch convergence]
 
-# worst gap over its allowance, and the gap, for a kept and a new output
-# crossing (ps); the slew crossings and the transition are the same in both
-proc compare {kept now} {
-    set lines [list "* convergence rule" ".control" [dict get $::blocks init] \
-        "let tin = 1e-9" \
-        "let keepout = [expr {$kept * 1e-12}]" \
-        "let tout = [expr {1e-9 + $now * 1e-12}]" \
-        "let keeplo = 80e-12" "let tlo = 1.08e-9" \
-        "let keephi = 20e-12" "let thi = 1.02e-9" \
-        "let keeptransition = 60e-12" \
+# Worst gap over its allowance, and that gap in ps, for kept and new crossing
+# times given in ps after the input crossing. The transition follows from lo
+# and hi.
+proc crossings {kept now} {
+    set lines [list "* convergence rule" ".control" [dict get $::blocks init] "let tin = 1e-9"]
+    foreach name {out lo hi} {
+        lappend lines "let keep$name = [expr {[dict get $kept $name] * 1e-12}]" \
+            "let t$name = [expr {1e-9 + [dict get $now $name] * 1e-12}]"
+    }
+    lappend lines "let keeptransition = [expr {abs([dict get $kept hi] - [dict get $kept lo]) * 1e-12}]" \
         [dict get $::blocks compare] \
-        {echo "worst=$&worst spread=$&spread"} quit .endc .end]
+        {echo "worst=$&worst spread=$&spread"} quit .endc .end
     set folder [file join $::runs [incr ::count]]
     file mkdir $folder
     nisense::util::write_file [file join $folder deck.sp] [join $lines \n]\n
@@ -28,7 +28,14 @@ proc compare {kept now} {
     if {![regexp {worst=(\S+) spread=(\S+)} $output -> worst spread] || [string match *rror* $output]} {
         return -code error "the comparison did not run: $output"
     }
-    return [list [expr {$worst <= 1 ? "converged" : "apart"}] [format %.3f $worst]]
+    return [list [expr {$worst <= 1 ? "converged" : "apart"}] [format %.3f $worst] \
+        [format %.3f [expr {$spread * 1e12}]]]
+}
+
+# the same for an output crossing alone, slew crossings and transition kept
+proc compare {kept now} {
+    lrange [crossings [dict create out $kept lo 80.0 hi 20.0] \
+        [dict create out $now lo 80.0 hi 20.0]] 0 1
 }
 
 test convergence-1 {0.49 ps apart at 100 ps is inside 0.5%} {
@@ -68,5 +75,35 @@ test convergence-7 {a slew crossing that moves is caught as well} {
     regexp {worst=(\S+)} $output -> worst
     expr {$worst > 1}
 } 1
+
+# Each slew crossing moved on its own, with lo and hi shifted together so the
+# transition stays put. Only the moved crossing can then push worst past 1.
+
+test convergence-8 {lo 0.16 ps late at 30 ps is past its 0.15 ps, hi at 90 ps is not} {
+    crossings {out 50.0 lo 30.0 hi 90.0} {out 50.0 lo 30.16 hi 90.16}
+} {apart 1.067 0.160}
+
+test convergence-9 {lo 0.14 ps late at 30 ps is inside its 0.15 ps} {
+    crossings {out 50.0 lo 30.0 hi 90.0} {out 50.0 lo 30.14 hi 90.14}
+} {converged 0.933 0.140}
+
+test convergence-10 {hi 0.16 ps late at 30 ps is past its 0.15 ps, lo at 90 ps is not} {
+    crossings {out 50.0 lo 90.0 hi 30.0} {out 50.0 lo 90.16 hi 30.16}
+} {apart 1.067 0.160}
+
+test convergence-11 {hi 0.14 ps late at 30 ps is inside its 0.15 ps} {
+    crossings {out 50.0 lo 90.0 hi 30.0} {out 50.0 lo 90.14 hi 30.14}
+} {converged 0.933 0.140}
+
+# out (0.25 ps allowed) and lo (0.1 ps allowed) both past their allowance,
+# the larger ratio once first in the compared order and once second
+
+test convergence-12 {out at four times its allowance wins over lo at three} {
+    crossings {out 50.0 lo 20.0 hi 80.0} {out 51.0 lo 20.3 hi 80.3}
+} {apart 4.000 1.000}
+
+test convergence-13 {lo at three times its allowance wins over out at two} {
+    crossings {out 50.0 lo 20.0 hi 80.0} {out 50.5 lo 20.3 hi 80.3}
+} {apart 3.000 0.300}
 
 cleanupTests

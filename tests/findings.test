@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 set shipped [dict get [nisense::config::corner tt] liberty]
-set a2111oi [file join $::cases findings_a2111oi_1.lib]
-set ebufn [file join $::cases findings_ebufn_8.lib]
+set a2111oi [file join $::fixtures findings_a2111oi_1.lib]
+set ebufn [file join $::fixtures findings_ebufn_8.lib]
 set nokit [file join $::cases findings_nokit.lib]
 set folder [scratch findings]
 
@@ -177,7 +177,7 @@ test findings-function-1 {the copy of a2111oi_1 gives only the grouping of B1, C
 } 1
 
 test findings-function-2 {an equal function written with ^ and factored is not reported} {
-    expr {[messages a2111oi_1 [file join $::cases findings_a2111oi_1_rewritten.lib]] eq $grouping}
+    expr {[messages a2111oi_1 [file join $::fixtures findings_a2111oi_1_rewritten.lib]] eq $grouping}
 } 1
 
 test findings-function-3 {an equal function with postfix ' and implicit & is not reported} {
@@ -237,12 +237,12 @@ test findings-pins-3 {the summary says not compared when the inputs differ} {
 # arcs
 
 test findings-arcs-1 {a flipped timing_sense is named with its side states} {
-    set found [messages a2111oi_1 [file join $::cases findings_a2111oi_1_sense.lib]]
+    set found [messages a2111oi_1 [file join $::fixtures findings_a2111oi_1_sense.lib]]
     lsearch -all -inline -not -exact $found [lindex $grouping 0]
 } {{The kit's group `C1-Y` (combinational, negative_unate, line 55) has no when and covers three side states, where we have three groups of one side state each.} {The sense of `D1-Y` (combinational) at `!A1&!A2&!B1&!C1`, `!A1&A2&!B1&!C1` and `A1&!A2&!B1&!C1` is negative_unate for us and positive_unate in the kit.} {The kit's group `D1-Y` (combinational, positive_unate, line 60) has no when and covers three side states, where we have three groups of one side state each.}}
 
 test findings-arcs-2 {a when on another side state leaves a group on each side with no counterpart} {
-    messages mux2i_1 [file join $::cases findings_mux2i_1_when.lib]
+    messages mux2i_1 [file join $::fixtures findings_mux2i_1_when.lib]
 } {{Our group `A0-Y@A1&!S` (combinational, negative_unate) has no counterpart in the kit.} {The kit's group `A0-Y@A1&S` (combinational, negative_unate, line 22) has no counterpart of ours.} {The kit's group `A1-Y` (combinational, negative_unate, line 28) has no when and covers two side states, where we have two groups of one side state each.}}
 
 test findings-arcs-3 {the kit's S groups of each sense match ours one a side state} {
@@ -251,7 +251,7 @@ test findings-arcs-3 {the kit's S groups of each sense match ours one a side sta
 } {{The kit's group `A0-Y` (combinational, negative_unate, line N) has no when and covers two side states, where we have two groups of one side state each.} {The kit's group `A1-Y` (combinational, negative_unate, line N) has no when and covers two side states, where we have two groups of one side state each.}}
 
 test findings-arcs-4 {a when over two states, one of them ours, names the other} {
-    set path [variant wide_when.lib [file join $::cases findings_mux2i_1_when.lib] {when : "A1&S";} {when : "A1";}]
+    set path [variant wide_when.lib [file join $::fixtures findings_mux2i_1_when.lib] {when : "A1&S";} {when : "A1";}]
     messages mux2i_1 $path
 } {{The kit covers `A0-Y` (combinational) at `A1&S`, which we do not.} {The kit's group `A1-Y` (combinational, negative_unate, line 28) has no when and covers two side states, where we have two groups of one side state each.}}
 
@@ -376,12 +376,42 @@ test findings-states-1 {two states join with and, three with commas} {
     list [nisense::findings::states_text {A B C} A {2 0}] [nisense::findings::states_text {A B C} A {3 1 0}]
 } {{`!B&!C` and `B&!C`} {`!B&!C`, `!B&C` and `B&C`}}
 
+# the commit a report names
+
+test findings-commit-1 {the project's own commit is named} {
+    regexp {^commit [0-9a-f]{4,}( with uncommitted changes)?$} [nisense::findings::commit]
+} 1
+
+test findings-commit-2 {a folder outside any repository fails} -setup {
+    close [file tempfile outside]
+    file delete $outside
+    file mkdir $outside
+} -body {
+    nisense::findings::commit $outside
+} -cleanup {
+    file delete -force $outside
+} -returnCodes error -match glob -result {git cannot name the commit of *}
+
+test findings-commit-3 {a git status that fails is an error, not a clean tree} -body {
+    set folder [scratch findings-commit-3]
+    nisense::util::write_file [file join $folder git] \
+        "#!/bin/sh\ncase \" \$* \" in *\" rev-parse \"*) echo 1234abc ;; *) echo 'fatal: planted' >&2; exit 128 ;; esac\n"
+    file attributes [file join $folder git] -permissions 0755
+    set saved $::env(PATH)
+    set ::env(PATH) $folder:$saved
+    try {
+        nisense::findings::commit
+    } finally {
+        set ::env(PATH) $saved
+    }
+} -returnCodes error -match glob -result {git cannot tell whether * has uncommitted changes: fatal: planted*}
+
 # the report
 
 test findings-report-1 {the report names its command, commit, file and cells} {
     set text [nisense::findings::report sky130_fd_sc_hd__a2111oi_1 $a2111oi]
     list [regexp {This report was written by `make arcs` at commit [0-9a-f]{4,}( with uncommitted changes)?\.\n} $text] \
-        [regexp {`tests/cases/findings_a2111oi_1\.lib` in the project, for one cell\.} $text] \
+        [regexp {`tests/fixtures/findings_a2111oi_1\.lib` in the project, for one cell\.} $text] \
         [regexp {\n\| a2111oi_1 \| equal \| 11/5 \| 3 \| 3 \|\n} $text] \
         [regexp {\n## sky130_fd_sc_hd__a2111oi_1\n\n- The kit's group `B1-Y`} $text]
 } {1 1 1 1}
@@ -393,7 +423,7 @@ test findings-report-2 {the shipped file is named below PDK_ROOT} {
 } {1 1}
 
 test findings-report-3 {a planted difference is named in its cell's section} {
-    set text [nisense::findings::report sky130_fd_sc_hd__a2111oi_1 [file join $::cases findings_a2111oi_1_sense.lib]]
+    set text [nisense::findings::report sky130_fd_sc_hd__a2111oi_1 [file join $::fixtures findings_a2111oi_1_sense.lib]]
     list [regexp {\n\| a2111oi_1 \| equal \| 11/5 \| 4 \| 3 \|\n} $text] \
         [regexp {\n- The sense of `D1-Y` \(combinational\) at [^\n]* is negative_unate for us and positive_unate in the kit\.\n} $text]
 } {1 1}

@@ -608,7 +608,7 @@ test deck-bad-1 {a header without the level of a cell's supply fails} -body {
     mux_deck [nisense::header::read $path] [s_arc {A0 1 A1 0}] rise $hot_grid
 } -returnCodes error -match glob -result {*deck-no-vnb.lib: voltage_map has no VNB}
 
-test grid-bad-3 {tables of one pin on two grids fail} -body {
+test grid-bad-6 {tables of one pin on two grids fail} -body {
     nisense::header::grid [file join $::cases grid_mismatch.lib] two_grids Y
 } -returnCodes error -match glob -result {*two_grids/Y do not share one grid}
 

@@ -24,7 +24,50 @@ proc parsed {text} {
 test liberty-number-1 {numbers keep seven digits and never use exponents} {
     list [nisense::liberty::number 0.0123456789] [nisense::liberty::number 1e-5] \
         [nisense::liberty::number -0.0371] [nisense::liberty::number 1.5]
-} {0.01234568 0.0000100000 -0.0371 1.5}
+} {0.01234568 0.00001 -0.0371 1.5}
+
+proc reads_back {text value} {
+    expr {![regexp {[eE]} $text] && abs($text - $value) <= 1e-6 * abs($value)}
+}
+
+test liberty-number-2 {values far below the old zero limit keep their digits} {
+    lmap value {4e-11 1.234567e-15} {
+        set text [nisense::liberty::number $value]
+        list $text [reads_back $text $value]
+    }
+} {{0.00000000004 1} {0.000000000000001234567 1}}
+
+test liberty-number-3 {a value just under the old limit of 5e-11 is not zero} {
+    set text [nisense::liberty::number 4.9e-11]
+    list $text [expr {$text != 0}] [reads_back $text 4.9e-11]
+} {0.000000000049 1 1}
+
+test liberty-number-4 {small negative values keep their sign and digits} {
+    lmap value {-4.9e-11 -1.234567e-15 -0.00001234567} {
+        set text [nisense::liberty::number $value]
+        list $text [reads_back $text $value]
+    }
+} {{-0.000000000049 1} {-0.000000000000001234567 1} {-0.00001234567 1}}
+
+test liberty-number-5 {zero in every spelling is written 0} {
+    lmap value {0 0.0 -0.0 0e-12} {nisense::liberty::number $value}
+} {0 0 0 0}
+
+test liberty-number-6 {large values keep seven digits} {
+    lmap value {123456.7 1234567.8 12345678 250} {nisense::liberty::number $value}
+} {123456.7 1234568 12345680 250}
+
+test liberty-number-7 {rounding that carries into a new digit stays plain} {
+    lmap value {9.9999996 0.099999996 -999999.96} {nisense::liberty::number $value}
+} {10 0.1 -1000000}
+
+test liberty-number-8 {a word, an empty value, NaN and infinity fail} {
+    set outcomes {}
+    foreach value {abc {} nan inf -inf 1.5e-12ps} {
+        lappend outcomes [catch {nisense::liberty::number $value}]
+    }
+    list $outcomes [catch {nisense::liberty::number 0.5ns} message] $message
+} {{1 1 1 1 1 1} 1 {not a finite number: 0.5ns}}
 
 test liberty-cell-1 {a cell reads back with its pins, function and tables} {
     set cell [lindex [parsed [nisense::liberty::cell_text [small_cell]]] 0]

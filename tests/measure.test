@@ -311,17 +311,17 @@ test measure-slew-3 {slew crossings at one instant fail} -body {
 
 set scaled [dict create slew_derate_from_library 1.0 time_scale 1e-9 load_scale 1e-12]
 
-test measure-grid-1 {points that ran the grid's own slews and loads pass} {
+test measure-ran-1 {points that ran the grid's own slews and loads pass} {
     set grid {index_1 {0.01 0.122474} index_2 {0.0005 0.00394575}}
     llength [dict get [nisense::measure::arc $sweep 2 2 $falling $scaled $method $grid] delay]
 } 2
 
-test measure-grid-2 {a load just past six digits of its grid value fails} -body {
+test measure-ran-2 {a load just past six digits of its grid value fails} -body {
     set grid {index_1 {0.01 0.122474} index_2 {0.0005 0.003945790}}
     nisense::measure::arc $sweep 2 2 $falling $scaled $method $grid
 } -returnCodes error -result {point 0 1 ran load 3.94575E-15, the grid gives 3.94579e-15}
 
-test measure-grid-3 {slews and loads swapped between the axes fail} -body {
+test measure-ran-3 {slews and loads swapped between the axes fail} -body {
     set grid {index_1 {0.0005 0.00394575} index_2 {0.01 0.122474}}
     nisense::measure::arc $sweep 2 2 $falling $scaled $method $grid
 } -returnCodes error -match glob -result {point * ran slew *, the grid gives *}

@@ -167,8 +167,9 @@ test pool-env-1 {a job runs in its folder with .spiceinit and one thread} -setup
     list [dict get $results env ok] \
         [regexp -line {^threads=1$} $log] \
         [regexp -line {^set ngbehavior=hsa$} $log] \
-        [regexp -line {^set ng_nomodcheck$} $log]
-} -result {1 1 1 1}
+        [regexp -line {^set ng_nomodcheck$} $log] \
+        [regexp -line {^set num_threads=1$} $log]
+} -result {1 1 1 1 1}
 
 # workers
 

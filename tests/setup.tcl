@@ -6,6 +6,7 @@ configure {*}$argv
 set ::tests [file dirname [file normalize [info script]]]
 set ::root [file dirname $::tests]
 set ::cases [file join $::tests cases]
+set ::fixtures [file join $::tests fixtures]
 lappend auto_path [file join $::root src]
 package require nisense
 

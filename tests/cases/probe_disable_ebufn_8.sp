@@ -1,9 +1,9 @@
 * probe of the disable bench: ebufn_8, A=1, TE_B rises, Z held at half supply
-* Run with ngspice -b from a folder holding the project's .spiceinit. Each line
-* gives the times at which the pull-up current first and last falls to 10% of
-* its value before the edge, relative to the input's 50% crossing.
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+* tests/disable_probe.test writes the kit's model and netlist paths in and runs
+* it. Each line gives the times at which the pull-up current first and last
+* falls to 10% of its value before the edge, relative to the input's 50% crossing.
+.lib "@MODELS@" tt
+.include "@SPICE@"
 .temp 25
 .param slew=0.651e-9
 xdut A TE_B VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_8

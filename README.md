@@ -10,27 +10,30 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | command | what it does |
 |---|---|
 | `make` | characterises every cell of the library into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
-| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` |
+| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats |
 | `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
 | `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
 | `make fits` | fits KP, VTO and LAMBDA of the kit's two devices to ngspice DC sweeps, into `reports/device_fits_tt.md` |
 | `make ranking` | ranks the side states of every arc by the square-law strength of the driving network and checks the order in ngspice, into `reports/ranking_tt.md` |
 | `make bench` | times one deck three ways (not a test): our sweep, one ngspice process a point, and ngspice's own transient time |
-| `make fault-shift` | plants the length fault in a copy of the tree, characterises a2111oi_1 there and writes `reports/faults_tt.md` |
+| `make fault-shift` | characterises a2111oi_1 in two copies of the committed tree, one with the length fault planted, and writes `reports/faults_tt.md` from both and from signoff's clean and fault runs |
 | `make sample` | copies the CI library to `liberty/sample_tt.lib`, naming the commit |
+| `make rebuild` | builds again every library under `build/` (the planted faults use it), and fails when there is none |
 | `bin/nisense characterise --scope S --corner C --workers N CELL...` | the characterisation step alone |
 | `bin/nisense findings --corner C` | the findings report alone |
 
 `make WORKERS=N` sets the number of ngspice processes that run at once (two by default).
-Each ngspice run has one thread (`OMP_NUM_THREADS=1`) and its own run folder.
+Each ngspice run has one thread and its own run folder. `OMP_NUM_THREADS=1` alone is not enough for ngspice 45, which starts a second thread unless `.spiceinit` sets `num_threads=1`, so the pool writes that line into every run folder.
 
 ## Tools
 
 nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 `signoff` is the project's sign-off tool.
 `signoff run signoff/nisense.toml` simulates the written Liberty again and compares it with ngspice and with the kit's tables, and only a run whose last line is `SIGNOFF PASS` is signed off.
-`.ci/run` installs the Debian packages it uses, runs `make check`, prints `signoff/pending`, characterises the CI sample afresh and runs `signoff run signoff/nisense.toml -D scope=ci`.
+`.ci/run` installs the Debian packages it uses, prints `signoff/pending`, characterises the CI sample afresh (`make ci`), runs `make check` and then `signoff run signoff/nisense.toml -D scope=ci`.
+The tests read the CI sample's decks from the cache, which is why the characterisation comes first.
+The locked files of the specification are committed under `signoff/`, and signoff's own `lock` check compares them with the lock.
 
 ## How a cell is characterised
 
@@ -40,7 +43,7 @@ nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, 
 4. `header.tcl` reads the corner's header (units, thresholds, slew derate, operating conditions, `voltage_map`, `default_max_transition`) and the kit's index points for the cell.
 5. `deck.tcl` writes one deck an arc, side state and input edge from `decks/arc_sweep.sp`. The deck sweeps the whole grid in one ngspice session with `alterparam` and `reset`, and prints one line a point.
 6. `pool.tcl` runs the decks, at most two at once, and keeps each passed result in `build/cache/`. A job passes only with exit status 0, the end marker, a line for every grid point and no line with `Error`.
-7. `measure.tcl` turns each line into a delay and a transition. A failed measure, a second crossing of a threshold, an output that ends more than 1% of the supply from its rail, or a point that did not converge fails the arc, which is then left out of the Liberty.
+7. `measure.tcl` turns each line into a delay and a transition. A failed measure, a second crossing of a threshold, an output that ends more than 1% of the supply from its rail, or a point that did not converge fails the arc. A failed arc also leaves its input without a charge under that side state, so the whole cell fails and is not written (see the input capacitance below).
 8. `liberty.tcl` writes one file a cell, and `nisense liberty` joins them under the corner's header.
 
 The input ramp is linear, and its 20% to 80% time is the index slew times `slew_derate_from_library`.
@@ -61,7 +64,8 @@ The cache key is the SHA-256 of the deck text, the `.spiceinit` text, the digest
 A passed job's result lines go to `build/cache/KEY.meas` through a temporary file and a rename.
 An entry that does not parse is deleted and its job runs again, so a second `make` with nothing changed runs no ngspice.
 A progress line on the terminal counts jobs, points, cache hits and failures.
-Input capacitance is the charge drawn from the input source over the swing, at the middle point of the grid, for both edges under every side state; the largest is written.
+Input capacitance is the charge drawn from the input source over the swing, at the middle point of the grid, for both edges under every side state, and the largest of each edge is written.
+Every side state and both edges must give a charge. When an arc fails, its input gets no capacitance and the cell is not written at all. Its `.failed` file and the characterisation's output name the states that gave no charge, and `nisense characterise` fails unless `signoff/pending` lists the cell.
 Area is the SIZE of the cell in the kit's LEF.
 
 ## Findings and the function proof
