@@ -232,9 +232,16 @@ if {[catch {nisense::devicefit::fits tt} fits]} {
 
 # the transfer curve of a finished run, read from its log, as VGS -> ID in
 # the n-channel view
+# The transfer curve read straight from the sweep's result lines, which the
+# cache holds whether or not this run simulated them.
 proc raw_transfer {fit} {
     set sign [expr {[dict get $fit type] eq "pmos" ? -1.0 : 1.0}]
-    set log [nisense::util::slurp [file join [dict get $fit folder] run.log]]
+    set job [nisense::devicefit::job [dict get $fit model] [dict get $fit w] [dict get $fit l] \
+        [dict get $fit corner]]
+    set log [nisense::pool::cached [nisense::pool::cache_key [dict get $job deck]] [dict get $job points]]
+    if {$log eq ""} {
+        return -code error "the cache holds no result of the [dict get $fit model] sweep"
+    }
     set points {}
     foreach {line vg id} [regexp -all -line -inline {^nisense point 0 \d+ (\S+) \S+ (\S+)$} $log] {
         dict set points [format %.2f [expr {$sign * $vg}]] [expr {$sign * $id}]
