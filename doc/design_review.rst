@@ -30,7 +30,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The time budget of CI did not close: a rerun rule that always fired, one stop time for a whole deck, and playback and fault rebuilds left out.
      - high
      - Set the step ceiling and stop time of each point from its neighbour, rerun only when that guess was wrong, and budget every part. Time real decks before fixing the sample.
-     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1, ``tests/convergence.test`` runs the deck's own convergence rule, and the README's timing table comes from a real CI run.
+     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1, ``tests/convergence.test`` runs the deck's own convergence rule, and the README's timing table comes from the CI run of commit e3625cc, which has this step control (2.08 and 2.09 transients a point). The step control by step doubling that the plan now gives is not built yet (``brief:step-doubling``).
    * - 4
      - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
      - medium

@@ -11,9 +11,9 @@ proc ::nisense::liberty::quote {text} {
     return "\"$text\""
 }
 
-# VALUE with seven significant digits in plain decimal. Some Liberty readers
-# handle exponents poorly, so the digits are placed by hand and trailing
-# zeros dropped.
+# VALUE in plain decimal with seven significant digits and no trailing
+# zeros. The digits are taken from the %e form, so a value of any size keeps
+# them and none becomes zero.
 proc ::nisense::liberty::number {value} {
     if {![string is double -strict $value] || [catch {format %.6e $value} text]
             || ![regexp {^(-?)(\d)\.(\d{6})e([-+]\d+)$} $text -> sign first rest exponent]} {

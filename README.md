@@ -95,7 +95,8 @@ The figures below come from one run on this machine, with the code that commit b
 
 One process a point takes 7.2 times the wall time of our sweep, because every process loads the models again.
 Our sweep takes 1.28 times the sum of its own transient analysis times, which is the floor for this deck.
-Over the full library `make` averaged 2.08 to 2.10 transients a point, cell by cell.
+In the CI run of commit e3625cc (see Measured times) the decks of a2111oi_1 averaged 2.08 transients a point and those of mux2i_1 2.09.
+The benchmark fails when a log lacks a timing line for any of its transients, in the one-process-a-point runs too.
 
 ## Open items
 
@@ -106,21 +107,29 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 | figure | value | run that made it |
 |---|---|---|
-| median error of our tables against the kit's (plain netlists, bound 25%) | 15.6% | signoff in the CI run below |
+| median error of our tables against the kit's (plain netlists, bound 25%) | 15.0% (a2111oi_1 and mux2i_1) | signoff in the CI run of commit e3625cc below |
 | level 1 inverter in ngspice against the formulas | tpHL 322.15 ps against 322.11 ps, V_M 2.5 V against 2.5 V | `tests/level1.test` in `make check` |
-| side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit aa6b1bf, `reports/ranking_tt.md` |
+| side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit e3625cc, `reports/ranking_tt.md` |
 | device fits (KP, VTO, LAMBDA) | nfet_01v8 57.7 µA/V², 0.406 V, 0.172/V; pfet_01v8_hvt 21.6 µA/V², -0.670 V, 0.300/V | `make fits` at commit aa6b1bf, `reports/device_fits_tt.md` |
 
 ## Measured times
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 400ed4c with an empty HOME, on this machine (two workers, one thread an ngspice run, fixed 1 ps step ceiling).
-A deck is one arc, side state and input edge over the 7 by 7 grid, so 49 transients in one ngspice session.
+The figures below come from one run of `.ci/run` on a clean clone of commit e3625cc with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run, while a third ngspice process of another run shared the machine).
+A deck is one arc, side state and input edge over the 7 by 7 grid, swept in one ngspice session with the neighbour-guided step control and the convergence run described above.
 
 | item | figure |
 |---|---|
-| one deck of sky130_fd_sc_hd__a2111oi_1 (22 decks) | median 12.1 s, slowest 13.2 s |
-| one deck of sky130_fd_sc_hd__mux2i_1 (12 decks) | median 14.7 s, slowest 15.6 s |
-| characterising both cells on two workers | 218 s |
-| whole CI run (tests, characterisation, signoff) | 251 s |
+| one deck of sky130_fd_sc_hd__a2111oi_1 (22 decks) | median 35.5 s, slowest 49.6 s, 2.08 transients a point |
+| one deck of sky130_fd_sc_hd__mux2i_1 (12 decks) | median 37.9 s, slowest 46.0 s, 2.09 transients a point |
+| characterising both cells on two workers | 569 s |
+| `make check` run again in the same clone after CI, with the cache the characterisation filled | 55 s, 626 cases |
+| signoff's faults check (the length fault, rebuilt and judged again) | 450 s |
+| whole CI run (pending list, characterisation, tests, signoff) | 1113 s |
 
-In the same run signoff gave `SIGNOFF OPEN`: the logic, reference and arcs checks passed (136 of 136 arc items), the median error against the kit's tables was 15.6% (plain netlists, bound 25%), and the liberty check held the four cells not characterised yet open as listed.
+In the same run signoff gave `SIGNOFF OPEN`: the logic, reference, arcs and faults checks passed (128 of 128 arc items), the median error against the kit's tables was 15.0% (plain netlists, bound 25%), and the liberty check held the four cells outside the CI sample open as listed.
+The arcs check judged 128 items where the run of commit 400ed4c judged 136, because `B1-Y@!A1&!A2&!C1&!D1` of a2111oi_1 is now left out (its row in `signoff/pending` gives the point and the error).
+`liberty/sample_tt.lib` is that run's CI library, copied by `make sample` in the same clone.
+
+`make check` on a fresh clone takes far longer, because the tests run ngspice through the pool (all 22 decks of a2111oi_1, the device sweeps, the ranking and capacitance decks and a few small ones) and on a fresh clone nothing is cached.
+On a fresh clone of commit e3625cc it took 476 s for the same 626 cases, while two other runs of two ngspice processes each shared the machine.
+CI therefore characterises the sample before it runs the tests, so that they read the a2111oi_1 decks from the cache.

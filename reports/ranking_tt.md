@@ -1,6 +1,6 @@
 # Side-state ranking at tt
 
-This report was written by `make ranking` at commit aa6b1bf.
+This report was written by `make ranking` at commit e3625cc.
 It ranks the side states of every arc of 6 cells by the strength of the network that drives the output edge, and checks the order of each pair in ngspice.
 
 Under the final vector of a state (input at its final value, side inputs at their levels), the on devices of the output's channel-connected stage are conductances k = KP W/L, and nodal analysis between the output and the rail of the edge (VGND for a falling output, VPWR for a rising one) gives the effective k.
@@ -80,7 +80,7 @@ Every such pair is listed below with its ngspice delays.
 | fa_2 | A-SUM | rise/rise | `!B&!CIN`, `B&CIN` | 38.3 / 38.3 | 188.5 / 216.8 | 13.0% |
 | fa_2 | A-SUM | fall/fall | `!B&!CIN`, `B&CIN` | 17.4 / 17.4 | 395.8 / 299.4 | 24.3% |
 | fa_2 | A-SUM | rise/fall | `!B&CIN`, `B&!CIN` | 17.4 / 17.4 | 356.6 / 342.1 | 4.1% |
-| fa_2 | A-SUM | fall/rise | `!B&CIN`, `B&!CIN` | 38.3 / 38.3 | 463.2 / 466.7 | 0.8% |
+| fa_2 | A-SUM | fall/rise | `!B&CIN`, `B&!CIN` | 38.3 / 38.3 | 463.2 / 466.8 | 0.8% |
 | fa_2 | B-SUM | rise/rise | `!A&!CIN`, `A&CIN` | 38.3 / 38.3 | 182.2 / 219.9 | 17.2% |
 | fa_2 | B-SUM | fall/fall | `!A&!CIN`, `A&CIN` | 17.4 / 17.4 | 390.5 / 283.1 | 27.5% |
 | fa_2 | B-SUM | rise/fall | `!A&CIN`, `A&!CIN` | 17.4 / 17.4 | 366.6 / 350.0 | 4.5% |
@@ -102,8 +102,8 @@ Every such pair is listed below with its ngspice delays.
 | xnor3_1 | C-X | rise/rise | `!A&B`, `A&!B` | 56.2 / 56.2 | 157.6 / 159.0 | 0.9% |
 | xnor3_1 | C-X | fall/fall | `!A&B`, `A&!B` | 25.5 / 25.5 | 185.9 / 196.5 | 5.4% |
 | o2bb2ai_4 | A1_N-Y | rise/rise | `A2_N&!B1&B2`, `A2_N&B1&!B2` | 17.7 / 17.7 | 101.0 / 101.5 | 0.4% |
-| o2bb2ai_4 | A1_N-Y | rise/rise | `A2_N&!B1&B2`, `A2_N&B1&B2` | 17.7 / 17.7 | 101.0 / 100.7 | 0.4% |
-| o2bb2ai_4 | A1_N-Y | rise/rise | `A2_N&B1&!B2`, `A2_N&B1&B2` | 17.7 / 17.7 | 101.5 / 100.7 | 0.8% |
+| o2bb2ai_4 | A1_N-Y | rise/rise | `A2_N&!B1&B2`, `A2_N&B1&B2` | 17.7 / 17.7 | 101.0 / 100.6 | 0.4% |
+| o2bb2ai_4 | A1_N-Y | rise/rise | `A2_N&B1&!B2`, `A2_N&B1&B2` | 17.7 / 17.7 | 101.5 / 100.6 | 0.8% |
 | o2bb2ai_4 | A1_N-Y | fall/fall | `A2_N&!B1&B2`, `A2_N&B1&!B2` | 16.1 / 16.1 | 127.4 / 135.6 | 6.1% |
 | o2bb2ai_4 | A2_N-Y | rise/rise | `A1_N&!B1&B2`, `A1_N&B1&!B2` | 17.7 / 17.7 | 99.4 / 99.8 | 0.5% |
 | o2bb2ai_4 | A2_N-Y | rise/rise | `A1_N&!B1&B2`, `A1_N&B1&B2` | 17.7 / 17.7 | 99.4 / 99.0 | 0.3% |
@@ -186,10 +186,10 @@ A disable arc ends with the output floating, so no network drives it and it has 
 
 | cell | arc | type | input edge | output | predicted k (µA/V²) | predicted (ps) |
 |---|---|---|---|---|---|---|
-| ebufn_8 | TE_B-Z@!A | three_state_enable | fall | fall | 1310.5 | 17.1 |
-| ebufn_8 | TE_B-Z@!A | three_state_disable | rise | floats | - | - |
-| ebufn_8 | TE_B-Z@A | three_state_enable | fall | rise | 859.4 | 38.8 |
-| ebufn_8 | TE_B-Z@A | three_state_disable | rise | floats | - | - |
+| ebufn_8 | TE_B-Z@!A~three_state_enable | three_state_enable | fall | fall | 1310.5 | 17.1 |
+| ebufn_8 | TE_B-Z@!A~three_state_disable | three_state_disable | rise | floats | - | - |
+| ebufn_8 | TE_B-Z@A~three_state_enable | three_state_enable | fall | rise | 859.4 | 38.8 |
+| ebufn_8 | TE_B-Z@A~three_state_disable | three_state_disable | rise | floats | - | - |
 
 ## Failed decks
 
