@@ -1,10 +1,10 @@
 # Characterisation of a set of cells at one corner: arcs from the netlist,
 # one deck an arc, side state and input edge, all decks through one pool, then
-# measurement and one Liberty file a cell. An arc with a failed deck or point
-# is left out of the cell's Liberty and written to the cell's .failed file, and
-# so is an arc that signoff/pending lists as left out (a brief:arc row). An
-# input needs a charge under every side state and edge of its arcs, so a
-# failed arc takes its input's capacitance, and with it the whole cell, away.
+# measurement and one Liberty file a cell. An arc that signoff/pending lists
+# as left out (a brief:arc row) is not written. An input needs a charge under
+# every side state and edge of its arcs, so an arc with a failed deck or point
+# takes its input's capacitance, and with it the whole cell, away; the cell's
+# .failed file names both.
 
 namespace eval ::nisense::characterise {
     namespace import ::nisense::util::*
@@ -170,7 +170,7 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
             dict set tables cell_$out_edge [scale [dict get $measured delay] $time_scale]
             dict set tables ${out_edge}_transition [scale [dict get $measured transition] $time_scale]
             set charge [lindex [dict get $measured charge] $cap_row $cap_column]
-            dict set charges [dict get $arc input] [list [state_name $arc] $edge] \
+            dict set charges [dict get $arc input] [list [::nisense::arcs::label $arc] $edge] \
                 [expr {$charge / [dict get $levels swing] / $load_scale}]
         }
         set key [arc_key $cell $arc $corner_name]
@@ -279,20 +279,16 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
         cell_failed $cell_failed seconds $seconds cached $cached transients_per_point $average]
 }
 
-# Side state of an arc as its when, or "no side input".
-proc ::nisense::characterise::state_name {arc} {
-    set when [dict get $arc when]
-    return [expr {$when eq "" ? "no side input" : $when}]
-}
-
-# Every {state edge} pair whose charge an input's capacitance needs: both
-# edges under each side state of each benched arc from PORT.
+# Every {arc edge} pair whose charge an input's capacitance needs: both
+# edges of each benched arc from PORT, an arc being named by its label
+# (input, output and side state), because a cell with two outputs can have
+# two arcs from one input under the same side state.
 proc ::nisense::characterise::input_states {data port} {
     set states {}
     foreach arc [dict get $data arcs] {
         if {[dict get $arc input] eq $port} {
             foreach edge {rise fall} {
-                lappend states [list [state_name $arc] $edge]
+                lappend states [list [::nisense::arcs::label $arc] $edge]
             }
         }
     }

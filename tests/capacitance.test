@@ -59,6 +59,15 @@ test capacitance-states-5 {a charge of a state the input does not have is not ta
     pin_capacitance A {{!B rise} {!B fall}} {{!B rise} 0.0021 {!B fall} 0.0017 {C rise} 0.0090 {C fall} 0.0090}
 } {rise_capacitance 0.0021 fall_capacitance 0.0017 capacitance 0.0021}
 
+test capacitance-states-6 {two outputs under one side state need a charge each} -body {
+    set arcs {}
+    foreach output {SUM COUT} {
+        lappend arcs [dict create input A output $output when "!B" timing_type combinational]
+    }
+    set states [nisense::characterise::input_states [dict create arcs $arcs] A]
+    pin_capacitance A $states {{A-SUM@!B rise} 0.0021 {A-SUM@!B fall} 0.0017}
+} -returnCodes error -result {A has no capacitance, because no charge was measured under A-COUT@!B (rise), A-COUT@!B (fall)}
+
 # input capacitance of a2111oi_1 D1, transient charge against a small-signal sweep
 
 # The AC sweep's bias step (V) and frequency (Hz).

@@ -36,7 +36,7 @@ test characterise-failed-arc-1 {a failed arc takes its input's capacitance and t
     set written [nisense::characterise::write_cell [dict get $decks prepared $cell] $results \
         [dict get $decks header] [dict get $decks method] tt $where {}]
     set input [dict get $arc input]
-    set state [nisense::characterise::state_name $arc]
+    set state [nisense::arcs::label $arc]
     list [dict size [dict get $written failed]] \
         [expr {[dict get $written cell_failed] eq "$input has no capacitance, because no charge was measured under $state (rise), $state (fall)"}] \
         [file exists [file join $folder cells $cell.lib]] \
