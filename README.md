@@ -65,7 +65,7 @@ A passed job's result lines go to `build/cache/KEY.meas` through a temporary fil
 An entry that does not parse is deleted and its job runs again, so a second `make` with nothing changed runs no ngspice.
 A progress line on the terminal counts jobs, points, cache hits and failures.
 Input capacitance is the charge drawn from the input source over the swing, at the middle point of the grid, for both edges under every side state, and the largest of each edge is written.
-Every side state and both edges must give a charge. When an arc fails, its input gets no capacitance and the cell is not written at all. Its `.failed` file and the characterisation's output name the states that gave no charge, and `nisense characterise` fails unless `signoff/pending` lists the cell.
+Every side state and both edges must give a charge. When an arc fails, its input gets no capacitance and the cell is not written at all. Its `.failed` file and the characterisation's output name each arc (input, output and side state) and edge that gave no charge, and `nisense characterise` fails unless `signoff/pending` lists the cell.
 Area is the SIZE of the cell in the kit's LEF.
 
 ## Findings and the function proof
