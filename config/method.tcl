@@ -8,7 +8,6 @@ edge_span             10
 rerun_ceilings        20
 smallest_ceiling_ns   1e-7
 most_extensions       2
-fine_reltol           1e-4
 most_halvings         2
 converge_pct          0.5
 converge_ps           0.1

@@ -1,13 +1,15 @@
-* nisense arc sweep: @CELL@ @ARC@, input @EDGE@
+* nisense arc sweep: @CELL@ @ARC@, input @EDGES@
+* One sweep of the grid an input edge, all in this one ngspice session, so
+* the models load once. Each sweep sets the ramp's end levels first.
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@
-.param slew=@SLEW0@ load=@LOAD0@
+.param slew=@SLEW0@ load=@LOAD0@ vfrom=@VFROM0@ vto=@VTO0@ ramp=@RAMP0@
 
 @NETLIST@
 xdut @PINS@ @CELL@
 @SUPPLIES@
 @SIDES@
-vin @INPUT@ 0 pwl(0 @VFROM@ @TSTART@ @VFROM@ '@TSTART@+slew*@RAMP@' @VTO@)
+vin @INPUT@ 0 pwl(0 'vfrom' @TSTART@ 'vfrom' '@TSTART@+slew*ramp' 'vto')
 cload @OUTPUT@ 0 'load'
 
 .control
@@ -17,9 +19,21 @@ cload @OUTPUT@ 0 'load'
 @INIT@
 compose slews values @SLEWS@
 compose loads values @LOADS@
+@SWEEPS@
+echo nisense end
+quit
+.endc
+.end
+* @SWEEP@ one sweep of the grid; the text from here to the end is repeated
+* for each input edge, with its levels, and is not part of the deck as it stands
+echo nisense sweep @SWEEP_INDEX@
+alterparam vfrom = @VFROM@
+alterparam vto = @VTO@
+alterparam ramp = @RAMP@
 let row = 0
 while row < length(slews)
   let column = 0
+  let neighbourgood = 0
   while column < length(loads)
     let slewnow = @SLEW_PICK@
     let loadnow = @LOAD_PICK@
@@ -28,13 +42,14 @@ while row < length(slews)
     let edge2080 = slewnow * @DERATE@
     let tramp = @TSTART@ + slewnow * @RAMP@
 
-    * ceiling and stop time from the neighbour on this row, or a probe
-    if column > 0
-      let faster = edge2080
-      if neighbourtrans < faster
-        let faster = neighbourtrans
-      end
-      let ceiling = faster / @CEILING_DIVISOR@
+    * The ceiling is a fortieth of the output transition of the point before
+    * on this row, and the stop time covers the ramp and five delays and ten
+    * transitions of that point. The first point of a row, or one whose
+    * neighbour failed, starts from a probe set by the input edge. ngspice
+    * lands a step on every corner of the ramp, so the input needs no
+    * ceiling of its own.
+    if neighbourgood = 1
+      let ceiling = neighbourtrans / @CEILING_DIVISOR@
       let lead = neighbourdelay
       if lead < 0
         let lead = 0
@@ -45,19 +60,24 @@ while row < length(slews)
       let tstop = tramp + @PROBE_SETTLE@ + loadnow * @PROBE_SETTLE_PER_LOAD@
     end
 
-    * main run, then halved ceilings with a tight reltol until two agree
+    * The main run, then step doubling: a check run at twice the kept
+    * ceiling, and while the pair differs, a run at half the kept ceiling,
+    * which is kept and compared with the run before it. A zero ceiling is
+    * not run, because ngspice would take its default step instead.
     let transients = 0
     let phase = 0
     let halvings = 0
     let extensions = 0
     let converged = 0
     let spread = -1
+    let kept = 0
+    let keptceiling = 0
     let finished = 0
+    if ceiling <= 0
+      let finished = 1
+    end
     while finished = 0
       reset
-      if phase > 0
-        option reltol=@FINE_RELTOL@
-      end
       tran $&ceiling $&tstop 0 $&ceiling
       let transients = transients + 1
 
@@ -69,6 +89,7 @@ while row < length(slews)
             let tstop = tstop * 2
             let extensions = extensions + 1
           else
+@SAVE@
             let finished = 1
           end
         else
@@ -81,16 +102,24 @@ while row < length(slews)
           if rerun = 1
             let ceiling = abs(thi - tlo) / @CEILING_DIVISOR@
           else
-@KEEP@
+@SAVE@
+            let kept = 1
+            let keptceiling = ceiling
             let phase = 1
-            let ceiling = ceiling / 2
+            let ceiling = 2 * keptceiling
           end
         end
       else
         if good = 0
+          * a check run without every crossing fails the point
+          let spread = -1
           let finished = 1
         else
 @COMPARE@
+          if phase = 2
+@SAVE@
+            let keptceiling = ceiling
+          end
           if worst <= 1
             let converged = 1
             let finished = 1
@@ -98,24 +127,26 @@ while row < length(slews)
             if halvings >= @MOST_HALVINGS@
               let finished = 1
             else
-@KEEP@
               let halvings = halvings + 1
-              let ceiling = ceiling / 2
+              let phase = 2
+              let ceiling = keptceiling / 2
             end
           end
         end
       end
     end
 
-    let neighbourdelay = tout - tin
-    let neighbourtrans = abs(thi - tlo)
+    let tmaxnow = ceiling
+    let neighbourgood = 0
+    if kept = 1
+      let tmaxnow = keptceiling
+      let neighbourgood = 1
+      let neighbourdelay = bestout - bestin
+      let neighbourtrans = abs(besthi - bestlo)
+    end
 @TEXTS@
-    echo "nisense point $&row $&column $&slewnow $&loadnow in=$&tin @FIELDS@ qin=$&qin final=$&final tmax=$&ceiling tstop=$&tstop transients=$&transients converged=$&converged spread=$&spread"
+    echo "nisense point $&row $&column $&slewnow $&loadnow in=$&bestin @FIELDS@ qin=$&bestqin final=$&bestfinal tmax=$&tmaxnow tstop=$&tstop transients=$&transients converged=$&converged spread=$&spread"
     let column = column + 1
   end
   let row = row + 1
 end
-echo nisense end
-quit
-.endc
-.end

@@ -82,15 +82,13 @@ proc ::nisense::characterise::decks {cells corner_name scope} {
         dict set prepared $cell $data
         foreach arc [dict get $data arcs] {
             set grid [dict get $data grids [dict get $arc output]]
-            foreach edge {rise fall} {
-                set tag [::nisense::deck::tag $arc $edge]
-                set deck [::nisense::deck::arc [dict get $data netlist] \
-                    [dict get $data roles] $arc $edge $header $grid $corner $kit $method]
-                set points [expr {[llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}]
-                dict set jobs $cell/$tag [dict create \
-                    folder [file join [dict get $where runs] $cell $tag] \
-                    deck $deck points $points]
-            }
+            set tag [::nisense::deck::tag $arc]
+            set deck [::nisense::deck::arc [dict get $data netlist] \
+                [dict get $data roles] $arc {rise fall} $header $grid $corner $kit $method]
+            set points [expr {2 * [llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}]
+            dict set jobs $cell/$tag [dict create \
+                folder [file join [dict get $where runs] $cell $tag] \
+                deck $deck points $points]
         }
     }
     return [dict create prepared $prepared jobs $jobs header $header method $method where $where]
@@ -149,19 +147,23 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
         set columns [llength [dict get $grid index_2]]
         set tables {}
         set problem ""
+        set tag [::nisense::deck::tag $arc]
+        set result [dict get $results $cell/$tag]
+        dict set seconds $tag [dict get $result seconds]
+        incr cached [dict get $result cached]
+        if {![dict get $result ok]} {
+            set problem "deck: [dict get $result reason]"
+        } elseif {[catch {::nisense::measure::sweeps [dict get $result log] {rise fall}} parts]} {
+            set problem "deck: $parts"
+        }
         foreach edge {rise fall} {
-            set tag [::nisense::deck::tag $arc $edge]
-            set result [dict get $results $cell/$tag]
-            dict set seconds $tag [dict get $result seconds]
-            incr cached [dict get $result cached]
-            if {![dict get $result ok]} {
-                set problem "$edge deck: [dict get $result reason]"
+            if {$problem ne ""} {
                 break
             }
             set levels [::nisense::deck::levels $header $roles $arc $edge]
-            if {[catch {::nisense::measure::arc [dict get $result log] $rows $columns \
+            if {[catch {::nisense::measure::arc [dict get $parts $edge] $rows $columns \
                     $levels $header $method $grid} measured]} {
-                set problem "$edge deck: $measured"
+                set problem "$edge sweep: $measured"
                 break
             }
             dict set tables $edge $measured

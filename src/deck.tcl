@@ -106,14 +106,19 @@ proc ::nisense::deck::blocks {input output levels method} {
     }
     set measures [join $lines \n]
 
-    # values kept for the next comparison
+    # the run kept: every value it measured, for printing, and the values
+    # that the next run is compared with
     set compared [compared $levels]
-    set lines {}
+    set lines [list "            let bestin = tin" "            let bestqin = qin" \
+        "            let bestfinal = final"]
+    foreach {name level cross} $list {
+        lappend lines "            let best$name = t$name"
+    }
     foreach name $compared {
         lappend lines "            let keep$name = t$name - tin"
     }
     lappend lines "            let keeptransition = abs(thi - tlo)"
-    set keep [join $lines \n]
+    set save [join $lines \n]
 
     # the worst gap as a share of its allowance, and the gap itself
     set allowance_share [expr {[dict get $method converge_pct] / 100.0}]
@@ -138,14 +143,15 @@ proc ::nisense::deck::blocks {input output levels method} {
     }
     set compare [join $lines \n]
 
-    # printed fields, each relative to the input crossing or the word fail
+    # printed fields of the kept run, each relative to the input crossing
+    # or the word fail
     set lines {}
     set fields {}
     foreach {name level cross} $list {
         lappend lines "    set ${name}text = fail" \
-            "    if t$name > 0" \
-            "      if tin > 0" \
-            "        let $name = t$name - tin" \
+            "    if best$name > 0" \
+            "      if bestin > 0" \
+            "        let $name = best$name - bestin" \
             "        set ${name}text = \"\$&$name\"" \
             "      end" \
             "    end"
@@ -153,13 +159,14 @@ proc ::nisense::deck::blocks {input output levels method} {
     }
     # vectors that outlive a run
     set names {
-        row column slewnow loadnow edge2080 tramp faster ceiling lead tstop
+        row column slewnow loadnow edge2080 tramp ceiling lead tstop
         transients phase halvings extensions converged spread finished
-        neighbourdelay neighbourtrans rerun worst now gap allowed good settled
-        tin qin final keeptransition
+        kept keptceiling tmaxnow neighbourgood neighbourdelay neighbourtrans
+        rerun worst now gap allowed good settled
+        tin qin final keeptransition bestin bestqin bestfinal
     }
     foreach {name level cross} $list {
-        lappend names t$name $name
+        lappend names t$name $name best$name
     }
     foreach name $compared {
         lappend names keep$name
@@ -168,14 +175,33 @@ proc ::nisense::deck::blocks {input output levels method} {
     foreach name $names {
         lappend init "let $name = 0"
     }
-    return [dict create measures $measures keep $keep compare $compare \
+    return [dict create measures $measures save $save compare $compare \
         texts [join $lines \n] fields [join $fields] init [join $init \n]]
 }
 
-# Deck text for ARC of NETLIST, input EDGE (rise or fall), over GRID
-# ({index_1 slews index_2 loads} in the header's units).
-proc ::nisense::deck::arc {netlist roles arc edge header grid corner kit method} {
-    set levels [levels $header $roles $arc $edge]
+# Deck text for ARC of NETLIST over GRID ({index_1 slews index_2 loads} in
+# the header's units), one sweep of the grid for each input edge of EDGES
+# (rise, fall or both, in that order), all in one ngspice session. Each
+# sweep prints "nisense sweep K", K its place in EDGES, before its points.
+proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method} {
+    if {![llength $edges]} {
+        return -code error "a deck needs at least one input edge"
+    }
+    foreach edge $edges {
+        if {$edge ni {rise fall}} {
+            return -code error "unknown input edge $edge"
+        }
+    }
+    if {[llength [lsort -unique $edges]] != [llength $edges]} {
+        return -code error "an input edge appears twice in $edges"
+    }
+    # a ceiling that is not positive would leave ngspice its default step
+    foreach key {ceiling_divisor delay_span edge_span rerun_ceilings smallest_ceiling_ns
+                 probe_settle_ns converge_pct converge_ps} {
+        if {![string is double -strict [dict get $method $key]] || [dict get $method $key] <= 0} {
+            return -code error "method setting $key must be a positive number, not [dict get $method $key]"
+        }
+    }
     set input [dict get $arc input]
     set output [dict get $arc output]
     set time_scale [dict get $header time_scale]
@@ -187,6 +213,7 @@ proc ::nisense::deck::arc {netlist roles arc edge header grid corner kit method}
             lappend supplies "v$port $port 0 [num [::nisense::header::level $header $port]]"
         }
     }
+    set levels [levels $header $roles $arc [lindex $edges 0]]
     set sides {}
     dict for {pin level} [dict get $arc side] {
         set volts [expr {$level ? [dict get $levels high] : [dict get $levels low]}]
@@ -200,39 +227,24 @@ proc ::nisense::deck::arc {netlist roles arc edge header grid corner kit method}
     foreach load [dict get $grid index_2] {
         lappend loads [num [expr {$load * $load_scale}]]
     }
-    set blocks [blocks $input $output $levels $method]
-    if {$edge eq "rise"} {
-        set from [dict get $levels low]
-        set to [dict get $levels high]
-    } else {
-        set from [dict get $levels high]
-        set to [dict get $levels low]
-    }
     set tstart [expr {[dict get $method tstart_ns] * 1e-9}]
     set derate [dict get $header slew_derate_from_library]
 
+    set text [template arc_sweep]
+    set at [string first "\n* @SWEEP@" $text]
+    if {$at < 0} {
+        return -code error "the arc_sweep template has no sweep section"
+    }
+    set frame [string range $text 0 $at]
+    set sweep_lines [split [string range $text [expr {$at + 1}] end] \n]
+    while {[llength $sweep_lines] && [string match {\**} [lindex $sweep_lines 0]]} {
+        set sweep_lines [lrange $sweep_lines 1 end]
+    }
+    set sweep [join $sweep_lines \n]
+
     # ngspice takes a one-value vector for a scalar, which cannot be indexed
-    set map [list \
-        @CELL@ [dict get $netlist cell] \
-        @ARC@ [::nisense::arcs::label $arc] \
-        @EDGE@ $edge \
-        @MODELS@ [dict get $kit models] \
-        @PROCESS@ [dict get $corner process] \
-        @TEMP@ [num [dict get $header operating_conditions temperature]] \
-        @SLEW0@ [lindex $slews 0] \
-        @LOAD0@ [lindex $loads 0] \
-        @NETLIST@ [string trimright [::nisense::netlist::emit $netlist]] \
-        @PINS@ [join [dict get $netlist ports]] \
-        @SUPPLIES@ [join $supplies \n] \
-        @SIDES@ [join $sides \n] \
-        @INPUT@ $input \
-        @OUTPUT@ $output \
-        @VFROM@ [num $from] \
-        @VTO@ [num $to] \
+    set common [list \
         @TSTART@ [num $tstart] \
-        @RAMP@ [num [dict get $levels ramp]] \
-        @SLEWS@ [join $slews] \
-        @LOADS@ [join $loads] \
         @DERATE@ [num $derate] \
         @CEILING_DIVISOR@ [num [dict get $method ceiling_divisor]] \
         @DELAY_SPAN@ [num [dict get $method delay_span]] \
@@ -242,21 +254,81 @@ proc ::nisense::deck::arc {netlist roles arc edge header grid corner kit method}
         @RERUN_CEILINGS@ [num [dict get $method rerun_ceilings]] \
         @SMALLEST_CEILING@ [num [expr {[dict get $method smallest_ceiling_ns] * 1e-9}]] \
         @MOST_EXTENSIONS@ [dict get $method most_extensions] \
-        @FINE_RELTOL@ [num [dict get $method fine_reltol]] \
         @MOST_HALVINGS@ [dict get $method most_halvings] \
         @SLEW_PICK@ [expr {[llength $slews] > 1 ? {slews[row]} : {slews}}] \
-        @LOAD_PICK@ [expr {[llength $loads] > 1 ? {loads[column]} : {loads}}] \
-        @INIT@ [dict get $blocks init] \
-        @MEASURES@ [dict get $blocks measures] \
-        @KEEP@ [dict get $blocks keep] \
-        @COMPARE@ [dict get $blocks compare] \
-        @TEXTS@ [dict get $blocks texts] \
-        @FIELDS@ [dict get $blocks fields]]
-    return [string map $map [template arc_sweep]]
+        @LOAD_PICK@ [expr {[llength $loads] > 1 ? {loads[column]} : {loads}}]]
+
+    set sweeps {}
+    set init {}
+    set first {}
+    foreach edge $edges {
+        set levels [levels $header $roles $arc $edge]
+        set blocks [blocks $input $output $levels $method]
+        if {$edge eq "rise"} {
+            set from [dict get $levels low]
+            set to [dict get $levels high]
+        } else {
+            set from [dict get $levels high]
+            set to [dict get $levels low]
+        }
+        if {![llength $first]} {
+            set first [list $from $to [dict get $levels ramp]]
+        }
+        foreach line [split [dict get $blocks init] \n] {
+            if {$line ni $init} {
+                lappend init $line
+            }
+        }
+        lappend sweeps [string map [concat $common [list \
+            @SWEEP_INDEX@ [llength $sweeps] \
+            @VFROM@ [num $from] \
+            @VTO@ [num $to] \
+            @RAMP@ [num [dict get $levels ramp]] \
+            @MEASURES@ [dict get $blocks measures] \
+            @SAVE@ [dict get $blocks save] \
+            @COMPARE@ [dict get $blocks compare] \
+            @TEXTS@ [dict get $blocks texts] \
+            @FIELDS@ [dict get $blocks fields]]] $sweep]
+    }
+
+    set map [list \
+        @CELL@ [dict get $netlist cell] \
+        @ARC@ [::nisense::arcs::label $arc] \
+        @EDGES@ [join $edges " then "] \
+        @MODELS@ [dict get $kit models] \
+        @PROCESS@ [dict get $corner process] \
+        @TEMP@ [num [dict get $header operating_conditions temperature]] \
+        @SLEW0@ [lindex $slews 0] \
+        @LOAD0@ [lindex $loads 0] \
+        @VFROM0@ [num [lindex $first 0]] \
+        @VTO0@ [num [lindex $first 1]] \
+        @RAMP0@ [num [lindex $first 2]] \
+        @NETLIST@ [string trimright [::nisense::netlist::emit $netlist]] \
+        @PINS@ [join [dict get $netlist ports]] \
+        @SUPPLIES@ [join $supplies \n] \
+        @SIDES@ [join $sides \n] \
+        @INPUT@ $input \
+        @OUTPUT@ $output \
+        @TSTART@ [num $tstart] \
+        @SLEWS@ [join $slews] \
+        @LOADS@ [join $loads] \
+        @INIT@ [join $init \n]]
+    # the sweeps go in last, so that no placeholder of theirs is mapped twice
+    set text [string map $map $frame]
+    return [string map [list @SWEEPS@ [string trimright [join $sweeps \n] \n]] $text]
 }
 
-# A tag for file names: input, output, side bits and edge (B1-Y-010-rise).
-proc ::nisense::deck::tag {arc edge} {
+# The circuit of an arc deck for one input EDGE, everything before its
+# control block, with the parameters slew and load at GRID's first point.
+# Other benches drive it with a control block of their own.
+proc ::nisense::deck::circuit {netlist roles arc edge header grid corner kit method} {
+    set text [arc $netlist $roles $arc [list $edge] $header $grid $corner $kit $method]
+    return [string range $text 0 [string first "\n.control" $text]]
+}
+
+# A tag for file names: input, output, side bits and edge (B1-Y-010-rise),
+# or with no edge for a deck of both edges (B1-Y-010).
+proc ::nisense::deck::tag {arc {edge ""}} {
     set bits ""
     dict for {pin level} [dict get $arc side] {
         append bits $level
@@ -264,6 +336,9 @@ proc ::nisense::deck::tag {arc edge} {
     set tag [dict get $arc input]-[dict get $arc output]
     if {$bits ne ""} {
         append tag -$bits
+    }
+    if {$edge eq ""} {
+        return $tag
     }
     return $tag-$edge
 }

@@ -12,9 +12,13 @@ namespace eval ::nisense::measure {
 
 # Point lines of LOG as a dict {i j} -> field dict. Every point of an
 # ROWS x COLUMNS grid must appear exactly once, and every field must be a
-# number or the word fail.
-proc ::nisense::measure::points {log rows columns} {
+# number or the word fail. REQUIRED names the fields a line must carry and
+# the only ones it may carry, by default those of an arc deck.
+proc ::nisense::measure::points {log rows columns {required {}}} {
     variable fields
+    if {![llength $required]} {
+        set required $fields
+    }
     set points {}
     set number 0
     foreach line [split $log \n] {
@@ -43,7 +47,7 @@ proc ::nisense::measure::points {log rows columns} {
             if {![regexp {^([a-z]+)=(.*)$} $word -> key value]} {
                 return -code error "line $number: garbled field $word"
             }
-            if {$key ni $fields} {
+            if {$key ni $required} {
                 return -code error "line $number: unknown field $key"
             }
             if {[dict exists $values $key]} {
@@ -54,7 +58,7 @@ proc ::nisense::measure::points {log rows columns} {
             }
             dict set values $key $value
         }
-        foreach key $fields {
+        foreach key $required {
             if {![dict exists $values $key]} {
                 return -code error "line $number: point $i $j has no $key"
             }
@@ -71,11 +75,55 @@ proc ::nisense::measure::points {log rows columns} {
     return $points
 }
 
+# The log of each sweep of a deck of EDGES, as edge -> text. Each sweep
+# starts at its line "nisense sweep K", K its place in EDGES, and every sweep
+# must appear once and in order.
+proc ::nisense::measure::sweeps {log edges} {
+    set parts {}
+    set index -1
+    set number 0
+    foreach line [split $log \n] {
+        incr number
+        if {[string match "nisense sweep*" $line]} {
+            if {![regexp {^nisense sweep (0|[1-9][0-9]*)\s*$} $line -> found]} {
+                return -code error "line $number: garbled sweep line: $line"
+            }
+            if {$found != $index + 1 || $found >= [llength $edges]} {
+                return -code error "line $number: sweep $found where sweep [expr {$index + 1}] of [llength $edges] was due"
+            }
+            set index $found
+            dict set parts [lindex $edges $index] ""
+            continue
+        }
+        if {[string match "nisense point *" $line] && $index < 0} {
+            return -code error "line $number: a point line before the first sweep line"
+        }
+        if {$index >= 0} {
+            dict append parts [lindex $edges $index] $line\n
+        }
+    }
+    if {$index != [llength $edges] - 1} {
+        return -code error "the log has [expr {$index + 1}] sweeps of [llength $edges]"
+    }
+    return $parts
+}
+
 # Delay, transition and input charge (seconds and coulombs) of one point.
 # LEVELS comes from deck::levels, TOLERANCE is the rail tolerance as a share
 # of the swing, SAME the largest gap (s) between a first and last crossing
-# that still counts as one crossing.
-proc ::nisense::measure::point {values levels derate tolerance same} {
+# that still counts as one crossing. A point is judged on convergence only
+# when REQUIRED (the fields its line carries, by default those of an arc
+# deck) names converged.
+proc ::nisense::measure::point {values levels derate tolerance same {required {}}} {
+    variable fields
+    if {![llength $required]} {
+        set required $fields
+    }
+    # without a ceiling ngspice takes its own default step, so such a point
+    # is never measured
+    if {[dict get $values tmax] eq "fail" || [dict get $values tmax] <= 0} {
+        return -code error "the point has no time-step ceiling (tmax [dict get $values tmax])"
+    }
     foreach key {in out outlast lo lolast hi hilast qin final} {
         if {[dict get $values $key] eq "fail"} {
             return -code error "failed measure of $key"
@@ -95,8 +143,11 @@ proc ::nisense::measure::point {values levels derate tolerance same} {
     if {$miss > $tolerance * [dict get $levels swing]} {
         return -code error "the output ends [format %.4g $miss] V from its rail"
     }
-    if {[dict get $values converged] != 1} {
-        return -code error [format "the point did not converge: successive runs differ by %.3g ps after %s transients" \
+    if {"converged" in $required && [dict get $values converged] != 1} {
+        if {[dict get $values spread] eq "fail" || [dict get $values spread] < 0} {
+            return -code error "a check run at another ceiling lost a crossing or its rail after [dict get $values transients] transients"
+        }
+        return -code error [format "the point did not converge: the last pair of ceilings differs by %.3g ps after %s transients" \
             [expr {[dict get $values spread] * 1e12}] [dict get $values transients]]
     }
     set lo [dict get $values lo]

@@ -33,11 +33,19 @@ proc ::nisense::pool::judge {status log points} {
     if {[regexp -line {^.*Error.*$} $log line]} {
         return "ngspice reported an error: [string trim $line]"
     }
+    # a deck of several sweeps marks each; a point is one of its sweep
     set seen {}
-    foreach {line row column} [regexp -all -line -inline {^nisense point (\S+) (\S+)} $log] {
-        dict set seen [list $row $column] 1
+    set sweep ""
+    set count 0
+    foreach line [split $log \n] {
+        if {[regexp {^nisense sweep (\S+)\s*$} $line -> sweep]} {
+            continue
+        }
+        if {[regexp {^nisense point (\S+) (\S+)} $line -> row column]} {
+            dict set seen [list $sweep $row $column] 1
+            incr count
+        }
     }
-    set count [regexp -all -line {^nisense point } $log]
     if {$count != $points || [dict size $seen] != $points} {
         return "the deck printed $count point lines for [dict size $seen] of $points points"
     }

@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-# A whole cell through the pool. The decks are those of make ci, so after a
-# CI characterisation they come from the cache.
+# A whole cell through the pool, one deck an arc with both input edges. The
+# decks are those of make ci, so after a CI characterisation they come from
+# the cache.
 
 set cell sky130_fd_sc_hd__a2111oi_1
 
@@ -10,15 +11,15 @@ test characterise-transients-1 {a2111oi_1 takes at most 2.2 transients a point o
     set result [dict get $summary $cell]
     list [dict size [dict get $result seconds]] [dict size [dict get $result failed]] \
         [expr {[dict get $result transients_per_point] <= 2.2}]
-} {22 0 1}
+} {11 0 1}
 
 test characterise-cache-1 {a second characterisation with nothing changed runs no ngspice} {
     set summary [nisense::characterise::run [list $cell] tt test 2]
     set result [dict get $summary $cell]
     list [dict get $result cached] [dict size [dict get $result seconds]]
-} {22 22}
+} {11 11}
 
-test characterise-transients-2 {every point runs at least its main and its convergence transient} {
+test characterise-transients-2 {every point runs at least its main transient and its check at twice the ceiling} {
     set summary [nisense::characterise::run [list $cell] tt test 2]
     set mean [dict get $summary $cell transients_per_point]
     expr {$mean >= 2.0}
@@ -27,7 +28,7 @@ test characterise-transients-2 {every point runs at least its main and its conve
 test characterise-failed-arc-1 {a failed arc takes its input's capacitance and the cell away, naming the states} {
     set decks [nisense::characterise::decks [list $cell] tt test]
     set results [nisense::pool::run [dict get $decks jobs] 2]
-    set tag [nisense::deck::tag [lindex [dict get $decks prepared $cell arcs] 0] rise]
+    set tag [nisense::deck::tag [lindex [dict get $decks prepared $cell arcs] 0]]
     set arc [lindex [dict get $decks prepared $cell arcs] 0]
     dict set results $cell/$tag [dict create ok 0 log "" seconds 0 cached 0 reason "planted failure"]
     set folder [scratch characterise-failed-arc-1]

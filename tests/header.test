@@ -455,11 +455,24 @@ proc deck_facts {text} {
         }
     }
     dict set facts sources $sources
-    if {![regexp -line {^vin\s+(\S+)\s+0\s+pwl\(0\s+(\S+)\s+(\S+)\s+(\S+)\s+'(\S+)\+slew\*(\S+)'\s+(\S+)\)$} \
-            $text -> node from t1 v1 t2 ramp to]} {
+    # the ramp's levels and length are parameters that the sweep sets, and
+    # the deck's own .param line must agree with the first sweep
+    if {![regexp -line {^vin\s+(\S+)\s+0\s+pwl\(0\s+'vfrom'\s+(\S+)\s+'vfrom'\s+'(\S+)\+slew\*ramp'\s+'vto'\)$} \
+            $text -> node t1 t2]} {
         return -code error "no input ramp in the deck"
     }
-    dict set facts ramp [list $node $from $v1 $to $ramp]
+    foreach name {vfrom vto ramp} {
+        if {![regexp -line "^alterparam $name = (\\S+)\$" $text -> swept($name)]} {
+            return -code error "the sweep sets no $name"
+        }
+        if {![regexp -line "^\\.param .* $name=(\\S+)( |\$)" $text -> initial]} {
+            return -code error "the deck's .param line has no $name"
+        }
+        if {$initial ne $swept($name)} {
+            return -code error "$name is $initial in .param and $swept($name) in the sweep"
+        }
+    }
+    dict set facts ramp [list $node $swept(vfrom) $swept(vfrom) $swept(vto) $swept(ramp)]
     set levels {}
     foreach {-> node level} [regexp -all -line -inline {meas tran \S+ when v\((\S+)\)=(\S+)} $text] {
         if {[list $node $level] ni $levels} {
@@ -469,7 +482,7 @@ proc deck_facts {text} {
     dict set facts thresholds [lsort $levels]
     regexp -line {^\s*compose slews values (.*)$} $text -> slews
     regexp -line {^\s*compose loads values (.*)$} $text -> loads
-    regexp -line {^\.param slew=(\S+) load=(\S+)$} $text -> slew load
+    regexp -line {^\.param slew=(\S+) load=(\S+) } $text -> slew load
     dict set facts slews $slews
     dict set facts loads $loads
     dict set facts first [list $slew $load]

@@ -330,7 +330,7 @@ test measure-ran-3 {slews and loads swapped between the axes fail} -body {
 
 test measure-converged-1 {a point whose runs never agreed fails with its spread} -body {
     one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=0 tmax=1e-12 tstop=1e-9 transients=5 converged=0 spread=2.5E-13} $falling
-} -returnCodes error -match glob -result {*did not converge: successive runs differ by 0.25 ps after 5 transients*}
+} -returnCodes error -match glob -result {*did not converge: the last pair of ceilings differs by 0.25 ps after 5 transients*}
 
 test measure-converged-2 {a line without the convergence fields fails} -body {
     one_point {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=1.3337E-11 outlast=1.3337E-11 lo=1.76253E-11 lolast=1.76253E-11 hi=9.90529E-12 hilast=9.90529E-12 qin=-3.70268E-15 final=1.8 tmax=1e-12} $falling
