@@ -77,7 +77,11 @@ while row < length(slews)
       let finished = 1
     end
     while finished = 0
-      reset
+      * the parameters change only between points, and a reset costs about
+      * as much as the setup of the transient itself
+      if transients = 0
+        reset
+      end
       tran $&ceiling $&tstop 0 $&ceiling
       let transients = transients + 1
 
