@@ -4,7 +4,7 @@ WORKERS ?= 2
 CORNER ?= tt
 NISENSE = bin/nisense
 
-.PHONY: all ci rebuild check test signoff signoff-ci sample arcs fits ranking bench fault-shift clean
+.PHONY: all ci rebuild check test check-steps signoff signoff-ci sample arcs fits ranking bench fault-shift clean
 
 all:
 	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
@@ -24,6 +24,11 @@ rebuild:
 
 check test:
 	tclsh tests/all.tcl
+	$(MAKE) check-steps
+
+# our step control against a fine-step reference at chosen grid points
+check-steps:
+	$(NISENSE) steps --corner $(CORNER) --workers $(WORKERS)
 
 signoff:
 	signoff run signoff/nisense.toml

@@ -1,7 +1,9 @@
-# Benchmark of the sweep on one arc deck, run three ways on the same deck:
+# Benchmark of the sweep on one arc deck, run three ways over the same grid:
 # our sweep of the whole grid in one ngspice session, one ngspice process a
-# grid point as open characterisers usually run, and ngspice's own transient
-# analysis time summed over our sweep, which is the floor.
+# grid point as open characterisers usually run, and the accuracy check's
+# reference at every point. Each way reports wall and CPU seconds and
+# ngspice's own transient analysis time, and our two ways their worst error
+# against the reference.
 
 namespace eval ::nisense::bench {
     namespace import ::nisense::util::*
@@ -52,16 +54,33 @@ proc ::nisense::bench::figures {log} {
     return [dict create floor $floor transients $transients]
 }
 
+# One deck through the pool on one worker, with its wall and CPU seconds,
+# its floor and transient count, and its log.
 proc ::nisense::bench::run_one {folder deck points} {
+    set cpu [children_cpu]
     set start [clock milliseconds]
     set results [::nisense::pool::run [dict create job [dict create folder $folder \
         deck $deck points $points]] 1]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set cpu [expr {[children_cpu] - $cpu}]
     set result [dict get $results job]
     if {![dict get $result ok]} {
         return -code error "benchmark deck failed: [dict get $result reason]"
     }
-    return [dict merge [dict create wall $seconds] [figures [dict get $result log]]]
+    return [dict merge [dict create wall $seconds cpu $cpu log [dict get $result log]] \
+        [figures [dict get $result log]]]
+}
+
+# The worst delay and transition of ROWS (from steps::rows), each as its
+# share of the allowed error, the error (s) and the place.
+proc ::nisense::bench::worst_errors {rows} {
+    set worst {}
+    foreach key {delay transition} {
+        set row [::nisense::steps::worst $rows ${key}_share]
+        dict set worst $key [dict create share [dict get $row ${key}_share] \
+            error [dict get $row ${key}_error] i [dict get $row i] j [dict get $row j]]
+    }
+    return $worst
 }
 
 # Run the benchmark on CELL's arc with LABEL and input EDGE, and return the
@@ -71,6 +90,7 @@ proc ::nisense::bench::run {cell label edge corner_name} {
     set corner [::nisense::config::corner $corner_name]
     set header [::nisense::header::read [dict get $corner liberty]]
     set method [::nisense::config::method]
+    set settings [::nisense::steps::settings]
     set data [::nisense::characterise::prepare $cell $corner $kit $header]
     set arc ""
     foreach candidate [dict get $data arcs] {
@@ -82,6 +102,16 @@ proc ::nisense::bench::run {cell label edge corner_name} {
         return -code error "$cell has no arc $label"
     }
     set grid [dict get $data grids [dict get $arc output]]
+    set rows [llength [dict get $grid index_1]]
+    set columns [llength [dict get $grid index_2]]
+    set points [expr {$rows * $columns}]
+    set places {}
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $columns} {incr j} {
+            lappend places [list $i $j]
+        }
+    }
+    set levels [::nisense::deck::levels $header [dict get $data roles] $arc $edge]
     set folder [file join $::nisense::root build bench]
     file delete -force $folder
     set saved $::nisense::pool::cache_folder
@@ -89,33 +119,47 @@ proc ::nisense::bench::run {cell label edge corner_name} {
     try {
         # our sweep
         set deck [::nisense::deck::arc [dict get $data netlist] [dict get $data roles] \
-            $arc $edge $header $grid $corner $kit $method]
-        set rows [llength [dict get $grid index_1]]
-        set columns [llength [dict get $grid index_2]]
-        set sweep [run_one [file join $folder sweep] [timed $deck] [expr {$rows * $columns}]]
+            $arc [list $edge] $header $grid $corner $kit $method]
+        set sweep [run_one [file join $folder sweep] [timed $deck] $points]
+        set ours [::nisense::steps::our_points [dict get $sweep log] [list $edge] $edge $grid $header]
+
+        # the reference at every point, from our sweep's stop times and edges
+        set deck [::nisense::steps::reference_deck $data $arc $edge $header $grid $corner $kit \
+            $method $places $ours $settings]
+        set reference [run_one [file join $folder reference] [timed $deck] $points]
+        set references [::nisense::steps::reference_points [dict get $reference log] $places $grid $header]
 
         # one process a point
-        set single [dict create wall 0.0 floor 0.0 transients 0]
-        foreach slew [dict get $grid index_1] {
-            foreach load [dict get $grid index_2] {
-                set one [dict create index_1 [list $slew] index_2 [list $load]]
-                set deck [::nisense::deck::arc [dict get $data netlist] [dict get $data roles] \
-                    $arc $edge $header $one $corner $kit $method]
-                set figures [run_one [file join $folder single] [timed $deck] 1]
-                dict for {key value} $figures {
-                    dict set single $key [expr {[dict get $single $key] + $value}]
-                }
+        set single [dict create wall 0.0 cpu 0.0 floor 0.0 transients 0]
+        set alone {}
+        foreach place $places {
+            lassign $place i j
+            set one [dict create index_1 [list [lindex [dict get $grid index_1] $i]] \
+                index_2 [list [lindex [dict get $grid index_2] $j]]]
+            set deck [::nisense::deck::arc [dict get $data netlist] [dict get $data roles] \
+                $arc [list $edge] $header $one $corner $kit $method]
+            set figures [run_one [file join $folder single] [timed $deck] 1]
+            foreach key {wall cpu floor transients} {
+                dict set single $key [expr {[dict get $single $key] + [dict get $figures $key]}]
             }
+            dict set alone $place [dict get [::nisense::steps::our_points [dict get $figures log] \
+                [list $edge] $edge $one $header] {0 0}]
         }
     } finally {
         set ::nisense::pool::cache_folder $saved
     }
-    set points [expr {$rows * $columns}]
     if {[dict get $sweep floor] <= 0} {
         return -code error "the sweep reported no transient analysis time"
     }
+    dict set sweep worst [worst_errors [::nisense::steps::rows $ours $references $places \
+        $levels $header $method $settings]]
+    dict set single worst [worst_errors [::nisense::steps::rows $alone $references $places \
+        $levels $header $method $settings]]
+    dict unset sweep log
+    dict unset reference log
     return [dict create cell $cell arc $label edge $edge points $points \
-        sweep $sweep single $single \
+        sweep $sweep single $single reference $reference \
+        bound_pct [dict get $settings bound_pct] bound_ps [dict get $settings bound_ps] \
         speedup [expr {[dict get $single wall] / [dict get $sweep wall]}] \
         over_floor [expr {[dict get $sweep wall] / [dict get $sweep floor]}] \
         sweep_transients [expr {[dict get $sweep transients] / double($points)}] \

@@ -2,7 +2,7 @@ package ifneeded nisense 0.1 [list apply {{dir} {
     foreach file {
         util config netlist stages switch logic arcs libread header lef
         deck measure pool liberty characterise findings models squarelaw devicefit rank
-        shift bench
+        shift steps bench
     } {
         source [file join $dir $file.tcl]
     }

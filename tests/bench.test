@@ -32,7 +32,7 @@ test bench-floor-5 {whole seconds and exponents are numbers} {
 # the timing lines against the transients the point lines report
 
 proc point_log {transients timings} {
-    set lines {}
+    set lines [list "nisense sweep 0"]
     set column 0
     foreach count $transients {
         for {set i 0} {$i < $count && $timings > 0} {incr i; incr timings -1} {
@@ -71,5 +71,56 @@ test bench-count-5 {a one-point run with no timing line fails} -body {
 test bench-count-6 {a garbled timing line fails even when the count agrees} -body {
     nisense::bench::figures [string map {{time = 0.25} {time = x}} [point_log {1} 1]]
 } -returnCodes error -result {garbled timing line: Transient analysis time = x}
+
+# the worst error of a way against the reference
+
+proc error_row {i delay transition} {
+    return [dict create i $i j 0 delay_share $delay delay_error ${delay}e-12 \
+        transition_share $transition transition_error ${transition}e-12]
+}
+
+test bench-worst-1 {the worst delay and transition each from their own row, in one order} {
+    nisense::bench::worst_errors [list [error_row 0 0.9 0.1] [error_row 1 0.2 0.7]]
+} {delay {share 0.9 error 0.9e-12 i 0 j 0} transition {share 0.7 error 0.7e-12 i 1 j 0}}
+
+test bench-worst-2 {the worst delay and transition each from their own row, in the other order} {
+    nisense::bench::worst_errors [list [error_row 1 0.2 0.7] [error_row 0 0.9 0.1]]
+} {delay {share 0.9 error 0.9e-12 i 0 j 0} transition {share 0.7 error 0.7e-12 i 1 j 0}}
+
+test bench-worst-3 {a way with no compared point fails} -body {
+    nisense::bench::worst_errors {}
+} -returnCodes error -result {no rows to pick the worst from}
+
+# one run through the pool, with a stand-in for ngspice
+
+set stub_folder [scratch bench-stub]
+set stub [file join $stub_folder ngspice_stub]
+file copy -force [file join $::cases pool_stub.sh] $stub
+file attributes $stub -permissions 0755
+set nisense::pool::simulator $stub
+set nisense::pool::version_text ""
+set nisense::pool::cache_folder [file join $stub_folder cache]
+
+proc stub_deck {status} {
+    return [join [list "* bench stub" \
+        {*stub i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done} \
+        {*stub echo "nisense sweep 0"} \
+        {*stub echo "Transient analysis time = 0.25"} \
+        {*stub echo "nisense point 0 0 1E-11 5E-16 transients=1"} \
+        {*stub echo "nisense end"} \
+        "*stub exit $status"] \n]\n
+}
+
+test bench-run-1 {a run reports the CPU seconds of its process beside its wall time, and its log} {
+    set figures [nisense::bench::run_one [file join $stub_folder run] [stub_deck 0] 1]
+    list [expr {[dict get $figures cpu] > 0.05}] \
+        [expr {[dict get $figures cpu] <= [dict get $figures wall] + 0.05}] \
+        [dict get $figures floor] [dict get $figures transients] \
+        [string match "*nisense point 0 0 *" [dict get $figures log]]
+} {1 1 0.25 1 1}
+
+test bench-run-2 {a failed run fails the benchmark} -body {
+    nisense::bench::run_one [file join $stub_folder failed] [stub_deck 3] 1
+} -returnCodes error -match glob -result {benchmark deck failed: ngspice exited with status 3*}
 
 cleanupTests
