@@ -74,17 +74,17 @@ proc ::nisense::util::is_number {text} {
 # for, from /proc/self/stat. ngspice runs are children of the pool, and a
 # pipe's close waits for its process, so a difference of two readings is the
 # CPU of the runs that ended between them.
-proc ::nisense::util::children_cpu {} {
-    set text [slurp /proc/self/stat]
+proc ::nisense::util::children_cpu {{path /proc/self/stat}} {
+    set text [slurp $path]
     set close [string last ")" $text]
     if {$close < 0} {
-        return -code error "garbled /proc/self/stat: $text"
+        return -code error "garbled $path: $text"
     }
     set words [regexp -all -inline {\S+} [string range $text [expr {$close + 1}] end]]
     # after the name: state is field 3, so cutime (16) and cstime (17) are 13 and 14 here
     lassign [lrange $words 13 14] user system
     if {![string is wide -strict $user] || ![string is wide -strict $system]} {
-        return -code error "garbled /proc/self/stat: $text"
+        return -code error "garbled $path: $text"
     }
     set ticks [exec getconf CLK_TCK]
     return [expr {($user + $system) / double($ticks)}]

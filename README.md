@@ -10,18 +10,20 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | command | what it does |
 |---|---|
 | `make` | characterises every cell of the library into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
-| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats |
+| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, and then `make check-steps` |
+| `make check-steps` | the accuracy check of the step control against a reference at a 400th of the faster edge, into `build/reports/steps_tt.md` |
 | `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
 | `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
 | `make fits` | fits KP, VTO and LAMBDA of the kit's two devices to ngspice DC sweeps, into `reports/device_fits_tt.md` |
 | `make ranking` | ranks the side states of every arc by the square-law strength of the driving network and checks the order in ngspice, into `reports/ranking_tt.md` |
-| `make bench` | times one deck three ways (not a test): our sweep, one ngspice process a point, and ngspice's own transient time |
+| `make bench` | times one deck three ways (not a test): our sweep, one ngspice process a point, and the reference of `make check-steps` at every point, with CPU time and the worst error against the reference for each |
 | `make fault-shift` | characterises a2111oi_1 in two copies of the committed tree, one with the length fault planted, and writes `reports/faults_tt.md` from both and from signoff's clean and fault runs |
 | `make sample` | copies the CI library to `liberty/sample_tt.lib`, naming the commit |
 | `make rebuild` | builds again every library under `build/` (the planted faults use it), and fails when there is none |
 | `bin/nisense characterise --scope S --corner C --workers N CELL...` | the characterisation step alone |
 | `bin/nisense findings --corner C` | the findings report alone |
+| `bin/side-by-side OLD [NEW]` | `make` and `make ci` of two commits from empty build trees in git worktrees under `build/side-by-side/`, both at once on two workers each, with wall and CPU time of each |
 
 `make WORKERS=N` sets the number of ngspice processes that run at once (two by default).
 Each ngspice run has one thread and its own run folder. `OMP_NUM_THREADS=1` alone is not enough for ngspice 45, which starts a second thread unless `.spiceinit` sets `num_threads=1`, so the pool writes that line into every run folder.
@@ -41,7 +43,7 @@ The locked files of the specification are committed under `signoff/`, and signof
 2. `stages.tcl` and `switch.tcl` evaluate the cell for every input vector with a ternary switch-level model, and `logic.tcl` writes each output's function as a minimum sum of products.
 3. `arcs.tcl` finds every arc by Boolean difference. Each side state under which an input changes an output becomes its own timing group with a `when`. Where an input floats the output, its driving edge gives a three_state_enable arc and the other edge a three_state_disable arc.
 4. `header.tcl` reads the corner's header (units, thresholds, slew derate, operating conditions, `voltage_map`, `default_max_transition`) and the kit's index points for the cell.
-5. `deck.tcl` writes one deck an arc, side state and input edge from `decks/arc_sweep.sp`. The deck sweeps the whole grid in one ngspice session with `alterparam` and `reset`, and prints one line a point.
+5. `deck.tcl` writes one deck an arc and side state from `decks/arc_sweep.sp`. The deck sweeps the whole grid for the rising input and then for the falling input in one ngspice session with `alterparam` and `reset`, and prints one line a point.
 6. `pool.tcl` runs the decks, at most two at once, and keeps each passed result in `build/cache/`. A job passes only with exit status 0, the end marker, a line for every grid point and no line with `Error`.
 7. `measure.tcl` turns each line into a delay and a transition. A failed measure, a second crossing of a threshold, an output that ends more than 1% of the supply from its rail, or a point that did not converge fails the arc. A failed arc also leaves its input without a charge under that side state, so the whole cell fails and is not written (see the input capacitance below).
 8. `liberty.tcl` writes one file a cell, and `nisense liberty` joins them under the corner's header.
@@ -51,12 +53,27 @@ The input ramp is linear, and its 20% to 80% time is the index slew times `slew_
 ## Step control and convergence
 
 The grid is swept row by row in order of load, and each point takes its time-step ceiling and stop time from the point before it on the same row.
-The ceiling is a fortieth of the faster of the input's 20% to 80% time and the neighbour's output transition, and the stop time covers the ramp, five times the neighbour's delay and ten times its transition.
-The first point of a row is a probe with a ceiling from the input alone and a stop time that grows with the load.
+The ceiling is a fortieth of the neighbour's output transition (its 20% to 80% time), and the stop time covers the ramp, five times the neighbour's delay and ten times its transition.
+The input ramp gets no ceiling of its own, because ngspice places a time point on every corner of a PWL source.
+The first point of a row, and a point whose neighbour failed, starts from a probe with a ceiling of a fortieth of the input's 20% to 80% time and a stop time that grows with the load.
 A point runs again only when its own output edge turns out faster than twenty ceilings, and its stop time doubles (twice at most) when the output has not settled by then.
-Every point then runs a second time with half the ceiling and `reltol=1e-4`, and it has converged when delay, transition and every crossing the deck measures agree within 0.5% or 0.1 ps.
-Otherwise the ceiling is halved again, two more times at most, and a point that still has not converged fails its arc with its spread.
+A ceiling that is not positive is never run, because ngspice would fall back to its own default step, and the point fails.
+
+Convergence is checked by step doubling.
+Once the main run has every crossing, a check run at twice its ceiling must agree with it within 0.5% or 0.1 ps on delay, transition and every crossing the deck measures, and the finer run is kept.
+Otherwise the ceiling is halved and the new run is compared with the one before it, two halvings at most, always keeping the finer run.
+A point that still differs fails its arc with the spread of its last pair, and a check run that loses a crossing or its rail fails the point too, even though the kept run had them all.
+Every run uses ngspice's default `reltol`.
+The step study of the first build (design review row 12) found that with the default `chgtol` of 1e-14, which is larger than the charges in these cells, ngspice's own truncation-error control does not act, so the ceiling sets the step count.
 All of this happens inside the deck's control block, so a whole grid stays in one ngspice session, and the deck reports the transients each point took.
+
+Each deck holds both input edges of one arc and side state, one sweep after the other, so the models load once for the two.
+`.spiceinit` sets `num_threads=1` for every run, because ngspice 45 starts a second thread otherwise, even with `OMP_NUM_THREADS=1`.
+
+`make check-steps` holds the accuracy of this scheme.
+It runs one deck of a2111oi_1 and one of xnor3_1 as characterisation runs them, and runs fixed points of each again as a reference with a ceiling of a 400th of the faster of the input and output edges and `reltol=1e-5`.
+The points are the four corners, the centre, the inner points of the first slew row and those of the last load column (15 on a 7 by 7 grid).
+Delay and transition must lie within a tenth of the unseen-point bound of the reference (0.5% or 0.2 ps, whichever is larger) at every point, and a miss fails `make check`.
 
 ## Cache
 
@@ -84,19 +101,20 @@ The agreement rate is reported and gates nothing.
 
 ## Benchmark
 
-`make bench` runs one deck (a2111oi_1, arc `D1-Y@!A1&A2&!B1&!C1`, input falling, 49 points) three ways in one run, with no cache.
+`make bench` runs one arc and input edge (a2111oi_1, arc `D1-Y@!A1&A2&!B1&!C1`, input falling, 49 points) three ways in one run, with no cache.
+The ways are our sweep of the grid in one ngspice session, one ngspice process a grid point with the same step control, and the reference of `make check-steps` at every grid point in one session.
 It is a timing, not a test.
-The figures below come from one run on this machine, with the code that commit bc22bd8 holds and nothing else running.
+The figures below come from one run in the clone of commit 368012f after its CI run, while the side-by-side run described below shared the machine with six ngspice threads.
 
-| way | wall time | ngspice transient analysis time | transients a point |
-|---|---|---|---|
-| our sweep, one ngspice session for the grid | 20.2 s | 15.8 s | 2.06 |
-| one ngspice process a grid point | 145.7 s | 11.3 s | 2.22 |
+| way | wall time | CPU time | ngspice transient analysis time | transients a point | worst delay error against the reference | worst transition error against the reference |
+|---|---|---|---|---|---|---|
+| our sweep, one ngspice session for the grid | 15.5 s | 15.2 s | 8.1 s | 2.12 | 0.387 of the allowed (1.053 ps at point 0,5) | 0.065 of the allowed (0.031 ps at point 3,0) |
+| one ngspice process a grid point | 359.1 s | 357.4 s | 18.9 s | 2.22 | 0.014 of the allowed (0.080 ps at point 6,5) | 0.118 of the allowed (0.258 ps at point 5,4) |
+| reference, one ngspice session | 143.8 s | 142.9 s | 133.3 s | 1.00 | (the reference) | (the reference) |
 
-One process a point takes 7.2 times the wall time of our sweep, because every process loads the models again.
-Our sweep takes 1.28 times the sum of its own transient analysis times, which is the floor for this deck.
-In the CI run of commit e3625cc (see Measured times) the decks of a2111oi_1 averaged 2.08 transients a point and those of mux2i_1 2.09.
-The benchmark fails when a log lacks a timing line for any of its transients, in the one-process-a-point runs too.
+The allowed error is a tenth of the unseen-point bound, 0.5% or 0.2 ps, whichever is larger.
+One process a point takes 23 times the CPU of our sweep, because every process loads the models again, and both ways lie well inside the allowed error.
+Our sweep takes 1.91 times the sum of its own transient analysis times, and the rest is the model load, the setup of each transient and the control block.
 
 ## Open items
 
@@ -107,29 +125,50 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 | figure | value | run that made it |
 |---|---|---|
-| median error of our tables against the kit's (plain netlists, bound 25%) | 15.0% (a2111oi_1 and mux2i_1) | signoff in the CI run of commit e3625cc below |
+| median error of our tables against the kit's (plain netlists, bound 25%) | 15.0% (a2111oi_1 and mux2i_1) | signoff in the CI run of commit 368012f below |
 | level 1 inverter in ngspice against the formulas | tpHL 322.15 ps against 322.11 ps, V_M 2.5 V against 2.5 V | `tests/level1.test` in `make check` |
 | side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit e3625cc, `reports/ranking_tt.md` |
 | device fits (KP, VTO, LAMBDA) | nfet_01v8 57.7 µA/V², 0.406 V, 0.172/V; pfet_01v8_hvt 21.6 µA/V², -0.670 V, 0.300/V | `make fits` at commit aa6b1bf, `reports/device_fits_tt.md` |
 
 ## Measured times
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e3625cc with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run, while a third ngspice process of another run shared the machine).
-A deck is one arc, side state and input edge over the 7 by 7 grid, swept in one ngspice session with the neighbour-guided step control and the convergence run described above.
+The figures below come from one run of `.ci/run` on a clean clone of commit 368012f with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run).
+The side-by-side run described below shared the machine the whole time, with six more ngspice threads.
+A deck is one arc and side state with both input edges over the 7 by 7 grid, swept in one ngspice session with the step control described above.
 
 | item | figure |
 |---|---|
-| one deck of sky130_fd_sc_hd__a2111oi_1 (22 decks) | median 35.5 s, slowest 49.6 s, 2.08 transients a point |
-| one deck of sky130_fd_sc_hd__mux2i_1 (12 decks) | median 37.9 s, slowest 46.0 s, 2.09 transients a point |
-| characterising both cells on two workers | 569 s |
-| `make check` run again in the same clone after CI, with the cache the characterisation filled | 55 s, 626 cases |
-| signoff's faults check (the length fault, rebuilt and judged again) | 450 s |
-| whole CI run (pending list, characterisation, tests, signoff) | 1113 s |
+| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 23.6 s, slowest 29.0 s, 2.10 transients a point |
+| one deck of sky130_fd_sc_hd__mux2i_1 (6 decks) | median 23.0 s, slowest 28.8 s, 2.10 transients a point |
+| characterising both cells on two workers | 215 s wall, 402 CPU s of ngspice, decks running 94% of the workers' time |
+| `make check-steps` in CI (the xnor3_1 deck, and four reference decks of 15 points) | 56.0 CPU s for the deck, 393.3 CPU s and 205.4 s wall for the reference |
+| `make check` run again in the same clone after CI, with the cache the run filled | 63 s, 675 cases and the step check |
+| signoff's faults check (the length fault, rebuilt and judged again) | 160 s |
+| whole CI run (pending list, characterisation, tests, step check, signoff) | 763 s |
 
-In the same run signoff gave `SIGNOFF OPEN`: the logic, reference, arcs and faults checks passed (128 of 128 arc items), the median error against the kit's tables was 15.0% (plain netlists, bound 25%), and the liberty check held the four cells outside the CI sample open as listed.
-The arcs check judged 128 items where the run of commit 400ed4c judged 136, because `B1-Y@!A1&!A2&!C1&!D1` of a2111oi_1 is now left out (its row in `signoff/pending` gives the point and the error).
+In the same run `make check-steps` compared 60 points and found the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, slew 23.05 ps and load 31.14 fF, delay 0.730 ps from the reference where 5.626 ps is allowed).
+`reports/steps_tt.md` is that comparison, written again by `make check` in the same clone from the cache the run filled, so its CPU lines read zero.
+Signoff gave `SIGNOFF OPEN`: the logic, reference, arcs and faults checks passed (128 of 128 arc items), the median error against the kit's tables was 15.0% (plain netlists, bound 25%), and the liberty check held the four cells outside the CI sample open as listed.
 `liberty/sample_tt.lib` is that run's CI library, copied by `make sample` in the same clone.
 
-`make check` on a fresh clone takes far longer, because the tests run ngspice through the pool (all 22 decks of a2111oi_1, the device sweeps, the ranking and capacitance decks and a few small ones) and on a fresh clone nothing is cached.
-On a fresh clone of commit e3625cc it took 476 s for the same 626 cases, while two other runs of two ngspice processes each shared the machine.
+`make check` on a fresh clone takes longer, because the tests run ngspice through the pool (all 11 decks of a2111oi_1, the device sweeps, the ranking and capacitance decks and a few small ones) and the step check runs its decks, and on a fresh clone nothing is cached.
+On a fresh clone of commit 368012f it took 473 s for the same 675 cases and the step check, while the side-by-side run shared the machine.
 CI therefore characterises the sample before it runs the tests, so that they read the a2111oi_1 decks from the cache.
+
+## Before and after the step study
+
+`bin/side-by-side e8bbbe0 88c544d` built the full library (`make`) and then the CI sample (`make ci`) of both commits at once on this machine, each in its own git worktree from an empty build tree with two workers.
+Commit e8bbbe0 is the first build, whose step control took the ceiling from the faster of both edges, checked it at half the ceiling with `reltol=1e-4` and let ngspice start two threads.
+Commit 88c544d has the step control and step doubling above, one thread an ngspice run and one deck an arc.
+The `make ci` pair was run again by itself with `TARGETS=ci`, because in the first run it took its decks from the cache that `make` had just filled.
+
+| target | commit | wall time | CPU time (user and system) |
+|---|---|---|---|
+| `make` (six cells) | e8bbbe0 | 5160 s | 18,730 s |
+| `make` (six cells) | 88c544d | 2105 s | 4119 s |
+| `make ci` (a2111oi_1 and mux2i_1) | e8bbbe0 | 607 s | 2028 s |
+| `make ci` (a2111oi_1 and mux2i_1) | 88c544d | 216 s | 411 s |
+
+The full library now takes 22% of the first build's CPU and 41% of its wall time, and the CI sample 20% of its CPU and 36% of its wall time.
+The old commit's wall time gains from its second thread, which its CPU time pays for.
+Both full builds ended with status 0, and `make signoff` on the new one ended `SIGNOFF PASS nisense-full` (`reports/signoff_full_tt.md`).
