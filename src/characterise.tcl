@@ -1,10 +1,10 @@
 # Characterisation of a set of cells at one corner: arcs from the netlist,
-# one deck an arc, side state and input edge, all decks through one pool, then
-# measurement and one Liberty file a cell. An arc that signoff/pending lists
-# as left out (a brief:arc row) is not written. An input needs a charge under
-# every side state and edge of its arcs, so an arc with a failed deck or point
-# takes its input's capacitance, and with it the whole cell, away; the cell's
-# .failed file names both.
+# one deck an arc and side state with both input edges, all decks through
+# one pool, then measurement and one Liberty file a cell. An arc that
+# signoff/pending lists as left out (a brief:arc row) is not written. An
+# input needs a charge under every side state and edge of its arcs, so an
+# arc with a failed deck or point takes its input's capacitance, and with it
+# the whole cell, away; the cell's .failed file names both.
 
 namespace eval ::nisense::characterise {
     namespace import ::nisense::util::*

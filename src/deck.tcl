@@ -1,7 +1,8 @@
-# Arc decks: one deck an arc, side state and input edge, sweeping the whole
-# grid in one ngspice session. Every voltage in a deck (rails, side inputs,
-# thresholds) follows the corner's header, and the ramp's 20% to 80% time
-# (the header's slew thresholds) is the index slew times the slew derate.
+# Arc decks: one deck an arc and side state, sweeping the whole grid for
+# each input edge in one ngspice session. Every voltage in a deck (rails,
+# side inputs, thresholds) follows the corner's header, and the ramp's 20%
+# to 80% time (the header's slew thresholds) is the index slew times the
+# slew derate.
 
 namespace eval ::nisense::deck {
     namespace import ::nisense::util::*
@@ -318,12 +319,17 @@ proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method
     return [string map [list @SWEEPS@ [string trimright [join $sweeps \n] \n]] $text]
 }
 
-# The circuit of an arc deck for one input EDGE, everything before its
-# control block, with the parameters slew and load at GRID's first point.
-# Other benches drive it with a control block of their own.
+# The circuit of an arc deck for one input EDGE, everything between its
+# title and notes and its control block, with the parameters slew and load
+# at GRID's first point. Other benches give it a title and a control block
+# of their own.
 proc ::nisense::deck::circuit {netlist roles arc edge header grid corner kit method} {
     set text [arc $netlist $roles $arc [list $edge] $header $grid $corner $kit $method]
-    return [string range $text 0 [string first "\n.control" $text]]
+    set lines [split [string range $text 0 [string first "\n.control" $text]] \n]
+    while {[llength $lines] && [string match {\**} [lindex $lines 0]]} {
+        set lines [lrange $lines 1 end]
+    }
+    return [string trim [join $lines \n]]
 }
 
 # A tag for file names: input, output, side bits and edge (B1-Y-010-rise),

@@ -173,13 +173,6 @@ proc ::nisense::steps::reference_deck {data arc edge header grid corner kit meth
     set circuit [::nisense::deck::circuit [dict get $data netlist] $roles $arc $edge \
         $header $grid $corner $kit $method]
 
-    # the arc deck's own title and notes make way for ours
-    set lines [split $circuit \n]
-    while {[llength $lines] && [string match {\**} [lindex $lines 0]]} {
-        set lines [lrange $lines 1 end]
-    }
-    set circuit [string trim [join $lines \n]]
-
     set derate [dict get $header slew_derate_from_library]
     set divisor [dict get $settings reference_divisor]
     set slews {}

@@ -113,4 +113,36 @@ test stepdoubling-6 {a zero slew gives a zero probe ceiling, which is never run 
     list [dict get $values transients] [string match "*no time-step ceiling*" [dict get $values verdict]]
 } {0 1}
 
+# the deck's own refusals, before any ngspice run
+
+proc deck_error {edges {key ""} {value ""}} {
+    set method [dict get $::data method]
+    if {$key ne ""} {
+        dict set method $key $value
+    }
+    catch {nisense::deck::arc [dict get $::data netlist] [dict get $::data roles] [dict get $::data arc] \
+        $edges [dict get $::data header] $::one [dict get $::data corner] [dict get $::data kit] $method} message
+    return $message
+}
+
+test stepdoubling-7 {a ceiling divisor of zero, or a negative one, is refused} {
+    list [string match "*ceiling_divisor must be a positive number*" [deck_error rise ceiling_divisor 0]] \
+        [string match "*ceiling_divisor must be a positive number*" [deck_error rise ceiling_divisor -40]] \
+        [string match "*converge_ps must be a positive number*" [deck_error rise converge_ps 0.1x]]
+} {1 1 1}
+
+test stepdoubling-8 {a smallest positive divisor still gives a deck} {
+    string match "* nisense arc sweep:*" [deck_error rise ceiling_divisor 1e-9]
+} 1
+
+test stepdoubling-9 {no edge, an unknown edge and a repeated edge are refused} {
+    list [deck_error {}] [deck_error {rise up}] [deck_error {fall fall}]
+} {{a deck needs at least one input edge} {unknown input edge up} {an input edge appears twice in fall fall}}
+
+test stepdoubling-10 {a deck of both edges prints a sweep line for each, in order} {
+    set deck [deck_error {fall rise}]
+    list [regexp -all -line {^echo nisense sweep \d+$} $deck] \
+        [regexp -inline -all -line {^alterparam vto = \S+$} $deck]
+} {2 {{alterparam vto = 0} {alterparam vto = 1.8}}}
+
 cleanupTests
