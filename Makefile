@@ -4,7 +4,7 @@ WORKERS ?= 2
 CORNER ?= tt
 NISENSE = bin/nisense
 
-.PHONY: all ci rebuild check test check-steps signoff signoff-ci sample arcs fits ranking bench fault-shift clean
+.PHONY: all ci rebuild check test check-steps check-unseen check-unseen-full refine signoff signoff-ci sample arcs fits ranking bench fault-shift clean
 
 all:
 	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
@@ -25,10 +25,25 @@ rebuild:
 check test:
 	tclsh tests/all.tcl
 	$(MAKE) check-steps
+	$(MAKE) check-unseen
 
 # our step control against a fine-step reference at chosen grid points
 check-steps:
 	$(NISENSE) steps --corner $(CORNER) --workers $(WORKERS)
+
+# the tables of the CI library against ngspice at the centres of the CI set
+# of grid cells, and of the full library at every centre; each builds its
+# library first, from the cache where the decks have run
+check-unseen: ci
+	$(NISENSE) unseen --scope ci --corner $(CORNER) --workers $(WORKERS)
+
+check-unseen-full: all
+	$(NISENSE) unseen --scope full --corner $(CORNER) --workers $(WORKERS)
+
+# a design step, never run by make or CI: refine every cell's grid where the
+# unseen points miss and write config/grids.tcl, which make and CI read
+refine:
+	$(NISENSE) refine --corner $(CORNER) --workers $(WORKERS)
 
 signoff:
 	signoff run signoff/nisense.toml

@@ -48,6 +48,16 @@ while row < length(slews)
     * neighbour failed, starts from a probe set by the input edge. ngspice
     * lands a step on every corner of the ramp, so the input needs no
     * ceiling of its own.
+@GUESS@
+
+@POINT@
+    let column = column + 1
+  end
+  let row = row + 1
+end
+* @GUESS@ the ceiling and stop time of a point from its neighbour's
+* delay and transition, or from a probe when it has none; placed by
+* the sweep above and by the unseen-point deck
     if neighbourgood = 1
       let ceiling = neighbourtrans / @CEILING_DIVISOR@
       let lead = neighbourdelay
@@ -59,7 +69,8 @@ while row < length(slews)
       let ceiling = edge2080 / @CEILING_DIVISOR@
       let tstop = tramp + @PROBE_SETTLE@ + loadnow * @PROBE_SETTLE_PER_LOAD@
     end
-
+* @POINT@ the runs of one point until it converges or fails, and its
+* printed line; placed by the sweep above and by the unseen-point deck
     * The main run, then step doubling: a check run at twice the kept
     * ceiling, and while the pair differs, a run at half the kept ceiling,
     * which is kept and compared with the run before it. A zero ceiling is
@@ -150,7 +161,3 @@ while row < length(slews)
     end
 @TEXTS@
     echo "nisense point $&row $&column $&slewnow $&loadnow in=$&bestin @FIELDS@ qin=$&bestqin final=$&bestfinal tmax=$&tmaxnow tstop=$&tstop transients=$&transients converged=$&converged spread=$&spread"
-    let column = column + 1
-  end
-  let row = row + 1
-end

@@ -3,8 +3,9 @@ Design review findings in this project
 
 The plan of nisense went through two reviews before and while it was built.
 The first found nine failures of the plan, and each was fixed in the plan.
-The second, a reading of the plan and its specification, found two more cases.
-Row 12 is a study of the step control made after the first build, which changed the plan's step-control section.
+The second, a reading of the plan and its specification, found two more cases, and the first landing's review one more (row 12).
+A third review, of the changed step control, grid refinement and CI library, found five more (rows 13 to 17).
+Row S1 is not a review finding but a study of the step control made here after the first build, which changed the plan's step-control section.
 This table names each one with the case that shows it, its severity, the fix, and the test or run of this project that covers it.
 Where the covering part is not built yet, the table says so and names its row in ``signoff/pending``.
 
@@ -31,7 +32,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The time budget of CI did not close: a rerun rule that always fired, one stop time for a whole deck, and playback and fault rebuilds left out.
      - high
      - Set the step ceiling and stop time of each point from its neighbour, rerun only when that guess was wrong, and budget every part. Time real decks before fixing the sample.
-     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1, ``tests/convergence.test`` runs the deck's own convergence rule, and the README's timing table comes from the CI run of commit e3625cc, which has this step control (2.08 and 2.09 transients a point). The step control of row 12 has since replaced the convergence run at half the ceiling.
+     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1, ``tests/convergence.test`` runs the deck's own convergence rule, and the README's timing table comes from the CI run of commit e3625cc, which has this step control (2.08 and 2.09 transients a point). The step control of row S1 has since replaced the convergence run at half the ceiling.
    * - 4
      - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
      - medium
@@ -72,7 +73,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - medium
      - Commit the generated NLDM files of the cells outside the sample, with their generator, and merge them into the CI library, so signoff and the mapping see all six cells.
      - Not built yet (``brief:ci-sample`` and ``brief:committed-nldm``). CI now characterises a2111oi_1 and mux2i_1 and keeps four rows open.
-   * - 12
+   * - S1
      - The first build's step control spent most of its time where accuracy did not need it. A throw-away study of three decks (a2111oi_1, mux2i_1 and fa_2, 49 points each) against a reference at a 400th of the faster edge with ``reltol=1e-5`` found the convergence run at half the ceiling with ``reltol=1e-4`` taking 67% of the transient CPU, the first slew row 40% to 50% of a deck because a ceiling set by a 10 ps input was held over a slow output, and a second ngspice thread costing 39% more CPU.
      - medium
      - Take each ceiling from the neighbour's output transition alone, check by one run at twice the ceiling and keep the finer run (step doubling), set ``num_threads=1`` in ``.spiceinit``, and sweep both input edges of an arc in one deck so the models load once.

@@ -18,8 +18,10 @@ proc ::nisense::characterise::folders {scope corner} {
         runs [file join $build runs $scope $corner]]
 }
 
-# Everything about CELL that comes before simulation.
-proc ::nisense::characterise::prepare {cell corner kit header} {
+# Everything about CELL that comes before simulation. Each output's grid is
+# the committed one (config/grids.tcl), or the one that OVERRIDE (cell ->
+# output -> grid) gives, as make refine tries it.
+proc ::nisense::characterise::prepare {cell corner kit header {override {}}} {
     set netlist [::nisense::netlist::read [dict get $kit spice] $cell $kit]
     set roles [::nisense::netlist::classify $netlist $kit]
     set table [::nisense::logic::table $netlist $roles]
@@ -35,7 +37,12 @@ proc ::nisense::characterise::prepare {cell corner kit header} {
     }
     set grids {}
     foreach output [dict get $table outputs] {
-        dict set grids $output [::nisense::header::grid [dict get $corner liberty] $cell $output]
+        set kit_grid [::nisense::header::grid [dict get $corner liberty] $cell $output]
+        if {[dict exists $override $cell $output]} {
+            dict set grids $output [dict get $override $cell $output]
+        } else {
+            dict set grids $output [::nisense::grids::get [dict get $corner name] $cell $output $kit_grid]
+        }
     }
     set area [::nisense::lef::area [dict get $kit lef] $cell]
     return [dict create cell $cell netlist $netlist roles $roles table $table \
@@ -67,8 +74,9 @@ proc ::nisense::characterise::arc_key {cell arc corner_name} {
 }
 
 # Prepared data and pool jobs of CELLS at CORNER_NAME for build/SCOPE, as
-# {prepared {cell data ...} jobs {cell/tag job ...} header .. method ..}.
-proc ::nisense::characterise::decks {cells corner_name scope} {
+# {prepared {cell data ...} jobs {cell/tag job ...} header .. method ..},
+# on the committed grids or those of OVERRIDE.
+proc ::nisense::characterise::decks {cells corner_name scope {override {}}} {
     set kit [::nisense::config::kit]
     set corner [::nisense::config::corner $corner_name]
     set header [::nisense::header::read [dict get $corner liberty]]
@@ -78,7 +86,7 @@ proc ::nisense::characterise::decks {cells corner_name scope} {
     set prepared {}
     set jobs {}
     foreach cell $cells {
-        set data [prepare $cell $corner $kit $header]
+        set data [prepare $cell $corner $kit $header $override]
         dict set prepared $cell $data
         foreach arc [dict get $data arcs] {
             set grid [dict get $data grids [dict get $arc output]]

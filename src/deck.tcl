@@ -180,6 +180,76 @@ proc ::nisense::deck::blocks {input output levels method} {
         texts [join $lines \n] fields [join $fields] init [join $init \n]]
 }
 
+# A ceiling that is not positive would leave ngspice its default step, so
+# every setting that a ceiling or stop time is made of must be positive.
+proc ::nisense::deck::check_method {method} {
+    foreach key {ceiling_divisor delay_span edge_span rerun_ceilings smallest_ceiling_ns
+                 probe_settle_ns converge_pct converge_ps} {
+        if {![string is double -strict [dict get $method $key]] || [dict get $method $key] <= 0} {
+            return -code error "method setting $key must be a positive number, not [dict get $method $key]"
+        }
+    }
+}
+
+# The parts of a deck template NAME: its frame (the text before the first
+# section marker) and each section of NAMES, as name -> text. A section
+# starts at its marker line "* @NAME@ ..." and runs to the next marker; the
+# comment lines at its start that begin in the first column describe it and
+# are not part of it. Every section of NAMES must appear once.
+proc ::nisense::deck::sections {text template names} {
+    set parts [dict create frame ""]
+    set current frame
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^\* @([A-Z]+)@} $line -> name]} {
+            if {$name ni $names} {
+                return -code error "the $template template has an unknown section $name"
+            }
+            if {[dict exists $parts $name]} {
+                return -code error "the $template template has two $name sections"
+            }
+            set current $name
+            dict set parts $name ""
+            set describing 1
+            continue
+        }
+        if {$current ne "frame" && $describing && [string match {\**} $line]} {
+            continue
+        }
+        set describing 0
+        dict append parts $current $line\n
+    }
+    foreach name $names {
+        if {![dict exists $parts $name]} {
+            return -code error "the $template template has no $name section"
+        }
+        dict set parts $name [string trimright [dict get $parts $name] \n]
+    }
+    return $parts
+}
+
+# Placeholders that the guess and point sections share, for a deck of
+# SLEWS and LOADS (seconds and farads) picked by ROW and COLUMN, or by the
+# vector index named in PICK.
+proc ::nisense::deck::common {method slews loads tstart derate {pick {}}} {
+    set slew_index [expr {$pick eq "" ? "row" : $pick}]
+    set load_index [expr {$pick eq "" ? "column" : $pick}]
+    # ngspice takes a one-value vector for a scalar, which cannot be indexed
+    return [list \
+        @TSTART@ [num $tstart] \
+        @DERATE@ [num $derate] \
+        @CEILING_DIVISOR@ [num [dict get $method ceiling_divisor]] \
+        @DELAY_SPAN@ [num [dict get $method delay_span]] \
+        @EDGE_SPAN@ [num [dict get $method edge_span]] \
+        @PROBE_SETTLE@ [num [expr {[dict get $method probe_settle_ns] * 1e-9}]] \
+        @PROBE_SETTLE_PER_LOAD@ [num [expr {[dict get $method probe_settle_ns_per_ff] * 1e-9 / 1e-15}]] \
+        @RERUN_CEILINGS@ [num [dict get $method rerun_ceilings]] \
+        @SMALLEST_CEILING@ [num [expr {[dict get $method smallest_ceiling_ns] * 1e-9}]] \
+        @MOST_EXTENSIONS@ [dict get $method most_extensions] \
+        @MOST_HALVINGS@ [dict get $method most_halvings] \
+        @SLEW_PICK@ [expr {[llength $slews] > 1 ? "slews\[$slew_index\]" : {slews}}] \
+        @LOAD_PICK@ [expr {[llength $loads] > 1 ? "loads\[$load_index\]" : {loads}}]]
+}
+
 # Deck text for ARC of NETLIST over GRID ({index_1 slews index_2 loads} in
 # the header's units), one sweep of the grid for each input edge of EDGES
 # (rise, fall or both, in that order), all in one ngspice session. Each
@@ -196,13 +266,7 @@ proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method
     if {[llength [lsort -unique $edges]] != [llength $edges]} {
         return -code error "an input edge appears twice in $edges"
     }
-    # a ceiling that is not positive would leave ngspice its default step
-    foreach key {ceiling_divisor delay_span edge_span rerun_ceilings smallest_ceiling_ns
-                 probe_settle_ns converge_pct converge_ps} {
-        if {![string is double -strict [dict get $method $key]] || [dict get $method $key] <= 0} {
-            return -code error "method setting $key must be a positive number, not [dict get $method $key]"
-        }
-    }
+    check_method $method
     set input [dict get $arc input]
     set output [dict get $arc output]
     set time_scale [dict get $header time_scale]
@@ -231,33 +295,13 @@ proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method
     set tstart [expr {[dict get $method tstart_ns] * 1e-9}]
     set derate [dict get $header slew_derate_from_library]
 
-    set text [template arc_sweep]
-    set at [string first "\n* @SWEEP@" $text]
-    if {$at < 0} {
-        return -code error "the arc_sweep template has no sweep section"
-    }
-    set frame [string range $text 0 $at]
-    set sweep_lines [split [string range $text [expr {$at + 1}] end] \n]
-    while {[llength $sweep_lines] && [string match {\**} [lindex $sweep_lines 0]]} {
-        set sweep_lines [lrange $sweep_lines 1 end]
-    }
-    set sweep [join $sweep_lines \n]
+    set parts [sections [template arc_sweep] arc_sweep {SWEEP GUESS POINT}]
+    set frame [dict get $parts frame]
+    set sweep [string map [list @GUESS@ [dict get $parts GUESS] @POINT@ [dict get $parts POINT]] \
+        [dict get $parts SWEEP]\n]
 
     # ngspice takes a one-value vector for a scalar, which cannot be indexed
-    set common [list \
-        @TSTART@ [num $tstart] \
-        @DERATE@ [num $derate] \
-        @CEILING_DIVISOR@ [num [dict get $method ceiling_divisor]] \
-        @DELAY_SPAN@ [num [dict get $method delay_span]] \
-        @EDGE_SPAN@ [num [dict get $method edge_span]] \
-        @PROBE_SETTLE@ [num [expr {[dict get $method probe_settle_ns] * 1e-9}]] \
-        @PROBE_SETTLE_PER_LOAD@ [num [expr {[dict get $method probe_settle_ns_per_ff] * 1e-9 / 1e-15}]] \
-        @RERUN_CEILINGS@ [num [dict get $method rerun_ceilings]] \
-        @SMALLEST_CEILING@ [num [expr {[dict get $method smallest_ceiling_ns] * 1e-9}]] \
-        @MOST_EXTENSIONS@ [dict get $method most_extensions] \
-        @MOST_HALVINGS@ [dict get $method most_halvings] \
-        @SLEW_PICK@ [expr {[llength $slews] > 1 ? {slews[row]} : {slews}}] \
-        @LOAD_PICK@ [expr {[llength $loads] > 1 ? {loads[column]} : {loads}}]]
+    set common [common $method $slews $loads $tstart $derate]
 
     set sweeps {}
     set init {}
@@ -330,6 +374,72 @@ proc ::nisense::deck::circuit {netlist roles arc edge header grid corner kit met
         set lines [lrange $lines 1 end]
     }
     return [string trim [join $lines \n]]
+}
+
+# Deck text of ARC for input EDGE at points off the grid, each run in one
+# ngspice session as the arc deck runs a grid point. POINTS is a list of
+# dicts {slew load delay transition}: slew and load in the header's units,
+# and the measured delay and output 20%-80% time (seconds) of the grid
+# point that guesses the point's ceiling and stop time. The deck prints
+# "nisense point 0 K ..." for the K-th point. GRID gives the circuit's
+# parameters their first values.
+proc ::nisense::deck::unseen {netlist roles arc edge header grid points corner kit method} {
+    if {![llength $points]} {
+        return -code error "an unseen-point deck needs at least one point"
+    }
+    check_method $method
+    set time_scale [dict get $header time_scale]
+    set load_scale [dict get $header load_scale]
+    set slews {}
+    set loads {}
+    set delays {}
+    set transitions {}
+    set k 0
+    foreach point $points {
+        foreach key {slew load delay transition} {
+            if {![dict exists $point $key] || ![is_number [dict get $point $key]]} {
+                return -code error "unseen point $k has no $key"
+            }
+        }
+        foreach key {slew load transition} {
+            if {[dict get $point $key] <= 0} {
+                return -code error "unseen point $k: $key [dict get $point $key] is not positive"
+            }
+        }
+        lappend slews [num [expr {[dict get $point slew] * $time_scale}]]
+        lappend loads [num [expr {[dict get $point load] * $load_scale}]]
+        lappend delays [num [dict get $point delay]]
+        lappend transitions [num [dict get $point transition]]
+        incr k
+    }
+    set circuit [circuit $netlist $roles $arc $edge $header $grid $corner $kit $method]
+    set levels [levels $header $roles $arc $edge]
+    set blocks [blocks [dict get $arc input] [dict get $arc output] $levels $method]
+    set parts [sections [template arc_sweep] arc_sweep {SWEEP GUESS POINT}]
+    set derate [dict get $header slew_derate_from_library]
+    set tstart [expr {[dict get $method tstart_ns] * 1e-9}]
+    set many [expr {[llength $points] > 1}]
+    set text [string map [list @GUESS@ [dict get $parts GUESS] @POINT@ [dict get $parts POINT]] \
+        [template arc_unseen]]
+    set map [concat [common $method $slews $loads $tstart $derate column] [list \
+        @CELL@ [dict get $netlist cell] \
+        @ARC@ [::nisense::arcs::label $arc] \
+        @EDGE@ $edge \
+        @CIRCUIT@ $circuit \
+        @INIT@ [dict get $blocks init] \
+        @SLEWS@ [join $slews] \
+        @LOADS@ [join $loads] \
+        @DELAYS@ [join $delays] \
+        @TRANSITIONS@ [join $transitions] \
+        @DELAY_PICK@ [expr {$many ? {guessdelays[column]} : {guessdelays}}] \
+        @TRANSITION_PICK@ [expr {$many ? {guesstrans[column]} : {guesstrans}}] \
+        @RAMP@ [num [dict get $levels ramp]] \
+        @MEASURES@ [dict get $blocks measures] \
+        @SAVE@ [dict get $blocks save] \
+        @COMPARE@ [dict get $blocks compare] \
+        @TEXTS@ [dict get $blocks texts] \
+        @FIELDS@ [dict get $blocks fields]]]
+    return [string map $map $text]
 }
 
 # A tag for file names: input, output, side bits and edge (B1-Y-010-rise),

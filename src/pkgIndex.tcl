@@ -1,7 +1,7 @@
 package ifneeded nisense 0.1 [list apply {{dir} {
     foreach file {
         util config netlist stages switch logic arcs libread header lef
-        deck measure pool liberty characterise findings models squarelaw devicefit rank
+        grids deck measure pool liberty lookup characterise unseen refine findings models squarelaw devicefit rank
         shift steps bench
     } {
         source [file join $dir $file.tcl]

@@ -1,0 +1,452 @@
+# Grid refinement, a design step (make refine). Every cell output starts
+# from the kit's index points. Each round characterises the outputs whose
+# grid changed, writes their Liberty with no arc left out, and runs the
+# unseen-point check at the centre of every grid cell. Where a centre
+# misses, the midpoints of the cell's four sides run too, and the axis
+# whose side midpoints miss by more (the slew axis on a tie) gains the
+# arithmetic midpoint of the cell's interval; the other axis gains its
+# midpoint as well when its own side midpoints miss. The two new intervals
+# are checked again in the next round. An axis holds at most most_points
+# points; a miss whose axes are both full stays, and its groups are left
+# out and listed with their measured error. The grids are written with their
+# generator to config/grids.tcl, which make and CI read.
+
+namespace eval ::nisense::refine {
+    namespace import ::nisense::util::*
+}
+
+# One round's new GRID of an output from its MISSED cells, each {i j slew
+# load share}: slew and load are the worst shares of the side midpoints on
+# each axis, share the worst of the centre. Returns {grid .. added {axis
+# value ...} stuck {{i j} ...}}, stuck being the missed cells that no axis
+# could take a point for.
+proc ::nisense::refine::step {grid missed most} {
+    set count [dict create index_1 [llength [dict get $grid index_1]] \
+        index_2 [llength [dict get $grid index_2]]]
+    set splits [dict create index_1 {} index_2 {}]
+    set stuck {}
+    # the worst centres choose first
+    set order [lsort -real -decreasing -index 4 $missed]
+    foreach cell $order {
+        lassign $cell i j slew_share load_share share
+        foreach value [list $i $j $slew_share $load_share $share] {
+            if {![string is double -strict $value]} {
+                return -code error "garbled missed cell: $cell"
+            }
+        }
+        set interval [dict create index_1 $i index_2 $j]
+        if {$slew_share >= $load_share} {
+            set wanted [list index_1 index_2]
+            set also [expr {$load_share > 1}]
+        } else {
+            set wanted [list index_2 index_1]
+            set also [expr {$slew_share > 1}]
+        }
+        set taken 0
+        foreach axis $wanted {
+            if {$taken && !$also} {
+                break
+            }
+            set k [dict get $interval $axis]
+            if {$k in [dict get $splits $axis]} {
+                set taken 1
+                continue
+            }
+            if {[dict get $count $axis] + [llength [dict get $splits $axis]] < $most} {
+                dict lappend splits $axis $k
+                set taken 1
+            }
+        }
+        if {!$taken} {
+            lappend stuck [list $i $j]
+        }
+    }
+    set added {}
+    foreach axis {index_1 index_2} {
+        set points [dict get $grid $axis]
+        foreach k [lsort -integer -decreasing [dict get $splits $axis]] {
+            lappend added $axis [::nisense::grids::midpoint $points $k]
+            set points [::nisense::grids::split_interval $points $k]
+        }
+        dict set grid $axis $points
+    }
+    return [dict create grid $grid added $added stuck $stuck]
+}
+
+# The side midpoints of the missed cells of each output: a command prefix
+# for unseen::plan, MISSED being cell -> output -> {{i j} ...}.
+proc ::nisense::refine::sides {missed cell output grid} {
+    set points {}
+    if {[dict exists $missed $cell $output]} {
+        foreach place [dict get $missed $cell $output] {
+            lassign $place i j
+            foreach kind {slew_low slew_high load_low load_high} {
+                lappend points [::nisense::unseen::point $grid $i $j $kind]
+            }
+        }
+    }
+    return $points
+}
+
+# The centres of every cell of the outputs in ACTIVE (cell -> output -> 1).
+proc ::nisense::refine::centres {active cell output grid} {
+    if {![dict exists $active $cell $output]} {
+        return {}
+    }
+    return [::nisense::unseen::centres ::nisense::unseen::all_cells $cell $output $grid]
+}
+
+# ROWS by cell, output and grid cell: cell -> output -> {i j} -> worst share.
+proc ::nisense::refine::shares {rows decks} {
+    set shares {}
+    foreach row $rows {
+        set output [output_of $decks [dict get $row cell] [dict get $row arc]]
+        set place [list [dict get $row i] [dict get $row j]]
+        set share [dict get $row share]
+        if {![dict exists $shares [dict get $row cell] $output $place]
+                || $share > [dict get $shares [dict get $row cell] $output $place]} {
+            dict set shares [dict get $row cell] $output $place $share
+        }
+    }
+    return $shares
+}
+
+proc ::nisense::refine::output_of {decks cell label} {
+    foreach arc [dict get $decks prepared $cell arcs] {
+        if {[::nisense::arcs::label $arc] eq $label} {
+            return [dict get $arc output]
+        }
+    }
+    return -code error "$cell has no arc $label"
+}
+
+# Write the Liberty of DECKS' cells from RESULTS into their scope, with no
+# arc left out, and return the library's path.
+proc ::nisense::refine::write_library {decks results corner_name} {
+    set header [dict get $decks header]
+    set where [dict get $decks where]
+    file delete -force [dict get $where cells]
+    file mkdir [dict get $where cells]
+    set failed {}
+    dict for {cell data} [dict get $decks prepared] {
+        set written [::nisense::characterise::write_cell $data $results $header \
+            [dict get $decks method] $corner_name $where {}]
+        dict for {key reason} [dict get $written failed] {
+            lappend failed "$key: $reason"
+        }
+        if {[dict get $written cell_failed] ne ""} {
+            lappend failed "$cell: [dict get $written cell_failed]"
+        }
+    }
+    if {[llength $failed]} {
+        return -code error "characterisation failed:\n[join $failed \n]"
+    }
+    set path [file join [dict get $where lib] [::nisense::liberty::library_name $header].lib]
+    ::nisense::liberty::merge $header [dict get $where lib] $path "written by nisense refine, not a product"
+    return $path
+}
+
+# {points seconds} of every job in RESULTS that ran (not from the cache).
+proc ::nisense::refine::costs {jobs results} {
+    set costs {}
+    dict for {id result} $results {
+        if {![dict get $result cached] && [dict get $result ok]} {
+            lappend costs [list [dict get $jobs $id points] [dict get $result seconds]]
+        }
+    }
+    return $costs
+}
+
+# The least-squares line seconds = a + b points through COSTS, as {a b}.
+proc ::nisense::refine::fit {costs} {
+    set n [llength $costs]
+    if {$n < 2} {
+        return -code error "[llength $costs] runs are too few to fit a cost a point"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach pair $costs {
+        lassign $pair x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set d [expr {$n * $sxx - $sx * $sx}]
+    if {$d <= 0} {
+        return -code error "the runs all have one size, so no cost a point can be fitted"
+    }
+    set b [expr {($n * $sxy - $sx * $sy) / $d}]
+    set a [expr {($sy - $b * $sx) / $n}]
+    return [list $a $b]
+}
+
+# Seconds that CI's characterisation and unseen check take for CELLS on
+# GRIDS (cell -> output -> grid) with ARCS (cell -> {output ...}, one an
+# arc), at A + B points a deck on WORKERS.
+proc ::nisense::refine::estimate {cells grids arcs a b workers} {
+    set seconds 0.0
+    set decks 0
+    set points 0
+    foreach cell $cells {
+        foreach output [dict get $arcs $cell] {
+            set grid [dict get $grids $cell $output]
+            set n [llength [dict get $grid index_1]]
+            set m [llength [dict get $grid index_2]]
+            set grid_points [expr {2 * $n * $m}]
+            set centres [llength [::nisense::unseen::ci_cells [expr {$n - 1}] [expr {$m - 1}]]]
+            set seconds [expr {$seconds + $a + $b * $grid_points + 2 * ($a + $b * $centres)}]
+            incr decks 3
+            incr points [expr {$grid_points + 2 * $centres}]
+        }
+    }
+    return [dict create seconds [expr {$seconds / $workers}] decks $decks points $points]
+}
+
+# The whole refinement of CELLS at CORNER_NAME on WORKERS. Returns {grids
+# {cell output grid} worst {cell output row} stuck {cell output {rows}}
+# rounds {...} costs {...}}.
+proc ::nisense::refine::run {cells corner_name workers} {
+    set settings [::nisense::unseen::settings]
+    set most $::nisense::grids::most_points
+    set corner [::nisense::config::corner $corner_name]
+    set grids {}
+    set active {}
+    foreach cell $cells {
+        set table [dict get [::nisense::models::tables [list $cell]] $cell]
+        foreach output [dict get $table outputs] {
+            dict set grids $cell $output [::nisense::header::grid [dict get $corner liberty] $cell $output]
+            dict set active $cell $output 1
+        }
+    }
+    set worst {}
+    set misses {}
+    set rounds {}
+    set costs {}
+    set round 0
+    while {[dict size $active]} {
+        incr round
+        set decks [::nisense::characterise::decks $cells $corner_name refine $grids]
+        set header [dict get $decks header]
+        set method [dict get $decks method]
+        set grid_run [::nisense::steps::timed_pool [dict get $decks jobs] $workers]
+        lappend costs {*}[costs [dict get $decks jobs] [dict get $grid_run results]]
+        set library [write_library $decks [dict get $grid_run results] $corner_name]
+        set tables [::nisense::unseen::library_tables $library $cells]
+
+        set plan [::nisense::unseen::plan $decks [dict get $grid_run results] $tables \
+            [list ::nisense::refine::centres $active] $corner_name]
+        set checked [::nisense::unseen::judge_plan $plan $header $method $settings $workers]
+        lappend costs {*}[costs [dict get $plan jobs] [dict get $checked results]]
+        if {[llength [dict get $checked problems]]} {
+            return -code error "round $round: [join [dict get $checked problems] \n]"
+        }
+        set shares [shares [dict get $checked rows] $decks]
+        set missed {}
+        dict for {cell outputs} $active {
+            dict for {output yes} $outputs {
+                set rows {}
+                foreach row [dict get $checked rows] {
+                    if {[dict get $row cell] eq $cell
+                            && [output_of $decks $cell [dict get $row arc]] eq $output} {
+                        lappend rows $row
+                    }
+                }
+                dict set worst $cell $output [::nisense::unseen::worst $rows]
+                set list {}
+                foreach row $rows {
+                    if {[dict get $row share] > 1} {
+                        lappend list $row
+                    }
+                }
+                dict set misses $cell $output $list
+                set places {}
+                dict for {place share} [dict get $shares $cell $output] {
+                    if {$share > 1} {
+                        lappend places $place
+                    }
+                }
+                if {[llength $places]} {
+                    dict set missed $cell $output $places
+                }
+            }
+        }
+
+        # the side midpoints of the missed cells decide the axis
+        set changed {}
+        set line [list round $round]
+        if {[dict size $missed]} {
+            set plan [::nisense::unseen::plan $decks [dict get $grid_run results] $tables \
+                [list ::nisense::refine::sides $missed] $corner_name]
+            set sided [::nisense::unseen::judge_plan $plan $header $method $settings $workers]
+            lappend costs {*}[costs [dict get $plan jobs] [dict get $sided results]]
+            if {[llength [dict get $sided problems]]} {
+                return -code error "round $round, side midpoints: [join [dict get $sided problems] \n]"
+            }
+            set side_shares {}
+            foreach row [dict get $sided rows] {
+                set output [output_of $decks [dict get $row cell] [dict get $row arc]]
+                set axis [expr {[string match slew_* [dict get $row kind]] ? "slew" : "load"}]
+                set key [list [dict get $row cell] $output [dict get $row i] [dict get $row j] $axis]
+                if {![dict exists $side_shares $key] || [dict get $row share] > [dict get $side_shares $key]} {
+                    dict set side_shares $key [dict get $row share]
+                }
+            }
+            dict for {cell outputs} $missed {
+                dict for {output places} $outputs {
+                    set list {}
+                    foreach place $places {
+                        lassign $place i j
+                        lappend list [list $i $j [dict get $side_shares [list $cell $output $i $j slew]] \
+                            [dict get $side_shares [list $cell $output $i $j load]] \
+                            [dict get $shares $cell $output $place]]
+                    }
+                    set stepped [step [dict get $grids $cell $output] $list $most]
+                    if {[llength [dict get $stepped added]]} {
+                        dict set grids $cell $output [dict get $stepped grid]
+                        dict set changed $cell $output 1
+                    }
+                    lappend line $cell/$output [dict create missed $list added [dict get $stepped added] \
+                        stuck [dict get $stepped stuck]]
+                }
+            }
+        }
+        lappend rounds $line
+        set active $changed
+    }
+    set arcs {}
+    dict for {cell data} [dict get $decks prepared] {
+        dict set arcs $cell {}
+        foreach arc [dict get $data arcs] {
+            dict lappend arcs $cell [dict get $arc output]
+        }
+    }
+    return [dict create grids $grids worst $worst misses $misses rounds $rounds costs $costs \
+        arcs $arcs corner $corner_name]
+}
+
+# Lines that tell what each round did.
+proc ::nisense::refine::lines {result} {
+    set lines {}
+    foreach round [dict get $result rounds] {
+        set rest [lassign $round word number]
+        if {![llength $rest]} {
+            lappend lines "round $number: no centre missed"
+            continue
+        }
+        foreach {output what} $rest {
+            set cells {}
+            foreach cell [dict get $what missed] {
+                lassign $cell i j slew load share
+                lappend cells [format "%d,%d (centre %.2f, slew sides %.2f, load sides %.2f)" $i $j $share $slew $load]
+            }
+            lappend lines "round $number: $output missed at [join $cells {, }]; added [expr {[llength [dict get $what added]] ? [dict get $what added] : {nothing}}][expr {[llength [dict get $what stuck]] ? "; no axis could take a point for [dict get $what stuck]" : ""}]"
+        }
+    }
+    dict for {cell outputs} [dict get $result grids] {
+        dict for {output grid} $outputs {
+            lappend lines [format "%s/%s: %d slews by %d loads, worst %s" $cell $output \
+                [llength [dict get $grid index_1]] [llength [dict get $grid index_2]] \
+                [::nisense::unseen::row_words [dict get $result worst $cell $output]]]
+        }
+    }
+    return $lines
+}
+
+# The groups that still miss, as pending rows: brief:arc:KEY reason.
+proc ::nisense::refine::pending_rows {result} {
+    set rows {}
+    set by {}
+    dict for {cell outputs} [dict get $result misses] {
+        dict for {output list} $outputs {
+            foreach row $list {
+                dict lappend by [list $cell [dict get $row arc]] $row
+            }
+        }
+    }
+    dict for {key list} $by {
+        lassign $key cell label
+        set row [::nisense::unseen::worst $list]
+        lappend rows "brief:arc:$cell/$label/[dict get $result corner] left out: its tables still miss between grid points at $::nisense::grids::most_points points an axis; worst [::nisense::unseen::row_words $row]"
+    }
+    return $rows
+}
+
+# Write the grid file for RESULT, made by COMMAND in SECONDS, and return
+# the lines that report it: the file, the CI estimate and the groups that
+# still miss.
+proc ::nisense::refine::write {result corner_name command seconds} {
+    set settings [::nisense::unseen::settings]
+    set commit [exec git -C $::nisense::root rev-parse --short HEAD]
+    if {[exec git -C $::nisense::root status --porcelain -- src decks config/method.tcl config/unseen.tcl] ne ""} {
+        append commit " with changes to src, decks or config that were not committed"
+    }
+    set path [::nisense::grids::path]
+    set corners {}
+    if {[file exists $path]} {
+        dict for {name entry} [::nisense::grids::whole $corner_name] {
+            if {$name ne $corner_name} {
+                dict set corners $name $entry
+            }
+        }
+    }
+    set lines {}
+    set costs [dict get $result costs]
+    if {![catch {fit $costs} line]} {
+        lassign $line a b
+        set cost [dict create deck_seconds [format %.2f $a] point_seconds [format %.4f $b] \
+            runs [llength $costs] run "$command at $commit"]
+    } elseif {[file exists $path] && ![catch {dict get [::nisense::grids::corner $corner_name] cost} cost]} {
+        lappend lines "no cost a point fitted ($line); the cost of the grid file's own run is kept"
+    } else {
+        return -code error "no cost a point: $line"
+    }
+    set corner [::nisense::config::corner $corner_name]
+    set cells {}
+    dict for {cell outputs} [dict get $result grids] {
+        dict for {output grid} $outputs {
+            set kit [::nisense::header::grid [dict get $corner liberty] $cell $output]
+            set added {}
+            foreach axis {index_1 index_2} {
+                foreach point [dict get $grid $axis] {
+                    if {![::nisense::grids::contains [dict get $kit $axis] $point]} {
+                        lappend added $axis $point
+                    }
+                }
+            }
+            set worst [dict get $result worst $cell $output]
+            dict set cells $cell $output [dict create \
+                index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
+                added $added \
+                unseen [list share [format %.3f [dict get $worst share]] arc [dict get $worst arc] \
+                    edge [dict get $worst edge] cell [dict get $worst i],[dict get $worst j]]]
+        }
+    }
+    dict set corners $corner_name [dict create cost $cost cells $cells]
+    set header [list \
+        "Grids of every cell output, index_1 (input slew, ns) and index_2 (load, pF)." \
+        "Generated by `$command` (make refine) at commit $commit, in [expr {$seconds / 60}] min;" \
+        "do not edit by hand: make refine writes it again, and make and CI only read it." \
+        "Each grid started from the kit's index points. Where the centre of a grid cell missed" \
+        "[dict get $settings bound_pct]% or [dict get $settings bound_ps] ps, the axis whose side midpoints missed by more gained the" \
+        "cell's arithmetic midpoint (added), up to $::nisense::grids::most_points points an axis; unseen is the worst" \
+        "share of the allowed error over every centre of the output's arcs in the last check." \
+        "cost is the fit of seconds a deck = deck_seconds + point_seconds x points over the" \
+        "decks that ran, which make refine uses for CI's time estimate."]
+    write_file $path [::nisense::grids::text $header $corners]
+    lappend lines "wrote [file tail [file dirname $path]]/[file tail $path]"
+
+    set estimate [estimate [::nisense::config::cells ci] [dict get $result grids] [dict get $result arcs] \
+        [dict get $cost deck_seconds] [dict get $cost point_seconds] [dict get $settings ci_workers]]
+    set rest [dict get $settings ci_rest_seconds]
+    set total [expr {[dict get $estimate seconds] + $rest}]
+    lappend lines [format "CI estimate: %.0f min, of which the CI sample's grid and unseen decks take %.0f s (%d decks, %d points, at %.2f s a deck and %.4f s a point on %d workers) and the rest of CI %.0f s" \
+        [expr {$total / 60.0}] [dict get $estimate seconds] [dict get $estimate decks] [dict get $estimate points] \
+        [dict get $cost deck_seconds] [dict get $cost point_seconds] [dict get $settings ci_workers] $rest]
+    if {$total > 60 * [dict get $settings ci_limit_minutes]} {
+        lappend lines "CI would take more than [dict get $settings ci_limit_minutes] min: shrink the CI sample first, with the reason in the README"
+    }
+    foreach row [pending_rows $result] {
+        lappend lines "still missing, for signoff/pending: $row"
+    }
+    return $lines
+}

@@ -1,0 +1,512 @@
+# The unseen-point check: every delay and transition table of the written
+# Liberty, looked up between its index points as OpenSTA looks it up
+# (bilinear in the index values), against ngspice at the arithmetic centres
+# of its grid cells. CI checks a fixed set of cells a table, and the full
+# check every cell. The centres of one arc, side state and input edge run in
+# a deck of their own through the pool and its cache, with the grid's step
+# control and convergence rule; each takes its ceiling and stop time from
+# the grid point at the heavier-load, slower-slew corner of its own cell,
+# never from another centre. A table missing from the library, a failed
+# deck or point, or a point line that does not parse is a problem, and a
+# problem fails the check like a miss.
+
+namespace eval ::nisense::unseen {
+    namespace import ::nisense::util::*
+}
+
+proc ::nisense::unseen::settings {} {
+    set settings [::nisense::config::load unseen]
+    foreach key {bound_pct bound_ps ci_workers ci_limit_minutes ci_rest_seconds} {
+        if {![dict exists $settings $key]} {
+            return -code error "config/unseen.tcl has no $key"
+        }
+        set value [dict get $settings $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "config/unseen.tcl: $key must be a positive number, not $value"
+        }
+    }
+    return $settings
+}
+
+# cells of the grid
+
+# The CI set of grid cells of a grid with N slew intervals and M load
+# intervals, as sorted {i j} pairs: for each slew interval i, the load
+# interval round(i (M - 1) / (N - 1)), and the two corner cells off that
+# diagonal (the last slew interval with the first load interval, and the
+# first with the last).
+proc ::nisense::unseen::ci_cells {n m} {
+    check_size $n $m
+    set cells {}
+    for {set i 0} {$i < $n} {incr i} {
+        set j [expr {$n > 1 ? round($i * ($m - 1) / double($n - 1)) : 0}]
+        lappend cells [list $i $j]
+    }
+    lappend cells [list [expr {$n - 1}] 0] [list 0 [expr {$m - 1}]]
+    return [lsort -unique -command ::nisense::steps::compare_places $cells]
+}
+
+# Every cell of a grid with N by M intervals.
+proc ::nisense::unseen::all_cells {n m} {
+    check_size $n $m
+    set cells {}
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $m} {incr j} {
+            lappend cells [list $i $j]
+        }
+    }
+    return $cells
+}
+
+proc ::nisense::unseen::check_size {n m} {
+    foreach count [list $n $m] {
+        if {![string is integer -strict $count] || $count < 1} {
+            return -code error "a grid of $n by $m intervals has no cells"
+        }
+    }
+}
+
+# points off the grid
+
+# Points of grid cell {I J} of GRID ({index_1 index_2}, the header's units)
+# of one KIND: centre (both midpoints), or the midpoints of its four sides,
+# slew_low and slew_high (the slew midpoint at the lighter and the heavier
+# load) and load_low and load_high (the load midpoint at the faster and the
+# slower slew). Each point is {kind i j slew load gi gj}, {gi gj} being the
+# grid point whose delay and transition guess its ceiling and stop time: the
+# corner of the cell at the heavier load and slower slew that lies on the
+# point's own side.
+proc ::nisense::unseen::point {grid i j kind} {
+    set slews [dict get $grid index_1]
+    set loads [dict get $grid index_2]
+    if {$i < 0 || $i >= [llength $slews] - 1 || $j < 0 || $j >= [llength $loads] - 1} {
+        return -code error "cell $i $j lies outside a grid of [llength $slews] by [llength $loads] points"
+    }
+    set slew_mid [expr {([lindex $slews $i] + [lindex $slews $i+1]) / 2.0}]
+    set load_mid [expr {([lindex $loads $j] + [lindex $loads $j+1]) / 2.0}]
+    set i1 [expr {$i + 1}]
+    set j1 [expr {$j + 1}]
+    switch -- $kind {
+        centre    { set place [list $slew_mid $load_mid $i1 $j1] }
+        slew_low  { set place [list $slew_mid [lindex $loads $j] $i1 $j] }
+        slew_high { set place [list $slew_mid [lindex $loads $j1] $i1 $j1] }
+        load_low  { set place [list [lindex $slews $i] $load_mid $i $j1] }
+        load_high { set place [list [lindex $slews $i1] $load_mid $i1 $j1] }
+        default   { return -code error "unknown kind of point $kind" }
+    }
+    lassign $place slew load gi gj
+    return [dict create kind $kind i $i j $j slew $slew load $load gi $gi gj $gj]
+}
+
+# The guess of POINT from GRID_POINTS, the grid deck's point lines of the
+# same edge ({i j} -> fields, times from the input's crossing): the delay
+# and the output's 20%-80% time at the point's guessing grid point.
+proc ::nisense::unseen::guess {point grid_points} {
+    set place [list [dict get $point gi] [dict get $point gj]]
+    if {![dict exists $grid_points $place]} {
+        return -code error "the grid deck has no point [join $place ,] to guess from"
+    }
+    set values [dict get $grid_points $place]
+    foreach key {out lo hi} {
+        if {![dict exists $values $key] || ![is_number [dict get $values $key]]} {
+            return -code error "grid point [join $place ,] has no $key to guess from"
+        }
+    }
+    set transition [expr {abs([dict get $values hi] - [dict get $values lo])}]
+    if {$transition <= 0} {
+        return -code error "grid point [join $place ,] has no output transition to guess from"
+    }
+    return [dict merge $point [dict create delay [dict get $values out] transition $transition]]
+}
+
+# comparison
+
+# A table value against ngspice (s): the error, the allowed error (the
+# bound's share of the ngspice value or its floor, whichever is larger) and
+# their ratio, which must not exceed 1.
+proc ::nisense::unseen::compare {table ngspice settings} {
+    return [::nisense::steps::compare $table $ngspice $settings]
+}
+
+proc ::nisense::unseen::worst {rows} {
+    return [::nisense::steps::worst $rows]
+}
+
+# Liberty tables
+
+# The tables of CELLS in the Liberty at PATH, keyed by {cell output
+# related_pin when table}, each {index_1 index_2 rows} in the library's
+# units. A missing file or cell fails.
+proc ::nisense::unseen::library_tables {path cells} {
+    if {![file exists $path]} {
+        return -code error "there is no library at $path"
+    }
+    set tables {}
+    foreach cell $cells {
+        dict for {key entry} [::nisense::shift::tables $path $cell] {
+            lassign $key output related type when name
+            if {$type ne "combinational"} {
+                continue
+            }
+            dict set tables [list $cell $output $related $when $name] $entry
+        }
+    }
+    return $tables
+}
+
+# The delay and transition tables of ARC of CELL for input EDGE, as {delay
+# entry transition entry}, or "" when the library lacks the group. A group
+# that has one of its tables and not the other is a problem.
+proc ::nisense::unseen::arc_tables {tables cell arc edge} {
+    set out [::nisense::deck::output_edge $arc $edge]
+    set base [list $cell [dict get $arc output] [dict get $arc input] [dict get $arc when]]
+    set found {}
+    foreach {what name} [list delay cell_$out transition ${out}_transition] {
+        if {[dict exists $tables [concat $base $name]]} {
+            dict set found $what [dict get $tables [concat $base $name]]
+        }
+    }
+    if {![dict size $found]} {
+        return ""
+    }
+    if {[dict size $found] != 2} {
+        return -code error "the library has only part of the group of [::nisense::arcs::label $arc] ($edge input)"
+    }
+    return $found
+}
+
+# jobs
+
+# The unseen-point jobs of the characterised cells in DECKS, whose grid
+# decks ran with RESULTS, against TABLES (library_tables). For each arc whose
+# group the library holds, and each input edge, POINTS_OF gives the points to
+# run: a command prefix called with the cell, the output and its grid
+# ({index_1 index_2}, which the library's tables must share). Returns
+# {jobs {id job} entries {id entry} absent {arc_key ...} problems {...}}.
+proc ::nisense::unseen::plan {decks results tables points_of corner_name} {
+    set kit [::nisense::config::kit]
+    set corner [::nisense::config::corner $corner_name]
+    set header [dict get $decks header]
+    set method [dict get $decks method]
+    set jobs {}
+    set entries {}
+    set absent {}
+    set problems {}
+    dict for {cell data} [dict get $decks prepared] {
+        foreach arc [dict get $data arcs] {
+            set key [::nisense::characterise::arc_key $cell $arc $corner_name]
+            set tag [::nisense::deck::tag $arc]
+            set grid [dict get $data grids [dict get $arc output]]
+            set found {}
+            try {
+                foreach edge {rise fall} {
+                    set group [arc_tables $tables $cell $arc $edge]
+                    if {$group ne ""} {
+                        dict set found $edge $group
+                    }
+                }
+            } on error message {
+                lappend problems "$key: $message"
+                continue
+            }
+            if {![dict size $found]} {
+                lappend absent $key
+                continue
+            }
+            set result [dict get $results $cell/$tag]
+            if {![dict get $result ok]} {
+                lappend problems "$key: its grid deck failed: [dict get $result reason]"
+                continue
+            }
+            foreach edge {rise fall} {
+                try {
+                    if {![dict exists $found $edge]} {
+                        return -code error "the library lacks the tables of the $edge input"
+                    }
+                    set group [dict get $found $edge]
+                    foreach what {delay transition} {
+                        foreach axis {index_1 index_2} {
+                            set theirs [dict get $group $what $axis]
+                            set ours [dict get $grid $axis]
+                            if {[llength $theirs] != [llength $ours]} {
+                                return -code error "the library's $axis has [llength $theirs] points where the grid has [llength $ours]; run make again"
+                            }
+                            foreach a $theirs b $ours {
+                                if {abs($a - $b) > 1e-6 * abs($b)} {
+                                    return -code error "the library's $axis holds $a where the grid holds $b; run make again"
+                                }
+                            }
+                        }
+                    }
+                    set grid_points [::nisense::steps::our_points [dict get $result log] {rise fall} \
+                        $edge $grid $header]
+                    set points {}
+                    foreach point [{*}$points_of $cell [dict get $arc output] $grid] {
+                        lappend points [guess $point $grid_points]
+                    }
+                    if {![llength $points]} {
+                        continue
+                    }
+                    set deck [::nisense::deck::unseen [dict get $data netlist] [dict get $data roles] \
+                        $arc $edge $header $grid $points $corner $kit $method]
+                } on error message {
+                    lappend problems "$key $edge: $message"
+                    continue
+                }
+                set id $cell/$tag-$edge-unseen
+                dict set jobs $id [dict create \
+                    folder [file join [dict get $decks where runs] $cell $tag-$edge-unseen] \
+                    deck $deck points [llength $points]]
+                dict set entries $id [dict create cell $cell arc $arc key $key edge $edge \
+                    points $points group $group levels \
+                    [::nisense::deck::levels $header [dict get $data roles] $arc $edge]]
+            }
+        }
+    }
+    return [dict create jobs $jobs entries $entries absent $absent problems $problems]
+}
+
+# The point lines of an unseen deck's LOG for POINTS, each checked against
+# its slew and load, as a list of field dicts in the order of POINTS.
+proc ::nisense::unseen::read_points {log points header} {
+    set lines [::nisense::measure::points $log 1 [llength $points]]
+    set found {}
+    set k 0
+    foreach point $points {
+        set values [dict get $lines [list 0 $k]]
+        foreach {key expected} [list slew [expr {[dict get $point slew] * [dict get $header time_scale]}] \
+                load [expr {[dict get $point load] * [dict get $header load_scale]}]] {
+            set printed [dict get $values $key]
+            if {abs($printed - $expected) > 1e-5 * abs($expected)} {
+                return -code error "point $k ran $key $printed where it should run [format %.6g $expected]"
+            }
+        }
+        lappend found $values
+        incr k
+    }
+    return $found
+}
+
+# The rows of one finished job: for each point, the table's value and
+# ngspice's for delay and transition, with the error, the allowed error and
+# their ratio, and the greater ratio as share.
+proc ::nisense::unseen::rows {entry log header method settings} {
+    set points [dict get $entry points]
+    set lines [read_points $log $points $header]
+    set derate [dict get $header slew_derate_from_library]
+    set tolerance [dict get $method rail_tolerance]
+    set same [expr {[dict get $method crossing_tolerance_ns] * 1e-9}]
+    set time_scale [dict get $header time_scale]
+    set rows {}
+    foreach point $points values $lines {
+        set where "[dict get $point kind] of cell [dict get $point i],[dict get $point j]"
+        if {[catch {::nisense::measure::point $values [dict get $entry levels] $derate $tolerance $same} measured]} {
+            return -code error "$where: $measured"
+        }
+        set row [dict create cell [dict get $entry cell] arc [::nisense::arcs::label [dict get $entry arc]] \
+            edge [dict get $entry edge] kind [dict get $point kind] i [dict get $point i] j [dict get $point j] \
+            slew [dict get $values slew] load [dict get $values load]]
+        set share -1.0
+        set out [::nisense::deck::output_edge [dict get $entry arc] [dict get $entry edge]]
+        foreach what {delay transition} name [list cell_$out ${out}_transition] {
+            set group [dict get $entry group $what]
+            set table [expr {[::nisense::lookup::bilinear [dict get $group index_1] [dict get $group index_2] \
+                [dict get $group rows] [dict get $point slew] [dict get $point load]] * $time_scale}]
+            set compared [compare $table [dict get $measured $what] $settings]
+            dict set row table_$what $table
+            dict set row ngspice_$what [dict get $measured $what]
+            foreach field {error allowed share} {
+                dict set row ${what}_$field [dict get $compared $field]
+            }
+            if {[dict get $compared share] > $share} {
+                set share [dict get $compared share]
+                dict set row table $name
+            }
+        }
+        dict set row share $share
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Run the jobs of a PLAN and judge them: {rows problems figures}.
+proc ::nisense::unseen::judge_plan {plan header method settings workers} {
+    set run [::nisense::steps::timed_pool [dict get $plan jobs] $workers]
+    set rows {}
+    set problems [dict get $plan problems]
+    dict for {id entry} [dict get $plan entries] {
+        set result [dict get $run results $id]
+        try {
+            set log [::nisense::steps::passed_log "the unseen deck $id" $result]
+            lappend rows {*}[rows $entry $log $header $method $settings]
+        } on error message {
+            lappend problems "[dict get $entry key] [dict get $entry edge]: $message"
+        }
+    }
+    return [dict create rows $rows problems $problems figures [dict get $run figures] \
+        results [dict get $run results]]
+}
+
+# The check of CELLS' library in build/SCOPE at CORNER_NAME, at the CI set
+# of cells (WHICH ci) or at every cell (full).
+proc ::nisense::unseen::run {cells corner_name scope workers which} {
+    set settings [settings]
+    switch -- $which {
+        ci   { set rule ci_cells }
+        full { set rule all_cells }
+        default { return -code error "unknown set of cells $which (ci or full)" }
+    }
+    set decks [::nisense::characterise::decks $cells $corner_name $scope]
+    set header [dict get $decks header]
+    set method [dict get $decks method]
+    set grid_run [::nisense::steps::timed_pool [dict get $decks jobs] $workers]
+    set library [file join [dict get $decks where lib] [::nisense::liberty::library_name $header].lib]
+    set tables [library_tables $library $cells]
+    set plan [plan $decks [dict get $grid_run results] $tables \
+        [list ::nisense::unseen::centres $rule] $corner_name]
+    set result [judge_plan $plan $header $method $settings $workers]
+    return [dict merge $result [dict create absent [dict get $plan absent] settings $settings \
+        grid_figures [dict get $grid_run figures] library $library which $which \
+        grids [grid_sizes $decks]]]
+}
+
+# The centres of the cells that RULE (ci_cells or all_cells) picks on GRID,
+# whatever the CELL and OUTPUT.
+proc ::nisense::unseen::centres {rule cell output grid} {
+    set n [expr {[llength [dict get $grid index_1]] - 1}]
+    set m [expr {[llength [dict get $grid index_2]] - 1}]
+    set points {}
+    foreach place [$rule $n $m] {
+        lassign $place i j
+        lappend points [point $grid $i $j centre]
+    }
+    return $points
+}
+
+# cell -> output -> {slews loads} of the grids in DECKS.
+proc ::nisense::unseen::grid_sizes {decks} {
+    set sizes {}
+    dict for {cell data} [dict get $decks prepared] {
+        dict for {output grid} [dict get $data grids] {
+            dict set sizes $cell $output [list [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]]
+        }
+    }
+    return $sizes
+}
+
+# outcome and report
+
+proc ::nisense::unseen::passed {result} {
+    if {[llength [dict get $result problems]] || ![llength [dict get $result rows]]} {
+        return 0
+    }
+    return [expr {[dict get [worst [dict get $result rows]] share] <= 1}]
+}
+
+# The worst row of each cell, as cell -> row.
+proc ::nisense::unseen::worst_by_cell {rows} {
+    set by {}
+    foreach row $rows {
+        dict lappend by [dict get $row cell] $row
+    }
+    set worst {}
+    dict for {cell list} $by {
+        dict set worst $cell [worst $list]
+    }
+    return $worst
+}
+
+proc ::nisense::unseen::row_text {row} {
+    set line [format "%-26s %-22s %-4s %-9s %5s %8.2f %8.4f" [dict get $row cell] [dict get $row arc] \
+        [dict get $row edge] [dict get $row kind] "[dict get $row i],[dict get $row j]" \
+        [expr {[dict get $row slew] * 1e12}] [expr {[dict get $row load] * 1e15}]]
+    foreach what {delay transition} {
+        append line [format "  %9.3f %9.3f %7.3f %7.3f" \
+            [expr {[dict get $row table_$what] * 1e12}] [expr {[dict get $row ngspice_$what] * 1e12}] \
+            [expr {[dict get $row ${what}_error] * 1e12}] [expr {[dict get $row ${what}_allowed] * 1e12}]]
+    }
+    append line [format "  %5.3f" [dict get $row share]]
+    if {[dict get $row share] > 1} {
+        append line " MISS"
+    }
+    return $line
+}
+
+# A row's place and figures in one line.
+proc ::nisense::unseen::row_words {row} {
+    return [format "%s %s input, %s of cell %d,%d (slew %.2f ps, load %.4f fF): %s, %.3f of the allowed error, delay %.3f ps against ngspice %.3f, transition %.3f ps against %.3f" \
+        [dict get $row arc] [dict get $row edge] [dict get $row kind] [dict get $row i] [dict get $row j] \
+        [expr {[dict get $row slew] * 1e12}] [expr {[dict get $row load] * 1e15}] [dict get $row table] \
+        [dict get $row share] \
+        [expr {[dict get $row table_delay] * 1e12}] [expr {[dict get $row ngspice_delay] * 1e12}] \
+        [expr {[dict get $row table_transition] * 1e12}] [expr {[dict get $row ngspice_transition] * 1e12}]]
+}
+
+# Summary lines of a check.
+proc ::nisense::unseen::summary {result} {
+    set lines {}
+    set rows [dict get $result rows]
+    set settings [dict get $result settings]
+    dict for {cell row} [worst_by_cell $rows] {
+        lappend lines "worst of $cell: [row_words $row]"
+    }
+    foreach {name key} {"grid decks" grid_figures "unseen decks" figures} {
+        set figures [dict get $result $key]
+        lappend lines [format "%s: %.1f CPU s of ngspice, %.1f s wall, %d decks (%d from the cache), %d points" \
+            $name [dict get $figures cpu] [dict get $figures wall] [dict get $figures decks] \
+            [dict get $figures cached] [dict get $figures points]]
+    }
+    set misses 0
+    foreach row $rows {
+        if {[dict get $row share] > 1} {
+            incr misses
+        }
+    }
+    lappend lines "[llength $rows] points compared within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps, $misses outside the bound, [llength [dict get $result problems]] problems, [llength [dict get $result absent]] arcs not in the library"
+    foreach key [dict get $result absent] {
+        lappend lines "not in the library (listed in signoff/pending): $key"
+    }
+    foreach problem [dict get $result problems] {
+        lappend lines "problem: [string map {\n " | "} $problem]"
+    }
+    lappend lines [expr {[passed $result] ? "UNSEEN PASS" : "UNSEEN FAIL"}]
+    return $lines
+}
+
+proc ::nisense::unseen::report {result corner_name command} {
+    set settings [dict get $result settings]
+    set commit [exec git -C $::nisense::root rev-parse --short HEAD]
+    set note ""
+    if {[exec git -C $::nisense::root status --porcelain] ne ""} {
+        set note ", with changes to the work tree that were not committed"
+    }
+    set lines [list "# Unseen points ($corner_name, [dict get $result which] set)" "" \
+        "Written by `$command` at commit $commit$note, from the library [file tail [dict get $result library]]." \
+        "Each table is looked up bilinearly at the centre of a grid cell and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
+        "Times are in ps and loads in fF, and share is the larger ratio of error to allowed error." "" \
+        "| cell | output | grid |" "|---|---|---|"]
+    dict for {cell outputs} [dict get $result grids] {
+        dict for {output size} $outputs {
+            lappend lines "| $cell | $output | [lindex $size 0] slews by [lindex $size 1] loads |"
+        }
+    }
+    lappend lines "" "| cell | arc | edge | point | cell | slew | load | delay | ngspice | error | allowed | transition | ngspice | error | allowed | share |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach row [dict get $result rows] {
+        set cells [list [dict get $row cell] [dict get $row arc] [dict get $row edge] [dict get $row kind] \
+            "[dict get $row i],[dict get $row j]" [format %.2f [expr {[dict get $row slew] * 1e12}]] \
+            [format %.4f [expr {[dict get $row load] * 1e15}]]]
+        foreach what {delay transition} {
+            foreach field [list table_$what ngspice_$what ${what}_error ${what}_allowed] {
+                lappend cells [format %.3f [expr {[dict get $row $field] * 1e12}]]
+            }
+        }
+        lappend cells [format %.3f [dict get $row share]]
+        lappend lines "| [join $cells { | }] |"
+    }
+    lappend lines ""
+    foreach line [summary $result] {
+        lappend lines "- $line"
+    }
+    return [join $lines \n]\n
+}

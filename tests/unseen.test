@@ -1,0 +1,480 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+# The unseen-point check: lookup, bound, cells of the grid, points and
+# guesses, the grid file, refinement steps, and OpenSTA's reading.
+
+set settings [nisense::unseen::settings]
+set unseen_cases [file join $::cases unseen]
+
+# ps as seconds
+proc ps {value} {
+    return [expr {$value * 1e-12}]
+}
+
+# the pass flag and the share to three places of a TABLE value against
+# NGSPICE (ps)
+proc judged {table ngspice} {
+    set compared [nisense::unseen::compare [ps $table] [ps $ngspice] $::settings]
+    return [list [dict get $compared pass] [format %.3f [dict get $compared share]]]
+}
+
+# Run OpenSTA on SCRIPT in FOLDER and return what it printed. A missing
+# OpenSTA fails the test.
+proc sta_run {folder script} {
+    set path [file join $folder run.tcl]
+    nisense::util::write_file $path $script
+    return [exec sh -c {cd "$1" && sta -no_init -no_splash -exit run.tcl} sh $folder 2>@1]
+}
+
+# a table whose four corners differ in every cell of its grid
+set index_1 {0.01 0.1 1.5}
+set index_2 {0.0005 0.004 0.03}
+set values {{0.011 0.052 0.330} {0.043 0.091 0.380} {0.270 0.340 0.720}}
+
+proc looked {x y} {
+    format %.6f [nisense::lookup::bilinear $::index_1 $::index_2 $::values $x $y]
+}
+
+# lookup
+
+test unseen-lookup-1 {on its index points the table gives its own values, the last ones too} {
+    list [looked 0.01 0.0005] [looked 0.1 0.004] [looked 1.5 0.03] [looked 1.5 0.0005] [looked 0.01 0.03]
+} {0.011000 0.091000 0.720000 0.270000 0.330000}
+
+test unseen-lookup-2 {off the grid in both axes in the first intervals, against a hand calculation} {
+    # dx = 0.03/0.09 = 1/3, dy = 0.0007/0.0035 = 0.2:
+    # (2/3)(0.8)0.011 + (1/3)(0.8)0.043 + (2/3)(0.2)0.052 + (1/3)(0.2)0.091
+    looked 0.04 0.0012
+} 0.030333
+
+test unseen-lookup-3 {off the grid in the last interval of both axes, against a hand calculation} {
+    # dx = 1.1/1.4, dy = 0.006/0.026:
+    # (1-dx)(1-dy)0.091 + dx(1-dy)0.340 + (1-dx)dy 0.380 + dx dy 0.720
+    looked 1.2 0.01
+} 0.369835
+
+test unseen-lookup-4 {the last slew interval with the first load interval, and the reverse} {
+    # dx = 1.1/1.4, dy = 0.2: rows 0.043 0.091 and 0.270 0.340
+    # dx = 1/3, dy = 0.008/0.026: rows 0.052 0.330 and 0.091 0.380
+    list [looked 1.2 0.0012] [looked 0.04 0.012]
+} {0.234414 0.151667}
+
+test unseen-lookup-5 {OpenSTA's own lookup of the same table gives the same value} {
+    set folder [scratch unseen-lookup]
+    file copy [file join $unseen_cases lookup_small.lib] [file join $unseen_cases lookup_one.v] $folder
+    set text [sta_run $folder {read_liberty lookup_small.lib
+read_verilog lookup_one.v
+link_design one
+set_input_transition 1.2 [get_ports a]
+set_load 0.01 [get_ports y]
+report_dcalc -from u1/A -to u1/Y -digits 6
+}]
+    # the rising output's block: cell_rise, then rise_transition
+    set at [string first "A v -> Y ^" $text]
+    set found [regexp -all -inline {Table value = ([0-9.]+)} [string range $text $at end]]
+    if {$at < 0 || [llength $found] < 4} {
+        error "OpenSTA printed no lookup of the rising output:\n$text"
+    }
+    set theirs [lindex $found 1]
+    list [format %.6f $theirs] [looked 1.2 0.01] [expr {abs($theirs - [looked 1.2 0.01]) < 2e-6}]
+} {0.369835 0.369835 1}
+
+test unseen-lookup-6 {a point outside the table fails, on either axis and either side} {
+    set messages {}
+    foreach {x y} {1.6 0.01 0.005 0.01 0.2 0.04 0.2 0.0004} {
+        catch {looked $x $y} message
+        lappend messages [string match "*lies outside the table*" $message]
+    }
+    set messages
+} {1 1 1 1}
+
+test unseen-lookup-7 {a garbled table fails: a short row, a word among the values, a one-point axis, too few rows} {
+    set messages {}
+    foreach {first second table} [list \
+            $index_1 $index_2 {{0.011 0.052} {0.043 0.091 0.380} {0.270 0.340 0.720}} \
+            $index_1 $index_2 {{0.011 0.052 0.330} {0.043 fast 0.380} {0.270 0.340 0.720}} \
+            {0.1} $index_2 {{0.011 0.052 0.330}} \
+            $index_1 $index_2 {{0.011 0.052 0.330} {0.043 0.091 0.380}}] {
+        lappend messages [catch {nisense::lookup::bilinear $first $second $table 0.1 0.004}]
+    }
+    set messages
+} {1 1 1 1}
+
+# the bound: 5% or 2 ps, whichever is larger, which cross at 40 ps
+
+test unseen-bound-1 {just past 5% fails above 40 ps, on each side of the ngspice value} {
+    list [judged 105.01 100] [judged 94.99 100] [judged 63.01 60] [judged 56.99 60]
+} {{0 1.002} {0 1.002} {0 1.003} {0 1.003}}
+
+test unseen-bound-2 {just past 2 ps fails below 40 ps, on each side of the ngspice value} {
+    list [judged 22.01 20] [judged 17.99 20] [judged 32.01 30] [judged 27.99 30]
+} {{0 1.005} {0 1.005} {0 1.005} {0 1.005}}
+
+test unseen-bound-3 {just inside passes, on both sides of the crossover} {
+    list [judged 104.99 100] [judged 62.99 60] [judged 31.99 30] [judged 18.01 20]
+} {{1 0.998} {1 0.997} {1 0.995} {1 0.995}}
+
+test unseen-bound-4 {at the crossover the share and the floor allow the same 2 ps} {
+    list [judged 41.99 40] [judged 42.01 40]
+} {{1 0.995} {0 1.005}}
+
+test unseen-bound-5 {a value that is not a number fails} -body {
+    nisense::unseen::compare fast [ps 10] $settings
+} -returnCodes error -match glob -result {not a number*}
+
+test unseen-worst-1 {the worst of unequal shares, in both orders} {
+    set a [dict create name a share 0.4]
+    set b [dict create name b share 1.3]
+    list [dict get [nisense::unseen::worst [list $a $b]] name] [dict get [nisense::unseen::worst [list $b $a]] name]
+} {b b}
+
+test unseen-worst-2 {the worst of each cell, with unequal shares in both orders} {
+    set rows [list [dict create cell x share 0.2] [dict create cell y share 0.9] \
+        [dict create cell x share 0.7] [dict create cell y share 0.1]]
+    set by [nisense::unseen::worst_by_cell $rows]
+    set reversed [nisense::unseen::worst_by_cell [lreverse $rows]]
+    list [dict get $by x share] [dict get $by y share] [dict get $reversed x share] [dict get $reversed y share]
+} {0.7 0.9 0.7 0.9}
+
+test unseen-worst-3 {no rows fail the check, and so does a problem} {
+    set row [dict create cell x share 0.5]
+    list [nisense::unseen::passed [dict create rows {} problems {}]] \
+        [nisense::unseen::passed [dict create rows [list $row] problems {{x: a problem}}]] \
+        [nisense::unseen::passed [dict create rows [list $row] problems {}]] \
+        [nisense::unseen::passed [dict create rows [list $row [dict create cell x share 1.001]] problems {}]]
+} {0 0 1 0}
+
+# cells of the grid
+
+test unseen-cells-1 {the CI set of the kit's 7 by 7 grid: six diagonal cells and two corners} {
+    nisense::unseen::ci_cells 6 6
+} {{0 0} {0 5} {1 1} {2 2} {3 3} {4 4} {5 0} {5 5}}
+
+test unseen-cells-2 {the CI set of a 9 by 8 grid follows round(i (m - 1) / (n - 1))} {
+    nisense::unseen::ci_cells 8 7
+} {{0 0} {0 6} {1 1} {2 2} {3 3} {4 3} {5 4} {6 5} {7 0} {7 6}}
+
+test unseen-cells-3 {the CI set of a grid with more load intervals than slew intervals} {
+    nisense::unseen::ci_cells 3 6
+} {{0 0} {0 5} {1 3} {2 0} {2 5}}
+
+test unseen-cells-4 {one cell is its own CI set, and every cell is the full set} {
+    list [nisense::unseen::ci_cells 1 1] [nisense::unseen::all_cells 2 3]
+} {{{0 0}} {{0 0} {0 1} {0 2} {1 0} {1 1} {1 2}}}
+
+test unseen-cells-5 {a grid with no intervals or a garbled count fails} {
+    list [catch {nisense::unseen::ci_cells 0 6}] [catch {nisense::unseen::all_cells 6 x}]
+} {1 1}
+
+# points and guesses
+
+set grid [dict create index_1 $index_1 index_2 $index_2]
+
+test unseen-point-1 {a centre lies at both arithmetic midpoints and guesses from the heavier-load, slower-slew corner} {
+    set point [nisense::unseen::point $grid 1 0 centre]
+    list [format %.6g [dict get $point slew]] [format %.6g [dict get $point load]] [dict get $point gi] [dict get $point gj]
+} {0.8 0.00225 2 1}
+
+test unseen-point-2 {the side midpoints lie on the grid lines and guess from their own side's heavier corner} {
+    set found {}
+    foreach kind {slew_low slew_high load_low load_high} {
+        set point [nisense::unseen::point $grid 0 1 $kind]
+        lappend found [list [format %.6g [dict get $point slew]] [format %.6g [dict get $point load]] [dict get $point gi] [dict get $point gj]]
+    }
+    set found
+} {{0.055 0.004 1 1} {0.055 0.03 1 2} {0.01 0.017 0 2} {0.1 0.017 1 2}}
+
+test unseen-point-3 {a cell outside the grid and an unknown kind fail} {
+    list [catch {nisense::unseen::point $grid 2 0 centre}] [catch {nisense::unseen::point $grid 0 -1 centre}] \
+        [catch {nisense::unseen::point $grid 0 0 corner}]
+} {1 1 1}
+
+# grid point lines as the grid deck prints them, times from the input's crossing
+proc grid_points {} {
+    set points {}
+    foreach i {0 1 2} {
+        foreach j {0 1 2} {
+            dict set points [list $i $j] [dict create out [expr {1e-11 * (1 + $i + 10 * $j)}] \
+                lo [expr {2e-12 * (1 + $j)}] hi [expr {2e-12 * (1 + $j) + 3e-12 * (1 + $i + 5 * $j)}]]
+        }
+    }
+    return $points
+}
+
+test unseen-guess-1 {two centres of one slew row far apart in load each guess from their own cell} {
+    # design review finding 13: the far centre must not take the near one's
+    # stop time
+    set near [nisense::unseen::guess [nisense::unseen::point $grid 0 0 centre] [grid_points]]
+    set far [nisense::unseen::guess [nisense::unseen::point $grid 0 1 centre] [grid_points]]
+    list [format %.3g [dict get $near delay]] [format %.3g [dict get $near transition]] \
+        [format %.3g [dict get $far delay]] [format %.3g [dict get $far transition]]
+} {1.2e-10 2.1e-11 2.2e-10 3.6e-11}
+
+test unseen-guess-2 {a guessing grid point that is missing or failed fails} {
+    set points [grid_points]
+    dict unset points {1 1}
+    set failed [grid_points]
+    dict set failed {1 1} lo fail
+    list [catch {nisense::unseen::guess [nisense::unseen::point $grid 0 0 centre] $points} one] $one \
+        [catch {nisense::unseen::guess [nisense::unseen::point $grid 0 0 centre] $failed} two] $two
+} {1 {the grid deck has no point 1,1 to guess from} 1 {grid point 1,1 has no lo to guess from}}
+
+# point lines of an unseen deck
+
+# A point line of an unseen deck at place K.
+proc unseen_line {k slew load out lo hi} {
+    return "nisense point 0 $k $slew $load in=1e-10 out=$out outlast=$out lo=$lo lolast=$lo hi=$hi hilast=$hi qin=3e-15 final=0 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=1e-14"
+}
+
+set header [nisense::header::read [dict get [nisense::config::corner tt] liberty]]
+
+test unseen-log-1 {a log that omits a centre's line fails the job and its reading} {
+    set points [list [nisense::unseen::point $grid 0 0 centre] [nisense::unseen::point $grid 1 1 centre]]
+    set log "[unseen_line 0 5.5e-11 2.25e-15 2e-11 1e-11 4e-11]\nnisense end\n"
+    list [nisense::pool::judge 0 $log 2] [catch {nisense::unseen::read_points $log $points $header} message] $message
+} {{the deck printed 1 point lines for 1 of 2 points} 1 {no line for point 0 1}}
+
+test unseen-log-2 {a point that ran another slew than its own fails} -body {
+    set points [list [nisense::unseen::point $grid 0 0 centre]]
+    nisense::unseen::read_points "[unseen_line 0 5.6e-11 2.25e-15 2e-11 1e-11 4e-11]\n" $points $header
+} -returnCodes error -match glob -result {point 0 ran slew 5.6e-11 where it should run 5.5e-11*}
+
+test unseen-log-3 {rows compare the table's lookup with ngspice, delay and transition apart} {
+    # a falling output (A rises, Y falls); the table in ns, ngspice in s
+    set arc [dict create input A output Y timing_type combinational timing_sense negative_unate side {} when ""]
+    set levels [nisense::deck::levels $header {VPWR power VGND ground A input Y output} $arc rise]
+    set table [dict create index_1 $index_1 index_2 $index_2 rows $values]
+    set point [nisense::unseen::point $grid 1 1 centre]
+    set entry [dict create cell small arc $arc key small/A-Y/tt edge rise points [list $point] \
+        group [dict create delay $table transition $table] levels $levels]
+    # the table gives (0.091 + 0.38 + 0.34 + 0.72) / 4 = 0.38275 ns at the
+    # centre (0.8 ns, 0.017 pF) for both; ngspice gives 400 ps of delay
+    # (17.25 ps off where 20 ps is allowed, 0.8625) and an 80% to 20% span of
+    # 450 ps, over the kit's derate of 1 (67.25 ps off where 22.5 ps is
+    # allowed, 2.989)
+    set log [unseen_line 0 8e-10 1.7e-14 4e-10 9.5e-10 5e-10]
+    set row [lindex [nisense::unseen::rows $entry $log $header [nisense::config::method] $settings] 0]
+    list [format %.4f [expr {[dict get $row table_delay] * 1e9}]] [format %.3f [dict get $row delay_share]] \
+        [format %.3f [dict get $row transition_share]] [dict get $row table] [format %.3f [dict get $row share]]
+} {0.3828 0.862 2.989 fall_transition 2.989}
+
+# the grid file
+
+proc with_grids {name body} {
+    set saved $::nisense::grids::path
+    set ::nisense::grids::path [file join $::unseen_cases $name]
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        set ::nisense::grids::path $saved
+    }
+}
+
+test unseen-grids-1 {a missing grid file fails, naming make refine} -body {
+    with_grids no_such_file.tcl { nisense::grids::read tt }
+} -returnCodes error -match glob -result {*no_such_file.tcl is missing; make refine writes it}
+
+test unseen-grids-2 {a garbled grid file fails} -body {
+    with_grids grid_garbled.tcl { nisense::grids::read tt }
+} -returnCodes error -match glob -result {*grid_garbled.tcl: not a dict}
+
+test unseen-grids-3 {an axis that falls, has twelve points, lacks index_2 or holds a word fails} {
+    set found {}
+    foreach name {grid_falling.tcl grid_twelve.tcl grid_no_index_2.tcl grid_word.tcl} {
+        catch {with_grids $name { nisense::grids::read tt }} message
+        lappend found [regsub {^.*\.tcl:? } $message ""]
+    }
+    set found
+} {{index_1 of small_cell/Y does not increase at 0.1} {index_2 of small_cell/Y has 12 points, where 2 to 11 are allowed} {the grid of small_cell/Y has no index_2} {index_1 of small_cell/Y holds fast, which is not a positive number}}
+
+test unseen-grids-4 {a corner or an output the file lacks fails} {
+    list [catch {with_grids grid_small.tcl { nisense::grids::read ss }}] \
+        [catch {with_grids grid_small.tcl { nisense::grids::get tt small_cell Z $::grid }}]
+} {1 1}
+
+test unseen-grids-5 {a grid that holds the kit's points and more is read, one that lacks one fails} {
+    set kit [dict create index_1 {0.01 0.1 1.5} index_2 {0.0005 0.004 0.03}]
+    set more [dict create index_1 {0.01 0.1 1.5} index_2 {0.0005 0.004 0.01 0.03}]
+    list [with_grids grid_small.tcl { nisense::grids::get tt small_cell Y $kit }] \
+        [catch {with_grids grid_small.tcl { nisense::grids::get tt small_cell Y $more }} message] \
+        [string match "*grid_small.tcl: index_2 of small_cell/Y lacks the kit's point 0.01; make refine writes it again" $message]
+} {{index_1 {0.01 0.1 0.8 1.5} index_2 {0.0005 0.004 0.03}} 1 1}
+
+test unseen-grids-6 {the committed grid file covers every output of every characterised cell with the kit's points} {
+    set corner [nisense::config::corner tt]
+    set missing {}
+    foreach cell [nisense::config::cells characterised] {
+        set table [dict get [nisense::models::tables [list $cell]] $cell]
+        foreach output [dict get $table outputs] {
+            set kit [nisense::header::grid [dict get $corner liberty] $cell $output]
+            if {[catch {nisense::grids::get tt $cell $output $kit} message]} {
+                lappend missing $message
+            }
+        }
+    }
+    set missing
+} {}
+
+test unseen-grids-7 {the grid file's text reads back as written} {
+    set folder [scratch unseen-grids]
+    set cells [dict create small_cell [dict create Y [dict create index_1 {0.01 0.2} index_2 {0.001 0.002 0.004}]]]
+    set path [file join $folder grids.tcl]
+    nisense::util::write_file $path [nisense::grids::text {{a test}} \
+        [dict create tt [dict create cost {deck_seconds 1} cells $cells]]]
+    set saved $::nisense::grids::path
+    set ::nisense::grids::path $path
+    set read [nisense::grids::read tt]
+    set ::nisense::grids::path $saved
+    list [dict keys $read] [dict get $read small_cell Y index_1] [dict get $read small_cell Y index_2]
+} {small_cell {0.01 0.2} {0.001 0.002 0.004}}
+
+test unseen-grids-8 {a midpoint is arithmetic, and splitting keeps the axis in order} {
+    list [nisense::grids::midpoint {0.2823110000 0.6507430000 1.5} 0] \
+        [nisense::grids::split_interval {0.01 0.1 1.5} 1] [catch {nisense::grids::midpoint {0.01 0.1} 1}]
+} {0.466527 {0.01 0.1 0.8 1.5} 1}
+
+# refinement
+
+set seven [dict create index_1 {1 2 3 4 5 6 7} index_2 {10 20 30 40 50 60 70}]
+
+test unseen-refine-1 {a centre whose slew sides miss more gains exactly its slew interval's midpoint} {
+    set stepped [nisense::refine::step $seven {{5 0 1.8 0.3 1.4}} 11]
+    list [dict get $stepped grid] [dict get $stepped added] [dict get $stepped stuck]
+} {{index_1 {1 2 3 4 5 6 6.5 7} index_2 {10 20 30 40 50 60 70}} {index_1 6.5} {}}
+
+test unseen-refine-2 {a centre whose load sides miss more gains its load interval's midpoint} {
+    dict get [nisense::refine::step $seven {{5 0 0.3 1.8 1.4}} 11] added
+} {index_2 15}
+
+test unseen-refine-3 {both axes gain when both sides miss, and a tie goes to the slew axis} {
+    list [dict get [nisense::refine::step $seven {{2 3 1.2 1.5 1.6}} 11] added] \
+        [dict get [nisense::refine::step $seven {{2 3 0.6 0.6 1.1}} 11] added]
+} {{index_1 3.5 index_2 45} {index_1 3.5}}
+
+test unseen-refine-4 {two misses in one interval add its midpoint once} {
+    dict get [nisense::refine::step $seven {{5 0 1.8 0.3 1.4} {5 3 1.1 0.2 1.2}} 11] added
+} {index_1 6.5}
+
+test unseen-refine-5 {with room for one point the worse centre takes it, in both orders} {
+    set ten [dict create index_1 {1 2 3 4 5 6 7 8 9 10} index_2 {10 20 30 40 50 60 70 80 90 100 110}]
+    set a {1 0 1.5 0.1 1.2}
+    set b {4 0 1.5 0.1 1.9}
+    list [dict get [nisense::refine::step $ten [list $a $b] 11] added] \
+        [dict get [nisense::refine::step $ten [list $b $a] 11] added] \
+        [dict get [nisense::refine::step $ten [list $a $b] 11] stuck]
+} {{index_1 5.5} {index_1 5.5} {{1 0}}}
+
+test unseen-refine-6 {a full axis passes the point to the other; both full leave the cell stuck} {
+    set full [dict create index_1 {1 2 3 4 5 6 7 8 9 10 11} index_2 {10 20 30 40 50 60 70}]
+    set both [dict create index_1 {1 2 3 4 5 6 7 8 9 10 11} index_2 {10 20 30 40 50 60 70 80 90 100 110}]
+    set one [nisense::refine::step $full {{9 0 1.8 0.3 1.4}} 11]
+    set two [nisense::refine::step $both {{9 0 1.8 0.3 1.4}} 11]
+    list [dict get $one added] [dict get $one stuck] [dict get $two added] [dict get $two stuck] \
+        [expr {[dict get $two grid] eq $both}]
+} {{index_2 15} {} {} {{9 0}} 1}
+
+test unseen-refine-7 {a garbled missed cell fails} -body {
+    nisense::refine::step $seven {{5 0 high 0.3 1.4}} 11
+} -returnCodes error -match glob -result {garbled missed cell*}
+
+test unseen-refine-8 {a group that still misses at 11 points is listed with its table and measured error} {
+    set row [dict create cell sky130_fd_sc_hd__a2111oi_1 arc D1-Y@!A1&A2&!B1&!C1 edge rise kind centre \
+        i 4 j 0 slew 4.66527e-10 load 7.477e-16 table cell_fall share 1.13 \
+        table_delay 3.492e-11 ngspice_delay 3.718e-11 table_transition 3e-11 ngspice_transition 3e-11]
+    set result [dict create corner tt misses [dict create sky130_fd_sc_hd__a2111oi_1 [dict create Y [list $row]]]]
+    nisense::refine::pending_rows $result
+} {{brief:arc:sky130_fd_sc_hd__a2111oi_1/D1-Y@!A1&A2&!B1&!C1/tt left out: its tables still miss between grid points at 11 points an axis; worst D1-Y@!A1&A2&!B1&!C1 rise input, centre of cell 4,0 (slew 466.53 ps, load 0.7477 fF): cell_fall, 1.130 of the allowed error, delay 34.920 ps against ngspice 37.180, transition 30.000 ps against 30.000}}
+
+test unseen-refine-9 {the cost a point is fitted from decks of two sizes, and one size fails} {
+    # least squares by hand: b = (4 x 6252 - 220 x 76) / (4 x 19528 - 220^2),
+    # a = (76 - 220 b) / 4
+    lassign [nisense::refine::fit {{98 30} {98 32} {16 8} {8 6}}] a b
+    list [format %.3f $a] [format %.4f $b] [catch {nisense::refine::fit {{98 30} {98 31}}}] \
+        [catch {nisense::refine::fit {{98 30}}}]
+} {3.658 0.2789 1 1}
+
+test unseen-refine-10 {CI's estimate counts a grid deck and two unseen decks an arc} {
+    set grids [dict create c [dict create Y $seven]]
+    set estimate [nisense::refine::estimate c $grids [dict create c {Y Y}] 4 0.25 2]
+    list [dict get $estimate decks] [dict get $estimate points] [dict get $estimate seconds]
+} {6 228 40.5}
+
+# OpenSTA reads a library with one group left out
+
+proc two_input_cell {groups} {
+    set rows {{0.01 0.02} {0.03 0.04}}
+    set timing {}
+    foreach pin $groups {
+        lappend timing [dict create related_pin $pin timing_type combinational \
+            timing_sense negative_unate when "" index_1 {0.01 0.1} index_2 {0.0005 0.002} \
+            cell_rise $rows cell_fall $rows rise_transition $rows fall_transition $rows]
+    }
+    return [dict create name small_nand area 3.75 \
+        pg_pins {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} \
+        power VPWR ground VGND \
+        pins [list \
+            [dict create name A direction input capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002] \
+            [dict create name B direction input capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002] \
+            [dict create name Y direction output function "!(A&B)" timing $timing]]]
+}
+
+test unseen-library-1 {a library with one arc's whole group left out reads in OpenSTA with no warning} {
+    set folder [scratch unseen-library]
+    set text "[nisense::liberty::header_text $header {{2 2}}][nisense::liberty::cell_text [two_input_cell A]]\}\n"
+    nisense::util::write_file [file join $folder left_out.lib] $text
+    set printed [sta_run $folder "read_liberty left_out.lib\nputs \"cells \[llength \[get_lib_cells */small_nand\]\]\"\n"]
+    list [regexp -nocase {warning|error} $printed] [string trim $printed]
+} {0 {cells 1}}
+
+test unseen-library-2 {the same library with one table of the group left out draws OpenSTA's warning} {
+    set folder [scratch unseen-library-part]
+    set text "[nisense::liberty::header_text $header {{2 2}}][nisense::liberty::cell_text [two_input_cell A]]\}\n"
+    set text [regsub {cell_rise \(nisense_delay_2x2\) \{[^\}]*\}} $text ""]
+    nisense::util::write_file [file join $folder partial.lib] $text
+    set printed [sta_run $folder "read_liberty partial.lib\n"]
+    string match "*missing cell_rise*" $printed
+} 1
+
+# ngspice: the far-apart pair of design review finding 13
+
+test unseen-ngspice-1 {two centres of one slew row far apart in load both measure in one deck} {
+    # a2111oi_1's D1 falling-output arc on its committed grid; the centres of
+    # the first and the last load interval of the fastest slew row lie more
+    # than 30 times apart in load, and each takes its guess from its own cell
+    set cell sky130_fd_sc_hd__a2111oi_1
+    set decks [nisense::characterise::decks [list $cell] tt tests]
+    set data [dict get $decks prepared $cell]
+    foreach candidate [dict get $data arcs] {
+        if {[nisense::arcs::label $candidate] eq "D1-Y@!A1&A2&!B1&!C1"} {
+            set arc $candidate
+        }
+    }
+    set id $cell/[nisense::deck::tag $arc]
+    set results [nisense::pool::run [dict create $id [dict get $decks jobs $id]] 1]
+    set grid [dict get $data grids Y]
+    set grid_points [nisense::steps::our_points [dict get $results $id log] {rise fall} rise $grid $header]
+    set last [expr {[llength [dict get $grid index_2]] - 2}]
+    set points {}
+    foreach j [list 0 $last] {
+        lappend points [nisense::unseen::guess [nisense::unseen::point $grid 0 $j centre] $grid_points]
+    }
+    set deck [nisense::deck::unseen [dict get $data netlist] [dict get $data roles] $arc rise $header \
+        $grid $points [nisense::config::corner tt] [nisense::config::kit] [dict get $decks method]]
+    set folder [file join $::root build tests unseen-pair]
+    set run [nisense::pool::run [dict create pair [dict create folder $folder deck $deck points 2]] 1]
+    set result [dict get $run pair]
+    if {![dict get $result ok]} {
+        error [dict get $result reason]
+    }
+    set lines [nisense::unseen::read_points [dict get $result log] $points $header]
+    set levels [nisense::deck::levels $header [dict get $data roles] $arc rise]
+    set delays {}
+    foreach values $lines {
+        set measured [nisense::measure::point $values $levels 1.0 0.01 1e-15]
+        lappend delays [dict get $measured delay]
+    }
+    list [expr {[dict get [lindex $points 1] load] / [dict get [lindex $points 0] load] > 30}] \
+        [llength $delays] [expr {[lindex $delays 1] > 5 * [lindex $delays 0]}]
+} {1 2 1}
+
+cleanupTests

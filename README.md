@@ -64,7 +64,7 @@ Once the main run has every crossing, a check run at twice its ceiling must agre
 Otherwise the ceiling is halved and the new run is compared with the one before it, two halvings at most, always keeping the finer run.
 A point that still differs fails its arc with the spread of its last pair, and a check run that loses a crossing or its rail fails the point too, even though the kept run had them all.
 Every run uses ngspice's default `reltol`.
-The step study of the first build (design review row 12) found that with the default `chgtol` of 1e-14, which is larger than the charges in these cells, ngspice's own truncation-error control does not act, so the ceiling sets the step count.
+The step study of the first build (design review row S1) found that with the default `chgtol` of 1e-14, which is larger than the charges in these cells, ngspice's own truncation-error control does not act, so the ceiling sets the step count.
 All of this happens inside the deck's control block, so a whole grid stays in one ngspice session, and the deck reports the transients each point took.
 
 Each deck holds both input edges of one arc and side state, one sweep after the other, so the models load once for the two.
