@@ -14,4 +14,6 @@ converge_ps           0.1
 rail_tolerance        0.01
 crossing_tolerance_ns 1e-6
 workers               2
+# input charge is measured at this point of the kit's own grid, which a
+# refined grid keeps
 capacitance_point     {3 3}

@@ -36,8 +36,10 @@ proc ::nisense::characterise::prepare {cell corner kit header {override {}}} {
         }
     }
     set grids {}
+    set kit_grids {}
     foreach output [dict get $table outputs] {
         set kit_grid [::nisense::header::grid [dict get $corner liberty] $cell $output]
+        dict set kit_grids $output $kit_grid
         if {[dict exists $override $cell $output]} {
             dict set grids $output [dict get $override $cell $output]
         } else {
@@ -46,7 +48,7 @@ proc ::nisense::characterise::prepare {cell corner kit header {override {}}} {
     }
     set area [::nisense::lef::area [dict get $kit lef] $cell]
     return [dict create cell $cell netlist $netlist roles $roles table $table \
-        functions $functions arcs $arcs skipped $skipped grids $grids area $area]
+        functions $functions arcs $arcs skipped $skipped grids $grids kit_grids $kit_grids area $area]
 }
 
 # Rows of signoff/pending that leave a KIND (arc or cell) out of the
@@ -141,7 +143,6 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
     set roles [dict get $data roles]
     set time_scale [dict get $header time_scale]
     set load_scale [dict get $header load_scale]
-    lassign [dict get $method capacitance_point] cap_row cap_column
     set failed {}
     set left_out {}
     set seconds {}
@@ -153,6 +154,8 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
         set grid [dict get $data grids [dict get $arc output]]
         set rows [llength [dict get $grid index_1]]
         set columns [llength [dict get $grid index_2]]
+        lassign [capacitance_place $grid [dict get $data kit_grids [dict get $arc output]] \
+            [dict get $method capacitance_point]] cap_row cap_column
         set tables {}
         set problem ""
         set tag [::nisense::deck::tag $arc]
@@ -287,6 +290,32 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
     }
     return [dict create failed $failed left_out $left_out not_built $not_built \
         cell_failed $cell_failed seconds $seconds cached $cached transients_per_point $average]
+}
+
+# The place in GRID of the kit grid's point at PLACE ({row column} of
+# KIT_GRID), where input charge is measured, so that a refined grid measures
+# it at the same slew and load as the kit's grid.
+proc ::nisense::characterise::capacitance_place {grid kit_grid place} {
+    set found {}
+    foreach axis {index_1 index_2} index $place {
+        set value [lindex [dict get $kit_grid $axis] $index]
+        if {$value eq ""} {
+            return -code error "the capacitance point $place lies outside the kit's grid"
+        }
+        set at -1
+        set k 0
+        foreach point [dict get $grid $axis] {
+            if {abs($point - $value) <= 1e-7 * abs($value)} {
+                set at $k
+            }
+            incr k
+        }
+        if {$at < 0} {
+            return -code error "the grid's $axis lacks the kit's point $value, where input charge is measured"
+        }
+        lappend found $at
+    }
+    return $found
 }
 
 # Every {arc edge} pair whose charge an input's capacitance needs: both

@@ -146,15 +146,36 @@ proc ::nisense::refine::write_library {decks results corner_name} {
     return $path
 }
 
-# {points seconds} of every job in RESULTS that ran (not from the cache).
+# {cell points seconds} of every job in RESULTS that ran (not from the
+# cache), the cell being the first part of the job's id.
 proc ::nisense::refine::costs {jobs results} {
     set costs {}
     dict for {id result} $results {
         if {![dict get $result cached] && [dict get $result ok]} {
-            lappend costs [list [dict get $jobs $id points] [dict get $result seconds]]
+            lappend costs [list [lindex [split $id /] 0] [dict get $jobs $id points] [dict get $result seconds]]
         }
     }
     return $costs
+}
+
+# The fit of each cell whose runs in COSTS have at least two sizes, as cell
+# -> {deck_seconds a point_seconds b runs n}. A point of a larger cell costs
+# more, so each cell has its own line.
+proc ::nisense::refine::cell_costs {costs} {
+    set by {}
+    foreach cost $costs {
+        lassign $cost cell points seconds
+        dict lappend by $cell [list $points $seconds]
+    }
+    set fits {}
+    dict for {cell pairs} $by {
+        if {![catch {fit $pairs} line]} {
+            lassign $line a b
+            dict set fits $cell [dict create deck_seconds [format %.2f $a] \
+                point_seconds [format %.4f $b] runs [llength $pairs]]
+        }
+    }
+    return $fits
 }
 
 # The least-squares line seconds = a + b points through COSTS, as {a b}.
@@ -182,12 +203,18 @@ proc ::nisense::refine::fit {costs} {
 
 # Seconds that CI's characterisation and unseen check take for CELLS on
 # GRIDS (cell -> output -> grid) with ARCS (cell -> {output ...}, one an
-# arc), at A + B points a deck on WORKERS.
-proc ::nisense::refine::estimate {cells grids arcs a b workers} {
+# arc), at deck_seconds + point_seconds x points a deck as COSTS gives them
+# for each cell, on WORKERS.
+proc ::nisense::refine::estimate {cells grids arcs costs workers} {
     set seconds 0.0
     set decks 0
     set points 0
     foreach cell $cells {
+        if {![dict exists $costs $cell]} {
+            return -code error "no cost a point of $cell has been measured"
+        }
+        set a [dict get $costs $cell deck_seconds]
+        set b [dict get $costs $cell point_seconds]
         foreach output [dict get $arcs $cell] {
             set grid [dict get $grids $cell $output]
             set n [llength [dict get $grid index_1]]
@@ -390,15 +417,17 @@ proc ::nisense::refine::write {result corner_name command seconds} {
         }
     }
     set lines {}
-    set costs [dict get $result costs]
-    if {![catch {fit $costs} line]} {
-        lassign $line a b
-        set cost [dict create deck_seconds [format %.2f $a] point_seconds [format %.4f $b] \
-            runs [llength $costs] run "$command at $commit"]
-    } elseif {[file exists $path] && ![catch {dict get [::nisense::grids::corner $corner_name] cost} cost]} {
-        lappend lines "no cost a point fitted ($line); the cost of the grid file's own run is kept"
-    } else {
-        return -code error "no cost a point: $line"
+    # each cell's cost from this run, or else from the run the file names
+    set cost {}
+    if {[file exists $path] && ![catch {dict get [::nisense::grids::corner $corner_name] cost} old]} {
+        dict for {cell entry} $old {
+            if {[dict exists $entry point_seconds]} {
+                dict set cost $cell $entry
+            }
+        }
+    }
+    dict for {cell entry} [cell_costs [dict get $result costs]] {
+        dict set cost $cell [dict merge $entry [dict create run "$command at $commit"]]
     }
     set corner [::nisense::config::corner $corner_name]
     set cells {}
@@ -430,18 +459,25 @@ proc ::nisense::refine::write {result corner_name command seconds} {
         "[dict get $settings bound_pct]% or [dict get $settings bound_ps] ps, the axis whose side midpoints missed by more gained the" \
         "cell's arithmetic midpoint (added), up to $::nisense::grids::most_points points an axis; unseen is the worst" \
         "share of the allowed error over every centre of the output's arcs in the last check." \
-        "cost is the fit of seconds a deck = deck_seconds + point_seconds x points over the" \
-        "decks that ran, which make refine uses for CI's time estimate."]
+        "cost is each cell's fit of seconds a deck = deck_seconds + point_seconds x points" \
+        "over its decks that ran (not from the cache) in the run it names, which make" \
+        "refine uses for CI's time estimate."]
     write_file $path [::nisense::grids::text $header $corners]
     lappend lines "wrote [file tail [file dirname $path]]/[file tail $path]"
 
-    set estimate [estimate [::nisense::config::cells ci] [dict get $result grids] [dict get $result arcs] \
-        [dict get $cost deck_seconds] [dict get $cost point_seconds] [dict get $settings ci_workers]]
+    set ci [::nisense::config::cells ci]
+    set estimate [estimate $ci [dict get $result grids] [dict get $result arcs] \
+        $cost [dict get $settings ci_workers]]
     set rest [dict get $settings ci_rest_seconds]
     set total [expr {[dict get $estimate seconds] + $rest}]
-    lappend lines [format "CI estimate: %.0f min, of which the CI sample's grid and unseen decks take %.0f s (%d decks, %d points, at %.2f s a deck and %.4f s a point on %d workers) and the rest of CI %.0f s" \
+    set rates {}
+    foreach cell $ci {
+        lappend rates [format "%s %.2f s a deck and %.4f s a point" $cell \
+            [dict get $cost $cell deck_seconds] [dict get $cost $cell point_seconds]]
+    }
+    lappend lines [format "CI estimate: %.0f min, of which the CI sample's grid and unseen decks take %.0f s (%d decks, %d points on %d workers, at %s) and the rest of CI %.0f s" \
         [expr {$total / 60.0}] [dict get $estimate seconds] [dict get $estimate decks] [dict get $estimate points] \
-        [dict get $cost deck_seconds] [dict get $cost point_seconds] [dict get $settings ci_workers] $rest]
+        [dict get $settings ci_workers] [join $rates {; }] $rest]
     if {$total > 60 * [dict get $settings ci_limit_minutes]} {
         lappend lines "CI would take more than [dict get $settings ci_limit_minutes] min: shrink the CI sample first, with the reason in the README"
     }

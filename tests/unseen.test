@@ -395,9 +395,18 @@ test unseen-refine-9 {the cost a point is fitted from decks of two sizes, and on
 
 test unseen-refine-10 {CI's estimate counts a grid deck and two unseen decks an arc} {
     set grids [dict create c [dict create Y $seven]]
-    set estimate [nisense::refine::estimate c $grids [dict create c {Y Y}] 4 0.25 2]
-    list [dict get $estimate decks] [dict get $estimate points] [dict get $estimate seconds]
-} {6 228 40.5}
+    # (3 x 4 + 0.25 x (98 + 2 x 8)) x 2 arcs / 2 workers
+    set costs [dict create c [dict create deck_seconds 4 point_seconds 0.25]]
+    set estimate [nisense::refine::estimate c $grids [dict create c {Y Y}] $costs 2]
+    list [dict get $estimate decks] [dict get $estimate points] [dict get $estimate seconds] \
+        [catch {nisense::refine::estimate {c d} $grids [dict create c {Y Y} d Y] $costs 2} message] $message
+} {6 228 40.5 1 {no cost a point of d has been measured}}
+
+test unseen-refine-11 {each cell gets its own cost line, and a cell with runs of one size none} {
+    set fits [nisense::refine::cell_costs {{a 98 30} {b 98 60} {a 16 8} {b 16 20} {c 98 50} {a 8 6} {c 98 52} {a 98 32}}]
+    list [dict keys $fits] [dict get $fits a deck_seconds] [dict get $fits a point_seconds] [dict get $fits a runs] \
+        [dict get $fits b deck_seconds] [dict get $fits b point_seconds]
+} {{a b} 3.66 0.2789 4 12.20 0.4878}
 
 # OpenSTA reads a library with one group left out
 
@@ -434,6 +443,60 @@ test unseen-library-2 {the same library with one table of the group left out dra
     set printed [sta_run $folder "read_liberty partial.lib\n"]
     string match "*missing cell_rise*" $printed
 } 1
+
+test unseen-capacitance-1 {input charge stays at the kit grid's point when points are added before it} {
+    set kit [dict create index_1 {0.01 0.02 0.05 0.1 0.3} index_2 {0.5 1 2 4 8}]
+    set refined [dict create index_1 {0.01 0.015 0.02 0.05 0.1 0.3} index_2 {0.5 0.75 1 1.5 2 4 8}]
+    list [nisense::characterise::capacitance_place $kit $kit {3 3}] \
+        [nisense::characterise::capacitance_place $refined $kit {3 3}] \
+        [catch {nisense::characterise::capacitance_place [dict create index_1 {0.01 0.3} index_2 {0.5 8}] $kit {3 3}} one] $one \
+        [catch {nisense::characterise::capacitance_place $kit $kit {3 7}} two] $two
+} {{3 3} {4 5} 1 {the grid's index_1 lacks the kit's point 0.1, where input charge is measured} 1 {the capacitance point 3 7 lies outside the kit's grid}}
+
+# the unseen-point deck
+
+set deck_cell sky130_fd_sc_hd__a2111oi_1
+set deck_decks [nisense::characterise::decks [list $deck_cell] tt tests]
+set deck_data [dict get $deck_decks prepared $deck_cell]
+set deck_arc [lindex [dict get $deck_data arcs] 0]
+set deck_grid [dict get $deck_data grids Y]
+
+proc unseen_deck {points} {
+    nisense::deck::unseen [dict get $::deck_data netlist] [dict get $::deck_data roles] $::deck_arc rise \
+        $::header $::deck_grid $points [nisense::config::corner tt] [nisense::config::kit] \
+        [dict get $::deck_decks method]
+}
+
+test unseen-deck-1 {each point carries its own guess, and a one-point deck uses scalars} {
+    set a [dict create slew 0.0165253 load 0.000747729 delay 1.2e-10 transition 2.1e-11]
+    set b [dict create slew 0.0165253 load 0.0233889 delay 2.2e-10 transition 3.6e-11]
+    set two [unseen_deck [list $a $b]]
+    set one [unseen_deck [list $a]]
+    list [regexp -inline -line {^compose guess\S+ values .*$} $two] \
+        [regexp -inline -line {^compose (?:slews|loads) values .*$} $two] \
+        [regexp -all {guessdelays\[column\]|slews\[column\]|loads\[column\]} $two] \
+        [regexp -all {guessdelays\[column\]|slews\[column\]|loads\[column\]} $one] \
+        [regexp -all -line {^\s+tran } $two]
+} {{{compose guessdelays values 1.2e-10 2.2e-10}} {{compose slews values 1.65253e-11 1.65253e-11}} 3 0 1}
+
+test unseen-deck-2 {no points, a point without a transition, and a slew or transition that is not positive fail} {
+    set good [dict create slew 0.0165253 load 0.000747729 delay 1.2e-10 transition 2.1e-11]
+    set messages {}
+    foreach points [list {} [list [dict remove $good transition]] [list [dict replace $good transition 0]] \
+            [list [dict replace $good slew -0.01]] [list [dict replace $good delay fail]]] {
+        catch {unseen_deck $points} message
+        lappend messages $message
+    }
+    set messages
+} {{an unseen-point deck needs at least one point} {unseen point 0 has no transition} {unseen point 0: transition 0 is not positive} {unseen point 0: slew -0.01 is not positive} {unseen point 0 has no delay}}
+
+test unseen-deck-3 {a template with an unknown, a repeated or a missing section fails} {
+    set text "frame\n* @SWEEP@ a\nx\n* @POINT@ b\ny\n"
+    list [catch {nisense::deck::sections "$text* @OTHER@ c\n" t {SWEEP GUESS POINT}} one] $one \
+        [catch {nisense::deck::sections "$text* @POINT@ c\n" t {SWEEP GUESS POINT}} two] $two \
+        [catch {nisense::deck::sections $text t {SWEEP GUESS POINT}} three] $three \
+        [dict get [nisense::deck::sections "$text* @GUESS@ d\n* described\n    z\n" t {SWEEP GUESS POINT}] GUESS]
+} {1 {the t template has an unknown section OTHER} 1 {the t template has two POINT sections} 1 {the t template has no GUESS section} {    z}}
 
 # ngspice: the far-apart pair of design review finding 13
 
