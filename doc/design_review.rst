@@ -73,6 +73,36 @@ Where the covering part is not built yet, the table says so and names its row in
      - medium
      - Commit the generated NLDM files of the cells outside the sample, with their generator, and merge them into the CI library, so signoff and the mapping see all six cells.
      - Not built yet (``brief:ci-sample`` and ``brief:committed-nldm``). CI now characterises a2111oi_1 and mux2i_1 and keeps four rows open.
+   * - 12
+     - signoff's reference check was thought to match table entries by position, so the grid had to stay the kit's. A run that scaled every load of ``index_2`` by 1.5 moved its median from 15.6% to 30.9%, so it interpolates the kit's table at our index points. Meanwhile the kit's 7 by 7 grid missed the bound between points, and two arcs of a2111oi_1 were left out for it.
+     - medium
+     - Refine the grids by ``make refine`` where the unseen-point check misses, commit them in ``config/grids.tcl``, and let ``make`` and CI read them.
+     - ``make refine`` at commit 2fc908a added two slews to a2111oi_1 and mux2i_1 and two slews and two loads to o2bb2ai_4; ``make check-unseen-full`` at commit 1687655 found every one of 5400 centres of the full library within 5% or 2 ps (worst 0.999 of the allowed error), and ``make signoff`` on that library passed with both arcs back. ``make check-unseen`` runs in CI. ``tests/unseen.test`` holds the lookup, the bound, the refinement step and the grid file.
+   * - 13
+     - The CI unseen set puts two centres of one slew row far apart in load (ebufn_8 at 10.8 and 263 fF). If the second took its stop time from the first, its output would not have crossed 80% by then, and the arc would be lost only in CI.
+     - high
+     - Each centre takes its ceiling and stop time from the grid point at the heavier-load, slower-slew corner of its own cell, never from another centre, and a point that has not settled runs again with its stop time doubled, twice at most.
+     - ``tests/unseen.test``: ``unseen-guess-1`` checks that two centres of one slew row guess from their own cells, ``unseen-deck-1`` that the deck carries each point's own guess, and ``unseen-ngspice-1`` runs the centres of the first and last load interval of a2111oi_1's fastest slew row (0.75 and 23.4 fF) in one deck and measures both. The unseen decks of the CI sample run this way in every CI run.
+   * - 14
+     - With no output edge on the disable bench (Z held), a ceiling taken from the output transition is missing, so both disable arcs fail or a zero ceiling lets ngspice take its own default step.
+     - medium
+     - A bench whose output is held takes a fortieth of the input's 20% to 80% time as its ceiling and compares the delay alone in its doubling pair; a zero or missing ceiling is an error.
+     - Not built yet (``brief:three-state``). The arc decks already refuse a ceiling that is not positive (``tests/stepdoubling.test``).
+   * - 15
+     - Leaving out one table of a timing group makes OpenSTA warn (``missing cell_rise``) and time that edge at zero, and signoff's liberty check then fails the whole run.
+     - medium
+     - When a table of a group misses, the whole group (the arc under that side state) is left out and listed by name with its measured error.
+     - ``tests/unseen.test``: ``unseen-library-1`` writes a library with one arc's whole group left out, which OpenSTA reads with no warning, and ``unseen-library-2`` shows the warning when only one table of the group is left out. A listed arc leaves its whole group out of the written cell, and ``make refine`` lists a group, with the table that missed, when it still misses at 11 points an axis (``unseen-refine-8``).
+   * - 16
+     - The committed NLDM files of the cells outside the CI sample can go stale (a refined grid, a changed writer) while CI still passes.
+     - high
+     - Each committed file records the cache keys of its decks and digests of the grid file and of the Liberty writer, and CI fails when they differ.
+     - Not built yet (``brief:committed-nldm``).
+   * - 17
+     - The CI budget counted 49 points and eight centres a deck, but refined grids grow, and "six diagonal cells" has no meaning on a 9 by 8 grid.
+     - medium
+     - The CI set is, for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, plus the two off-diagonal corner cells, and ``make refine`` prints CI's time estimate from the committed grid sizes and each CI cell's measured cost of a deck and a point.
+     - ``tests/unseen.test`` (``unseen-cells-1`` to ``unseen-cells-4``: eight cells on 7 by 7, ten on 9 by 8, and other shapes) and ``unseen-refine-10``. ``make refine`` at commit 2fc908a estimated CI at 15 min; the README's table of measured times gives the CI run that followed.
    * - S1
      - The first build's step control spent most of its time where accuracy did not need it. A throw-away study of three decks (a2111oi_1, mux2i_1 and fa_2, 49 points each) against a reference at a 400th of the faster edge with ``reltol=1e-5`` found the convergence run at half the ceiling with ``reltol=1e-4`` taking 67% of the transient CPU, the first slew row 40% to 50% of a deck because a ceiling set by a 10 ps input was held over a slow output, and a second ngspice thread costing 39% more CPU.
      - medium

@@ -10,8 +10,11 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | command | what it does |
 |---|---|
 | `make` | characterises every cell of the library into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
-| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, and then `make check-steps` |
+| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, then `make check-steps` and `make check-unseen` |
 | `make check-steps` | the accuracy check of the step control against a reference at a 400th of the faster edge, into `build/reports/steps_tt.md` |
+| `make check-unseen` | builds the CI library (`make ci`, from the cache where its decks have run) and compares its tables with ngspice at the CI set of grid-cell centres, into `build/reports/unseen_ci_tt.md` |
+| `make check-unseen-full` | the same for the full library (`make`) at the centre of every grid cell, into `build/reports/unseen_full_tt.md` |
+| `make refine` | a design step that neither `make` nor CI runs: refines each cell output's grid where the points between grid points miss, writes `config/grids.tcl` and prints CI's time estimate for those grids |
 | `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
 | `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
@@ -42,7 +45,7 @@ The locked files of the specification are committed under `signoff/`, and signof
 1. `netlist.tcl` reads the cell's subcircuit and classifies each signal port: an input reaches only gates, an output reaches a drain or a source.
 2. `stages.tcl` and `switch.tcl` evaluate the cell for every input vector with a ternary switch-level model, and `logic.tcl` writes each output's function as a minimum sum of products.
 3. `arcs.tcl` finds every arc by Boolean difference. Each side state under which an input changes an output becomes its own timing group with a `when`. Where an input floats the output, its driving edge gives a three_state_enable arc and the other edge a three_state_disable arc.
-4. `header.tcl` reads the corner's header (units, thresholds, slew derate, operating conditions, `voltage_map`, `default_max_transition`) and the kit's index points for the cell.
+4. `header.tcl` reads the corner's header (units, thresholds, slew derate, operating conditions, `voltage_map`, `default_max_transition`) and the kit's index points for the cell, and `grids.tcl` reads each output's grid from `config/grids.tcl`, which must hold every one of the kit's index points (see below).
 5. `deck.tcl` writes one deck an arc and side state from `decks/arc_sweep.sp`. The deck sweeps the whole grid for the rising input and then for the falling input in one ngspice session with `alterparam` and `reset`, and prints one line a point.
 6. `pool.tcl` runs the decks, at most two at once, and keeps each passed result in `build/cache/`. A job passes only with exit status 0, the end marker, a line for every grid point and no line with `Error`.
 7. `measure.tcl` turns each line into a delay and a transition. A failed measure, a second crossing of a threshold, an output that ends more than 1% of the supply from its rail, or a point that did not converge fails the arc. A failed arc also leaves its input without a charge under that side state, so the whole cell fails and is not written (see the input capacitance below).
@@ -75,13 +78,46 @@ It runs one deck of a2111oi_1 and one of xnor3_1 as characterisation runs them, 
 The points are the four corners, the centre, the inner points of the first slew row and those of the last load column (15 on a 7 by 7 grid).
 Delay and transition must lie within a tenth of the unseen-point bound of the reference (0.5% or 0.2 ps, whichever is larger) at every point, and a miss fails `make check`.
 
+## Grids and the points between them
+
+Each cell output has one grid, shared by all its arcs, and `config/grids.tcl` holds it.
+`make refine` writes that file, with its generator and run named at the top, and `make` and CI only read it, so a build is repeatable and its cost known.
+A grid starts from the kit's index points for the cell and only gains points; a grid file that lacks one of them, does not parse, or has an axis that does not increase or holds more than 11 points fails the build.
+
+The unseen-point check (`nisense unseen`, `src/unseen.tcl`) looks every delay and transition table of the written library up at the arithmetic centre of a grid cell, bilinearly and linear in the index values as OpenSTA does (`src/lookup.tcl`), and sets the value against ngspice at that point.
+The worst error must lie within 5% or 2 ps of ngspice, whichever is larger; a miss, a failed deck or point, a table missing from the library or a line that does not parse fails the check.
+`make check-unseen` checks the CI library at the CI set of each table: for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, and the two corner cells off that diagonal (the last slew interval with the first load interval, and the reverse), which is eight cells on a 7 by 7 grid and ten on a 9 by 7 grid.
+`make check-unseen-full` checks every centre of the full library.
+The centres of one arc, side state and input edge run in one deck of their own (`decks/arc_unseen.sp`) through the pool and its cache, with the same guess, step doubling and point line as a grid deck, which `decks/arc_sweep.sp` holds in sections that both decks place.
+Each centre takes its ceiling and stop time from the grid point at the heavier-load, slower-slew corner of its own cell, never from another centre, because two CI centres of one slew row can lie more than 30 times apart in load (design review finding 13), and a point that has not settled runs again with its stop time doubled, twice at most.
+
+`make refine` starts every output from the kit's index points, characterises it, writes its Liberty with no arc left out, and checks every centre.
+Where a centre misses, the midpoints of its grid cell's four sides run too, and the axis whose side midpoints miss by more (the slew axis on a tie) gains the arithmetic midpoint of the cell's interval; the other axis gains its midpoint as well when its own sides miss.
+The outputs whose grids changed are characterised and checked again at every centre, up to 11 points an axis.
+A timing group (an arc under one side state) whose table still misses then is left out whole and listed with its measured error, because OpenSTA warns on a group with a table missing and times that edge at zero (design review finding 15).
+`make refine` ends with CI's time estimate for the grids it wrote, from each CI cell's fitted cost of a deck and a point in its own run and the rest of CI as the CI run of commit 368012f measured it; a refinement that would take CI past 50 minutes shrinks the CI sample first, with the reason here.
+
+The committed grids come from `make refine WORKERS=6` at commit 2fc908a, and the worst errors from `make check-unseen-full WORKERS=6` at commit 1687655 on the library that `make` wrote from the same decks (5400 centres, none outside the bound).
+On the kit's grids the first round missed at 8 centres of a2111oi_1, 6 of mux2i_1 and 9 of o2bb2ai_4, all in the last two slew intervals (282 ps to 1.5 ns), the worst at 2.32 of the allowed error (a2111oi_1, centre of cell 5,1); their side midpoints put the miss on the slew axis everywhere but o2bb2ai_4's cell 5,2, whose load sides missed as well.
+After one round of added points every centre passed.
+
+| cell | output | grid (slews by loads) | points added to the kit's | worst share of the allowed error at a centre | where |
+|---|---|---|---|---|---|
+| a2111oi_1 | Y | 9 by 7 | slews 466.527 and 1075.371 ps | 0.969 | `D1-Y@!A1&A2&!B1&!C1`, input rising, slew 863.06 ps, load 1.4887 fF: cell_fall 37.568 ps against ngspice 39.506 ps |
+| mux2i_1 | Y | 9 by 7 | slews 466.527 and 1075.371 ps | 0.844 | `A1-Y@A0&S`, input rising, slew 1287.69 ps, load 1.8577 fF: cell_fall 53.018 ps against 55.355 ps |
+| fa_2 | COUT | 7 by 7 | none | 0.999 | `B-COUT@!A&CIN`, input falling, slew 466.53 ps, load 0.9732 fF: fall_transition 38.548 ps against 36.550 ps |
+| fa_2 | SUM | 7 by 7 | none | 0.771 | `CIN-SUM@!A&!B`, input falling, slew 466.53 ps, load 0.9713 fF: fall_transition 45.657 ps against 43.962 ps |
+| xnor3_1 | X | 7 by 7 | none | 0.908 | `C-X@A&!B`, input rising, slew 1075.37 ps, load 2.3412 fF: cell_rise 139.373 ps against 146.005 ps |
+| o2bb2ai_4 | Y | 9 by 9 | slews 466.527 and 1075.371 ps, loads 7.52288 and 59.41205 fF | 0.994 | `B2-Y@!A1_N&!A2_N&!B1`, input rising, slew 1287.69 ps, load 21.1412 fF: cell_fall 143.966 ps against 151.494 ps |
+| ebufn_8 | Z | 7 by 7 | none | 0.612 | `A-Z@!TE_B`, input rising, slew 1075.37 ps, load 10.7551 fF: cell_rise 220.003 ps against 226.950 ps |
+
 ## Cache
 
 The cache key is the SHA-256 of the deck text, the `.spiceinit` text, the digest of every file under the kit's `libs.tech/combined`, and the whole output of `ngspice --version`.
 A passed job's result lines go to `build/cache/KEY.meas` through a temporary file and a rename.
 An entry that does not parse is deleted and its job runs again, so a second `make` with nothing changed runs no ngspice.
 A progress line on the terminal counts jobs, points, cache hits and failures.
-Input capacitance is the charge drawn from the input source over the swing, at the middle point of the grid, for both edges under every side state, and the largest of each edge is written.
+Input capacitance is the charge drawn from the input source over the swing, at the middle point of the kit's grid (index 3 of its seven slews and seven loads, wherever a refined grid places that point), for both edges under every side state, and the largest of each edge is written.
 Every side state and both edges must give a charge. When an arc fails, its input gets no capacitance and the cell is not written at all. Its `.failed` file and the characterisation's output name each arc (input, output and side state) and edge that gave no charge, and `nisense characterise` fails unless `signoff/pending` lists the cell.
 Area is the SIZE of the cell in the kit's LEF.
 
@@ -101,7 +137,7 @@ The agreement rate is reported and gates nothing.
 
 ## Benchmark
 
-`make bench` runs one arc and input edge (a2111oi_1, arc `D1-Y@!A1&A2&!B1&!C1`, input falling, 49 points) three ways in one run, with no cache.
+`make bench` runs one arc and input edge (a2111oi_1, arc `D1-Y@!A1&A2&!B1&!C1`, input falling, over the cell's committed grid) three ways in one run, with no cache; the grid had 49 points when the figures below were taken.
 The ways are our sweep of the grid in one ngspice session, one ngspice process a grid point with the same step control, and the reference of `make check-steps` at every grid point in one session.
 It is a timing, not a test.
 The figures below come from one run in the clone of commit 368012f after its CI run, while the side-by-side run described below shared the machine with six ngspice threads.
