@@ -161,34 +161,38 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 | figure | value | run that made it |
 |---|---|---|
-| median error of our tables against the kit's (plain netlists, bound 25%) | 15.0% (a2111oi_1 and mux2i_1) | signoff in the CI run of commit 368012f below |
+| median error of our tables against the kit's (plain netlists, bound 25%) | 15.1% (a2111oi_1 and mux2i_1), 20.8% (all six cells) | signoff in the CI run of commit 26704a6 below, and `make signoff` at commit 1687655 (`reports/signoff_full_tt.md`) |
+| worst unseen-point error, full library | 0.999 of 5% or 2 ps (fa_2 `B-COUT@!A&CIN`) over 5400 centres | `make check-unseen-full` at commit 1687655 |
 | level 1 inverter in ngspice against the formulas | tpHL 322.15 ps against 322.11 ps, V_M 2.5 V against 2.5 V | `tests/level1.test` in `make check` |
 | side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit e3625cc, `reports/ranking_tt.md` |
 | device fits (KP, VTO, LAMBDA) | nfet_01v8 57.7 µA/V², 0.406 V, 0.172/V; pfet_01v8_hvt 21.6 µA/V², -0.670 V, 0.300/V | `make fits` at commit aa6b1bf, `reports/device_fits_tt.md` |
 
 ## Measured times
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 368012f with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run).
-The side-by-side run described below shared the machine the whole time, with six more ngspice threads.
-A deck is one arc and side state with both input edges over the 7 by 7 grid, swept in one ngspice session with the step control described above.
+The figures below come from one run of `.ci/run` on a clean clone of commit 26704a6 with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run).
+A deck is one arc and side state with both input edges over the cell's committed grid (9 slews by 7 loads for both cells of the CI sample), swept in one ngspice session with the step control described above.
 
 | item | figure |
 |---|---|
-| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 23.6 s, slowest 29.0 s, 2.10 transients a point |
-| one deck of sky130_fd_sc_hd__mux2i_1 (6 decks) | median 23.0 s, slowest 28.8 s, 2.10 transients a point |
-| characterising both cells on two workers | 215 s wall, 402 CPU s of ngspice, decks running 94% of the workers' time |
-| `make check-steps` in CI (the xnor3_1 deck, and four reference decks of 15 points) | 56.0 CPU s for the deck, 393.3 CPU s and 205.4 s wall for the reference |
-| `make check` run again in the same clone after CI, with the cache the run filled | 63 s, 675 cases and the step check |
-| signoff's faults check (the length fault, rebuilt and judged again) | 160 s |
-| whole CI run (pending list, characterisation, tests, step check, signoff) | 763 s |
+| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 29.7 s, slowest 35.7 s, 2.11 transients a point |
+| one deck of sky130_fd_sc_hd__mux2i_1 (6 decks) | median 28.3 s, slowest 32.2 s, 2.11 transients a point |
+| characterising both cells on two workers | 265 s wall, 496 CPU s of ngspice, decks running 94% of the workers' time |
+| `make check-steps` in CI (the xnor3_1 deck, and four reference decks) | 65.9 CPU s for our decks, 380.4 CPU s and 204.6 s wall for the reference |
+| `make check-unseen` in CI (34 decks, 340 centres) | 246.5 CPU s and 126.9 s wall |
+| `make check` (tests, step check, unseen-point check), after the characterisation | 508 s |
+| signoff's faults check (the length fault, rebuilt and judged again) | 188 s |
+| whole CI run (pending list, characterisation, tests, step and unseen-point checks, signoff) | 965 s |
 
-In the same run `make check-steps` compared 60 points and found the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, slew 23.05 ps and load 31.14 fF, delay 0.730 ps from the reference where 5.626 ps is allowed).
-`reports/steps_tt.md` is that comparison, written again by `make check` in the same clone from the cache the run filled, so its CPU lines read zero.
-Signoff gave `SIGNOFF OPEN`: the logic, reference, arcs and faults checks passed (128 of 128 arc items), the median error against the kit's tables was 15.0% (plain netlists, bound 25%), and the liberty check held the four cells outside the CI sample open as listed.
+`make refine` at commit 2fc908a estimated CI for these grids at 15 minutes (355 s for the sample's grid and unseen decks, and 548 s for the rest as the CI run of commit 368012f measured it); the run took 16 minutes, and its grid and unseen decks took 392 s.
+In the same run `make check-steps` compared 64 points and found the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, point 1,6, delay 0.730 ps from the reference where 5.626 ps is allowed).
+`make check-unseen` compared 340 centres and found the worst at 0.806 of the allowed error (mux2i_1 `A0-Y@A1&!S`, input rising, centre of cell 3,2, slew 202.39 ps and load 4.2198 fF, cell_fall 85.989 ps against ngspice 89.598 ps); `reports/unseen_ci_tt.md` is its report.
+Signoff gave `SIGNOFF OPEN`: the logic, reference, arcs and faults checks passed (144 of 144 arc items), the median error against the kit's tables was 15.1% over 4284 entries (plain netlists, bound 25%), and the liberty check held the four cells outside the CI sample open as listed.
 `liberty/sample_tt.lib` is that run's CI library, copied by `make sample` in the same clone.
 
+At one point the ngspice figure of the unseen-point check was compared with signoff's own simulation: at a2111oi_1's centre of cell 7,4 (slew 1287.69 ps, load 11.7478 fF), `B1-Y@!A1&!A2&!C1&!D1` with the input rising, `make check-unseen-full` at commit 1687655 measured the falling output's delay at 247.71 ps and its transition at 258.757 ps, and signoff's arcs check of the full library ran the same point to 247.1 ps and 259.9 ps.
+
 `make check` on a fresh clone takes longer, because the tests run ngspice through the pool (all 11 decks of a2111oi_1, the device sweeps, the ranking and capacitance decks and a few small ones) and the step check runs its decks, and on a fresh clone nothing is cached.
-On a fresh clone of commit 368012f it took 473 s for the same 675 cases and the step check, while the side-by-side run shared the machine.
+On a fresh clone of commit 368012f it took 473 s for 675 cases and the step check, while another run shared the machine; it was not timed again here.
 CI therefore characterises the sample before it runs the tests, so that they read the a2111oi_1 decks from the cache.
 
 ## Before and after the step study
