@@ -376,6 +376,17 @@ proc ::nisense::deck::circuit {netlist roles arc edge header grid corner kit met
     return [string trim [join $lines \n]]
 }
 
+# The placeholders of a deck's control block, from BLOCKS (deck::blocks).
+proc ::nisense::deck::block_map {blocks} {
+    return [list \
+        @INIT@ [dict get $blocks init] \
+        @MEASURES@ [dict get $blocks measures] \
+        @SAVE@ [dict get $blocks save] \
+        @COMPARE@ [dict get $blocks compare] \
+        @TEXTS@ [dict get $blocks texts] \
+        @FIELDS@ [dict get $blocks fields]]
+}
+
 # Deck text of ARC for input EDGE at points off the grid, each run in one
 # ngspice session as the arc deck runs a grid point. POINTS is a list of
 # dicts {slew load delay transition}: slew and load in the header's units,
@@ -421,24 +432,18 @@ proc ::nisense::deck::unseen {netlist roles arc edge header grid points corner k
     set many [expr {[llength $points] > 1}]
     set text [string map [list @GUESS@ [dict get $parts GUESS] @POINT@ [dict get $parts POINT]] \
         [template arc_unseen]]
-    set map [concat [common $method $slews $loads $tstart $derate column] [list \
+    set map [concat [common $method $slews $loads $tstart $derate column] [block_map $blocks] [list \
         @CELL@ [dict get $netlist cell] \
         @ARC@ [::nisense::arcs::label $arc] \
         @EDGE@ $edge \
         @CIRCUIT@ $circuit \
-        @INIT@ [dict get $blocks init] \
         @SLEWS@ [join $slews] \
         @LOADS@ [join $loads] \
         @DELAYS@ [join $delays] \
         @TRANSITIONS@ [join $transitions] \
         @DELAY_PICK@ [expr {$many ? {guessdelays[column]} : {guessdelays}}] \
         @TRANSITION_PICK@ [expr {$many ? {guesstrans[column]} : {guesstrans}}] \
-        @RAMP@ [num [dict get $levels ramp]] \
-        @MEASURES@ [dict get $blocks measures] \
-        @SAVE@ [dict get $blocks save] \
-        @COMPARE@ [dict get $blocks compare] \
-        @TEXTS@ [dict get $blocks texts] \
-        @FIELDS@ [dict get $blocks fields]]]
+        @RAMP@ [num [dict get $levels ramp]]]]
     return [string map $map $text]
 }
 

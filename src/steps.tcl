@@ -211,12 +211,11 @@ proc ::nisense::steps::reference_deck {data arc edge header grid corner kit meth
     set blocks [::nisense::deck::blocks [dict get $arc input] [dict get $arc output] $levels $method]
     # ngspice takes a one-value vector for a scalar, which cannot be indexed
     set pick [expr {[llength $places] > 1 ? {[place]} : {}}]
-    return [string map [list \
+    return [string map [concat [::nisense::deck::block_map $blocks] [list \
         @CELL@ [dict get $data netlist cell] \
         @ARC@ [::nisense::arcs::label $arc] \
         @EDGE@ $edge \
         @CIRCUIT@ $circuit \
-        @INIT@ [dict get $blocks init] \
         @SLEWS@ [join $slews] \
         @LOADS@ [join $loads] \
         @CEILINGS@ [join $ceilings] \
@@ -225,11 +224,7 @@ proc ::nisense::steps::reference_deck {data arc edge header grid corner kit meth
         @LOAD_PICK@ loads$pick \
         @CEILING_PICK@ ceilings$pick \
         @STOP_PICK@ stops$pick \
-        @RELTOL@ [num [dict get $settings reference_reltol]] \
-        @MEASURES@ [dict get $blocks measures] \
-        @SAVE@ [dict get $blocks save] \
-        @TEXTS@ [dict get $blocks texts] \
-        @FIELDS@ [dict get $blocks fields]] [::nisense::deck::template arc_reference]]
+        @RELTOL@ [num [dict get $settings reference_reltol]]]] [::nisense::deck::template arc_reference]]
 }
 
 # measurement
@@ -487,6 +482,13 @@ proc ::nisense::steps::passed {result} {
     return [expr {[dict get [worst [dict get $result rows]] share] <= 1}]
 }
 
+# One line of the figures of a pool run (timed_pool) named NAME.
+proc ::nisense::steps::figures_line {name figures} {
+    return [format "%s: %.1f CPU s of ngspice, %.1f s wall, %d decks (%d from the cache), %d points" \
+        $name [dict get $figures cpu] [dict get $figures wall] [dict get $figures decks] \
+        [dict get $figures cached] [dict get $figures points]]
+}
+
 # Summary lines of a check: the worst point, and the CPU and wall seconds of
 # our runs and of the reference's.
 proc ::nisense::steps::summary {result} {
@@ -501,9 +503,7 @@ proc ::nisense::steps::summary {result} {
     }
     foreach {name key} {"our decks" ours "reference decks" reference} {
         set figures [dict get $result $key]
-        lappend lines [format "%s: %.1f CPU s of ngspice, %.1f s wall, %d decks (%d from the cache), %d points" \
-            $name [dict get $figures cpu] [dict get $figures wall] [dict get $figures decks] \
-            [dict get $figures cached] [dict get $figures points]]
+        lappend lines [figures_line $name $figures]
     }
     set misses 0
     foreach row [dict get $result rows] {
@@ -522,13 +522,9 @@ proc ::nisense::steps::summary {result} {
 # The report of a check run by COMMAND, as Markdown.
 proc ::nisense::steps::report {result corner_name command} {
     set settings [dict get $result settings]
-    set commit [exec git -C $::nisense::root rev-parse --short HEAD]
-    set note ""
-    if {[exec git -C $::nisense::root status --porcelain] ne ""} {
-        set note ", with changes to the work tree that were not committed"
-    }
+    set commit [::nisense::util::commit_words]
     set lines [list "# Accuracy of the step control ($corner_name)" "" \
-        "Written by `$command` at commit $commit$note." \
+        "Written by `$command` at $commit." \
         "Each chosen point of our own decks, run as characterisation runs them, is compared with a reference run of the same circuit to our kept run's stop time, with a ceiling of a [dict get $settings reference_divisor]th of the faster of the input's and our output's 20%-80% times and reltol=[dict get $settings reference_reltol]." \
         "A point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of the reference's, whichever is larger." \
         "Times are in ps and loads in fF, and share is the larger ratio of error to allowed error." "" \

@@ -396,11 +396,10 @@ proc ::nisense::unseen::grid_sizes {decks} {
 
 # outcome and report
 
+# Pass when every row lies within the bound and there was no problem, as
+# the step check judges its own rows.
 proc ::nisense::unseen::passed {result} {
-    if {[llength [dict get $result problems]] || ![llength [dict get $result rows]]} {
-        return 0
-    }
-    return [expr {[dict get [worst [dict get $result rows]] share] <= 1}]
+    return [::nisense::steps::passed $result]
 }
 
 # The worst row of each cell, as cell -> row.
@@ -452,9 +451,7 @@ proc ::nisense::unseen::summary {result} {
     }
     foreach {name key} {"grid decks" grid_figures "unseen decks" figures} {
         set figures [dict get $result $key]
-        lappend lines [format "%s: %.1f CPU s of ngspice, %.1f s wall, %d decks (%d from the cache), %d points" \
-            $name [dict get $figures cpu] [dict get $figures wall] [dict get $figures decks] \
-            [dict get $figures cached] [dict get $figures points]]
+        lappend lines [::nisense::steps::figures_line $name $figures]
     }
     set misses 0
     foreach row $rows {
@@ -475,13 +472,9 @@ proc ::nisense::unseen::summary {result} {
 
 proc ::nisense::unseen::report {result corner_name command} {
     set settings [dict get $result settings]
-    set commit [exec git -C $::nisense::root rev-parse --short HEAD]
-    set note ""
-    if {[exec git -C $::nisense::root status --porcelain] ne ""} {
-        set note ", with changes to the work tree that were not committed"
-    }
+    set commit [::nisense::util::commit_words]
     set lines [list "# Unseen points ($corner_name, [dict get $result which] set)" "" \
-        "Written by `$command` at commit $commit$note, from the library [file tail [dict get $result library]]." \
+        "Written by `$command` at $commit, from the library [file tail [dict get $result library]]." \
         "Each table is looked up bilinearly at the centre of a grid cell and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
         "Times are in ps and loads in fF, and share is the larger ratio of error to allowed error." "" \
         "| cell | output | grid |" "|---|---|---|"]

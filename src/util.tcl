@@ -89,3 +89,15 @@ proc ::nisense::util::children_cpu {{path /proc/self/stat}} {
     set ticks [exec getconf CLK_TCK]
     return [expr {($user + $system) / double($ticks)}]
 }
+
+# "commit HASH" of the tree's HEAD, and a note when PATHS (all of the tree
+# by default) hold changes that were not committed, for a report to name
+# the run that made it.
+proc ::nisense::util::commit_words {{paths {}}} {
+    set commit [exec git -C $::nisense::root rev-parse --short HEAD]
+    set status [exec git -C $::nisense::root status --porcelain -- {*}$paths]
+    if {$status ne ""} {
+        return "commit $commit, with changes to the work tree that were not committed"
+    }
+    return "commit $commit"
+}

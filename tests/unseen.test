@@ -453,6 +453,15 @@ test unseen-capacitance-1 {input charge stays at the kit grid's point when point
         [catch {nisense::characterise::capacitance_place $kit $kit {3 7}} two] $two
 } {{3 3} {4 5} 1 {the grid's index_1 lacks the kit's point 0.1, where input charge is measured} 1 {the capacitance point 3 7 lies outside the kit's grid}}
 
+test unseen-commit-1 {a report names the commit, with a note only when the paths named have changes} {
+    set folder [scratch unseen-commit]
+    set clean [nisense::util::commit_words {tests/cases/unseen}]
+    set hash [exec git -C $::root rev-parse --short HEAD]
+    # an untracked file under build/ is ignored, so it marks nothing
+    nisense::util::write_file [file join $folder note.txt] x
+    list [expr {$clean eq "commit $hash"}] [regexp {^commit [0-9a-f]+(, with changes to the work tree that were not committed)?$} [nisense::util::commit_words]]
+} {1 1}
+
 # the unseen-point deck
 
 set deck_cell sky130_fd_sc_hd__a2111oi_1
