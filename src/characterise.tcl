@@ -302,14 +302,7 @@ proc ::nisense::characterise::capacitance_place {grid kit_grid place} {
         if {$value eq ""} {
             return -code error "the capacitance point $place lies outside the kit's grid"
         }
-        set at -1
-        set k 0
-        foreach point [dict get $grid $axis] {
-            if {abs($point - $value) <= 1e-7 * abs($value)} {
-                set at $k
-            }
-            incr k
-        }
+        set at [::nisense::grids::position [dict get $grid $axis] $value]
         if {$at < 0} {
             return -code error "the grid's $axis lacks the kit's point $value, where input charge is measured"
         }

@@ -114,14 +114,21 @@ proc ::nisense::grids::get {corner_name cell output kit_grid} {
     return [dict create index_1 [dict get $grid index_1] index_2 [dict get $grid index_2]]
 }
 
-# Whether POINTS holds VALUE to seven significant digits.
-proc ::nisense::grids::contains {points value} {
+# The place of VALUE in POINTS to seven significant digits, or -1.
+proc ::nisense::grids::position {points value} {
+    set k 0
     foreach point $points {
         if {abs($point - $value) <= 1e-7 * abs($value)} {
-            return 1
+            return $k
         }
+        incr k
     }
-    return 0
+    return -1
+}
+
+# Whether POINTS holds VALUE to seven significant digits.
+proc ::nisense::grids::contains {points value} {
+    return [expr {[position $points $value] >= 0}]
 }
 
 # The arithmetic midpoint of interval K of AXIS, to seven significant

@@ -96,19 +96,38 @@ proc ::nisense::refine::centres {active cell output grid} {
     return [::nisense::unseen::centres ::nisense::unseen::all_cells $cell $output $grid]
 }
 
-# ROWS by cell, output and grid cell: cell -> output -> {i j} -> worst share.
-proc ::nisense::refine::shares {rows decks} {
+# The worst share of ROWS under each key that KEY_OF (a command prefix
+# called with the output and the row) gives, as key -> share.
+proc ::nisense::refine::worst_shares {rows decks key_of} {
     set shares {}
     foreach row $rows {
         set output [output_of $decks [dict get $row cell] [dict get $row arc]]
-        set place [list [dict get $row i] [dict get $row j]]
-        set share [dict get $row share]
-        if {![dict exists $shares [dict get $row cell] $output $place]
-                || $share > [dict get $shares [dict get $row cell] $output $place]} {
-            dict set shares [dict get $row cell] $output $place $share
+        set key [{*}$key_of $output $row]
+        if {![dict exists $shares $key] || [dict get $row share] > [dict get $shares $key]} {
+            dict set shares $key [dict get $row share]
         }
     }
     return $shares
+}
+
+# A centre's key: cell, output and grid cell.
+proc ::nisense::refine::centre_key {output row} {
+    return [list [dict get $row cell] $output [list [dict get $row i] [dict get $row j]]]
+}
+
+# A side midpoint's key: cell, output, grid cell and the axis it tests.
+proc ::nisense::refine::side_key {output row} {
+    set axis [expr {[string match slew_* [dict get $row kind]] ? "slew" : "load"}]
+    return [list [dict get $row cell] $output [dict get $row i] [dict get $row j] $axis]
+}
+
+# ROWS of each cell and output, as {cell output} -> rows.
+proc ::nisense::refine::rows_by_output {rows decks} {
+    set by {}
+    foreach row $rows {
+        dict lappend by [list [dict get $row cell] [output_of $decks [dict get $row cell] [dict get $row arc]]] $row
+    }
+    return $by
 }
 
 proc ::nisense::refine::output_of {decks cell label} {
@@ -267,17 +286,15 @@ proc ::nisense::refine::run {cells corner_name workers} {
         if {[llength [dict get $checked problems]]} {
             return -code error "round $round: [join [dict get $checked problems] \n]"
         }
-        set shares [shares [dict get $checked rows] $decks]
+        set shares [worst_shares [dict get $checked rows] $decks ::nisense::refine::centre_key]
+        set by_output [rows_by_output [dict get $checked rows] $decks]
         set missed {}
         dict for {cell outputs} $active {
             dict for {output yes} $outputs {
-                set rows {}
-                foreach row [dict get $checked rows] {
-                    if {[dict get $row cell] eq $cell
-                            && [output_of $decks $cell [dict get $row arc]] eq $output} {
-                        lappend rows $row
-                    }
+                if {![dict exists $by_output [list $cell $output]]} {
+                    return -code error "round $round: no table of $cell/$output was checked"
                 }
+                set rows [dict get $by_output [list $cell $output]]
                 dict set worst $cell $output [::nisense::unseen::worst $rows]
                 set list {}
                 foreach row $rows {
@@ -287,8 +304,9 @@ proc ::nisense::refine::run {cells corner_name workers} {
                 }
                 dict set misses $cell $output $list
                 set places {}
-                dict for {place share} [dict get $shares $cell $output] {
-                    if {$share > 1} {
+                dict for {key share} $shares {
+                    lassign $key row_cell row_output place
+                    if {$row_cell eq $cell && $row_output eq $output && $share > 1} {
                         lappend places $place
                     }
                 }
@@ -309,15 +327,7 @@ proc ::nisense::refine::run {cells corner_name workers} {
             if {[llength [dict get $sided problems]]} {
                 return -code error "round $round, side midpoints: [join [dict get $sided problems] \n]"
             }
-            set side_shares {}
-            foreach row [dict get $sided rows] {
-                set output [output_of $decks [dict get $row cell] [dict get $row arc]]
-                set axis [expr {[string match slew_* [dict get $row kind]] ? "slew" : "load"}]
-                set key [list [dict get $row cell] $output [dict get $row i] [dict get $row j] $axis]
-                if {![dict exists $side_shares $key] || [dict get $row share] > [dict get $side_shares $key]} {
-                    dict set side_shares $key [dict get $row share]
-                }
-            }
+            set side_shares [worst_shares [dict get $sided rows] $decks ::nisense::refine::side_key]
             dict for {cell outputs} $missed {
                 dict for {output places} $outputs {
                     set list {}
@@ -325,7 +335,7 @@ proc ::nisense::refine::run {cells corner_name workers} {
                         lassign $place i j
                         lappend list [list $i $j [dict get $side_shares [list $cell $output $i $j slew]] \
                             [dict get $side_shares [list $cell $output $i $j load]] \
-                            [dict get $shares $cell $output $place]]
+                            [dict get $shares [list $cell $output $place]]]
                     }
                     set stepped [step [dict get $grids $cell $output] $list $most]
                     if {[llength [dict get $stepped added]]} {

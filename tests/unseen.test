@@ -408,6 +408,28 @@ test unseen-refine-11 {each cell gets its own cost line, and a cell with runs of
         [dict get $fits b deck_seconds] [dict get $fits b point_seconds]
 } {{a b} 3.66 0.2789 4 12.20 0.4878}
 
+test unseen-refine-12 {the worst share of each grid cell and side, with unequal shares in both orders} {
+    set arc [dict create input A output Y when "" timing_type combinational]
+    set decks [dict create prepared [dict create c [dict create arcs [list $arc]]]]
+    set rows [list [dict create cell c arc A-Y i 1 j 0 kind centre share 0.4] \
+        [dict create cell c arc A-Y i 1 j 0 kind centre share 1.3] \
+        [dict create cell c arc A-Y i 2 j 0 kind slew_low share 0.9] \
+        [dict create cell c arc A-Y i 2 j 0 kind slew_high share 0.2] \
+        [dict create cell c arc A-Y i 2 j 0 kind load_low share 0.7]]
+    set found {}
+    foreach order [list $rows [lreverse $rows]] {
+        lappend found [nisense::refine::worst_shares $order $decks ::nisense::refine::centre_key] \
+            [dict get [nisense::refine::worst_shares $order $decks ::nisense::refine::side_key] {c Y 2 0 slew}]
+    }
+    list $found [catch {nisense::refine::worst_shares [list [dict create cell c arc B-Y i 0 j 0 share 1]] \
+        $decks ::nisense::refine::centre_key} message] $message
+} {{{{c Y {1 0}} 1.3 {c Y {2 0}} 0.9} 0.9 {{c Y {2 0}} 0.9 {c Y {1 0}} 1.3} 0.9} 1 {c has no arc B-Y}}
+
+test unseen-grids-9 {a point's place in an axis to seven digits, and -1 when it is missing} {
+    list [nisense::grids::position {0.01 0.0230506 1.5} 0.02305060001] \
+        [nisense::grids::position {0.01 0.0230506 1.5} 0.0230507] [nisense::grids::contains {0.01 1.5} 1.5]
+} {1 -1 1}
+
 # OpenSTA reads a library with one group left out
 
 proc two_input_cell {groups} {
