@@ -248,6 +248,19 @@ proc ::nisense::refine::estimate {cells grids arcs costs workers} {
     return [dict create seconds [expr {$seconds / $workers}] decks $decks points $points]
 }
 
+# The points POINTS_OF gives, run and judged against TABLES: {rows costs}.
+# Any problem stops the refinement, named by WHAT.
+proc ::nisense::refine::check_points {decks results tables points_of corner_name settings workers what} {
+    set plan [::nisense::unseen::plan $decks $results $tables $points_of $corner_name]
+    set judged [::nisense::unseen::judge_plan $plan [dict get $decks header] [dict get $decks method] \
+        $settings $workers]
+    if {[llength [dict get $judged problems]]} {
+        return -code error "$what: [join [dict get $judged problems] \n]"
+    }
+    return [dict create rows [dict get $judged rows] \
+        costs [costs [dict get $plan jobs] [dict get $judged results]]]
+}
+
 # The whole refinement of CELLS at CORNER_NAME on WORKERS. Returns {grids
 # {cell output grid} worst {cell output row} stuck {cell output {rows}}
 # rounds {...} costs {...}}.
@@ -272,20 +285,14 @@ proc ::nisense::refine::run {cells corner_name workers} {
     while {[dict size $active]} {
         incr round
         set decks [::nisense::characterise::decks $cells $corner_name refine $grids]
-        set header [dict get $decks header]
-        set method [dict get $decks method]
         set grid_run [::nisense::steps::timed_pool [dict get $decks jobs] $workers]
         lappend costs {*}[costs [dict get $decks jobs] [dict get $grid_run results]]
         set library [write_library $decks [dict get $grid_run results] $corner_name]
         set tables [::nisense::unseen::library_tables $library $cells]
 
-        set plan [::nisense::unseen::plan $decks [dict get $grid_run results] $tables \
-            [list ::nisense::refine::centres $active] $corner_name]
-        set checked [::nisense::unseen::judge_plan $plan $header $method $settings $workers]
-        lappend costs {*}[costs [dict get $plan jobs] [dict get $checked results]]
-        if {[llength [dict get $checked problems]]} {
-            return -code error "round $round: [join [dict get $checked problems] \n]"
-        }
+        set checked [check_points $decks [dict get $grid_run results] $tables \
+            [list ::nisense::refine::centres $active] $corner_name $settings $workers "round $round"]
+        lappend costs {*}[dict get $checked costs]
         set shares [worst_shares [dict get $checked rows] $decks ::nisense::refine::centre_key]
         set by_output [rows_by_output [dict get $checked rows] $decks]
         set missed {}
@@ -320,13 +327,10 @@ proc ::nisense::refine::run {cells corner_name workers} {
         set changed {}
         set line [list round $round]
         if {[dict size $missed]} {
-            set plan [::nisense::unseen::plan $decks [dict get $grid_run results] $tables \
-                [list ::nisense::refine::sides $missed] $corner_name]
-            set sided [::nisense::unseen::judge_plan $plan $header $method $settings $workers]
-            lappend costs {*}[costs [dict get $plan jobs] [dict get $sided results]]
-            if {[llength [dict get $sided problems]]} {
-                return -code error "round $round, side midpoints: [join [dict get $sided problems] \n]"
-            }
+            set sided [check_points $decks [dict get $grid_run results] $tables \
+                [list ::nisense::refine::sides $missed] $corner_name $settings $workers \
+                "round $round, side midpoints"]
+            lappend costs {*}[dict get $sided costs]
             set side_shares [worst_shares [dict get $sided rows] $decks ::nisense::refine::side_key]
             dict for {cell outputs} $missed {
                 dict for {output places} $outputs {
