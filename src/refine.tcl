@@ -251,7 +251,8 @@ proc ::nisense::refine::estimate {cells grids arcs costs workers} {
 # The points POINTS_OF gives, run and judged against TABLES: {rows costs}.
 # Any problem stops the refinement, named by WHAT.
 proc ::nisense::refine::check_points {decks results tables points_of corner_name settings workers what} {
-    set plan [::nisense::unseen::plan $decks $results $tables $points_of $corner_name]
+    # make refine writes every arc, so none may be absent
+    set plan [::nisense::unseen::plan $decks $results $tables $points_of $corner_name {}]
     set judged [::nisense::unseen::judge_plan $plan [dict get $decks header] [dict get $decks method] \
         $settings $workers]
     if {[llength [dict get $judged problems]]} {
@@ -412,12 +413,40 @@ proc ::nisense::refine::pending_rows {result} {
     return $rows
 }
 
+# The commit that a refinement names: its code and settings, not the grid
+# file it rewrites.
+proc ::nisense::refine::commit {} {
+    return [::nisense::util::commit_words {src decks config/method.tcl config/unseen.tcl}]
+}
+
+# CI's time for the CI sample CELLS on the grids and arcs of RESULT at
+# COST (cell -> fit), with the rest of CI as SETTINGS give it, as {seconds
+# total over 0|1 line}: over when the total passes the limit.
+proc ::nisense::refine::ci_estimate {cells result cost settings} {
+    set estimate [estimate $cells [dict get $result grids] [dict get $result arcs] \
+        $cost [dict get $settings ci_workers]]
+    set rest [dict get $settings ci_rest_seconds]
+    set total [expr {[dict get $estimate seconds] + $rest}]
+    set rates {}
+    foreach cell $cells {
+        lappend rates [format "%s %.2f s a deck and %.4f s a point" $cell \
+            [dict get $cost $cell deck_seconds] [dict get $cost $cell point_seconds]]
+    }
+    set line [format "CI estimate: %.0f min (%.0f s), of which the CI sample's grid and unseen decks take %.0f s (%d decks, %d points on %d workers, at %s) and the rest of CI %.0f s" \
+        [expr {$total / 60.0}] $total [dict get $estimate seconds] [dict get $estimate decks] \
+        [dict get $estimate points] [dict get $settings ci_workers] [join $rates {; }] $rest]
+    return [dict create seconds [dict get $estimate seconds] total $total line $line \
+        over [expr {$total > 60 * [dict get $settings ci_limit_minutes]}]]
+}
+
 # Write the grid file for RESULT, made by COMMAND in SECONDS, and return
 # the lines that report it: the file, the CI estimate and the groups that
-# still miss.
-proc ::nisense::refine::write {result corner_name command seconds} {
-    set settings [::nisense::unseen::settings]
-    set commit [::nisense::util::commit_words {src decks config/method.tcl config/unseen.tcl}]
+# still miss. Grids whose CI estimate passes the limit are not written.
+proc ::nisense::refine::write {result corner_name command seconds {settings {}}} {
+    if {$settings eq ""} {
+        set settings [::nisense::unseen::settings]
+    }
+    set commit [commit]
     set path [::nisense::grids::path]
     set corners {}
     if {[file exists $path]} {
@@ -439,6 +468,12 @@ proc ::nisense::refine::write {result corner_name command seconds} {
     }
     dict for {cell entry} [cell_costs [dict get $result costs]] {
         dict set cost $cell [dict merge $entry [dict create run "$command at $commit"]]
+    }
+
+    # CI's time first, so that grids CI cannot afford are never written
+    set ci [ci_estimate [::nisense::config::cells ci] $result $cost $settings]
+    if {[dict get $ci over]} {
+        return -code error "[dict get $ci line]: CI would take more than [dict get $settings ci_limit_minutes] min, so [file tail $path] was not written; shrink the CI sample first, with the reason in the README"
     }
     set corner [::nisense::config::corner $corner_name]
     set cells {}
@@ -476,24 +511,58 @@ proc ::nisense::refine::write {result corner_name command seconds} {
     write_file $path [::nisense::grids::text $header $corners]
     lappend lines "wrote [file tail [file dirname $path]]/[file tail $path]"
 
-    set ci [::nisense::config::cells ci]
-    set estimate [estimate $ci [dict get $result grids] [dict get $result arcs] \
-        $cost [dict get $settings ci_workers]]
-    set rest [dict get $settings ci_rest_seconds]
-    set total [expr {[dict get $estimate seconds] + $rest}]
-    set rates {}
-    foreach cell $ci {
-        lappend rates [format "%s %.2f s a deck and %.4f s a point" $cell \
-            [dict get $cost $cell deck_seconds] [dict get $cost $cell point_seconds]]
-    }
-    lappend lines [format "CI estimate: %.0f min, of which the CI sample's grid and unseen decks take %.0f s (%d decks, %d points on %d workers, at %s) and the rest of CI %.0f s" \
-        [expr {$total / 60.0}] [dict get $estimate seconds] [dict get $estimate decks] [dict get $estimate points] \
-        [dict get $settings ci_workers] [join $rates {; }] $rest]
-    if {$total > 60 * [dict get $settings ci_limit_minutes]} {
-        lappend lines "CI would take more than [dict get $settings ci_limit_minutes] min: shrink the CI sample first, with the reason in the README"
-    }
+    lappend lines [dict get $ci line]
     foreach row [pending_rows $result] {
         lappend lines "still missing, for signoff/pending: $row"
     }
     return $lines
+}
+
+# The text of reports/refine_CORNER.md for RESULT, made by COMMAND in
+# SECONDS, with the LINES that write returned.
+proc ::nisense::refine::report {result command seconds lines} {
+    set commit [commit]
+    set settings [::nisense::unseen::settings]
+    set text [list "# Grid refinement ([dict get $result corner])" "" \
+        "Written by `$command` (make refine) at $commit, in [expr {$seconds / 60}] min, with config/grids.tcl." \
+        "Each round characterised every cell on its grid of the round and looked up the tables at the centres of the grid cells of every output that changed in the round before (every output in round 1)." \
+        "A centre misses when its delay or transition lies outside [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger, and share is the larger ratio of error to allowed error." \
+        "The side midpoints of a missed cell choose the axis: the axis whose sides miss more gains the cell's arithmetic midpoint (slews in ns, loads in pF)." "" \
+        "| round | output | centres missed (grid cell: centre, slew sides, load sides) | points added |" \
+        "|---|---|---|---|"]
+    foreach round [dict get $result rounds] {
+        set rest [lassign $round word number]
+        if {![llength $rest]} {
+            lappend text "| $number | every output checked | none | none |"
+            continue
+        }
+        foreach {output what} $rest {
+            set cells {}
+            foreach cell [dict get $what missed] {
+                lassign $cell i j slew load share
+                lappend cells [format "%d,%d: %.2f, %.2f, %.2f" $i $j $share $slew $load]
+            }
+            set added {}
+            foreach {axis point} [dict get $what added] {
+                lappend added "$axis $point"
+            }
+            if {[llength [dict get $what stuck]]} {
+                lappend added "no room on either axis for [join [dict get $what stuck] {, }]"
+            }
+            lappend text "| $number | $output | [join $cells {; }] | [expr {[llength $added] ? [join $added {, }] : {none}}] |"
+        }
+    }
+    lappend text "" "| output | grid | worst centre of the last check |" "|---|---|---|"
+    dict for {cell outputs} [dict get $result grids] {
+        dict for {output grid} $outputs {
+            lappend text [format "| %s/%s | %d slews by %d loads | %s |" $cell $output \
+                [llength [dict get $grid index_1]] [llength [dict get $grid index_2]] \
+                [::nisense::unseen::row_words [dict get $result worst $cell $output]]]
+        }
+    }
+    lappend text ""
+    foreach line $lines {
+        lappend text "- $line"
+    }
+    return [join $text \n]\n
 }

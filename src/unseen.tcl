@@ -181,9 +181,12 @@ proc ::nisense::unseen::arc_tables {tables cell arc edge} {
 # decks ran with RESULTS, against TABLES (library_tables). For each arc whose
 # group the library holds, and each input edge, POINTS_OF gives the points to
 # run: a command prefix called with the cell, the output and its grid
-# ({index_1 index_2}, which the library's tables must share). Returns
-# {jobs {id job} entries {id entry} absent {arc_key ...} problems {...}}.
-proc ::nisense::unseen::plan {decks results tables points_of corner_name} {
+# ({index_1 index_2}, which the library's tables must share). An arc whose
+# group the library lacks must be listed as left out in LISTED (arc_key ->
+# reason, as signoff/pending's brief:arc rows give it), and a listed arc
+# must be absent. Returns {jobs {id job} entries {id entry} absent {arc_key
+# ...} problems {...}}, absent holding the listed arcs.
+proc ::nisense::unseen::plan {decks results tables points_of corner_name listed} {
     set kit [::nisense::config::kit]
     set corner [::nisense::config::corner $corner_name]
     set header [dict get $decks header]
@@ -210,7 +213,15 @@ proc ::nisense::unseen::plan {decks results tables points_of corner_name} {
                 continue
             }
             if {![dict size $found]} {
-                lappend absent $key
+                if {[dict exists $listed $key]} {
+                    lappend absent $key
+                } else {
+                    lappend problems "$key: the library lacks its timing group, and signoff/pending does not list it as left out"
+                }
+                continue
+            }
+            if {[dict exists $listed $key]} {
+                lappend problems "$key: signoff/pending lists it as left out, yet the library holds its timing group; remove the row"
                 continue
             }
             set result [dict get $results $cell/$tag]
@@ -363,7 +374,7 @@ proc ::nisense::unseen::run {cells corner_name scope workers which} {
     set library [file join [dict get $decks where lib] [::nisense::liberty::library_name $header].lib]
     set tables [library_tables $library $cells]
     set plan [plan $decks [dict get $grid_run results] $tables \
-        [list ::nisense::unseen::centres $rule] $corner_name]
+        [list ::nisense::unseen::centres $rule] $corner_name [::nisense::characterise::listed_arcs]]
     set result [judge_plan $plan $header $method $settings $workers]
     return [dict merge $result [dict create absent [dict get $plan absent] settings $settings \
         grid_figures [dict get $grid_run figures] library $library which $which \
@@ -459,9 +470,9 @@ proc ::nisense::unseen::summary {result} {
             incr misses
         }
     }
-    lappend lines "[llength $rows] points compared within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps, $misses outside the bound, [llength [dict get $result problems]] problems, [llength [dict get $result absent]] arcs not in the library"
+    lappend lines "[llength $rows] points compared within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps, $misses outside the bound, [llength [dict get $result problems]] problems, [llength [dict get $result absent]] arcs left out as listed"
     foreach key [dict get $result absent] {
-        lappend lines "not in the library (listed in signoff/pending): $key"
+        lappend lines "left out as listed in signoff/pending: brief:arc:$key"
     }
     foreach problem [dict get $result problems] {
         lappend lines "problem: [string map {\n " | "} $problem]"

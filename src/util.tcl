@@ -90,12 +90,16 @@ proc ::nisense::util::children_cpu {{path /proc/self/stat}} {
     return [expr {($user + $system) / double($ticks)}]
 }
 
-# "commit HASH" of the tree's HEAD, and a note when PATHS (all of the tree
-# by default) hold changes that were not committed, for a report to name
-# the run that made it.
-proc ::nisense::util::commit_words {{paths {}}} {
-    set commit [exec git -C $::nisense::root rev-parse --short HEAD]
-    set status [exec git -C $::nisense::root status --porcelain -- {*}$paths]
+# "commit HASH" of the HEAD of the tree at ROOT (ours by default), and a
+# note when PATHS (all of the tree by default) hold changes to tracked files
+# that were not committed, for a report to name the run that made it. An
+# untracked file changes no figure a report could hold, so it is no change.
+proc ::nisense::util::commit_words {{paths {}} {root {}}} {
+    if {$root eq ""} {
+        set root $::nisense::root
+    }
+    set commit [exec git -C $root rev-parse --short HEAD]
+    set status [exec git -C $root status --porcelain --untracked-files=no -- {*}$paths]
     if {$status ne ""} {
         return "commit $commit, with changes to the work tree that were not committed"
     }

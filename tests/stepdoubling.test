@@ -16,9 +16,10 @@ set slew [expr {0.04 / $derate / [dict get $header time_scale] * 1e-9}]
 
 # The deck of GRID with its control block kept and everything that needs the
 # cell stubbed: the delay runs DRIFT ps late per ps of ceiling, the slew
-# crossings stay put, and with LOSE set a run at a ceiling above 1.5 ps loses
-# its output crossing.
-proc stub_deck {grid drift {lose 0}} {
+# crossings stay put EDGE ps apart, and with LOSE set a run at a ceiling above
+# 1.5 ps loses its output crossing. The output ends on the far rail until the
+# stop time reaches SETTLE times the point's first stop time.
+proc stub_deck {grid drift {lose 0} {edge 60} {settle 1}} {
     set deck [arc_deck $::data rise $grid]
     set control [string range $deck [string first "\n.control" $deck] end]
     regexp -line {^\.param .*$} $deck params
@@ -28,6 +29,8 @@ proc stub_deck {grid drift {lose 0}} {
         set indent [string range $line 0 [expr {[string length $line] - [string length [string trimleft $line]] - 1}]]
         switch -regexp -matchvar match -- [string trim $line] {
             {^tran } { continue }
+            {^let tstop = 0$} { lappend lines $line "${indent}let firststop = 0" }
+            {^while finished = 0$} { lappend lines "${indent}let firststop = tstop" $line }
             {^meas tran tin } { lappend lines "${indent}let tin = 1e-9" }
             {^meas tran qin } { lappend lines "${indent}let qin = 1e-15" }
             {^meas tran t(out|outlast) } {
@@ -37,8 +40,15 @@ proc stub_deck {grid drift {lose 0}} {
                 }
             }
             {^meas tran t(hi|hilast) } { lappend lines "${indent}let t[lindex $match 1] = 1e-9 + 20e-12" }
-            {^meas tran t(lo|lolast) } { lappend lines "${indent}let t[lindex $match 1] = 1e-9 + 80e-12" }
-            {^let final = } { lappend lines "${indent}let final = [dict get $::levels low]" }
+            {^meas tran t(lo|lolast) } {
+                lappend lines "${indent}let t[lindex $match 1] = 1e-9 + [expr {20 + $edge}]e-12"
+            }
+            {^let final = } {
+                lappend lines "${indent}let final = [dict get $::levels high]" \
+                    "${indent}if tstop >= $settle * firststop" \
+                    "${indent}  let final = [dict get $::levels low]" \
+                    "${indent}end"
+            }
             default { lappend lines $line }
         }
     }
@@ -47,13 +57,13 @@ proc stub_deck {grid drift {lose 0}} {
 
 # Point lines of the stubbed deck as {i j} -> fields, with the measure's
 # verdict on each point (ok or its error).
-proc run_stub {name grid drift {lose 0}} {
+proc run_stub {name grid drift {lose 0} {edge 60} {settle 1}} {
     set folder [file join $::runs $name]
     file mkdir $folder
-    nisense::util::write_file [file join $folder deck.sp] [stub_deck $grid $drift $lose]
+    nisense::util::write_file [file join $folder deck.sp] [stub_deck $grid $drift $lose $edge $settle]
     nisense::util::write_file [file join $folder .spiceinit] $::nisense::pool::spiceinit
     set log [exec sh -c {cd "$1" && ngspice -b deck.sp 2>&1} sh $folder]
-    if {![regexp -line {^nisense end$} $log] || [regexp {rror} $log]} {
+    if {![regexp -line {^nisense end$} $log] || [regexp {rror|Warning} $log]} {
         return -code error "the stubbed deck did not run: $log"
     }
     set part [dict get [nisense::measure::sweeps $log rise] rise]
@@ -144,5 +154,30 @@ test stepdoubling-10 {a deck of both edges prints a sweep line for each, in orde
     list [regexp -all -line {^echo nisense sweep \d+$} $deck] \
         [regexp -inline -all -line {^alterparam vto = \S+$} $deck]
 } {2 {{alterparam vto = 0} {alterparam vto = 1.8}}}
+
+# the rerun and stop-time limits, just either side
+
+test stepdoubling-11 {an output edge just under twenty probe ceilings reruns the point at a fortieth of that edge} {
+    set values [dict get [run_stub rerun $one 0.0 0 19.9] {0 0}]
+    list [dict get $values transients] [format %.4f [expr {[dict get $values tmax] * 1e12}]] \
+        [dict get $values verdict]
+} {3 0.4975 ok}
+
+test stepdoubling-12 {an output edge just over twenty probe ceilings keeps the probe ceiling} {
+    set values [dict get [run_stub norerun $one 0.0 0 20.1] {0 0}]
+    list [dict get $values transients] [ps [dict get $values tmax]] [dict get $values verdict]
+} {2 1.000 ok}
+
+test stepdoubling-13 {an output that settles once its stop time has doubled twice passes} {
+    # three main runs at 1617, 3233 and 6467 ps, then the check run
+    set values [dict get [run_stub fourfold $one 0.2 0 60 4] {0 0}]
+    list [dict get $values transients] [ps [dict get $values tstop]] [dict get $values verdict]
+} {4 6466.670 ok}
+
+test stepdoubling-14 {an output that needs a third doubling of its stop time fails its point} {
+    set values [dict get [run_stub eightfold $one 0.2 0 60 8] {0 0}]
+    list [dict get $values transients] [ps [dict get $values tstop]] [dict get $values final] \
+        [dict get $values verdict]
+} {3 6466.670 1.8 {failed measure of out}}
 
 cleanupTests

@@ -425,6 +425,36 @@ test unseen-refine-12 {the worst share of each grid cell and side, with unequal 
         $decks ::nisense::refine::centre_key} message] $message
 } {{{{c Y {1 0}} 1.3 {c Y {2 0}} 0.9} 0.9 {{c Y {2 0}} 0.9 {c Y {1 0}} 1.3} 0.9} 1 {c has no arc B-Y}}
 
+test unseen-refine-13 {a CI estimate one second over the limit stops make refine before the grid file is written, one second under writes it} {
+    set folder [scratch refine-limit]
+    set a sky130_fd_sc_hd__a2111oi_1
+    set m sky130_fd_sc_hd__mux2i_1
+    # each cell fits 4 s a deck and 0.25 s a point, so its two arcs take 40.5 s on 2 workers
+    set worst [dict create share 0.5 arc A-Y edge rise i 0 j 0]
+    set result [dict create corner tt grids [dict create $a [dict create Y $seven] $m [dict create Y $seven]] \
+        arcs [dict create $a {Y Y} $m {Y Y}] \
+        costs [list [list $a 98 28.5] [list $a 16 8] [list $m 98 28.5] [list $m 16 8]] \
+        worst [dict create $a [dict create Y $worst] $m [dict create Y $worst]] misses {} rounds {}]
+    set found {}
+    set saved $nisense::grids::path
+    set nisense::grids::path [file join $folder grids.tcl]
+    try {
+        foreach rest {2920 2918} {
+            set limited [dict replace $settings ci_rest_seconds $rest ci_limit_minutes 50 ci_workers 2]
+            set estimate [nisense::refine::ci_estimate [list $a $m] $result \
+                [nisense::refine::cell_costs [dict get $result costs]] $limited]
+            set failed [catch {nisense::refine::write $result tt "a test" 60 $limited} message]
+            lappend found [format %.1f [dict get $estimate total]] [dict get $estimate over] $failed \
+                [file exists $nisense::grids::path] \
+                [expr {$failed ? [string match "CI estimate: 50 min (3001 s)*more than 50 min, so grids.tcl was not written*" $message] \
+                    : [string match "CI estimate: 50 min (2999 s)*" [lindex $message 1]]}]
+        }
+    } finally {
+        set nisense::grids::path $saved
+    }
+    set found
+} {3001.0 1 1 0 1 2999.0 0 0 1 1}
+
 test unseen-grids-9 {a point's place in an axis to seven digits, and -1 when it is missing} {
     list [nisense::grids::position {0.01 0.0230506 1.5} 0.02305060001] \
         [nisense::grids::position {0.01 0.0230506 1.5} 0.0230507] [nisense::grids::contains {0.01 1.5} 1.5]
@@ -475,14 +505,23 @@ test unseen-capacitance-1 {input charge stays at the kit grid's point when point
         [catch {nisense::characterise::capacitance_place $kit $kit {3 7}} two] $two
 } {{3 3} {4 5} 1 {the grid's index_1 lacks the kit's point 0.1, where input charge is measured} 1 {the capacitance point 3 7 lies outside the kit's grid}}
 
-test unseen-commit-1 {a report names the commit, with a note only when the paths named have changes} {
+test unseen-commit-1 {a report names the commit, with a note for a changed tracked file and none for an untracked one} {
     set folder [scratch unseen-commit]
-    set clean [nisense::util::commit_words {tests/cases/unseen}]
-    set hash [exec git -C $::root rev-parse --short HEAD]
-    # an untracked file under build/ is ignored, so it marks nothing
-    nisense::util::write_file [file join $folder note.txt] x
-    list [expr {$clean eq "commit $hash"}] [regexp {^commit [0-9a-f]+(, with changes to the work tree that were not committed)?$} [nisense::util::commit_words]]
-} {1 1}
+    set clone [file join $folder clone]
+    exec git clone -q $::root $clone
+    set hash [exec git -C $clone rev-parse --short HEAD]
+    set clean [nisense::util::commit_words {} $clone]
+    nisense::util::write_file [file join $clone untracked.txt] x
+    set untracked [nisense::util::commit_words {} $clone]
+    set channel [open [file join $clone README.md] a]
+    puts $channel "a changed line"
+    close $channel
+    set changed [nisense::util::commit_words {} $clone]
+    set elsewhere [nisense::util::commit_words {src} $clone]
+    list [expr {$clean eq "commit $hash"}] [expr {$untracked eq "commit $hash"}] \
+        [expr {$changed eq "commit $hash, with changes to the work tree that were not committed"}] \
+        [expr {$elsewhere eq "commit $hash"}]
+} {1 1 1 1}
 
 # the unseen-point deck
 
@@ -530,6 +569,54 @@ test unseen-deck-3 {a template with an unknown, a repeated or a missing section 
 } {1 {the t template has an unknown section OTHER} 1 {the t template has two POINT sections} 1 {the t template has no GUESS section} {    z}}
 
 # ngspice: the far-apart pair of design review finding 13
+
+# an arc the library lacks, against the rows that list it
+
+# the plan of DECK_ARC alone, with its group in the library when PRESENT,
+# against LISTED (arc_key -> reason)
+proc plan_of {present listed} {
+    set decks [dict replace $::deck_decks prepared [dict create $::deck_cell \
+        [dict replace $::deck_data arcs [list $::deck_arc]]]]
+    set tables {}
+    if {$present} {
+        set base [list $::deck_cell [dict get $::deck_arc output] [dict get $::deck_arc input] [dict get $::deck_arc when]]
+        set group [dict create index_1 [dict get $::deck_grid index_1] index_2 [dict get $::deck_grid index_2] rows {}]
+        foreach edge {rise fall} {
+            foreach name [list cell_$edge ${edge}_transition] {
+                dict set tables [concat $base $name] $group
+            }
+        }
+    }
+    return [nisense::unseen::plan $decks {} $tables {::nisense::unseen::centres ci_cells} tt $listed]
+}
+
+set deck_key [nisense::characterise::arc_key $deck_cell $deck_arc tt]
+
+test unseen-plan-1 {an arc the library lacks and signoff/pending does not list is a problem that fails the check} {
+    set plan [plan_of 0 {}]
+    set result [dict create rows {} problems [dict get $plan problems] absent [dict get $plan absent]]
+    list [dict get $plan absent] [llength [dict get $plan problems]] \
+        [string match "$deck_key: the library lacks its timing group, and signoff/pending does not list it*" \
+            [lindex [dict get $plan problems] 0]] \
+        [nisense::unseen::passed $result]
+} {{} 1 1 0}
+
+test unseen-plan-2 {an arc the library lacks and signoff/pending lists is counted as left out, not as a problem} {
+    set plan [plan_of 0 [dict create $deck_key "left out: a reason"]]
+    list [expr {[dict get $plan absent] eq [list $deck_key]}] [dict get $plan problems] [dict size [dict get $plan jobs]]
+} {1 {} 0}
+
+test unseen-plan-3 {a listed arc whose group the library holds is an error until its row goes} {
+    set plan [plan_of 1 [dict create $deck_key "left out: a reason"]]
+    list [dict get $plan absent] [llength [dict get $plan problems]] \
+        [string match "$deck_key: signoff/pending lists it as left out, yet the library holds its timing group*" \
+            [lindex [dict get $plan problems] 0]]
+} {{} 1 1}
+
+test unseen-plan-4 {a row for another arc lists nothing of this one} {
+    set plan [plan_of 0 [dict create $deck_cell/A1-Y@other/tt "left out: a reason"]]
+    list [dict get $plan absent] [llength [dict get $plan problems]]
+} {{} 1}
 
 test unseen-ngspice-1 {two centres of one slew row far apart in load both measure in one deck} {
     # a2111oi_1's D1 falling-output arc on its committed grid; the centres of
