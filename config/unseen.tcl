@@ -8,6 +8,6 @@ bound_ps  2
 ci_workers       2
 ci_limit_minutes 50
 # the rest of CI (installs, tests, the step check, signoff and its faults):
-# the CI run of commit 368012f took 763 s, of which characterising the
-# sample took 215 s (README, Measured times)
-ci_rest_seconds  548
+# the clean-clone CI run of commit 3f4ca48 took 1382 s, of which
+# characterising the sample took 411 s and its unseen decks 168 s
+ci_rest_seconds  803
