@@ -92,7 +92,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - Leaving out one table of a timing group makes OpenSTA warn (``missing cell_rise``) and time that edge at zero, and signoff's liberty check then fails the whole run.
      - medium
      - When a table of a group misses, the whole group (the arc under that side state) is left out and listed by name with its measured error.
-     - ``tests/unseen.test``: ``unseen-library-1`` writes a library with one arc's whole group left out, which OpenSTA reads with no warning, and ``unseen-library-2`` shows the warning when only one table of the group is left out. A listed arc leaves its whole group out of the written cell, and ``make refine`` lists a group, with the table that missed, when it still misses at 11 points an axis (``unseen-refine-8``).
+     - ``tests/unseen.test``: ``unseen-library-1`` writes a library with one arc's whole group left out, which OpenSTA reads with no warning, and ``unseen-library-2`` shows the warning when only one table of the group is left out. A listed arc leaves its whole group out of the written cell, and ``make refine`` lists a group, with the table that missed, when it still misses at 11 points an axis (``unseen-refine-8``). The unseen-point check fails on a group that the library lacks unless ``signoff/pending`` lists its arc, and on a listed arc whose group is present (``unseen-plan-1`` to ``unseen-plan-4``).
    * - 16
      - The committed NLDM files of the cells outside the CI sample can go stale (a refined grid, a changed writer) while CI still passes.
      - high
@@ -107,4 +107,4 @@ Where the covering part is not built yet, the table says so and names its row in
      - The first build's step control spent most of its time where accuracy did not need it. A throw-away study of three decks (a2111oi_1, mux2i_1 and fa_2, 49 points each) against a reference at a 400th of the faster edge with ``reltol=1e-5`` found the convergence run at half the ceiling with ``reltol=1e-4`` taking 67% of the transient CPU, the first slew row 40% to 50% of a deck because a ceiling set by a 10 ps input was held over a slow output, and a second ngspice thread costing 39% more CPU.
      - medium
      - Take each ceiling from the neighbour's output transition alone, check by one run at twice the ceiling and keep the finer run (step doubling), set ``num_threads=1`` in ``.spiceinit``, and sweep both input edges of an arc in one deck so the models load once.
-     - ``decks/arc_sweep.sp`` holds the scheme, and ``tests/stepdoubling.test`` runs its control block on stubbed crossings (a pair that agrees at once, a ceiling that halves twice, one that never converges, a check run that loses a crossing, the neighbour's ceiling, a zero ceiling). ``make check-steps`` in CI compares 60 points of one a2111oi_1 and one xnor3_1 deck with the reference, each within 0.5% or 0.2 ps. In the CI run of commit 368012f the worst of the 60 points used 0.130 of its allowed error. Built side by side from empty build trees on two workers (``bin/side-by-side``), the full library of commit 88c544d took 4119 CPU s against 18,730 s for commit e8bbbe0 (22%), and the CI sample 411 against 2028 CPU s. One deck an arc instead of one an edge was kept after a throw-away run of the CI sample on two workers with the code of commit 54718fb: 508 CPU s and 270 s wall against 539 CPU s and 276 s, though with 17 decks instead of 34 the workers ran decks 94% of the time against 98%, because the last deck ran alone.
+     - ``decks/arc_sweep.sp`` holds the scheme, and ``tests/stepdoubling.test`` runs its control block on stubbed crossings (a pair that agrees at once, a ceiling that halves twice, one that never converges, a check run that loses a crossing, the neighbour's ceiling, a zero ceiling, an output edge just under and just over 20 ceilings, and an output that settles after the second doubling of its stop time against one that needs a third). ``make check-steps`` in CI compares 64 points of one a2111oi_1 and one xnor3_1 deck with the reference, each within 0.5% or 0.2 ps. Run on its own at commit 3f4ca48 with every deck simulated (``reports/steps_tt.md``), the worst of the 64 points used 0.130 of its allowed error. Built side by side from empty build trees on two workers (``bin/side-by-side``), the full library of commit 88c544d took 4119 CPU s against 18,730 s for commit e8bbbe0 (22%), and the CI sample 411 against 2028 CPU s. One deck an arc instead of one an edge was kept after a throw-away run of the CI sample on two workers with the code of commit 54718fb: 508 CPU s and 270 s wall against 539 CPU s and 276 s, though with 17 decks instead of 34 the workers ran decks 94% of the time against 98%, because the last deck ran alone.

@@ -14,7 +14,7 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | `make check-steps` | the accuracy check of the step control against a reference at a 400th of the faster edge, into `build/reports/steps_tt.md` |
 | `make check-unseen` | builds the CI library (`make ci`, from the cache where its decks have run) and compares its tables with ngspice at the CI set of grid-cell centres, into `build/reports/unseen_ci_tt.md` |
 | `make check-unseen-full` | the same for the full library (`make`) at the centre of every grid cell, into `build/reports/unseen_full_tt.md` |
-| `make refine` | a design step that neither `make` nor CI runs: refines each cell output's grid where the points between grid points miss, writes `config/grids.tcl` and prints CI's time estimate for those grids |
+| `make refine` | a design step that neither `make` nor CI runs: refines each cell output's grid where the points between grid points miss, writes `config/grids.tcl` and `reports/refine_tt.md` (each round's missed centres and added points), and prints CI's time estimate for those grids; grids whose estimate passes 50 minutes are not written |
 | `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
 | `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
@@ -86,6 +86,7 @@ A grid starts from the kit's index points for the cell and only gains points; a 
 
 The unseen-point check (`nisense unseen`, `src/unseen.tcl`) looks every delay and transition table of the written library up at the arithmetic centre of a grid cell, bilinearly and linear in the index values as OpenSTA does (`src/lookup.tcl`), and sets the value against ngspice at that point.
 The worst error must lie within 5% or 2 ps of ngspice, whichever is larger; a miss, a failed deck or point, a table missing from the library or a line that does not parse fails the check.
+A timing group that the library lacks fails it too, unless `signoff/pending` lists its arc as left out (a `brief:arc` row); the summary counts such arcs apart, and a listed arc whose group the library holds fails the check until its row is removed.
 `make check-unseen` checks the CI library at the CI set of each table: for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, and the two corner cells off that diagonal (the last slew interval with the first load interval, and the reverse), which is eight cells on a 7 by 7 grid and ten on a 9 by 7 grid.
 `make check-unseen-full` checks every centre of the full library.
 The centres of one arc, side state and input edge run in one deck of their own (`decks/arc_unseen.sp`) through the pool and its cache, with the same guess, step doubling and point line as a grid deck, which `decks/arc_sweep.sp` holds in sections that both decks place.
@@ -95,10 +96,13 @@ Each centre takes its ceiling and stop time from the grid point at the heavier-l
 Where a centre misses, the midpoints of its grid cell's four sides run too, and the axis whose side midpoints miss by more (the slew axis on a tie) gains the arithmetic midpoint of the cell's interval; the other axis gains its midpoint as well when its own sides miss.
 The outputs whose grids changed are characterised and checked again at every centre, up to 11 points an axis.
 A timing group (an arc under one side state) whose table still misses then is left out whole and listed with its measured error, because OpenSTA warns on a group with a table missing and times that edge at zero (design review finding 15).
-`make refine` ends with CI's time estimate for the grids it wrote, from each CI cell's fitted cost of a deck and a point in its own run and the rest of CI as the CI run of commit 368012f measured it; a refinement that would take CI past 50 minutes shrinks the CI sample first, with the reason here.
+`make refine` works out CI's time for the new grids from each CI cell's fitted cost of a deck and a point in its own run and the rest of CI as the clean-clone CI run of commit 3f4ca48 measured it (803 s of its 1382 s went to other parts than the sample's grid and unseen decks).
+When that estimate passes 50 minutes, `make refine` stops with the estimate and writes no grid file, so the CI sample must shrink first, with the reason here.
+Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each round's missed centres, the shares of their side midpoints and the points added.
 
-The committed grids come from `make refine WORKERS=6` at commit 2fc908a, and the worst errors from `make check-unseen-full WORKERS=6` at commit 1687655 on the library that `make` wrote from the same decks (5400 centres, none outside the bound).
-On the kit's grids the first round missed at 8 centres of a2111oi_1, 6 of mux2i_1 and 9 of o2bb2ai_4, all in the last two slew intervals (282 ps to 1.5 ns), the worst at 2.32 of the allowed error (a2111oi_1, centre of cell 5,1); their side midpoints put the miss on the slew axis everywhere but o2bb2ai_4's cell 5,2, whose load sides missed as well.
+The committed grids come from `make refine WORKERS=6` at commit 29f21b0 (53 minutes from an empty build tree, `reports/refine_tt.md`), which wrote the same points as the run at commit 2fc908a before it, and the worst errors from `make check-unseen-full WORKERS=6` at commit 1687655 on the library that `make` wrote from the same decks (5400 centres, none outside the bound).
+On the kit's grids the first round missed at 8 centres of a2111oi_1, 6 of mux2i_1 and 9 of o2bb2ai_4, all in the last two slew intervals (282 ps to 1.5 ns), the worst at 2.32 of the allowed error (a2111oi_1, centre of cell 5,1).
+Their side midpoints put the point on the slew axis everywhere except at two cells of o2bb2ai_4, which gained load points in intervals 2 and 4: at cell 5,2 the load sides missed as well (1.15 against 1.85 on the slew sides), so both axes gained a point, and at cell 5,4 neither side missed but the load sides came closer (0.82 against 0.70).
 After one round of added points every centre passed.
 
 | cell | output | grid (slews by loads) | points added to the kit's | worst share of the allowed error at a centre | where |

@@ -1,0 +1,26 @@
+# Grid refinement (tt)
+
+Written by `bin/nisense refine --corner tt --workers 6` (make refine) at commit 29f21b0, in 53 min, with config/grids.tcl.
+Each round characterised every cell on its grid of the round and looked up the tables at the centres of the grid cells of every output that changed in the round before (every output in round 1).
+A centre misses when its delay or transition lies outside 5% or 2 ps of ngspice's, whichever is larger, and share is the larger ratio of error to allowed error.
+The side midpoints of a missed cell choose the axis: the axis whose sides miss more gains the cell's arithmetic midpoint (slews in ns, loads in pF).
+
+| round | output | centres missed (grid cell: centre, slew sides, load sides) | points added |
+|---|---|---|---|
+| 1 | sky130_fd_sc_hd__a2111oi_1/Y | 4,0: 1.17, 1.06, 0.17; 4,1: 1.11, 1.06, 0.23; 4,2: 1.02, 0.87, 0.29; 5,0: 1.88, 2.00, 0.18; 5,1: 2.32, 1.98, 0.45; 5,2: 1.84, 1.98, 0.77; 5,3: 1.35, 1.15, 0.55; 5,4: 1.11, 0.82, 0.46 | index_1 1.075371, index_1 0.466527 |
+| 1 | sky130_fd_sc_hd__mux2i_1/Y | 4,0: 1.01, 0.96, 0.18; 5,0: 1.81, 1.72, 0.29; 5,1: 1.69, 1.72, 0.73; 5,2: 1.33, 1.05, 0.62; 5,3: 1.15, 0.76, 0.56; 5,4: 1.03, 0.61, 0.52 | index_1 1.075371, index_1 0.466527 |
+| 1 | sky130_fd_sc_hd__o2bb2ai_4/Y | 4,0: 1.14, 1.10, 0.05; 4,1: 1.08, 1.05, 0.21; 4,2: 1.09, 0.86, 0.44; 4,3: 1.10, 0.67, 0.61; 5,0: 1.56, 1.56, 0.08; 5,1: 2.07, 1.85, 0.44; 5,2: 1.93, 1.85, 1.15; 5,3: 1.55, 1.03, 0.94; 5,4: 1.30, 0.70, 0.82 | index_1 1.075371, index_1 0.466527, index_2 0.05941205, index_2 0.00752288 |
+| 2 | every output checked | none | none |
+
+| output | grid | worst centre of the last check |
+|---|---|---|
+| sky130_fd_sc_hd__a2111oi_1/Y | 9 slews by 7 loads | D1-Y@!A1&A2&!B1&!C1 rise input, centre of cell 6,1 (slew 863.06 ps, load 1.4887 fF): cell_fall, 0.969 of the allowed error, delay 37.568 ps against ngspice 39.506, transition 110.553 ps against 111.541 |
+| sky130_fd_sc_hd__mux2i_1/Y | 9 slews by 7 loads | A1-Y@A0&S rise input, centre of cell 7,1 (slew 1287.69 ps, load 1.8577 fF): cell_fall, 0.844 of the allowed error, delay 53.018 ps against ngspice 55.355, transition 199.195 ps against 200.054 |
+| sky130_fd_sc_hd__fa_2/COUT | 7 slews by 7 loads | B-COUT@!A&CIN fall input, centre of cell 4,0 (slew 466.53 ps, load 0.9732 fF): fall_transition, 0.999 of the allowed error, delay 399.637 ps against ngspice 403.595, transition 38.548 ps against 36.550 |
+| sky130_fd_sc_hd__fa_2/SUM | 7 slews by 7 loads | CIN-SUM@!A&!B fall input, centre of cell 4,0 (slew 466.53 ps, load 0.9713 fF): fall_transition, 0.771 of the allowed error, delay 438.736 ps against ngspice 439.671, transition 45.657 ps against 43.962 |
+| sky130_fd_sc_hd__xnor3_1/X | 7 slews by 7 loads | C-X@A&!B rise input, centre of cell 5,1 (slew 1075.37 ps, load 2.3412 fF): cell_rise, 0.908 of the allowed error, delay 139.373 ps against ngspice 146.005, transition 53.672 ps against 54.401 |
+| sky130_fd_sc_hd__o2bb2ai_4/Y | 9 slews by 9 loads | B2-Y@!A1_N&!A2_N&!B1 rise input, centre of cell 7,4 (slew 1287.69 ps, load 21.1412 fF): cell_fall, 0.994 of the allowed error, delay 143.966 ps against ngspice 151.494, transition 184.097 ps against 187.154 |
+| sky130_fd_sc_hd__ebufn_8/Z | 7 slews by 7 loads | A-Z@!TE_B rise input, centre of cell 5,0 (slew 1075.37 ps, load 10.7551 fF): cell_rise, 0.612 of the allowed error, delay 220.003 ps against ngspice 226.950, transition 65.096 ps against 65.356 |
+
+- wrote config/grids.tcl
+- CI estimate: 22 min (1338 s), of which the CI sample's grid and unseen decks take 535 s (51 decks, 2482 points on 2 workers, at sky130_fd_sc_hd__a2111oi_1 7.06 s a deck and 0.2719 s a point; sky130_fd_sc_hd__mux2i_1 10.99 s a deck and 0.2322 s a point) and the rest of CI 803 s
