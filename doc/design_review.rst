@@ -32,7 +32,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The time budget of CI did not close: a rerun rule that always fired, one stop time for a whole deck, and playback and fault rebuilds left out.
      - high
      - Set the step ceiling and stop time of each point from its neighbour, rerun only when that guess was wrong, and budget every part. Time real decks before fixing the sample.
-     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1, ``tests/convergence.test`` runs the deck's own convergence rule, and the README's timing table comes from the CI run of commit e3625cc, which has this step control (2.08 and 2.09 transients a point). The step control of row S1 has since replaced the convergence run at half the ceiling.
+     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1, ``tests/convergence.test`` runs the deck's own convergence rule, and the README's table of measured times comes from the clean-clone CI run of commit a149cd1 (2.11 transients a point on both cells of the CI sample, with the step control of row S1, which replaced the convergence run at half the ceiling).
    * - 4
      - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
      - medium
@@ -77,7 +77,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - signoff's reference check was thought to match table entries by position, so the grid had to stay the kit's. A run that scaled every load of ``index_2`` by 1.5 moved its median from 15.6% to 30.9%, so it interpolates the kit's table at our index points. Meanwhile the kit's 7 by 7 grid missed the bound between points, and two arcs of a2111oi_1 were left out for it.
      - medium
      - Refine the grids by ``make refine`` where the unseen-point check misses, commit them in ``config/grids.tcl``, and let ``make`` and CI read them.
-     - ``make refine`` at commit 2fc908a added two slews to a2111oi_1 and mux2i_1 and two slews and two loads to o2bb2ai_4; ``make check-unseen-full`` at commit 1687655 found every one of 5400 centres of the full library within 5% or 2 ps (worst 0.999 of the allowed error), and ``make signoff`` on that library passed with both arcs back. ``make check-unseen`` runs in CI. ``tests/unseen.test`` holds the lookup, the bound, the refinement step and the grid file.
+     - ``make refine`` at commit 29f21b0 added two slews to a2111oi_1 and mux2i_1 and two slews and two loads to o2bb2ai_4 (``reports/refine_tt.md``), the same points as its run at commit 2fc908a; ``make check-unseen-full`` at commit 1687655 found every one of 5400 centres of the full library within 5% or 2 ps (worst 0.999 of the allowed error), and ``make signoff`` on that library passed with both arcs back. ``make check-unseen`` runs in CI. ``tests/unseen.test`` holds the lookup, the bound, the refinement step and the grid file.
    * - 13
      - The CI unseen set puts two centres of one slew row far apart in load (ebufn_8 at 10.8 and 263 fF). If the second took its stop time from the first, its output would not have crossed 80% by then, and the arc would be lost only in CI.
      - high
@@ -102,7 +102,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The CI budget counted 49 points and eight centres a deck, but refined grids grow, and "six diagonal cells" has no meaning on a 9 by 8 grid.
      - medium
      - The CI set is, for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, plus the two off-diagonal corner cells, and ``make refine`` prints CI's time estimate from the committed grid sizes and each CI cell's measured cost of a deck and a point.
-     - ``tests/unseen.test`` (``unseen-cells-1`` to ``unseen-cells-4``: eight cells on 7 by 7, ten on 9 by 8, and other shapes) and ``unseen-refine-10``. ``make refine`` at commit 2fc908a estimated CI at 15 min; the README's table of measured times gives the CI run that followed.
+     - ``tests/unseen.test`` (``unseen-cells-1`` to ``unseen-cells-4``: eight cells on 7 by 7, ten on 9 by 8, and other shapes) and ``unseen-refine-10``. A refinement whose estimate passes 50 minutes stops and writes no grid file (``unseen-refine-13``, one second either side of the limit). ``make refine`` at commit 29f21b0 estimated CI at 22 min, and the clean-clone CI run of commit a149cd1 that followed took 24 min.
    * - S1
      - The first build's step control spent most of its time where accuracy did not need it. A throw-away study of three decks (a2111oi_1, mux2i_1 and fa_2, 49 points each) against a reference at a 400th of the faster edge with ``reltol=1e-5`` found the convergence run at half the ceiling with ``reltol=1e-4`` taking 67% of the transient CPU, the first slew row 40% to 50% of a deck because a ceiling set by a 10 ps input was held over a slow output, and a second ngspice thread costing 39% more CPU.
      - medium

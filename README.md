@@ -173,21 +173,22 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 ## Measured times
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 26704a6 with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run).
+The figures below come from one run of `.ci/run` on a clean clone of commit a149cd1 with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run), with nothing else running.
 A deck is one arc and side state with both input edges over the cell's committed grid (9 slews by 7 loads for both cells of the CI sample), swept in one ngspice session with the step control described above.
+The decks ran about a third slower than in the CI run of commit 26704a6 before it (median 40.2 s against 29.7 s for a2111oi_1), on the same grids.
 
 | item | figure |
 |---|---|
-| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 29.7 s, slowest 35.7 s, 2.11 transients a point |
-| one deck of sky130_fd_sc_hd__mux2i_1 (6 decks) | median 28.3 s, slowest 32.2 s, 2.11 transients a point |
-| characterising both cells on two workers | 265 s wall, 496 CPU s of ngspice, decks running 94% of the workers' time |
-| `make check-steps` in CI (the xnor3_1 deck, and four reference decks) | 65.9 CPU s for our decks, 380.4 CPU s and 204.6 s wall for the reference |
-| `make check-unseen` in CI (34 decks, 340 centres) | 246.5 CPU s and 126.9 s wall |
-| `make check` (tests, step check, unseen-point check), after the characterisation | 508 s |
-| signoff's faults check (the length fault, rebuilt and judged again) | 188 s |
-| whole CI run (pending list, characterisation, tests, step and unseen-point checks, signoff) | 965 s |
+| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 40.2 s, slowest 46.0 s, 2.11 transients a point |
+| one deck of sky130_fd_sc_hd__mux2i_1 (6 decks) | median 42.9 s, slowest 46.8 s, 2.11 transients a point |
+| characterising both cells on two workers | 374 s wall, 701 CPU s of ngspice, decks running 94% of the workers' time |
+| `make check-steps` in CI (the xnor3_1 deck, and four reference decks) | 84.6 CPU s for our decks, 594.0 CPU s and 310.0 s wall for the reference |
+| `make check-unseen` in CI (34 decks, 340 centres) | 321.2 CPU s and 164.2 s wall |
+| `make check` (749 tests, step check, unseen-point check), after the characterisation | 760 s |
+| signoff's faults check (the length fault, rebuilt and judged again) | 304 s |
+| whole CI run (pending list, characterisation, tests, step and unseen-point checks, signoff) | 1444 s |
 
-`make refine` at commit 2fc908a estimated CI for these grids at 15 minutes (355 s for the sample's grid and unseen decks, and 548 s for the rest as the CI run of commit 368012f measured it); the run took 16 minutes, and its grid and unseen decks took 392 s.
+`make refine` at commit 29f21b0 estimated CI for these grids at 22 minutes (535 s for the sample's grid and unseen decks, and 803 s for the rest as the CI run of commit 3f4ca48 measured it); the run took 24 minutes, and its grid and unseen decks took 538 s.
 In the same run `make check-steps` compared 64 points and found the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, point 1,6, delay 0.730 ps from the reference where 5.626 ps is allowed).
 `make check-unseen` compared 340 centres and found the worst at 0.806 of the allowed error (mux2i_1 `A0-Y@A1&!S`, input rising, centre of cell 3,2, slew 202.39 ps and load 4.2198 fF, cell_fall 85.989 ps against ngspice 89.598 ps); `reports/unseen_ci_tt.md` is its report.
 Signoff gave `SIGNOFF OPEN`: the logic, reference, arcs and faults checks passed (144 of 144 arc items), the median error against the kit's tables was 15.1% over 4284 entries (plain netlists, bound 25%), and the liberty check held the four cells outside the CI sample open as listed.

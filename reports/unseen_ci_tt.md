@@ -1,6 +1,6 @@
 # Unseen points (tt, ci set)
 
-Written by `bin/nisense unseen --scope ci --corner tt --workers 2` at commit 26704a6, from the library nisense__tt_025C_1v80.lib.
+Written by `bin/nisense unseen --scope ci --corner tt --workers 2` at commit a149cd1, from the library nisense__tt_025C_1v80.lib.
 Each table is looked up bilinearly at the centre of a grid cell and set against ngspice there; a point passes when its delay and its transition both lie within 5% or 2 ps of ngspice's, whichever is larger.
 Times are in ps and loads in fF, and share is the larger ratio of error to allowed error.
 
@@ -354,7 +354,7 @@ Times are in ps and loads in fF, and share is the larger ratio of error to allow
 
 - worst of sky130_fd_sc_hd__a2111oi_1: D1-Y@!A1&A2&!B1&!C1 rise input, centre of cell 3,2 (slew 202.39 ps, load 2.9638 fF): cell_fall, 0.778 of the allowed error, delay 59.788 ps against ngspice 62.207, transition 48.783 ps against 49.796
 - worst of sky130_fd_sc_hd__mux2i_1: A0-Y@A1&!S rise input, centre of cell 3,2 (slew 202.39 ps, load 4.2198 fF): cell_fall, 0.806 of the allowed error, delay 85.989 ps against ngspice 89.598, transition 77.075 ps against 78.318
-- grid decks: 0.1 CPU s of ngspice, 0.3 s wall, 17 decks (17 from the cache), 2142 points
-- unseen decks: 246.5 CPU s of ngspice, 126.9 s wall, 34 decks (0 from the cache), 340 points
-- 340 points compared within 5% or 2 ps, 0 outside the bound, 0 problems, 0 arcs not in the library
+- grid decks: 0.1 CPU s of ngspice, 0.4 s wall, 17 decks (17 from the cache), 2142 points
+- unseen decks: 321.2 CPU s of ngspice, 164.2 s wall, 34 decks (0 from the cache), 340 points
+- 340 points compared within 5% or 2 ps, 0 outside the bound, 0 problems, 0 arcs left out as listed
 - UNSEEN PASS
