@@ -92,8 +92,8 @@ proc ::nisense::util::children_cpu {{path /proc/self/stat}} {
 
 # "commit HASH" of the HEAD of the tree at ROOT (ours by default), and a
 # note when PATHS (all of the tree by default) hold changes to tracked files
-# that were not committed, for a report to name the run that made it. An
-# untracked file changes no figure a report could hold, so it is no change.
+# that were not committed, for a report to name the run that made it.
+# Untracked files do not count.
 proc ::nisense::util::commit_words {{paths {}} {root {}}} {
     if {$root eq ""} {
         set root $::nisense::root
