@@ -366,30 +366,62 @@ proc ::nisense::refine::run {cells corner_name workers} {
         arcs $arcs corner $corner_name]
 }
 
-# Lines that tell what each round did.
-proc ::nisense::refine::lines {result} {
-    set lines {}
+# What each round of RESULT did, a row a missed output (or one row with an
+# empty output for a round with no miss): {round N output cell/output
+# missed {"i,j: centre, slew sides, load sides" ...} added {"axis point" ...}}.
+proc ::nisense::refine::round_rows {result} {
+    set rows {}
     foreach round [dict get $result rounds] {
         set rest [lassign $round word number]
         if {![llength $rest]} {
-            lappend lines "round $number: no centre missed"
+            lappend rows [dict create round $number output "" missed {} added {}]
             continue
         }
         foreach {output what} $rest {
             set cells {}
             foreach cell [dict get $what missed] {
                 lassign $cell i j slew load share
-                lappend cells [format "%d,%d (centre %.2f, slew sides %.2f, load sides %.2f)" $i $j $share $slew $load]
+                lappend cells [format "%d,%d: %.2f, %.2f, %.2f" $i $j $share $slew $load]
             }
-            lappend lines "round $number: $output missed at [join $cells {, }]; added [expr {[llength [dict get $what added]] ? [dict get $what added] : {nothing}}][expr {[llength [dict get $what stuck]] ? "; no axis could take a point for [dict get $what stuck]" : ""}]"
+            set added {}
+            foreach {axis point} [dict get $what added] {
+                lappend added "$axis $point"
+            }
+            if {[llength [dict get $what stuck]]} {
+                lappend added "no room on either axis for [join [dict get $what stuck] {, }]"
+            }
+            lappend rows [dict create round $number output $output missed $cells added $added]
         }
     }
+    return $rows
+}
+
+# Each output's grid size and worst centre in RESULT, as {output size worst}.
+proc ::nisense::refine::output_rows {result} {
+    set rows {}
     dict for {cell outputs} [dict get $result grids] {
         dict for {output grid} $outputs {
-            lappend lines [format "%s/%s: %d slews by %d loads, worst %s" $cell $output \
-                [llength [dict get $grid index_1]] [llength [dict get $grid index_2]] \
+            lappend rows [list $cell/$output \
+                "[llength [dict get $grid index_1]] slews by [llength [dict get $grid index_2]] loads" \
                 [::nisense::unseen::row_words [dict get $result worst $cell $output]]]
         }
+    }
+    return $rows
+}
+
+# Lines that tell what each round did.
+proc ::nisense::refine::lines {result} {
+    set lines {}
+    foreach row [round_rows $result] {
+        if {[dict get $row output] eq ""} {
+            lappend lines "round [dict get $row round]: no centre missed"
+            continue
+        }
+        lappend lines "round [dict get $row round]: [dict get $row output] missed at [join [dict get $row missed] {; }] (centre, slew sides, load sides); added [expr {[llength [dict get $row added]] ? [join [dict get $row added] {, }] : {nothing}}]"
+    }
+    foreach row [output_rows $result] {
+        lassign $row output size worst
+        lappend lines "$output: $size, worst $worst"
     }
     return $lines
 }
@@ -530,35 +562,16 @@ proc ::nisense::refine::report {result command seconds lines} {
         "The side midpoints of a missed cell choose the axis: the axis whose sides miss more gains the cell's arithmetic midpoint (slews in ns, loads in pF)." "" \
         "| round | output | centres missed (grid cell: centre, slew sides, load sides) | points added |" \
         "|---|---|---|---|"]
-    foreach round [dict get $result rounds] {
-        set rest [lassign $round word number]
-        if {![llength $rest]} {
-            lappend text "| $number | every output checked | none | none |"
+    foreach row [round_rows $result] {
+        if {[dict get $row output] eq ""} {
+            lappend text "| [dict get $row round] | every output checked | none | none |"
             continue
         }
-        foreach {output what} $rest {
-            set cells {}
-            foreach cell [dict get $what missed] {
-                lassign $cell i j slew load share
-                lappend cells [format "%d,%d: %.2f, %.2f, %.2f" $i $j $share $slew $load]
-            }
-            set added {}
-            foreach {axis point} [dict get $what added] {
-                lappend added "$axis $point"
-            }
-            if {[llength [dict get $what stuck]]} {
-                lappend added "no room on either axis for [join [dict get $what stuck] {, }]"
-            }
-            lappend text "| $number | $output | [join $cells {; }] | [expr {[llength $added] ? [join $added {, }] : {none}}] |"
-        }
+        lappend text "| [dict get $row round] | [dict get $row output] | [join [dict get $row missed] {; }] | [expr {[llength [dict get $row added]] ? [join [dict get $row added] {, }] : {none}}] |"
     }
     lappend text "" "| output | grid | worst centre of the last check |" "|---|---|---|"
-    dict for {cell outputs} [dict get $result grids] {
-        dict for {output grid} $outputs {
-            lappend text [format "| %s/%s | %d slews by %d loads | %s |" $cell $output \
-                [llength [dict get $grid index_1]] [llength [dict get $grid index_2]] \
-                [::nisense::unseen::row_words [dict get $result worst $cell $output]]]
-        }
+    foreach row [output_rows $result] {
+        lappend text "| [join $row { | }] |"
     }
     lappend text ""
     foreach line $lines {

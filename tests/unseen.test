@@ -455,6 +455,18 @@ test unseen-refine-13 {a CI estimate one second over the limit stops make refine
     set found
 } {3001.0 1 1 0 1 2999.0 0 0 1 1}
 
+test unseen-refine-14 {the report and the printed lines give each round's missed centres and added points, and a round with none} {
+    set worst [dict create share 0.969 arc A-Y edge rise kind centre i 6 j 1 slew 8.6306e-10 load 1.4887e-15 \
+        table cell_fall table_delay 37.568e-12 ngspice_delay 39.506e-12 table_transition 110.553e-12 ngspice_transition 111.541e-12]
+    set result [dict create corner tt grids [dict create c [dict create Y $seven]] \
+        worst [dict create c [dict create Y $worst]] \
+        rounds [list [list round 1 c/Y [dict create missed {{5 2 1.85 1.15 1.93} {4 0 1.10 0.05 1.14}} \
+            added {index_1 4.5 index_2 25} stuck {{6 6}}]] {round 2}]]
+    set text [nisense::refine::report $result "a test" 120 {{wrote grids.tcl}}]
+    list [regexp -all -inline -line {^\| [12] \|.*$} $text] [regexp -inline -line {^\| c/Y .*$} $text] \
+        [lindex [nisense::refine::lines $result] 1] [regexp -line {^- wrote grids.tcl$} $text]
+} {{{| 1 | c/Y | 5,2: 1.93, 1.85, 1.15; 4,0: 1.14, 1.10, 0.05 | index_1 4.5, index_2 25, no room on either axis for 6 6 |} {| 2 | every output checked | none | none |}} {{| c/Y | 7 slews by 7 loads | A-Y rise input, centre of cell 6,1 (slew 863.06 ps, load 1.4887 fF): cell_fall, 0.969 of the allowed error, delay 37.568 ps against ngspice 39.506, transition 110.553 ps against 111.541 |}} {round 2: no centre missed} 1}
+
 test unseen-grids-9 {a point's place in an axis to seven digits, and -1 when it is missing} {
     list [nisense::grids::position {0.01 0.0230506 1.5} 0.02305060001] \
         [nisense::grids::position {0.01 0.0230506 1.5} 0.0230507] [nisense::grids::contains {0.01 1.5} 1.5]
