@@ -4,15 +4,23 @@ WORKERS ?= 2
 CORNER ?= tt
 NISENSE = bin/nisense
 
-.PHONY: all ci rebuild check test check-steps check-unseen check-unseen-full refine signoff signoff-ci sample arcs fits ranking bench fault-shift clean
+.PHONY: all ci committed rebuild check test check-committed check-z check-steps check-unseen check-unseen-full refine signoff signoff-ci sample arcs fits ranking bench fault-shift clean
 
 all:
 	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
 	$(NISENSE) liberty --scope full --corner $(CORNER)
 
+# the CI sample characterised, and the other cells from their committed
+# files, which make check holds against the decks and code that wrote them
 ci:
 	$(NISENSE) characterise --scope ci --corner $(CORNER) --workers $(WORKERS)
+	$(NISENSE) committed --install --corner $(CORNER)
 	$(NISENSE) liberty --scope ci --corner $(CORNER)
+
+# the cells outside the CI sample, copied from the full library with the
+# deck keys and digests that CI checks them against
+committed: all
+	$(NISENSE) committed --write --corner $(CORNER)
 
 # every library already built, built again (the planted faults use this);
 # with none built there is nothing to rebuild, which is an error
@@ -24,8 +32,19 @@ rebuild:
 
 check test:
 	tclsh tests/all.tcl
+	$(MAKE) check-committed
 	$(MAKE) check-steps
 	$(MAKE) check-unseen
+	$(MAKE) check-z
+
+# the committed cell files against the decks, grids and code of this tree
+check-committed:
+	$(NISENSE) committed --check --corner $(CORNER)
+
+# the tables of each three-state output in OpenSTA against ngspice, at the
+# load outside the pin, which STA adds the pin's own capacitance to
+check-z: ci
+	$(NISENSE) zgate --scope ci --corner $(CORNER) --workers $(WORKERS)
 
 # our step control against a fine-step reference at chosen grid points
 check-steps:

@@ -17,5 +17,12 @@ characterised {
 }
 ci {
     sky130_fd_sc_hd__a2111oi_1
+    sky130_fd_sc_hd__xnor3_1
+    sky130_fd_sc_hd__ebufn_8
+}
+# The cells that CI takes from liberty/committed, which make committed writes.
+committed {
     sky130_fd_sc_hd__mux2i_1
+    sky130_fd_sc_hd__fa_2
+    sky130_fd_sc_hd__o2bb2ai_4
 }

@@ -5,6 +5,7 @@ The plan of nisense went through two reviews before and while it was built.
 The first found nine failures of the plan, and each was fixed in the plan.
 The second, a reading of the plan and its specification, found two more cases, and the first landing's review one more (row 12).
 A third review, of the changed step control, grid refinement and CI library, found five more (rows 13 to 17).
+A fourth, of the three-state trial and the plan for the next release, found six more. Rows 18, 19, 20 and 22 hold those of this release, and the other two (the lock of the extracted configuration, and the counter that the mapping step would need before flip-flops exist) belong to parts not built yet.
 Row S1 is not a review finding but a study of the step control made here after the first build, which changed the plan's step-control section.
 This table names each one with the case that shows it, its severity, the fix, and the test or run of this project that covers it.
 Where the covering part is not built yet, the table says so and names its row in ``signoff/pending``.
@@ -21,13 +22,13 @@ Where the covering part is not built yet, the table says so and names its row in
    * - 1
      - A disable bench that pulls the output through a resistor measures the pull, not the cell. On ebufn_8 with A=1 the output starts past the 10% level, so only the feed-through kick crosses it, and at large loads or slow inputs nothing crosses.
      - high
-     - Hold the output at half the supply with an ideal source and time the fall of its current to 10% of the value before the edge. The table is one-dimensional in input slew, and one point is checked by the enable device's gate crossing its fitted threshold.
-     - Not built yet (``brief:three-state``).
+     - Hold the output at half the supply with an ideal source and time the fall of its current to 10% of the value before the edge. The table is one-dimensional in input slew. The second method at one point was first the enable device's gate crossing its fitted threshold, and row 18 replaced it.
+     - ``decks/arc_disable.sp`` holds Z at half the supply with ``vhold`` and takes the last fall of its current through a tenth of the value before the edge. ``tests/threestate.test`` runs it on ebufn_8 at 10 ps and 1.5 ns (``threestate-disable-1``: 0-to-Z +43.6 and +156.2 ps, 1-to-Z +32.4 and -108.3 ps), fails a current that never falls through 10% with that reason (``threestate-disable-2``) and takes the last fall of a current that dips and recovers (``threestate-disable-3``). The second method is row 18.
    * - 2
      - OpenSTA adds an output's own pin capacitance to its load, so a three-state output whose tables are indexed by the external capacitor is looked up about 10 fF too heavy.
      - high
-     - Index such an output by total capacitance and simulate with the index less the pin capacitance. One ``signoff run --only arcs`` on ebufn_8 shows which convention signoff uses.
-     - Not built yet (``brief:three-state``).
+     - Index such an output by total capacitance. One ``signoff run --only arcs`` on ebufn_8 shows which convention signoff uses. Row 19 turned the deck's side of this round: the deck places the external load and the index adds the pin capacitance.
+     - ebufn_8's Z is written with its capacitance (12.70 fF) and its tables at each external load plus it (``threestate-loads-1``). signoff places the index itself outside the pin (row 20), so its Z items stand under a ``tool:`` row, and ``make check-z`` stands in.
    * - 3
      - The time budget of CI did not close: a rerun rule that always fired, one stop time for a whole deck, and playback and fault rebuilds left out.
      - high
@@ -62,17 +63,17 @@ Where the covering part is not built yet, the table says so and names its row in
      - A configuration that lists all six locked cells cannot be met by a CI sample of fewer cells.
      - medium
      - Name the configuration ``nisense-$scope``, run CI with ``-D scope=ci``, and list the cells outside the sample as ``nisense-ci:liberty:CELL/tt/present``.
-     - ``signoff/nisense.toml`` and the CI run (``.ci/run``), whose signoff output shows the four rows open.
+     - ``signoff/nisense.toml`` and the CI run (``.ci/run``). Since row 11 was built, the CI library holds all six cells and no ``present`` row is open.
    * - 10
      - The disable measurement of finding 1 ignores anything before the input threshold, yet the delay it must report is negative at slow inputs. A probe run of the bench (``tests/cases/probe_disable_ebufn_8.sp``, plain ebufn_8 at tt, A=1) found the pull-up current at 10% 32 ps before the input's 50% crossing at a 651 ps slew and 108 ps before it at 1.5 ns, with no later crossing, so the rule would fail those points or catch something else.
      - high
      - Search from the start of the input ramp, take the last fall of the current through 10%, and keep the sign. Place the second-method point at a slew where the delay is negative.
-     - Not built yet. The rule stands in the ``brief:three-state`` row, and ``tests/disable_probe.test`` runs the probe in ``make check`` and holds the sign of the delay at each of the four slews.
+     - ``decks/arc_disable.sp`` searches from the start of the ramp (``meas ... fall=last from=`` the ramp's start) and ``measure::disable`` keeps the sign. ``tests/threestate.test`` checks the sign at the fastest and slowest slews (``threestate-disable-1``) and the last fall after a dip (``threestate-disable-3``), and ``tests/disable_second.test`` sets the written tables against the fixture of row 18 at 1.5 ns, where the 1-to-Z delay is negative, and at 10 ps for 0-to-Z (``disable-second-19`` and ``disable-second-20``). ``tests/disable_probe.test`` still runs the probe.
    * - 11
      - A CI sample of three of the six cells leaves three ``nisense-ci`` rows open for good, which blocks every release, and the mapping check in CI cannot place fa_2 from a library without it. Characterising the other three cells in CI would break the 60 minute budget.
      - medium
      - Commit the generated NLDM files of the cells outside the sample, with their generator, and merge them into the CI library, so signoff and the mapping see all six cells.
-     - Not built yet (``brief:ci-sample`` and ``brief:committed-nldm``). CI now characterises a2111oi_1 and mux2i_1 and keeps four rows open.
+     - CI characterises a2111oi_1, xnor3_1 and ebufn_8 and installs mux2i_1, fa_2 and o2bb2ai_4 from ``liberty/committed/tt/`` (``make committed`` writes them), so CI's signoff judges six cells with no ``present`` row. ``tests/committed.test`` holds the files' key check (row 16).
    * - 12
      - signoff's reference check was thought to match table entries by position, so the grid had to stay the kit's. A run that scaled every load of ``index_2`` by 1.5 moved its median from 15.6% to 30.9%, so it interpolates the kit's table at our index points. Meanwhile the kit's 7 by 7 grid missed the bound between points, and two arcs of a2111oi_1 were left out for it.
      - medium
@@ -87,7 +88,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - With no output edge on the disable bench (Z held), a ceiling taken from the output transition is missing, so both disable arcs fail or a zero ceiling lets ngspice take its own default step.
      - medium
      - A bench whose output is held takes a fortieth of the input's 20% to 80% time as its ceiling and compares the delay alone in its doubling pair; a zero or missing ceiling is an error.
-     - Not built yet (``brief:three-state``). The arc decks already refuse a ceiling that is not positive (``tests/stepdoubling.test``).
+     - ``decks/arc_disable.sp`` takes a fortieth of the input's 20% to 80% time and compares the delay alone in its pair. ``tests/threestate.test``: ``threestate-deck-1`` reads the ceiling in the deck, ``threestate-deck-2`` refuses a zero divisor, ``threestate-read-2`` fails a point without a ceiling as such, and ``threestate-read-7`` a pair that disagrees.
    * - 15
      - Leaving out one table of a timing group makes OpenSTA warn (``missing cell_rise``) and time that edge at zero, and signoff's liberty check then fails the whole run.
      - medium
@@ -96,13 +97,33 @@ Where the covering part is not built yet, the table says so and names its row in
    * - 16
      - The committed NLDM files of the cells outside the CI sample can go stale (a refined grid, a changed writer) while CI still passes.
      - high
-     - Each committed file records the cache keys of its decks and digests of the grid file and of the Liberty writer, and CI fails when they differ.
-     - Not built yet (``brief:committed-nldm``).
+     - Each committed file records the cache keys of its decks and digests of the grid and of the Liberty writer, and CI fails when they differ, naming ``make committed``. Row 22 narrowed the grid digest to the cell's own grid.
+     - ``make check-committed`` in CI. ``tests/committed.test``: a changed grid point of that cell (``committed-3``), a changed line of the writer (``committed-4``) and a changed deck template (``committed-5``) each fail the check with ``make committed`` named, and a changed deck key, a missing file or a garbled record fail too (``committed-8`` to ``committed-11``).
    * - 17
      - The CI budget counted 49 points and eight centres a deck, but refined grids grow, and "six diagonal cells" has no meaning on a 9 by 8 grid.
      - medium
      - The CI set is, for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, plus the two off-diagonal corner cells, and ``make refine`` prints CI's time estimate from the committed grid sizes and each CI cell's measured cost of a deck and a point.
      - ``tests/unseen.test`` (``unseen-cells-1`` to ``unseen-cells-4``: eight cells on 7 by 7, ten on 9 by 8, and other shapes) and ``unseen-refine-10``. A refinement whose estimate passes 50 minutes stops and writes no grid file (``unseen-refine-13``, one second either side of the limit). ``make refine`` at commit 29f21b0 estimated CI at 22 min, and the clean-clone CI run of commit a149cd1 that followed took 24 min.
+   * - 18
+     - The second method of row 1, the time at which the cut-off device's gate crosses its fitted threshold, marks zero current while the bench takes 10% of it. On ebufn_8 at a 1.5 ns slew it gave +318.8 ps against the bench's -108.3 ps.
+     - high
+     - A fixture deck written by hand, with a fixed ceiling of a 400th of the input's 20% to 80% time, ``reltol=1e-5`` and ngspice's own ``meas ... fall=last`` on the held current, at the slowest slew for 1-to-Z and the fastest for 0-to-Z, within 10% or 5 ps of the written table.
+     - ``tests/cases/disable_second_ebufn_8.sp`` and ``tests/disable_second.test``. The fixture gave -108.43 ps (A=1, 1.5 ns) and +43.63 ps (A=0, 10 ps), against -108.27 and +43.63 ps in the table of the CI library. The bound's edges are ``disable-second-1`` to ``disable-second-5``, and ``disable-second-12`` shows that the swapped table misses.
+   * - 19
+     - Z's index taken as the kit's total less our own Z capacitance is negative on the first load columns, because ours (12.70 fF) is larger than the kit's (9.75 fF), and ngspice stops or hangs on a negative capacitor.
+     - high
+     - The deck places the kit's external loads (the ``index_2`` of its power tables), and the written index is each plus our measured capacitance. A deck refuses a capacitor that is not positive. Z keeps the kit's external points, not its timing index.
+     - ``header::external_grid`` reads the kit's external loads, ``threestate-deck-5`` checks that Z's grid starts at 0.5 fF, and ``threestate-deck-4`` refuses a deck with a load of -2.45 fF before ngspice runs.
+   * - 20
+     - signoff places Z's index itself as the external capacitor, so its Z items miss by the pin's capacitance and their ``tool:`` row can never go, and ``make signoff`` ends OPEN.
+     - medium
+     - None in the design, because the library must be right in OpenSTA. The ``tool:`` row says what was seen, and our own gate stands in.
+     - ``make check-z`` in CI: OpenSTA's ``report_dcalc`` against ngspice at the load outside the pin, at a grid point and a point between grid points of every Z table, within 5% or 2 ps (``tests/zgate.test`` holds the bound and the reading of the report). ``make signoff`` ends ``SIGNOFF OPEN`` with only that row open.
+   * - 22
+     - A key check that hashes the whole grid file fails every committed file on any ``make refine``, whose cost figures and commit line change every time.
+     - medium
+     - The digest covers the cell's own grid at that corner.
+     - ``tests/committed.test``: a new point in another cell's grid (``committed-6``) and changed header, cost, ``added`` and ``unseen`` entries (``committed-7``) leave the check passing.
    * - S1
      - The first build's step control spent most of its time where accuracy did not need it. A throw-away study of three decks (a2111oi_1, mux2i_1 and fa_2, 49 points each) against a reference at a 400th of the faster edge with ``reltol=1e-5`` found the convergence run at half the ceiling with ``reltol=1e-4`` taking 67% of the transient CPU, the first slew row 40% to 50% of a deck because a ceiling set by a 10 ps input was held over a slow output, and a second ngspice thread costing 39% more CPU.
      - medium

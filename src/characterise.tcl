@@ -27,18 +27,28 @@ proc ::nisense::characterise::prepare {cell corner kit header {override {}}} {
     set table [::nisense::logic::table $netlist $roles]
     set functions [::nisense::logic::functions $table]
     set arcs {}
+    set three_state {}
     set skipped {}
     foreach arc [::nisense::arcs::find $table] {
-        if {[dict get $arc timing_type] eq "combinational"} {
-            lappend arcs $arc
-        } else {
-            lappend skipped $arc
+        switch -- [dict get $arc timing_type] {
+            combinational { lappend arcs $arc }
+            three_state_enable - three_state_disable { lappend three_state $arc }
+            default { lappend skipped $arc }
         }
     }
+
+    # A three-state output carries its own capacitance, which STA adds to
+    # its load, so its grid holds the capacitor placed outside the pin (the
+    # kit's external loads) and its tables are written at each load plus
+    # the pin's capacitance.
     set grids {}
     set kit_grids {}
+    set floating {}
     foreach output [dict get $table outputs] {
-        set kit_grid [::nisense::header::grid [dict get $corner liberty] $cell $output]
+        set kit_grid [kit_grid $corner $cell $output $functions]
+        if {[dict exists $functions $output three_state]} {
+            dict set floating $output [floating_states $table $output]
+        }
         dict set kit_grids $output $kit_grid
         if {[dict exists $override $cell $output]} {
             dict set grids $output [dict get $override $cell $output]
@@ -48,7 +58,32 @@ proc ::nisense::characterise::prepare {cell corner kit header {override {}}} {
     }
     set area [::nisense::lef::area [dict get $kit lef] $cell]
     return [dict create cell $cell netlist $netlist roles $roles table $table \
-        functions $functions arcs $arcs skipped $skipped grids $grids kit_grids $kit_grids area $area]
+        functions $functions arcs $arcs three_state $three_state skipped $skipped \
+        grids $grids kit_grids $kit_grids floating $floating area $area]
+}
+
+# The kit's index points for OUTPUT of CELL, whose FUNCTIONS say whether it
+# can float: a three-state output's loads are the kit's external ones.
+proc ::nisense::characterise::kit_grid {corner cell output functions} {
+    if {[dict exists $functions $output three_state]} {
+        return [::nisense::header::external_grid [dict get $corner liberty] $cell $output]
+    }
+    return [::nisense::header::grid [dict get $corner liberty] $cell $output]
+}
+
+# Every input vector of TABLE under which OUTPUT floats, each a dict input
+# -> level.
+proc ::nisense::characterise::floating_states {table output} {
+    set inputs [dict get $table inputs]
+    set states {}
+    set k 0
+    foreach value [dict get $table columns $output] {
+        if {$value eq "Z"} {
+            lappend states [::nisense::logic::vector $inputs $k]
+        }
+        incr k
+    }
+    return $states
 }
 
 # Rows of signoff/pending that leave a KIND (arc or cell) out of the
@@ -100,6 +135,37 @@ proc ::nisense::characterise::decks {cells corner_name scope {override {}}} {
                 folder [file join [dict get $where runs] $cell $tag] \
                 deck $deck points $points]
         }
+
+        # three-state arcs: an enable deck sweeps the grid for its one
+        # input edge, a disable deck the slews alone
+        foreach arc [dict get $data three_state] {
+            set grid [dict get $data grids [dict get $arc output]]
+            set tag [::nisense::deck::tag $arc]
+            if {[dict get $arc timing_type] eq "three_state_enable"} {
+                set deck [::nisense::deck::arc [dict get $data netlist] [dict get $data roles] \
+                    $arc [list [dict get $arc input_edge]] $header $grid $corner $kit $method]
+                set points [expr {[llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}]
+            } else {
+                set deck [::nisense::deck::disable [dict get $data netlist] [dict get $data roles] \
+                    $arc $header [dict get $grid index_1] $corner $kit $method]
+                set points [llength [dict get $grid index_1]]
+            }
+            dict set jobs $cell/$tag [dict create \
+                folder [file join [dict get $where runs] $cell $tag] \
+                deck $deck points $points]
+        }
+
+        # the charge of each three-state output with its driver off, at the
+        # slew where input charge is measured
+        dict for {output states} [dict get $data floating] {
+            set row [lindex [dict get $method capacitance_point] 0]
+            set slew [lindex [dict get $data kit_grids $output index_1] $row]
+            set deck [::nisense::deck::pin_charge [dict get $data netlist] [dict get $data roles] \
+                $output $states $header $slew $corner $kit $method]
+            dict set jobs $cell/$output-charge [dict create \
+                folder [file join [dict get $where runs] $cell $output-charge] \
+                deck $deck points [expr {2 * [llength $states]}]]
+        }
     }
     return [dict create prepared $prepared jobs $jobs header $header method $method where $where]
 }
@@ -128,17 +194,98 @@ proc ::nisense::characterise::run {cells corner_name scope workers {progress 0}}
         }
     }
 
+    # max_capacitance of every output, bisected on its slowest arc once the
+    # grid decks have given each arc's transitions
+    set corner [::nisense::config::corner $corner_name]
+    set kit [::nisense::config::kit]
+    set maxcap_jobs {}
+    set maxcaps {}
+    foreach cell $cells {
+        set data [dict get $prepared $cell]
+        dict set maxcaps $cell {}
+        dict for {output chosen} [slowest_arcs $data $results $header $method] {
+            if {[dict exists $chosen failed]} {
+                dict set maxcaps $cell failed $output [dict get $chosen failed]
+                continue
+            }
+            set deck [::nisense::maxcap::deck [dict get $data netlist] [dict get $data roles] \
+                [dict get $chosen arc] [dict get $chosen input_edge] $header \
+                [dict get $data grids $output] $corner $kit $method]
+            dict set maxcap_jobs $cell/$output-maxcap [dict create \
+                folder [file join [dict get $where runs] $cell $output-maxcap] \
+                deck $deck points [::nisense::maxcap::points]]
+        }
+    }
+    set maxcap_results [::nisense::pool::run $maxcap_jobs $workers $progress]
+    dict for {id result} $maxcap_results {
+        lassign [split $id /] cell tag
+        set output [string range $tag 0 end-7]
+        if {![dict get $result ok]} {
+            dict set maxcaps $cell failed $output "its bisection deck failed: [dict get $result reason]"
+        } elseif {[catch {::nisense::maxcap::measure [dict get $result log] $header $output} found]} {
+            dict set maxcaps $cell failed $output $found
+        } else {
+            dict set maxcaps $cell $output [dict get $found load]
+        }
+    }
+
     set summary {}
     foreach cell $cells {
         set data [dict get $prepared $cell]
-        set written [write_cell $data $results $header $method $corner_name $where $listed]
+        set written [write_cell $data [dict merge $results $maxcap_results] $header $method \
+            $corner_name $where $listed [dict get $maxcaps $cell]]
         dict set summary $cell $written
     }
     return $summary
 }
 
+# For each output of a cell, the arc and input edge whose transition at the
+# grid's largest slew and load is the slowest, as {arc .. input_edge ..
+# label .. edge .. transition ..}, or {failed REASON} when no arc of the
+# output measured. Failed decks and points leave their arc out, and the
+# arc's own failure is reported where the cell is written.
+proc ::nisense::characterise::slowest_arcs {data results header method} {
+    set cell [dict get $data cell]
+    set candidates {}
+    foreach arc [concat [dict get $data arcs] [dict get $data three_state]] {
+        if {[dict get $arc timing_type] eq "three_state_disable"} {
+            continue
+        }
+        set output [dict get $arc output]
+        set grid [dict get $data grids $output]
+        set rows [llength [dict get $grid index_1]]
+        set columns [llength [dict get $grid index_2]]
+        set result [dict get $results $cell/[::nisense::deck::tag $arc]]
+        set edges [expr {[dict exists $arc input_edge] ? [list [dict get $arc input_edge]] : {rise fall}}]
+        if {![dict get $result ok] || [catch {::nisense::measure::sweeps [dict get $result log] $edges} parts]} {
+            continue
+        }
+        foreach edge $edges {
+            set levels [::nisense::deck::levels $header [dict get $data roles] $arc $edge]
+            if {[catch {::nisense::measure::arc [dict get $parts $edge] $rows $columns \
+                    $levels $header $method $grid} measured]} {
+                continue
+            }
+            dict lappend candidates $output [dict create arc $arc input_edge $edge \
+                label [::nisense::arcs::label $arc] edge $edge \
+                transition [lindex [dict get $measured transition] end end]]
+        }
+    }
+    set chosen {}
+    foreach output [dict get $data table outputs] {
+        if {![dict exists $candidates $output]} {
+            dict set chosen $output [dict create failed "no arc of $output was measured"]
+            continue
+        }
+        dict set chosen $output [::nisense::maxcap::slowest [dict get $candidates $output]]
+    }
+    return $chosen
+}
+
 # Measure the decks of one cell and write its Liberty and failure files.
-proc ::nisense::characterise::write_cell {data results header method corner_name where listed} {
+# MAXCAP gives each output's max_capacitance (farads) or, under the key
+# failed, the reason it has none.
+proc ::nisense::characterise::write_cell {data results header method corner_name where listed {maxcap {}}} {
     set cell [dict get $data cell]
     set roles [dict get $data roles]
     set time_scale [dict get $header time_scale]
@@ -150,12 +297,39 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
     set cached 0
     set groups {}
     set charges {}
-    foreach arc [dict get $data arcs] {
-        set grid [dict get $data grids [dict get $arc output]]
+    set missing {}
+
+    # the capacitance of each three-state output, which its tables add to
+    # the loads of its grid
+    set output_caps {}
+    dict for {output states} [dict get $data floating] {
+        set result [dict get $results $cell/$output-charge]
+        dict set seconds $output-charge [dict get $result seconds]
+        incr cached [dict get $result cached]
+        set levels [::nisense::deck::levels $header $roles \
+            [dict create input $output output $output side {} timing_type combinational timing_sense positive_unate] rise]
+        if {![dict get $result ok]} {
+            lappend missing "$output has no capacitance, because its charge deck failed: [dict get $result reason]"
+        } elseif {[catch {::nisense::measure::pin_charge [dict get $result log] [expr {2 * [llength $states]}] \
+                $levels [dict get $method rail_tolerance]} values]} {
+            lappend missing "$output has no capacitance: $values"
+        } else {
+            # OpenSTA adds an output's rise_capacitance to a rising load and
+            # its fall_capacitance to a falling one, while the index adds one
+            # figure to every table, so the pin carries that one alone
+            dict set output_caps $output capacitance [expr {[dict get $values capacitance] / $load_scale}]
+        }
+    }
+
+    foreach arc [concat [dict get $data arcs] [dict get $data three_state]] {
+        set output [dict get $arc output]
+        set grid [dict get $data grids $output]
         set rows [llength [dict get $grid index_1]]
         set columns [llength [dict get $grid index_2]]
-        lassign [capacitance_place $grid [dict get $data kit_grids [dict get $arc output]] \
+        lassign [capacitance_place $grid [dict get $data kit_grids $output] \
             [dict get $method capacitance_point]] cap_row cap_column
+        set type [dict get $arc timing_type]
+        set edges [expr {$type eq "combinational" ? {rise fall} : [list [dict get $arc input_edge]]}]
         set tables {}
         set problem ""
         set tag [::nisense::deck::tag $arc]
@@ -164,11 +338,24 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
         incr cached [dict get $result cached]
         if {![dict get $result ok]} {
             set problem "deck: [dict get $result reason]"
-        } elseif {[catch {::nisense::measure::sweeps [dict get $result log] {rise fall}} parts]} {
+        } elseif {$type eq "three_state_disable"} {
+            if {[catch {::nisense::measure::disable [dict get $result log] $rows $header \
+                    [dict get $grid index_1]} measured]} {
+                set problem "deck: $measured"
+            } else {
+                # cell_rise holds the 0-to-Z arc and cell_fall the 1-to-Z arc
+                set edge [expr {[dict get $arc level] ? "fall" : "rise"}]
+                dict set tables cell_$edge [scale [list [dict get $measured delay]] $time_scale]
+                dict set tables zero_transition $edge
+                lappend transients {*}[dict get $measured transients]
+                dict set charges [dict get $arc input] [list [::nisense::arcs::label $arc] [dict get $arc input_edge]] \
+                    [expr {[lindex [dict get $measured charge] $cap_row] / [dict get [::nisense::deck::levels $header $roles $arc [dict get $arc input_edge]] swing] / $load_scale}]
+            }
+        } elseif {[catch {::nisense::measure::sweeps [dict get $result log] $edges} parts]} {
             set problem "deck: $parts"
         }
-        foreach edge {rise fall} {
-            if {$problem ne ""} {
+        foreach edge $edges {
+            if {$problem ne "" || $type eq "three_state_disable"} {
                 break
             }
             set levels [::nisense::deck::levels $header $roles $arc $edge]
@@ -177,7 +364,6 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
                 set problem "$edge sweep: $measured"
                 break
             }
-            dict set tables $edge $measured
             lappend transients {*}[concat {*}[dict get $measured transients]]
             set out_edge [dict get $levels out_edge]
             dict set tables cell_$out_edge [scale [dict get $measured delay] $time_scale]
@@ -195,20 +381,21 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
             dict set left_out $key [dict get $listed $key]
             continue
         }
-        dict lappend groups [dict get $arc output] [dict create \
+        set group [dict merge $tables [dict create \
             related_pin [dict get $arc input] \
-            timing_type [dict get $arc timing_type] \
+            timing_type $type \
             timing_sense [dict get $arc timing_sense] \
             when [dict get $arc when] \
-            index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
-            cell_rise [dict get $tables cell_rise] cell_fall [dict get $tables cell_fall] \
-            rise_transition [dict get $tables rise_transition] \
-            fall_transition [dict get $tables fall_transition]]
+            index_1 [dict get $grid index_1] \
+            index_2 [written_loads $grid $output_caps $output]]]
+        if {$type eq "three_state_disable"} {
+            dict set group index_2 {}
+        }
+        dict lappend groups $output $group
     }
 
     # pins in port order
     set pins {}
-    set missing {}
     set pg_pins {}
     set power ""
     set ground ""
@@ -246,6 +433,19 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
                 dict set pin function [dict get $data functions $port function]
                 if {[dict exists $data functions $port three_state]} {
                     dict set pin three_state [dict get $data functions $port three_state]
+                }
+                if {[dict exists $output_caps $port]} {
+                    set pin [dict merge $pin [dict get $output_caps $port]]
+                }
+                if {[dict exists $maxcap $port]} {
+                    # a three-state output's limit is a total, as its index is
+                    set own 0.0
+                    if {[dict exists $output_caps $port]} {
+                        set own [dict get $output_caps $port capacitance]
+                    }
+                    dict set pin max_capacitance [expr {[dict get $maxcap $port] / $load_scale + $own}]
+                } elseif {[dict exists $maxcap failed $port]} {
+                    lappend missing "$port has no max_capacitance: [dict get $maxcap failed $port]"
                 }
                 if {[dict exists $groups $port]} {
                     dict set pin timing [dict get $groups $port]
@@ -292,6 +492,21 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
         cell_failed $cell_failed seconds $seconds cached $cached transients_per_point $average]
 }
 
+# The loads of GRID's index_2 as the tables of OUTPUT give them: the
+# capacitor outside the pin, plus the pin's own capacitance where CAPS
+# (output -> {capacitance ..}, in the header's units) gives one.
+proc ::nisense::characterise::written_loads {grid caps output} {
+    if {![dict exists $caps $output]} {
+        return [dict get $grid index_2]
+    }
+    set own [dict get $caps $output capacitance]
+    set loads {}
+    foreach load [dict get $grid index_2] {
+        lappend loads [expr {$load + $own}]
+    }
+    return $loads
+}
+
 # The place in GRID of the kit grid's point at PLACE ({row column} of
 # KIT_GRID), where input charge is measured, so that a refined grid measures
 # it at the same slew and load as the kit's grid.
@@ -312,16 +527,23 @@ proc ::nisense::characterise::capacitance_place {grid kit_grid place} {
 }
 
 # Every {arc edge} pair whose charge an input's capacitance needs: both
-# edges of each benched arc from PORT, an arc being named by its label
+# edges of each combinational arc from PORT and the one edge of each
+# three-state arc (an enable pin falls in its enable decks and rises in
+# its disable decks), an arc being named by its label
 # (input, output and side state), because a cell with two outputs can have
 # two arcs from one input under the same side state.
 proc ::nisense::characterise::input_states {data port} {
     set states {}
-    foreach arc [dict get $data arcs] {
-        if {[dict get $arc input] eq $port} {
-            foreach edge {rise fall} {
-                lappend states [list [::nisense::arcs::label $arc] $edge]
-            }
+    foreach arc [concat [dict get $data arcs] [dict get $data three_state]] {
+        if {[dict get $arc input] ne $port} {
+            continue
+        }
+        set edges {rise fall}
+        if {[dict exists $arc input_edge]} {
+            set edges [list [dict get $arc input_edge]]
+        }
+        foreach edge $edges {
+            lappend states [list [::nisense::arcs::label $arc] $edge]
         }
     }
     return $states

@@ -12,8 +12,12 @@ proc ::nisense::deck::template {name} {
     return [slurp [file join $::nisense::root decks $name.sp]]
 }
 
-# Output edge of an arc for an input edge.
+# Output edge of an arc for an input edge. An enable arc drives the output
+# to its level, whichever way the enable pin moves.
 proc ::nisense::deck::output_edge {arc edge} {
+    if {[dict exists $arc level]} {
+        return [expr {[dict get $arc level] ? "rise" : "fall"}]
+    }
     if {[dict get $arc timing_sense] eq "positive_unate"} {
         return $edge
     }
@@ -272,17 +276,15 @@ proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method
     set time_scale [dict get $header time_scale]
     set load_scale [dict get $header load_scale]
 
-    set supplies {}
-    dict for {port role} $roles {
-        if {$role in {power ground nwell pwell}} {
-            lappend supplies "v$port $port 0 [num [::nisense::header::level $header $port]]"
-        }
-    }
+    set supplies [supply_sources $roles $header]
     set levels [levels $header $roles $arc [lindex $edges 0]]
-    set sides {}
-    dict for {pin level} [dict get $arc side] {
-        set volts [expr {$level ? [dict get $levels high] : [dict get $levels low]}]
-        lappend sides "v$pin $pin 0 [num $volts]"
+    set sides [side_sources $arc $levels]
+
+    # an enabled output starts at the other rail, where the floating net
+    # is held by .ic until the driver takes it
+    if {[dict get $arc timing_type] eq "three_state_enable"} {
+        set start [expr {[dict get $arc level] ? [dict get $levels low] : [dict get $levels high]}]
+        lappend sides ".ic v($output)=[num $start]"
     }
     set slews {}
     foreach slew [dict get $grid index_1] {
@@ -290,6 +292,9 @@ proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method
     }
     set loads {}
     foreach load [dict get $grid index_2] {
+        if {![string is double -strict $load] || $load <= 0} {
+            return -code error "[dict get $netlist cell] [::nisense::arcs::label $arc]: a deck places no load of $load, because ngspice stops or hangs on a capacitor that is not positive"
+        }
         lappend loads [num [expr {$load * $load_scale}]]
     }
     set tstart [expr {[dict get $method tstart_ns] * 1e-9}]
@@ -361,6 +366,158 @@ proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method
     # the sweeps go in last, so that no placeholder of theirs is mapped twice
     set text [string map $map $frame]
     return [string map [list @SWEEPS@ [string trimright [join $sweeps \n] \n]] $text]
+}
+
+# DC sources that hold the side inputs of ARC at their rails.
+proc ::nisense::deck::side_sources {arc levels} {
+    set sides {}
+    dict for {pin level} [dict get $arc side] {
+        set volts [expr {$level ? [dict get $levels high] : [dict get $levels low]}]
+        lappend sides "v$pin $pin 0 [num $volts]"
+    }
+    return $sides
+}
+
+# Supply sources of a cell's power, ground and well ports.
+proc ::nisense::deck::supply_sources {roles header} {
+    set supplies {}
+    dict for {port role} $roles {
+        if {$role in {power ground nwell pwell}} {
+            lappend supplies "v$port $port 0 [num [::nisense::header::level $header $port]]"
+        }
+    }
+    return $supplies
+}
+
+# Deck text of a three_state_disable ARC over the input slews SLEWS (the
+# header's units): the output held at half the supply, one point a slew.
+# Each point prints the delay to the last fall of the held current through
+# a tenth of its value before the edge, with its sign.
+proc ::nisense::deck::disable {netlist roles arc header slews corner kit method} {
+    if {[dict get $arc timing_type] ne "three_state_disable"} {
+        return -code error "[::nisense::arcs::label $arc] is no three_state_disable arc"
+    }
+    if {![llength $slews]} {
+        return -code error "a disable deck needs at least one slew"
+    }
+    check_method $method
+    set edge [dict get $arc input_edge]
+    set levels [levels $header $roles $arc $edge]
+    set time_scale [dict get $header time_scale]
+    set list {}
+    foreach slew $slews {
+        if {![string is double -strict $slew] || $slew <= 0} {
+            return -code error "a disable deck runs no slew of $slew"
+        }
+        lappend list [num [expr {$slew * $time_scale}]]
+    }
+    if {$edge eq "rise"} {
+        set from [dict get $levels low]
+        set to [dict get $levels high]
+    } else {
+        set from [dict get $levels high]
+        set to [dict get $levels low]
+    }
+    set tstart [expr {[dict get $method tstart_ns] * 1e-9}]
+    set hold [expr {([dict get $levels low] + [dict get $levels high]) / 2.0}]
+    set map [list \
+        @CELL@ [dict get $netlist cell] \
+        @ARC@ [::nisense::arcs::label $arc] \
+        @EDGE@ $edge \
+        @MODELS@ [dict get $kit models] \
+        @PROCESS@ [dict get $corner process] \
+        @TEMP@ [num [dict get $header operating_conditions temperature]] \
+        @SLEW0@ [lindex $list 0] \
+        @VFROM@ [num $from] \
+        @VTO@ [num $to] \
+        @RAMP@ [num [dict get $levels ramp]] \
+        @NETLIST@ [string trimright [::nisense::netlist::emit $netlist]] \
+        @PINS@ [join [dict get $netlist ports]] \
+        @SUPPLIES@ [join [supply_sources $roles $header] \n] \
+        @SIDES@ [join [side_sources $arc $levels] \n] \
+        @INPUT@ [dict get $arc input] \
+        @OUTPUT@ [dict get $arc output] \
+        @VHOLD@ [num $hold] \
+        @VIN@ [num [dict get $levels vin]] \
+        @TSTART@ [num $tstart] \
+        @DERATE@ [num [dict get $header slew_derate_from_library]] \
+        @CEILING_DIVISOR@ [num [dict get $method ceiling_divisor]] \
+        @PROBE_SETTLE@ [num [expr {[dict get $method probe_settle_ns] * 1e-9}]] \
+        @MOST_EXTENSIONS@ [dict get $method most_extensions] \
+        @MOST_HALVINGS@ [dict get $method most_halvings] \
+        @CONVERGE_SHARE@ [num [expr {[dict get $method converge_pct] / 100.0}]] \
+        @CONVERGE_FLOOR@ [num [expr {[dict get $method converge_ps] * 1e-12}]] \
+        @SLEWS@ [join $list] \
+        @SLEW_PICK@ [expr {[llength $list] > 1 ? {slews[row]} : {slews}}]]
+    return [string map $map [template arc_disable]]
+}
+
+# Deck text of the charge that output OUTPUT of NETLIST draws with its
+# driver off: a ramp on the pin under each input vector of STATES (each a
+# dict input -> level that floats the output), rising then falling, at the
+# input slew SLEW (the header's units). The charge over the swing is the
+# pin's capacitance.
+proc ::nisense::deck::pin_charge {netlist roles output states header slew corner kit method} {
+    if {![llength $states]} {
+        return -code error "[dict get $netlist cell] $output: no input state floats it, so it has no charge to measure"
+    }
+    if {![string is double -strict $slew] || $slew <= 0} {
+        return -code error "a pin-charge deck runs no slew of $slew"
+    }
+    set arc [dict create input $output output $output side {} timing_type combinational \
+        timing_sense positive_unate]
+    set levels [levels $header $roles $arc rise]
+    set low [dict get $levels low]
+    set high [dict get $levels high]
+    set slew_seconds [expr {$slew * [dict get $header time_scale]}]
+    set tstart [expr {[dict get $method tstart_ns] * 1e-9}]
+    set ramp [dict get $levels ramp]
+    set tstop [expr {$tstart + $slew_seconds * $ramp + [dict get $method probe_settle_ns] * 1e-9}]
+    set ceiling [expr {$slew_seconds * [dict get $header slew_derate_from_library] / [dict get $method ceiling_divisor]}]
+
+    # side inputs as parameters, so each state is one alterparam away
+    set inputs [dict keys [lindex $states 0]]
+    set sides {}
+    set params {}
+    foreach pin $inputs {
+        set name side_[string tolower $pin]
+        lappend sides "v$pin $pin 0 '$name'"
+        lappend params "$name=[num $low]"
+    }
+    set parts [sections [template pin_charge] pin_charge {RUN}]
+    set runs {}
+    foreach state $states {
+        if {[lsort [dict keys $state]] ne [lsort $inputs]} {
+            return -code error "the states of $output do not all name the same inputs"
+        }
+        set alter {}
+        dict for {pin level} $state {
+            lappend alter "alterparam side_[string tolower $pin] = [num [expr {$level ? $high : $low}]]"
+        }
+        foreach {from to} [list $low $high $high $low] {
+            lappend runs [string map [list @ALTER@ [join $alter \n] @FROM@ [num $from] @TO@ [num $to] \
+                @CEILING@ [num $ceiling] @OUTPUT@ $output @SLEW@ [num $slew_seconds]] [dict get $parts RUN]]
+        }
+    }
+    set map [list \
+        @CELL@ [dict get $netlist cell] \
+        @OUTPUT@ $output \
+        @MODELS@ [dict get $kit models] \
+        @PROCESS@ [dict get $corner process] \
+        @TEMP@ [num [dict get $header operating_conditions temperature]] \
+        @SLEW@ [num $slew_seconds] \
+        @LOW@ [num $low] \
+        @HIGH@ [num $high] \
+        @STATE_PARAMS@ [join $params] \
+        @NETLIST@ [string trimright [::nisense::netlist::emit $netlist]] \
+        @PINS@ [join [dict get $netlist ports]] \
+        @SUPPLIES@ [join [supply_sources $roles $header] \n] \
+        @SIDES@ [join $sides \n] \
+        @TSTART@ [num $tstart] \
+        @RAMP@ [num $ramp] \
+        @TSTOP@ [num $tstop]]
+    set frame [string map $map [dict get $parts frame]]
+    return [string map [list @RUNS@ [join $runs \n]] $frame]
 }
 
 # The circuit of an arc deck for one input EDGE, everything between its
@@ -447,8 +604,9 @@ proc ::nisense::deck::unseen {netlist roles arc edge header grid points corner k
     return [string map $map $text]
 }
 
-# A tag for file names: input, output, side bits and edge (B1-Y-010-rise),
-# or with no edge for a deck of both edges (B1-Y-010).
+# A tag for file names: input, output, side bits, the three-state type and
+# edge (B1-Y-010-rise, TE_B-Z-1-enable-fall), or with no edge for a deck of
+# both edges (B1-Y-010).
 proc ::nisense::deck::tag {arc {edge ""}} {
     set bits ""
     dict for {pin level} [dict get $arc side] {
@@ -457,6 +615,10 @@ proc ::nisense::deck::tag {arc {edge ""}} {
     set tag [dict get $arc input]-[dict get $arc output]
     if {$bits ne ""} {
         append tag -$bits
+    }
+    switch -- [dict get $arc timing_type] {
+        three_state_enable { append tag -enable }
+        three_state_disable { append tag -disable }
     }
     if {$edge eq ""} {
         return $tag

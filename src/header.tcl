@@ -129,19 +129,36 @@ proc ::nisense::header::level {header port} {
 # The kit's index points of the timing tables of output PIN of CELL, as
 # {index_1 {...} index_2 {...}} in the file's own units.
 proc ::nisense::header::grid {path cell pin} {
+    return [tables_grid $path $cell $pin timing {cell_rise cell_fall rise_transition fall_transition}]
+}
+
+# The kit's grid of output PIN of CELL in external loads: the slews of its
+# timing tables and the loads of its internal power tables, whose index_2
+# is the capacitor outside the pin. A three-state output carries its own
+# capacitance, which STA adds to the load, so its timing tables are indexed
+# by total capacitance and their index_2 is not the capacitor a deck places.
+proc ::nisense::header::external_grid {path cell pin} {
+    set timing [grid $path $cell $pin]
+    set power [tables_grid $path $cell $pin internal_power {rise_power fall_power} 0]
+    return [dict create index_1 [dict get $timing index_1] index_2 [dict get $power index_2]]
+}
+
+# The one grid shared by every table of the NAMES groups inside the KIND
+# groups of PIN (timing groups of combinational type only, when COMBINATIONAL).
+proc ::nisense::header::tables_grid {path cell pin kind names {combinational 1}} {
     set group [::nisense::libread::cell $path $cell]
     set found {}
     foreach pin_group [::nisense::libread::all [::nisense::libread::children $group] group pin] {
         if {[lindex $pin_group 2 0] ne $pin} {
             continue
         }
-        foreach timing [::nisense::libread::all [::nisense::libread::children $pin_group] group timing] {
+        foreach timing [::nisense::libread::all [::nisense::libread::children $pin_group] group $kind] {
             set body [::nisense::libread::children $timing]
             set type [::nisense::libread::attribute $body timing_type combinational]
-            if {$type ne "combinational"} {
+            if {$combinational && $type ne "combinational"} {
                 continue
             }
-            foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            foreach table $names {
                 foreach statement [::nisense::libread::all $body group $table] {
                     set indices {}
                     foreach axis {index_1 index_2} {
@@ -165,7 +182,10 @@ proc ::nisense::header::grid {path cell pin} {
         }
     }
     if {![llength $found]} {
-        return -code error "$path: $cell has no combinational table on $pin"
+        if {$kind eq "timing"} {
+            return -code error "$path: $cell has no combinational table on $pin"
+        }
+        return -code error "$path: $cell has no $kind table on $pin"
     }
     foreach indices [lrange $found 1 end] {
         if {$indices ne [lindex $found 0]} {

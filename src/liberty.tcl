@@ -45,7 +45,11 @@ proc ::nisense::liberty::list_text {values} {
     return [quote [join $parts {, }]]
 }
 
+# A table of one row and no columns is one-dimensional in input slew.
 proc ::nisense::liberty::template_name {rows columns} {
+    if {$columns eq ""} {
+        return nisense_delay_$rows
+    }
     return nisense_delay_${rows}x$columns
 }
 
@@ -95,24 +99,32 @@ proc ::nisense::liberty::header_text {header sizes} {
             lappend first $i
         }
         set second {}
-        for {set i 1} {$i <= $columns} {incr i} {
+        for {set i 1} {$columns ne "" && $i <= $columns} {incr i} {
             lappend second $i
         }
         lappend out "  lu_table_template ([template_name $rows $columns]) \{"
         lappend out "    variable_1 : input_net_transition;"
-        lappend out "    variable_2 : total_output_net_capacitance;"
+        if {$columns ne ""} {
+            lappend out "    variable_2 : total_output_net_capacitance;"
+        }
         lappend out "    index_1 ([list_text $first]);"
-        lappend out "    index_2 ([list_text $second]);"
+        if {$columns ne ""} {
+            lappend out "    index_2 ([list_text $second]);"
+        }
         lappend out "  \}"
     }
     return [join $out \n]\n
 }
 
+# A table with no index_2 is one-dimensional, its ROWS one row.
 proc ::nisense::liberty::table_text {name index_1 index_2 rows indent} {
-    set template [template_name [llength $index_1] [llength $index_2]]
+    set columns [expr {[llength $index_2] ? [llength $index_2] : ""}]
+    set template [template_name [llength $index_1] $columns]
     set out [list "$indent$name ($template) \{" \
-        "$indent  index_1 ([list_text $index_1]);" \
-        "$indent  index_2 ([list_text $index_2]);"]
+        "$indent  index_1 ([list_text $index_1]);"]
+    if {$columns ne ""} {
+        lappend out "$indent  index_2 ([list_text $index_2]);"
+    }
     set lines {}
     foreach row $rows {
         lappend lines [list_text $row]
@@ -127,9 +139,12 @@ proc ::nisense::liberty::table_text {name index_1 index_2 rows indent} {
 #   pg_pins   {VPWR primary_power ...}
 #   pins      list of pin dicts in port order: name direction, and for
 #             inputs capacitance rise_capacitance fall_capacitance, for
-#             outputs function (and three_state) and timing, a list of
-#             groups {related_pin timing_type timing_sense when index_1
-#             index_2 cell_rise cell_fall rise_transition fall_transition}
+#             outputs function (and three_state, capacitances and
+#             max_capacitance) and timing, a list of groups {related_pin
+#             timing_type timing_sense when index_1 index_2 and any of
+#             cell_rise cell_fall rise_transition fall_transition}; a group
+#             with an empty index_2 holds one-dimensional tables, and one
+#             with zero_transition EDGE a scalar zero EDGE_transition
 #   power, ground: the pins named as related_power_pin and related_ground_pin
 proc ::nisense::liberty::cell_text {cell} {
     set out [list "  cell ([quote [dict get $cell name]]) \{" \
@@ -145,7 +160,7 @@ proc ::nisense::liberty::cell_text {cell} {
             "      direction : [dict get $pin direction];" \
             "      related_power_pin : [quote [dict get $cell power]];" \
             "      related_ground_pin : [quote [dict get $cell ground]];"
-        foreach key {capacitance rise_capacitance fall_capacitance} {
+        foreach key {capacitance rise_capacitance fall_capacitance max_capacitance} {
             if {[dict exists $pin $key]} {
                 lappend out "      $key : [number [dict get $pin $key]];"
             }
@@ -165,8 +180,19 @@ proc ::nisense::liberty::cell_text {cell} {
                     lappend out "        when : [quote [dict get $group when]];"
                 }
                 foreach table {cell_rise rise_transition cell_fall fall_transition} {
-                    lappend out [table_text $table [dict get $group index_1] \
-                        [dict get $group index_2] [dict get $group $table] "        "]
+                    if {[dict exists $group $table]} {
+                        lappend out [table_text $table [dict get $group index_1] \
+                            [dict get $group index_2] [dict get $group $table] "        "]
+                    }
+                }
+
+                # A disable arc leaves the output with no edge, yet OpenSTA
+                # warns of a group without a transition, so it gets the
+                # scalar zero that the kit's own disable groups carry.
+                if {[dict exists $group zero_transition]} {
+                    lappend out "        [dict get $group zero_transition]_transition (scalar) \{" \
+                        "          values (\"0\");" \
+                        "        \}"
                 }
                 lappend out "      \}"
             }
@@ -187,7 +213,7 @@ proc ::nisense::liberty::merge {header folder output generator} {
     set bodies {}
     foreach path $cells {
         set text [slurp $path]
-        foreach {match rows columns} [regexp -all -inline {nisense_delay_(\d+)x(\d+)} $text] {
+        foreach {match rows columns} [regexp -all -inline {nisense_delay_(\d+)(?:x(\d+))?} $text] {
             lappend sizes [list $rows $columns]
         }
         lappend bodies $text

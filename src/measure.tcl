@@ -208,3 +208,98 @@ proc ::nisense::measure::check_grid {points grid header} {
         }
     }
 }
+
+# Delays and input charges of a disable deck's log for ROWS slews, as
+# {delay {..} charge {..} transients {..}} in seconds and coulombs, each
+# delay kept with its sign. A point fails without a ceiling, when the held
+# current never falls through a tenth of its value before the edge, on a
+# failed measure, or when its pair of ceilings does not agree. With GRID
+# ({index_1 ..} in the header's units) each line must carry its slew.
+proc ::nisense::measure::disable {log rows header {slews {}}} {
+    set required {in delay before after qin tmax tstop transients converged spread}
+    set points [points $log $rows 1 $required]
+    set tables [dict create delay {} charge {} transients {}]
+    for {set i 0} {$i < $rows} {incr i} {
+        set values [dict get $points [list $i 0]]
+        set slew [dict get $values slew]
+        if {[llength $slews]} {
+            set expected [expr {[lindex $slews $i] * [dict get $header time_scale]}]
+            if {abs($slew - $expected) > 1e-5 * abs($expected)} {
+                return -code error [format "point %d ran slew %s s, the grid gives %.6g s" $i $slew $expected]
+            }
+        }
+        if {[catch {disable_point $values} result]} {
+            return -code error "point $i (slew $slew s): $result"
+        }
+        dict for {key value} $result {
+            dict lappend tables $key $value
+        }
+    }
+    return $tables
+}
+
+proc ::nisense::measure::disable_point {values} {
+    if {[dict get $values tmax] eq "fail" || [dict get $values tmax] <= 0} {
+        return -code error "the point has no time-step ceiling (tmax [dict get $values tmax])"
+    }
+    foreach key {before after} {
+        if {[dict get $values $key] eq "fail"} {
+            return -code error "failed measure of the held current $key the edge"
+        }
+    }
+    if {[dict get $values before] <= 0} {
+        return -code error "no current flows through the held output before the edge"
+    }
+    if {[dict get $values after] >= [dict get $values before] / 10.0} {
+        return -code error [format "the held current never falls through 10%% of its %.4g A before the edge (%.4g A at the end)" \
+            [dict get $values before] [dict get $values after]]
+    }
+    foreach key {in delay qin} {
+        if {[dict get $values $key] eq "fail"} {
+            return -code error "failed measure of $key"
+        }
+    }
+    if {[dict get $values in] <= 0} {
+        return -code error "the input never crossed its threshold"
+    }
+    if {[dict get $values converged] != 1} {
+        if {[dict get $values spread] eq "fail" || [dict get $values spread] < 0} {
+            return -code error "a check run at another ceiling lost the fall of the held current after [dict get $values transients] transients"
+        }
+        return -code error [format "the point did not converge: the last pair of ceilings differs by %.3g ps after %s transients" \
+            [expr {[dict get $values spread] * 1e12}] [dict get $values transients]]
+    }
+    return [dict create delay [dict get $values delay] charge [expr {abs([dict get $values qin])}] \
+        transients [dict get $values transients]]
+}
+
+# Capacitance (farads) of a pin from a pin-charge deck's log of COUNT
+# points, each the charge of one edge: the largest charge over the swing,
+# and the largest of each edge, the even points rising and the odd falling.
+# An output that does not reach its rail fails.
+proc ::nisense::measure::pin_charge {log count levels tolerance} {
+    set points [points $log $count 1 {q final}]
+    set swing [dict get $levels swing]
+    set found {rise {} fall {}}
+    for {set k 0} {$k < $count} {incr k} {
+        set values [dict get $points [list $k 0]]
+        set edge [expr {$k % 2 ? "fall" : "rise"}]
+        foreach key {q final} {
+            if {[dict get $values $key] eq "fail"} {
+                return -code error "point $k: failed measure of $key"
+            }
+        }
+        set rail [expr {$edge eq "rise" ? [dict get $levels high] : [dict get $levels low]}]
+        if {abs([dict get $values final] - $rail) > $tolerance * $swing} {
+            return -code error "point $k: the pin ends at [dict get $values final] V, not at its rail"
+        }
+        dict lappend found $edge [expr {abs([dict get $values q]) / $swing}]
+    }
+    set result {}
+    foreach edge {rise fall} {
+        dict set result ${edge}_capacitance [::nisense::characterise::largest [dict get $found $edge]]
+    }
+    dict set result capacitance [::nisense::characterise::largest \
+        [list [dict get $result rise_capacitance] [dict get $result fall_capacitance]]]
+    return $result
+}

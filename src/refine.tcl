@@ -221,10 +221,11 @@ proc ::nisense::refine::fit {costs} {
 }
 
 # Seconds that CI's characterisation and unseen check take for CELLS on
-# GRIDS (cell -> output -> grid) with ARCS (cell -> {output ...}, one an
-# arc), at deck_seconds + point_seconds x points a deck as COSTS gives them
-# for each cell, on WORKERS.
-proc ::nisense::refine::estimate {cells grids arcs costs workers} {
+# GRIDS (cell -> output -> grid) with ARCS (cell -> {output ...}, one a
+# combinational arc) and OTHER decks (cell -> {output points ...}), at
+# deck_seconds + point_seconds x points a deck as COSTS gives them for each
+# cell, on WORKERS.
+proc ::nisense::refine::estimate {cells grids arcs costs workers {other {}}} {
     set seconds 0.0
     set decks 0
     set points 0
@@ -243,6 +244,13 @@ proc ::nisense::refine::estimate {cells grids arcs costs workers} {
             set seconds [expr {$seconds + $a + $b * $grid_points + 2 * ($a + $b * $centres)}]
             incr decks 3
             incr points [expr {$grid_points + 2 * $centres}]
+        }
+        if {[dict exists $other $cell]} {
+            foreach {output count} [dict get $other $cell] {
+                set seconds [expr {$seconds + $a + $b * $count}]
+                incr decks
+                incr points $count
+            }
         }
     }
     return [dict create seconds [expr {$seconds / $workers}] decks $decks points $points]
@@ -273,8 +281,9 @@ proc ::nisense::refine::run {cells corner_name workers} {
     set active {}
     foreach cell $cells {
         set table [dict get [::nisense::models::tables [list $cell]] $cell]
+        set functions [::nisense::logic::functions $table]
         foreach output [dict get $table outputs] {
-            dict set grids $cell $output [::nisense::header::grid [dict get $corner liberty] $cell $output]
+            dict set grids $cell $output [::nisense::characterise::kit_grid $corner $cell $output $functions]
             dict set active $cell $output 1
         }
     }
@@ -356,14 +365,38 @@ proc ::nisense::refine::run {cells corner_name workers} {
         set active $changed
     }
     set arcs {}
+    set other {}
     dict for {cell data} [dict get $decks prepared] {
         dict set arcs $cell {}
+        dict set other $cell [other_decks $data]
         foreach arc [dict get $data arcs] {
             dict lappend arcs $cell [dict get $arc output]
         }
     }
     return [dict create grids $grids worst $worst misses $misses rounds $rounds costs $costs \
-        arcs $arcs corner $corner_name]
+        arcs $arcs other $other corner $corner_name]
+}
+
+# The decks of a cell that CI runs besides its combinational grid and unseen
+# decks, as {output points ...}: the enable decks over the grid for one
+# edge, the disable decks over the slews, each three-state output's charge
+# deck and each output's max_capacitance deck.
+proc ::nisense::refine::other_decks {data} {
+    set found {}
+    foreach arc [dict get $data three_state] {
+        set grid [dict get $data grids [dict get $arc output]]
+        set n [llength [dict get $grid index_1]]
+        set m [llength [dict get $grid index_2]]
+        lappend found [dict get $arc output] \
+            [expr {[dict get $arc timing_type] eq "three_state_enable" ? $n * $m : $n}]
+    }
+    dict for {output states} [dict get $data floating] {
+        lappend found $output [expr {2 * [llength $states]}]
+    }
+    foreach output [dict get $data table outputs] {
+        lappend found $output [::nisense::maxcap::points]
+    }
+    return $found
 }
 
 # What each round of RESULT did, a row a missed output (or one row with an
@@ -455,8 +488,12 @@ proc ::nisense::refine::commit {} {
 # COST (cell -> fit), with the rest of CI as SETTINGS give it, as {seconds
 # total over 0|1 line}: over when the total passes the limit.
 proc ::nisense::refine::ci_estimate {cells result cost settings} {
+    set other {}
+    if {[dict exists $result other]} {
+        set other [dict get $result other]
+    }
     set estimate [estimate $cells [dict get $result grids] [dict get $result arcs] \
-        $cost [dict get $settings ci_workers]]
+        $cost [dict get $settings ci_workers] $other]
     set rest [dict get $settings ci_rest_seconds]
     set total [expr {[dict get $estimate seconds] + $rest}]
     set rates {}
@@ -510,8 +547,9 @@ proc ::nisense::refine::write {result corner_name command seconds {settings {}}}
     set corner [::nisense::config::corner $corner_name]
     set cells {}
     dict for {cell outputs} [dict get $result grids] {
+        set functions [::nisense::logic::functions [dict get [::nisense::models::tables [list $cell]] $cell]]
         dict for {output grid} $outputs {
-            set kit [::nisense::header::grid [dict get $corner liberty] $cell $output]
+            set kit [::nisense::characterise::kit_grid $corner $cell $output $functions]
             set added {}
             foreach axis {index_1 index_2} {
                 foreach point [dict get $grid $axis] {

@@ -135,23 +135,57 @@ proc ::nisense::unseen::worst {rows} {
 # Liberty tables
 
 # The tables of CELLS in the Liberty at PATH, keyed by {cell output
-# related_pin when table}, each {index_1 index_2 rows} in the library's
-# units. A missing file or cell fails.
+# related_pin when table}, each {index_1 index_2 rows offset} in the
+# library's units. An output with its own capacitance has tables indexed by
+# total capacitance, so its index_2 is brought back to the capacitor outside
+# the pin, which is what the grid and the decks hold, and offset is that
+# capacitance (0 elsewhere). A missing file or cell fails.
 proc ::nisense::unseen::library_tables {path cells} {
     if {![file exists $path]} {
         return -code error "there is no library at $path"
     }
     set tables {}
     foreach cell $cells {
+        set own [output_capacitances $path $cell]
         dict for {key entry} [::nisense::shift::tables $path $cell] {
             lassign $key output related type when name
             if {$type ne "combinational"} {
                 continue
             }
+            set offset 0.0
+            if {[dict exists $own $output]} {
+                set offset [dict get $own $output]
+                set loads {}
+                foreach load [dict get $entry index_2] {
+                    lappend loads [expr {$load - $offset}]
+                }
+                dict set entry index_2 $loads
+            }
+            dict set entry offset $offset
             dict set tables [list $cell $output $related $when $name] $entry
         }
     }
     return $tables
+}
+
+# The capacitance attribute of each output pin of CELL that has one.
+proc ::nisense::unseen::output_capacitances {path cell} {
+    set found {}
+    set group [::nisense::libread::cell $path $cell]
+    foreach pin [::nisense::libread::all [::nisense::libread::children $group] group pin] {
+        set body [::nisense::libread::children $pin]
+        if {[::nisense::libread::attribute $body direction {}] ne "output"} {
+            continue
+        }
+        set value [::nisense::libread::attribute $body capacitance {}]
+        if {$value ne ""} {
+            if {![string is double -strict $value]} {
+                return -code error "$path: $cell/[lindex $pin 2 0] has capacitance $value"
+            }
+            dict set found [lindex $pin 2 0] $value
+        }
+    }
+    return $found
 }
 
 # The delay and transition tables of ARC of CELL for input EDGE, as {delay
@@ -242,8 +276,11 @@ proc ::nisense::unseen::plan {decks results tables points_of corner_name listed}
                             if {[llength $theirs] != [llength $ours]} {
                                 return -code error "the library's $axis has [llength $theirs] points where the grid has [llength $ours]; run make again"
                             }
+                            # seven digits of the total, where the pin's
+                            # capacitance was added
+                            set total [expr {$axis eq "index_2" ? [dict get $group $what offset] : 0.0}]
                             foreach a $theirs b $ours {
-                                if {abs($a - $b) > 1e-6 * abs($b)} {
+                                if {abs($a - $b) > 1e-6 * (abs($b) + $total)} {
                                     return -code error "the library's $axis holds $a where the grid holds $b; run make again"
                                 }
                             }

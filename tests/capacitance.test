@@ -64,9 +64,36 @@ test capacitance-states-6 {two outputs under one side state need a charge each} 
     foreach output {SUM COUT} {
         lappend arcs [dict create input A output $output when "!B" timing_type combinational]
     }
-    set states [nisense::characterise::input_states [dict create arcs $arcs] A]
+    set states [nisense::characterise::input_states [dict create arcs $arcs three_state {}] A]
     pin_capacitance A $states {{A-SUM@!B rise} 0.0021 {A-SUM@!B fall} 0.0017}
 } -returnCodes error -result {A has no capacitance, because no charge was measured under A-COUT@!B (rise), A-COUT@!B (fall)}
+
+# An enable pin falls in its enable decks and rises in its disable decks,
+# so each three-state arc asks for the charge of its one edge.
+proc enable_pin_data {} {
+    set arcs {}
+    foreach level {0 1} when {!A A} {
+        lappend arcs [dict create input TE_B output Z when $when timing_type three_state_enable \
+            input_edge fall level $level]
+        lappend arcs [dict create input TE_B output Z when $when timing_type three_state_disable \
+            input_edge rise level $level]
+    }
+    return [dict create arcs {} three_state $arcs]
+}
+
+test capacitance-states-7 {an enable pin takes its fall from the enable arcs and its rise from the disable arcs} {
+    set states [nisense::characterise::input_states [enable_pin_data] TE_B]
+    pin_capacitance TE_B $states [dict create \
+        {TE_B-Z@!A~three_state_enable fall} 0.0091 {TE_B-Z@A~three_state_enable fall} 0.0095 \
+        {TE_B-Z@!A~three_state_disable rise} 0.0112 {TE_B-Z@A~three_state_disable rise} 0.0108]
+} {rise_capacitance 0.0112 fall_capacitance 0.0095 capacitance 0.0112}
+
+test capacitance-states-8 {an enable pin without the charge of one disable arc has no capacitance} -body {
+    set states [nisense::characterise::input_states [enable_pin_data] TE_B]
+    pin_capacitance TE_B $states [dict create \
+        {TE_B-Z@!A~three_state_enable fall} 0.0091 {TE_B-Z@A~three_state_enable fall} 0.0095 \
+        {TE_B-Z@!A~three_state_disable rise} 0.0112]
+} -returnCodes error -result {TE_B has no capacitance, because no charge was measured under TE_B-Z@A~three_state_disable (rise)}
 
 # input capacitance of a2111oi_1 D1, transient charge against a small-signal sweep
 

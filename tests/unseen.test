@@ -306,7 +306,8 @@ test unseen-grids-6 {the committed grid file covers every output of every charac
     foreach cell [nisense::config::cells characterised] {
         set table [dict get [nisense::models::tables [list $cell]] $cell]
         foreach output [dict get $table outputs] {
-            set kit [nisense::header::grid [dict get $corner liberty] $cell $output]
+            set kit [nisense::characterise::kit_grid $corner $cell $output \
+                [nisense::logic::functions $table]]
             if {[catch {nisense::grids::get tt $cell $output $kit} message]} {
                 lappend missing $message
             }
@@ -402,6 +403,14 @@ test unseen-refine-10 {CI's estimate counts a grid deck and two unseen decks an 
         [catch {nisense::refine::estimate {c d} $grids [dict create c {Y Y} d Y] $costs 2} message] $message
 } {6 228 40.5 1 {no cost a point of d has been measured}}
 
+test unseen-refine-15 {each deck besides the grid and unseen decks costs a deck and its points} {
+    set grids [dict create c [dict create Y $seven]]
+    set costs [dict create c [dict create deck_seconds 4 point_seconds 0.25]]
+    set estimate [nisense::refine::estimate c $grids [dict create c {Y}] $costs 2 \
+        [dict create c {Y 49 Y 7 Y 14}]]
+    list [dict get $estimate decks] [dict get $estimate points] [dict get $estimate seconds]
+} {6 184 35.0}
+
 test unseen-refine-11 {each cell gets its own cost line, and a cell with runs of one size none} {
     set fits [nisense::refine::cell_costs {{a 98 30} {b 98 60} {a 16 8} {b 16 20} {c 98 50} {a 8 6} {c 98 52} {a 98 32}}]
     list [dict keys $fits] [dict get $fits a deck_seconds] [dict get $fits a point_seconds] [dict get $fits a runs] \
@@ -427,21 +436,26 @@ test unseen-refine-12 {the worst share of each grid cell and side, with unequal 
 
 test unseen-refine-13 {a CI estimate one second over the limit stops make refine before the grid file is written, one second under writes it} {
     set folder [scratch refine-limit]
-    set a sky130_fd_sc_hd__a2111oi_1
-    set m sky130_fd_sc_hd__mux2i_1
-    # each cell fits 4 s a deck and 0.25 s a point, so its two arcs take 40.5 s on 2 workers
+    # each cell of the CI sample fits 4 s a deck and 0.25 s a point, so its
+    # two arcs take 40.5 s on 2 workers
+    set cells [nisense::config::cells ci]
     set worst [dict create share 0.5 arc A-Y edge rise i 0 j 0]
-    set result [dict create corner tt grids [dict create $a [dict create Y $seven] $m [dict create Y $seven]] \
-        arcs [dict create $a {Y Y} $m {Y Y}] \
-        costs [list [list $a 98 28.5] [list $a 16 8] [list $m 98 28.5] [list $m 16 8]] \
-        worst [dict create $a [dict create Y $worst] $m [dict create Y $worst]] misses {} rounds {}]
+    set result [dict create corner tt grids {} arcs {} costs {} worst {} misses {} rounds {}]
+    foreach cell $cells {
+        set output [lindex [dict get [nisense::models::tables [list $cell]] $cell outputs] 0]
+        dict set result grids $cell [dict create $output $seven]
+        dict set result arcs $cell [list $output $output]
+        dict lappend result costs [list $cell 98 28.5] [list $cell 16 8]
+        dict set result worst $cell [dict create $output $worst]
+    }
+    set sample [expr {40.5 * [llength $cells]}]
     set found {}
     set saved $nisense::grids::path
     set nisense::grids::path [file join $folder grids.tcl]
     try {
-        foreach rest {2920 2918} {
+        foreach rest [list [expr {3001 - $sample}] [expr {2999 - $sample}]] {
             set limited [dict replace $settings ci_rest_seconds $rest ci_limit_minutes 50 ci_workers 2]
-            set estimate [nisense::refine::ci_estimate [list $a $m] $result \
+            set estimate [nisense::refine::ci_estimate $cells $result \
                 [nisense::refine::cell_costs [dict get $result costs]] $limited]
             set failed [catch {nisense::refine::write $result tt "a test" 60 $limited} message]
             lappend found [format %.1f [dict get $estimate total]] [dict get $estimate over] $failed \

@@ -2,6 +2,7 @@
 
 nisense derives the timing view of a standard cell from its transistor netlist.
 It reads a cell of sky130_fd_sc_hd from the kit's SPICE netlist, finds its function and every input-to-output arc by switch-level evaluation, simulates each arc in ngspice over the kit's slew-by-load grid, and writes Liberty (NLDM) that OpenSTA and Yosys read.
+The arcs are combinational or, on a three-state output, three_state_enable and three_state_disable, and every output gets its `max_capacitance` from a bisection in ngspice.
 Every number in the written Liberty comes from one of our own ngspice runs, and each table can be traced back to its deck under `build/runs/`.
 The kit's Liberty is read for its header and its index points only, never for a value.
 
@@ -10,13 +11,16 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | command | what it does |
 |---|---|
 | `make` | characterises every cell of the library into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
-| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, then `make check-steps` and `make check-unseen` |
+| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, then `make check-committed`, `make check-steps`, `make check-unseen` and `make check-z` |
+| `make check-committed` | holds each committed cell file under `liberty/committed/` against the decks, grid and Liberty-writing code of the tree, and fails naming `make committed` when one differs |
+| `make check-z` | builds the CI library and sets OpenSTA's `report_dcalc` against ngspice on every table of ebufn_8's three-state output Z, into `build/reports/zgate_ci_tt.md` |
 | `make check-steps` | the accuracy check of the step control against a reference at a 400th of the faster edge, into `build/reports/steps_tt.md` |
 | `make check-unseen` | builds the CI library (`make ci`, from the cache where its decks have run) and compares its tables with ngspice at the CI set of grid-cell centres, into `build/reports/unseen_ci_tt.md` |
 | `make check-unseen-full` | the same for the full library (`make`) at the centre of every grid cell, into `build/reports/unseen_full_tt.md` |
 | `make refine` | a design step that neither `make` nor CI runs: refines each cell output's grid where the points between grid points miss, writes `config/grids.tcl` and `reports/refine_tt.md` (each round's missed centres and added points), and prints CI's time estimate for those grids; grids whose estimate passes 50 minutes are not written |
-| `make ci` | characterises the CI sample into `build/ci/lib/tt/` |
-| `make signoff` | runs `signoff run signoff/nisense.toml` on the full library |
+| `make ci` | characterises the CI sample (a2111oi_1, xnor3_1 and ebufn_8) and adds the committed files of the other three cells, into `build/ci/lib/tt/` |
+| `make committed` | builds the full library (`make`) and writes the cell files of mux2i_1, fa_2 and o2bb2ai_4 to `liberty/committed/tt/`, each with the command, the commit and the keys that `make check-committed` holds it against |
+| `make signoff` | runs `signoff run signoff/nisense.toml` on the full library; it ends `SIGNOFF OPEN` while signoff places Z's index outside the pin (see Three-state outputs) |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
 | `make fits` | fits KP, VTO and LAMBDA of the kit's two devices to ngspice DC sweeps, into `reports/device_fits_tt.md` |
 | `make ranking` | ranks the side states of every arc by the square-law strength of the driving network and checks the order in ngspice, into `reports/ranking_tt.md` |
@@ -36,7 +40,7 @@ Each ngspice run has one thread and its own run folder. `OMP_NUM_THREADS=1` alon
 nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 `signoff` is the project's sign-off tool.
 `signoff run signoff/nisense.toml` simulates the written Liberty again and compares it with ngspice and with the kit's tables, and only a run whose last line is `SIGNOFF PASS` is signed off.
-`.ci/run` installs the Debian packages it uses, prints `signoff/pending`, characterises the CI sample afresh (`make ci`), runs `make check` and then `signoff run signoff/nisense.toml -D scope=ci`.
+`.ci/run` installs the Debian packages it uses, prints `signoff/pending`, characterises the CI sample afresh (`make ci`, which also adds the committed cells), runs `make check` and then `signoff run signoff/nisense.toml -D scope=ci`, so signoff judges all six cells in CI.
 The tests read the CI sample's decks from the cache, which is why the characterisation comes first.
 The locked files of the specification are committed under `signoff/`, and signoff's own `lock` check compares them with the lock.
 
@@ -46,10 +50,11 @@ The locked files of the specification are committed under `signoff/`, and signof
 2. `stages.tcl` and `switch.tcl` evaluate the cell for every input vector with a ternary switch-level model, and `logic.tcl` writes each output's function as a minimum sum of products.
 3. `arcs.tcl` finds every arc by Boolean difference. Each side state under which an input changes an output becomes its own timing group with a `when`. Where an input floats the output, its driving edge gives a three_state_enable arc and the other edge a three_state_disable arc.
 4. `header.tcl` reads the corner's header (units, thresholds, slew derate, operating conditions, `voltage_map`, `default_max_transition`) and the kit's index points for the cell, and `grids.tcl` reads each output's grid from `config/grids.tcl`, which must hold every one of the kit's index points (see below).
-5. `deck.tcl` writes one deck an arc and side state from `decks/arc_sweep.sp`. The deck sweeps the whole grid for the rising input and then for the falling input in one ngspice session with `alterparam` and `reset`, and prints one line a point.
+5. `deck.tcl` writes one deck an arc and side state from `decks/arc_sweep.sp`. The deck sweeps the whole grid for the rising input and then for the falling input in one ngspice session with `alterparam` and `reset`, and prints one line a point. A three_state_enable deck sweeps its one input edge, and a three_state_disable deck (`decks/arc_disable.sp`) the slews alone (see below).
 6. `pool.tcl` runs the decks, at most two at once, and keeps each passed result in `build/cache/`. A job passes only with exit status 0, the end marker, a line for every grid point and no line with `Error`.
 7. `measure.tcl` turns each line into a delay and a transition. A failed measure, a second crossing of a threshold, an output that ends more than 1% of the supply from its rail, or a point that did not converge fails the arc. A failed arc also leaves its input without a charge under that side state, so the whole cell fails and is not written (see the input capacitance below).
-8. `liberty.tcl` writes one file a cell, and `nisense liberty` joins them under the corner's header.
+8. Once every grid deck has run, each output's slowest arc is bisected for `max_capacitance` (`maxcap.tcl`, `decks/maxcap.sp`).
+9. `liberty.tcl` writes one file a cell, and `nisense liberty` joins them under the corner's header.
 
 The input ramp is linear, and its 20% to 80% time is the index slew times `slew_derate_from_library`.
 
@@ -77,6 +82,55 @@ Each deck holds both input edges of one arc and side state, one sweep after the 
 It runs one deck of a2111oi_1 and one of xnor3_1 as characterisation runs them, and runs fixed points of each again as a reference with a ceiling of a 400th of the faster of the input and output edges and `reltol=1e-5`.
 The points are the four corners, the centre, the inner points of the first slew row and those of the last load column (15 on a 7 by 7 grid).
 Delay and transition must lie within a tenth of the unseen-point bound of the reference (0.5% or 0.2 ps, whichever is larger) at every point, and a miss fails `make check`.
+
+## Three-state outputs
+
+ebufn_8's Z floats while TE_B is high, so TE_B has two arcs to Z under each level of A.
+Their timing groups carry `when` on A, as every other group does on its side inputs.
+
+| arc | TE_B | A | tables |
+|---|---|---|---|
+| three_state_enable | falls | 1 | `cell_rise`, `rise_transition` |
+| three_state_enable | falls | 0 | `cell_fall`, `fall_transition` |
+| three_state_disable | rises | 0 | `cell_rise` (0 to Z), one-dimensional in input slew |
+| three_state_disable | rises | 1 | `cell_fall` (1 to Z), one-dimensional in input slew |
+
+An enable deck is an arc deck for the falling edge alone, with Z started at the other rail by `.ic`, which is how signoff simulates it too.
+A disable deck holds Z at half the supply with an ideal source, `vhold`, so there is no output edge and no load.
+Its delay runs from the input's threshold crossing to the last fall of the current through `vhold` through a tenth of its value before the edge.
+The search starts at the beginning of the ramp and the sign is kept, because at slow inputs the pull-up is cut off before TE_B reaches its threshold: at a 1.5 ns slew the 1-to-Z delay is -108.3 ps and the 0-to-Z delay +156.2 ps (`threestate-disable-1` in `tests/threestate.test`).
+A current still above a tenth at the end of the run fails the point with that reason after two doublings of the stop time.
+The disable deck's ceiling is a fortieth of the input's 20% to 80% time, and its doubling pair compares the delay alone.
+Its groups carry a scalar zero transition, as the kit's do, because OpenSTA warns of a timing group without one.
+
+signoff does not simulate the disable arc, so `tests/disable_second.test` sets the written tables against a second simulation, a deck written by hand (`tests/cases/disable_second_ebufn_8.sp`) with a fixed ceiling of a 400th of the input's 20% to 80% time, `reltol=1e-5` and ngspice's own `meas ... fall=last`.
+At the slowest slew with A=1 the fixture gave -108.43 ps against -108.27 ps in the CI library's `cell_fall`, and at the fastest with A=0 +43.63 ps against +43.63 ps in `cell_rise` (bound 10% or 5 ps).
+
+Z's own capacitance is the charge drawn from a ramp on the pin over the swing, with the driver off under each state that floats it (`decks/pin_charge.sp`): 12.70 fF, the larger of both edges, against 12.35 fF from a small-signal sweep of the same state (`threestate-charge-3`).
+The pin carries that one `capacitance` and no rise and fall figures, because OpenSTA adds the rise figure to a rising load and the fall figure to a falling one, and Z's index adds one figure to every table.
+OpenSTA adds an output's own capacitance to the load it sees, as the kit's Z tables expect (their first index is 0.5 plus 9.75 fF).
+So Z's grid holds the kit's external loads (the `index_2` of its power tables, from 0.5 fF), the decks place those, and the written `index_2` is each load plus our 12.70 fF.
+The kit's timing index itself is never placed: less our capacitance, its first columns would be negative, and a deck refuses any capacitor that is not positive before ngspice runs (`threestate-deck-4`).
+Z's grid keeps the kit's external points, not its timing index.
+
+signoff's arcs check places a table's index itself as the capacitor outside the pin, so every Z item of it misses by the pin's capacitance.
+They stand under one `tool:` row of `signoff/pending`, and `make signoff` ends `SIGNOFF OPEN` until signoff changes.
+`make check-z` stands in and fails CI when it misses: for every table of Z, at grid point 1,1 and at the centre of grid cell 3,3 (slew point 1 and the middle of slew interval 3 for a disable table), OpenSTA's `report_dcalc` with the external load set on Z (`sta/dcalc.tcl`) must agree with our ngspice run at that load within 5% or 2 ps.
+
+## max_capacitance
+
+An output's `max_capacitance` is the load at which its slowest arc's transition reaches the header's `default_max_transition` (1.5 ns at tt).
+The slowest arc is the arc and input edge with the largest transition at the grid's largest slew and load.
+One deck runs it at that slew with the load at the grid's first point and at 16 times its last, fails when the top does not reach the limit, and then bisects geometrically in 12 steps, and the load is interpolated between the ends of the last bracket.
+A three-state output's figure is a total, like its index.
+The a2111oi_1 test of `tests/maxcap.test` runs one more transient at the found load with a 400th of the limit as its ceiling and `reltol=1e-5`, which must give the limit within 1%.
+For o2bb2ai_4 and ebufn_8 the figure lies beyond the grid's last load, where OpenSTA extrapolates the tables.
+
+## Committed cell files
+
+CI characterises a2111oi_1, xnor3_1 and ebufn_8 afresh, and takes mux2i_1, fa_2 and o2bb2ai_4 from `liberty/committed/tt/`, which `make committed` writes from the full library.
+Each file opens with a comment that names the command and commit that wrote it and records the cache key of every deck of the cell, a digest of the cell's own grids at the corner (never of the whole grid file, whose header and cost lines change on every `make refine`), and a digest of the code that turns logs into Liberty and of the max_capacitance template, whose deck is built after the others.
+`make check-committed` writes the decks again as text, runs no ngspice, and fails on any difference, naming `make committed`.
 
 ## Grids and the points between them
 
