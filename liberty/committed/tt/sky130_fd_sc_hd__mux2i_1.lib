@@ -1,12 +1,12 @@
 /* sky130_fd_sc_hd__mux2i_1 at corner tt for the CI library, copied from
    build/full/lib/tt/cells/sky130_fd_sc_hd__mux2i_1.lib
-   by bin/nisense committed --write --corner tt at commit 37736f6, with changes to the work tree that were not committed.
+   by bin/nisense committed --write --corner tt at commit a0a1458.
    nisense committed --check compares the record below with the tree,
    and make committed writes the file again.
 record cell sky130_fd_sc_hd__mux2i_1
 record corner tt
 record command {bin/nisense committed --write --corner tt}
-record commit {commit 37736f6, with changes to the work tree that were not committed}
+record commit {commit a0a1458}
 record deck A0-Y-00 dfeb0bb390082412743d1abcd6d0384efab50af704239bc602cc4cc5e4762bf7
 record deck A0-Y-10 6814361e25cb2f6fa30c60d10c9e4956fbdfa9c2f877d36b6b1ca16b9d4f161c
 record deck A1-Y-01 c143e6fd4d40d301c19aecd4e05f71b0d3032ad30189a71d3f5a957ee9f871a0
