@@ -149,7 +149,7 @@ proc ::nisense::unseen::library_tables {path cells} {
         set own [output_capacitances $path $cell]
         dict for {key entry} [::nisense::shift::tables $path $cell] {
             lassign $key output related type when name
-            if {$type ne "combinational"} {
+            if {$type ni {combinational three_state_enable}} {
                 continue
             }
             set offset 0.0
@@ -213,7 +213,8 @@ proc ::nisense::unseen::arc_tables {tables cell arc edge} {
 
 # The unseen-point jobs of the characterised cells in DECKS, whose grid
 # decks ran with RESULTS, against TABLES (library_tables). For each arc whose
-# group the library holds, and each input edge, POINTS_OF gives the points to
+# group the library holds (a combinational or three_state_enable arc), and
+# each of its input edges, POINTS_OF gives the points to
 # run: a command prefix called with the cell, the output and its grid
 # ({index_1 index_2}, which the library's tables must share). An arc whose
 # group the library lacks must be listed as left out in LISTED (arc_key ->
@@ -230,13 +231,24 @@ proc ::nisense::unseen::plan {decks results tables points_of corner_name listed}
     set absent {}
     set problems {}
     dict for {cell data} [dict get $decks prepared] {
-        foreach arc [dict get $data arcs] {
+        # an enable arc has tables for its one input edge, over the grid
+        set enable {}
+        foreach arc [dict get $data three_state] {
+            if {[dict get $arc timing_type] eq "three_state_enable"} {
+                lappend enable $arc
+            }
+        }
+        foreach arc [concat [dict get $data arcs] $enable] {
             set key [::nisense::characterise::arc_key $cell $arc $corner_name]
             set tag [::nisense::deck::tag $arc]
             set grid [dict get $data grids [dict get $arc output]]
+            set edges {rise fall}
+            if {[dict exists $arc input_edge]} {
+                set edges [list [dict get $arc input_edge]]
+            }
             set found {}
             try {
-                foreach edge {rise fall} {
+                foreach edge $edges {
                     set group [arc_tables $tables $cell $arc $edge]
                     if {$group ne ""} {
                         dict set found $edge $group
@@ -263,7 +275,7 @@ proc ::nisense::unseen::plan {decks results tables points_of corner_name listed}
                 lappend problems "$key: its grid deck failed: [dict get $result reason]"
                 continue
             }
-            foreach edge {rise fall} {
+            foreach edge $edges {
                 try {
                     if {![dict exists $found $edge]} {
                         return -code error "the library lacks the tables of the $edge input"
@@ -286,7 +298,7 @@ proc ::nisense::unseen::plan {decks results tables points_of corner_name listed}
                             }
                         }
                     }
-                    set grid_points [::nisense::steps::our_points [dict get $result log] {rise fall} \
+                    set grid_points [::nisense::steps::our_points [dict get $result log] $edges \
                         $edge $grid $header]
                     set points {}
                     foreach point [{*}$points_of $cell [dict get $arc output] $grid] {

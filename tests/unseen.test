@@ -644,6 +644,42 @@ test unseen-plan-4 {a row for another arc lists nothing of this one} {
     list [dict get $plan absent] [llength [dict get $plan problems]]
 } {{} 1}
 
+# an enable arc is planned with its one input edge, as a combinational arc
+# is with both
+set enable_cell sky130_fd_sc_hd__ebufn_8
+set enable_decks [nisense::characterise::decks [list $enable_cell] tt tests]
+set enable_data [dict get $enable_decks prepared $enable_cell]
+foreach candidate [dict get $enable_data three_state] {
+    if {[nisense::arcs::label $candidate] eq "TE_B-Z@A~three_state_enable"} {
+        set enable_arc $candidate
+    }
+}
+set enable_key [nisense::characterise::arc_key $enable_cell $enable_arc tt]
+
+proc enable_plan {tables listed} {
+    set decks [dict replace $::enable_decks prepared [dict create $::enable_cell \
+        [dict replace $::enable_data arcs {} three_state [list $::enable_arc]]]]
+    return [nisense::unseen::plan $decks {} $tables {::nisense::unseen::centres ci_cells} tt $listed]
+}
+
+test unseen-plan-5 {an enable arc whose group the library lacks is a problem, and one that is listed is counted apart} {
+    set unlisted [enable_plan {} {}]
+    set listed [enable_plan {} [dict create $enable_key "left out: a reason"]]
+    list [string match "$enable_key: the library lacks its timing group*" [lindex [dict get $unlisted problems] 0]] \
+        [expr {[dict get $listed absent] eq [list $enable_key]}] [dict get $listed problems]
+} {1 1 {}}
+
+test unseen-plan-6 {an enable group with its rising tables alone is whole, and one with a delay and no transition is not} {
+    set base [list $enable_cell Z TE_B A]
+    set group [dict create index_1 {0.01 0.1} index_2 {0.001 0.01} rows {} offset 0.0127]
+    set whole [dict create [concat $base cell_rise] $group [concat $base rise_transition] $group]
+    set part [dict create [concat $base cell_rise] $group]
+    list [nisense::unseen::arc_tables $whole $enable_cell $enable_arc fall] \
+        [catch {nisense::unseen::arc_tables $part $enable_cell $enable_arc fall} message] $message
+} [list [dict create delay [dict create index_1 {0.01 0.1} index_2 {0.001 0.01} rows {} offset 0.0127] \
+    transition [dict create index_1 {0.01 0.1} index_2 {0.001 0.01} rows {} offset 0.0127]] \
+    1 {the library has only part of the group of TE_B-Z@A~three_state_enable (fall input)}]
+
 test unseen-ngspice-1 {two centres of one slew row far apart in load both measure in one deck} {
     # a2111oi_1's D1 falling-output arc on its committed grid; the centres of
     # the first and the last load interval of the fastest slew row lie more
