@@ -131,7 +131,7 @@ proc ::nisense::refine::rows_by_output {rows decks} {
 }
 
 proc ::nisense::refine::output_of {decks cell label} {
-    foreach arc [dict get $decks prepared $cell arcs] {
+    foreach arc [concat [dict get $decks prepared $cell arcs] [dict get $decks prepared $cell three_state]] {
         if {[::nisense::arcs::label $arc] eq $label} {
             return [dict get $arc output]
         }

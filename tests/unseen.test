@@ -419,7 +419,7 @@ test unseen-refine-11 {each cell gets its own cost line, and a cell with runs of
 
 test unseen-refine-12 {the worst share of each grid cell and side, with unequal shares in both orders} {
     set arc [dict create input A output Y when "" timing_type combinational]
-    set decks [dict create prepared [dict create c [dict create arcs [list $arc]]]]
+    set decks [dict create prepared [dict create c [dict create arcs [list $arc] three_state {}]]]
     set rows [list [dict create cell c arc A-Y i 1 j 0 kind centre share 0.4] \
         [dict create cell c arc A-Y i 1 j 0 kind centre share 1.3] \
         [dict create cell c arc A-Y i 2 j 0 kind slew_low share 0.9] \
@@ -433,6 +433,14 @@ test unseen-refine-12 {the worst share of each grid cell and side, with unequal 
     list $found [catch {nisense::refine::worst_shares [list [dict create cell c arc B-Y i 0 j 0 share 1]] \
         $decks ::nisense::refine::centre_key} message] $message
 } {{{{c Y {1 0}} 1.3 {c Y {2 0}} 0.9} 0.9 {{c Y {2 0}} 0.9 {c Y {1 0}} 1.3} 0.9} 1 {c has no arc B-Y}}
+
+test unseen-refine-16 {a row of an enable arc belongs to that arc's output} {
+    set arc [dict create input A output Y when "" timing_type combinational]
+    set enable [dict create input E output Z when "A" timing_type three_state_enable]
+    set decks [dict create prepared [dict create c [dict create arcs [list $arc] three_state [list $enable]]]]
+    nisense::refine::worst_shares [list [dict create cell c arc E-Z@A~three_state_enable i 0 j 1 kind centre share 0.7] \
+        [dict create cell c arc A-Y i 0 j 1 kind centre share 0.2]] $decks ::nisense::refine::centre_key
+} {{c Z {0 1}} 0.7 {c Y {0 1}} 0.2}
 
 test unseen-refine-13 {a CI estimate one second over the limit stops make refine before the grid file is written, one second under writes it} {
     set folder [scratch refine-limit]
