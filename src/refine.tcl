@@ -379,16 +379,21 @@ proc ::nisense::refine::run {cells corner_name workers} {
 
 # The decks of a cell that CI runs besides its combinational grid and unseen
 # decks, as {output points ...}: the enable decks over the grid for one
-# edge, the disable decks over the slews, each three-state output's charge
-# deck and each output's max_capacitance deck.
+# edge and their unseen decks at the CI set of centres, the disable decks
+# over the slews, each three-state output's charge deck and each output's
+# max_capacitance deck.
 proc ::nisense::refine::other_decks {data} {
     set found {}
     foreach arc [dict get $data three_state] {
         set grid [dict get $data grids [dict get $arc output]]
         set n [llength [dict get $grid index_1]]
         set m [llength [dict get $grid index_2]]
-        lappend found [dict get $arc output] \
-            [expr {[dict get $arc timing_type] eq "three_state_enable" ? $n * $m : $n}]
+        if {[dict get $arc timing_type] eq "three_state_enable"} {
+            lappend found [dict get $arc output] [expr {$n * $m}] [dict get $arc output] \
+                [llength [::nisense::unseen::ci_cells [expr {$n - 1}] [expr {$m - 1}]]]
+        } else {
+            lappend found [dict get $arc output] $n
+        }
     }
     dict for {output states} [dict get $data floating] {
         lappend found $output [expr {2 * [llength $states]}]

@@ -442,6 +442,11 @@ test unseen-refine-16 {a row of an enable arc belongs to that arc's output} {
         [dict create cell c arc A-Y i 0 j 1 kind centre share 0.2]] $decks ::nisense::refine::centre_key
 } {{c Z {0 1}} 0.7 {c Y {0 1}} 0.2}
 
+test unseen-refine-17 {ebufn_8's other decks: two enable grids and their centres, two disable rows, the charge of Z and its bisection} {
+    set decks [nisense::characterise::decks sky130_fd_sc_hd__ebufn_8 tt tests]
+    nisense::refine::other_decks [dict get $decks prepared sky130_fd_sc_hd__ebufn_8]
+} {Z 49 Z 8 Z 7 Z 49 Z 8 Z 7 Z 4 Z 14}
+
 test unseen-refine-13 {a CI estimate one second over the limit stops make refine before the grid file is written, one second under writes it} {
     set folder [scratch refine-limit]
     # each cell of the CI sample fits 4 s a deck and 0.25 s a point, so its
