@@ -1,6 +1,6 @@
 # Grid refinement (tt)
 
-Written by `bin/nisense refine --corner tt --workers 6` (make refine) at commit 2672318, in 1 min, with config/grids.tcl.
+Written by `bin/nisense refine --corner tt --workers 4` (make refine) at commit 90a0774, in 0 min, with config/grids.tcl.
 Each round characterised every cell on its grid of the round and looked up the tables at the centres of the grid cells of every output that changed in the round before (every output in round 1).
 A centre misses when its delay or transition lies outside 5% or 2 ps of ngspice's, whichever is larger, and share is the larger ratio of error to allowed error.
 The side midpoints of a missed cell choose the axis: the axis whose sides miss more gains the cell's arithmetic midpoint (slews in ns, loads in pF).
@@ -20,7 +20,7 @@ The side midpoints of a missed cell choose the axis: the axis whose sides miss m
 | sky130_fd_sc_hd__fa_2/SUM | 7 slews by 7 loads | CIN-SUM@!A&!B fall input, centre of cell 4,0 (slew 466.53 ps, load 0.9713 fF): fall_transition, 0.771 of the allowed error, delay 438.736 ps against ngspice 439.671, transition 45.657 ps against 43.962 |
 | sky130_fd_sc_hd__xnor3_1/X | 7 slews by 7 loads | C-X@A&!B rise input, centre of cell 5,1 (slew 1075.37 ps, load 2.3412 fF): cell_rise, 0.908 of the allowed error, delay 139.373 ps against ngspice 146.005, transition 53.672 ps against 54.401 |
 | sky130_fd_sc_hd__o2bb2ai_4/Y | 9 slews by 9 loads | B2-Y@!A1_N&!A2_N&!B1 rise input, centre of cell 7,4 (slew 1287.69 ps, load 21.1412 fF): cell_fall, 0.994 of the allowed error, delay 143.966 ps against ngspice 151.494, transition 184.097 ps against 187.154 |
-| sky130_fd_sc_hd__ebufn_8/Z | 7 slews by 7 loads | A-Z@!TE_B rise input, centre of cell 5,2 (slew 1075.37 ps, load 9.1831 fF): cell_rise, 0.719 of the allowed error, delay 214.834 ps against ngspice 222.842, transition 61.394 ps against 62.056 |
+| sky130_fd_sc_hd__ebufn_8/Z | 7 slews by 7 loads | TE_B-Z@A~three_state_enable fall input, centre of cell 5,3 (slew 1075.37 ps, load 27.7517 fF): cell_rise, 0.882 of the allowed error, delay 356.607 ps against ngspice 373.067, transition 209.612 ps against 213.630 |
 
 - wrote config/grids.tcl
-- CI estimate: 31 min (1849 s), of which the CI sample's grid and unseen decks take 1046 s (80 decks, 3246 points on 2 workers, at sky130_fd_sc_hd__a2111oi_1 7.06 s a deck and 0.2719 s a point; sky130_fd_sc_hd__xnor3_1 -7.93 s a deck and 1.0329 s a point; sky130_fd_sc_hd__ebufn_8 -9.36 s a deck and 1.4785 s a point) and the rest of CI 803 s
+- CI estimate: 31 min (1851 s), of which the CI sample's grid and unseen decks take 1048 s (82 decks, 3262 points on 2 workers, at sky130_fd_sc_hd__a2111oi_1 7.06 s a deck and 0.2719 s a point; sky130_fd_sc_hd__xnor3_1 -7.93 s a deck and 1.0329 s a point; sky130_fd_sc_hd__ebufn_8 -9.36 s a deck and 1.4785 s a point) and the rest of CI 803 s
