@@ -314,13 +314,7 @@ proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method
     foreach edge $edges {
         set levels [levels $header $roles $arc $edge]
         set blocks [blocks $input $output $levels $method]
-        if {$edge eq "rise"} {
-            set from [dict get $levels low]
-            set to [dict get $levels high]
-        } else {
-            set from [dict get $levels high]
-            set to [dict get $levels low]
-        }
+        lassign [ramp_ends $levels $edge] from to
         if {![llength $first]} {
             set first [list $from $to [dict get $levels ramp]]
         }
@@ -368,6 +362,14 @@ proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method
     return [string map [list @SWEEPS@ [string trimright [join $sweeps \n] \n]] $text]
 }
 
+# The levels an input ramp of EDGE starts and ends at.
+proc ::nisense::deck::ramp_ends {levels edge} {
+    if {$edge eq "rise"} {
+        return [list [dict get $levels low] [dict get $levels high]]
+    }
+    return [list [dict get $levels high] [dict get $levels low]]
+}
+
 # DC sources that hold the side inputs of ARC at their rails.
 proc ::nisense::deck::side_sources {arc levels} {
     set sides {}
@@ -411,13 +413,7 @@ proc ::nisense::deck::disable {netlist roles arc header slews corner kit method}
         }
         lappend list [num [expr {$slew * $time_scale}]]
     }
-    if {$edge eq "rise"} {
-        set from [dict get $levels low]
-        set to [dict get $levels high]
-    } else {
-        set from [dict get $levels high]
-        set to [dict get $levels low]
-    }
+    lassign [ramp_ends $levels $edge] from to
     set tstart [expr {[dict get $method tstart_ns] * 1e-9}]
     set hold [expr {([dict get $levels low] + [dict get $levels high]) / 2.0}]
     set map [list \

@@ -128,47 +128,14 @@ proc ::nisense::maxcap::runs {log} {
     if {![regexp -line {^nisense end\s*$} $log]} {
         return -code error "the log has no end marker"
     }
-    set runs {}
-    set number 0
-    foreach line [split $log \n] {
-        incr number
-        if {![string match "nisense point*" $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        lassign [lrange $words 2 5] run column slew load
-        if {![regexp {^(0|[1-9][0-9]*)$} $run] || $column ne "0"} {
-            return -code error "line $number: garbled run number: $line"
-        }
-        if {$run != [llength $runs]} {
-            return -code error "line $number: run $run where run [llength $runs] was due"
-        }
-        if {![is_number $slew] || ![is_number $load]} {
-            return -code error "line $number: garbled slew or load: $line"
-        }
-        set values [dict create run $run slew $slew load $load]
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^([a-z]+)=(.*)$} $word -> key value]} {
-                return -code error "line $number: garbled field $word"
-            }
-            if {$key ni $fields || [dict exists $values $key]} {
-                return -code error "line $number: unknown or repeated field $key"
-            }
-            if {$value ne "fail" && ![is_number $value]} {
-                return -code error "line $number: $key is not a number: $value"
-            }
-            dict set values $key $value
-        }
-        foreach key $fields {
-            if {![dict exists $values $key]} {
-                return -code error "line $number: run $run has no $key"
-            }
-        }
-        lappend runs $values
-    }
     set due [points]
-    if {[llength $runs] != $due} {
-        return -code error "the log has [llength $runs] point lines, where a maxcap deck prints $due"
+    if {[regexp -all -line {^nisense point } $log] != $due} {
+        return -code error "the log has [regexp -all -line {^nisense point } $log] point lines, where a maxcap deck prints $due"
+    }
+    set points [::nisense::measure::points $log $due 1 $fields]
+    set runs {}
+    for {set run 0} {$run < $due} {incr run} {
+        lappend runs [dict merge [dict create run $run] [dict get $points [list $run 0]]]
     }
     return $runs
 }

@@ -138,7 +138,7 @@ Each cell output has one grid, shared by all its arcs, and `config/grids.tcl` ho
 `make refine` writes that file, with its generator and run named at the top, and `make` and CI only read it, so a build is repeatable and its cost known.
 A grid starts from the kit's index points for the cell and only gains points; a grid file that lacks one of them, does not parse, or has an axis that does not increase or holds more than 11 points fails the build.
 
-The unseen-point check (`nisense unseen`, `src/unseen.tcl`) looks every delay and transition table of the written library up at the arithmetic centre of a grid cell, bilinearly and linear in the index values as OpenSTA does (`src/lookup.tcl`), and sets the value against ngspice at that point.
+The unseen-point check (`nisense unseen`, `src/unseen.tcl`) looks every delay and transition table of the written library (combinational and three_state_enable, the disable tables being one-dimensional) up at the arithmetic centre of a grid cell, bilinearly and linear in the index values as OpenSTA does (`src/lookup.tcl`), and sets the value against ngspice at that point.
 The worst error must lie within 5% or 2 ps of ngspice, whichever is larger; a miss, a failed deck or point, a table missing from the library or a line that does not parse fails the check.
 A timing group that the library lacks fails it too, unless `signoff/pending` lists its arc as left out (a `brief:arc` row); the summary counts such arcs apart, and a listed arc whose group the library holds fails the check until its row is removed.
 `make check-unseen` checks the CI library at the CI set of each table: for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, and the two corner cells off that diagonal (the last slew interval with the first load interval, and the reverse), which is eight cells on a 7 by 7 grid and ten on a 9 by 7 grid.
@@ -154,8 +154,8 @@ A timing group (an arc under one side state) whose table still misses then is le
 When that estimate passes 50 minutes, `make refine` stops with the estimate and writes no grid file, so the CI sample must shrink first, with the reason here.
 Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each round's missed centres, the shares of their side midpoints and the points added.
 
-The committed grids come from `make refine WORKERS=6` at commit 2672318 (`reports/refine_tt.md`).
-It took one minute, because its decks came from the cache of the run at commit 29f21b0 (53 minutes from an empty build tree) and of the ebufn_8 decks of that commit, and it wrote the same points as the run at 29f21b0 except for Z, whose loads are now the kit's external ones.
+The committed grids come from `make refine WORKERS=4` at commit 90a0774 (`reports/refine_tt.md`), whose check judges the enable arcs of ebufn_8 between grid points as well as the combinational arcs.
+It took under a minute, because its decks came from the cache of the run at commit 29f21b0 (53 minutes from an empty build tree) and of the ebufn_8 runs made since, and it wrote the same points as the run at 29f21b0 except for Z, whose loads are now the kit's external ones.
 The worst errors below are that run's, and those of the five cells without a three-state output match `make check-unseen-full WORKERS=6` at commit 1687655 on the library that `make` wrote from the same decks (5400 centres, none outside the bound).
 On the kit's grids the first round missed at 8 centres of a2111oi_1, 6 of mux2i_1 and 9 of o2bb2ai_4, all in the last two slew intervals (282 ps to 1.5 ns), the worst at 2.32 of the allowed error (a2111oi_1, centre of cell 5,1).
 Their side midpoints put the point on the slew axis everywhere except at two cells of o2bb2ai_4, which gained load points in intervals 2 and 4: at cell 5,2 the load sides missed as well (1.15 against 1.85 on the slew sides), so both axes gained a point, and at cell 5,4 neither side missed but the load sides came closer (0.82 against 0.70).
@@ -169,7 +169,7 @@ After one round of added points every centre passed.
 | fa_2 | SUM | 7 by 7 | none | 0.771 | `CIN-SUM@!A&!B`, input falling, slew 466.53 ps, load 0.9713 fF: fall_transition 45.657 ps against 43.962 ps |
 | xnor3_1 | X | 7 by 7 | none | 0.908 | `C-X@A&!B`, input rising, slew 1075.37 ps, load 2.3412 fF: cell_rise 139.373 ps against 146.005 ps |
 | o2bb2ai_4 | Y | 9 by 9 | slews 466.527 and 1075.371 ps, loads 7.52288 and 59.41205 fF | 0.994 | `B2-Y@!A1_N&!A2_N&!B1`, input rising, slew 1287.69 ps, load 21.1412 fF: cell_fall 143.966 ps against 151.494 ps |
-| ebufn_8 | Z | 7 by 7 (external loads) | none | 0.719 | `A-Z@!TE_B`, input rising, slew 1075.37 ps, load 9.1831 fF outside the pin: cell_rise 214.834 ps against 222.842 ps |
+| ebufn_8 | Z | 7 by 7 (external loads) | none | 0.882 | `TE_B-Z@A~three_state_enable`, input falling, slew 1075.37 ps, load 27.7517 fF outside the pin: cell_rise 356.607 ps against 373.067 ps |
 
 ## Cache
 
