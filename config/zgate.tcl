@@ -10,8 +10,9 @@ output Z
 
 # Places in the library's grid, as {slew load} indices from 0: the grid
 # point checked, and the grid cell whose centre is checked. A
-# one-dimensional table takes the slew index of each, so its points are the
-# grid slew and the midpoint of that slew interval. The grid point lies at a
-# light load, where the pin's own capacitance is most of the total.
+# one-dimensional table takes the slew index of the grid point, and the
+# midpoint of every slew interval, because the unseen-point check takes no
+# such table. The grid point lies at a light load, where the pin's own
+# capacitance is most of the total.
 grid_point {1 1}
 grid_cell  {3 3}

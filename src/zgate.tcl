@@ -1,8 +1,9 @@
 # The three-state gate: OpenSTA's delay calculation against ngspice on every
 # table of a three-state output, at one grid point and one centre of a grid
-# cell a table. The output's tables are indexed by total capacitance and
-# OpenSTA adds the pin's own capacitance to the load it is given, so both
-# tools get the capacitor outside the pin. A missing table, arc or tool, an
+# cell a table (every slew interval's midpoint of a disable table). The
+# output's tables are indexed by total capacitance and OpenSTA adds the
+# pin's own capacitance to the load it is given, so both tools get the
+# capacitor outside the pin. A missing table, arc or tool, an
 # OpenSTA warning, a report line that does not parse or a failed deck fails
 # the gate like a value outside the bound.
 
@@ -155,13 +156,16 @@ proc ::nisense::zgate::plan {path cell output arcs settings} {
                 # cell_rise holds the 0-to-Z arc and cell_fall the 1-to-Z arc
                 set name cell_[expr {[dict get $arc level] ? "fall" : "rise"}]
                 set entry [table $tables $base $name 1 $label]
+                # The unseen-point check does not take one-dimensional
+                # tables, so every slew interval's midpoint is judged here.
                 set slews [dict get $entry index_1]
                 check_place [list $gi] [list [llength $slews]] "grid point"
                 check_place [list $ci] [list [expr {[llength $slews] - 1}]] "grid cell"
-                set centre [expr {([lindex $slews $ci] + [lindex $slews $ci+1]) / 2.0}]
-                set points [list \
-                    [dict create id $id.grid kind grid i $gi j {} slew [lindex $slews $gi] load {}] \
-                    [dict create id $id.centre kind centre i $ci j {} slew $centre load {}]]
+                set points [list [dict create id $id.grid kind grid i $gi j {} slew [lindex $slews $gi] load {}]]
+                for {set k 0} {$k < [llength $slews] - 1} {incr k} {
+                    set centre [expr {([lindex $slews $k] + [lindex $slews $k+1]) / 2.0}]
+                    lappend points [dict create id $id.centre$k kind centre i $k j {} slew $centre load {}]
+                }
                 dict set group dimensions 1
                 dict set group delay $name
                 dict set group transition {}

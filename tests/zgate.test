@@ -98,7 +98,7 @@ test zgate-7 {a problem, no rows or fewer rows than planned fail with every valu
 
 # plan
 
-test zgate-8 {the plan places the loads outside the pin and names report_dcalc's arcs} {
+test zgate-8 {the plan places the loads outside the pin, names report_dcalc's arcs and takes every slew interval of a disable table} {
     set plan [small_plan]
     set lines {}
     foreach group [dict get $plan groups] {
@@ -113,9 +113,9 @@ test zgate-8 {the plan places the loads outside the pin and names report_dcalc's
     {{A ^ -> Z ^} cell_rise rise_transition {{grid 0.01 0.004} {centre 0.8 0.017}}}
     {{A v -> Z v} cell_fall fall_transition {{grid 0.01 0.004} {centre 0.8 0.017}}}
     {{TE_B v -> Z Z0} cell_fall fall_transition {{grid 0.01 0.004} {centre 0.8 0.017}}}
-    {{TE_B ^ -> Z 0Z} cell_rise {} {{grid 0.01 {}} {centre 0.8 {}}}}
+    {{TE_B ^ -> Z 0Z} cell_rise {} {{grid 0.01 {}} {centre 0.055 {}} {centre 0.8 {}}}}
     {{TE_B v -> Z Z1} cell_rise rise_transition {{grid 0.01 0.004} {centre 0.8 0.017}}}
-    {{TE_B ^ -> Z 1Z} cell_fall {} {{grid 0.01 {}} {centre 0.8 {}}}}
+    {{TE_B ^ -> Z 1Z} cell_fall {} {{grid 0.01 {}} {centre 0.055 {}} {centre 0.8 {}}}}
 } \n]
 
 test zgate-9 {a guess comes from the point itself or from its cell's slower, heavier corner} {

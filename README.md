@@ -115,7 +115,8 @@ Z's grid keeps the kit's external points, not its timing index.
 
 signoff's arcs check places a table's index itself as the capacitor outside the pin, so every Z item of it misses by the pin's capacitance.
 They stand under one `tool:` row of `signoff/pending`, and `make signoff` ends `SIGNOFF OPEN` until signoff changes.
-`make check-z` stands in and fails CI when it misses: for every table of Z, at grid point 1,1 and at the centre of grid cell 3,3 (slew point 1 and the middle of slew interval 3 for a disable table), OpenSTA's `report_dcalc` with the external load set on Z (`sta/dcalc.tcl`) must agree with our ngspice run at that load within 5% or 2 ps.
+`make check-z` stands in and fails CI when it misses: for every table of Z, at grid point 1,1 and at the centre of grid cell 3,3, OpenSTA's `report_dcalc` with the external load set on Z (`sta/dcalc.tcl`) must agree with our ngspice run at that load within 5% or 2 ps.
+A disable table is judged at slew point 1 and at the midpoint of every slew interval, because the unseen-point check takes no one-dimensional table.
 
 ## max_capacitance
 
