@@ -105,7 +105,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The CI set is, for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, plus the two off-diagonal corner cells, and ``make refine`` prints CI's time estimate from the committed grid sizes and each CI cell's measured cost of a deck and a point.
      - ``tests/unseen.test`` (``unseen-cells-1`` to ``unseen-cells-4``: eight cells on 7 by 7, ten on 9 by 8, and other shapes) and ``unseen-refine-10``. A refinement whose estimate passes 50 minutes stops and writes no grid file (``unseen-refine-13``, one second either side of the limit). ``make refine`` at commit 29f21b0 estimated CI at 22 min, and the clean-clone CI run of commit a149cd1 that followed took 24 min.
    * - 18
-     - The second method of row 1, the time at which the cut-off device's gate crosses its fitted threshold, marks zero current while the bench takes 10% of it. On ebufn_8 at a 1.5 ns slew it gave +318.8 ps against the bench's -108.3 ps.
+     - The second method of row 1, the time at which the cut-off device's gate crosses its fitted threshold, marks zero current while the bench takes 10% of it, so it measures another quantity and would fail a right table at slow inputs.
      - high
      - A fixture deck written by hand, with a fixed ceiling of a 400th of the input's 20% to 80% time, ``reltol=1e-5`` and ngspice's own ``meas ... fall=last`` on the held current, at the slowest slew for 1-to-Z and the fastest for 0-to-Z, within 10% or 5 ps of the written table.
      - ``tests/cases/disable_second_ebufn_8.sp`` and ``tests/disable_second.test``. The fixture gave -108.43 ps (A=1, 1.5 ns) and +43.63 ps (A=0, 10 ps), against -108.27 and +43.63 ps in the table of the CI library. The bound's edges are ``disable-second-1`` to ``disable-second-5``, and ``disable-second-12`` shows that the swapped table misses.

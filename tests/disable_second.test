@@ -238,14 +238,14 @@ test disable-second-18 {ebufn_8 floats before TE_B's threshold with A=1 at 1.5 n
 test disable-second-19 {the A=1 delay at 1.5 ns agrees with cell_fall of the group with when A} {
     set delay [expr {[lindex [dict get [fixture_delays] 1] 1] * 1e9}]
     set value [disable_value $written $cell A cell_fall 1.5]
-    puts [format "ebufn_8 1-to-Z at 1.5 ns: second method %.4f ns, library %s ns" $delay $value]
+    puts [format "ebufn_8 1-to-Z at 1.5 ns: second method %+.2f ps, library %+.2f ps" [expr {$delay * 1e3}] [expr {$value * 1e3}]]
     agrees $delay $value
 } 1
 
 test disable-second-20 {the A=0 delay at 10 ps agrees with cell_rise of the group with when !A} {
     set delay [expr {[lindex [dict get [fixture_delays] 0] 1] * 1e9}]
     set value [disable_value $written $cell !A cell_rise 0.01]
-    puts [format "ebufn_8 0-to-Z at 0.01 ns: second method %.4f ns, library %s ns" $delay $value]
+    puts [format "ebufn_8 0-to-Z at 0.01 ns: second method %+.2f ps, library %+.2f ps" [expr {$delay * 1e3}] [expr {$value * 1e3}]]
     agrees $delay $value
 } 1
 

@@ -104,7 +104,7 @@ The disable deck's ceiling is a fortieth of the input's 20% to 80% time, and its
 Its groups carry a scalar zero transition, as the kit's do, because OpenSTA warns of a timing group without one.
 
 signoff does not simulate the disable arc, so `tests/disable_second.test` sets the written tables against a second simulation, a deck written by hand (`tests/cases/disable_second_ebufn_8.sp`) with a fixed ceiling of a 400th of the input's 20% to 80% time, `reltol=1e-5` and ngspice's own `meas ... fall=last`.
-At the slowest slew with A=1 the fixture gave -108.43 ps against -108.27 ps in the CI library's `cell_fall`, and at the fastest with A=0 +43.63 ps against +43.63 ps in `cell_rise` (bound 10% or 5 ps).
+At the slowest slew with A=1 the fixture gave -108.43 ps against -108.27 ps in the CI library's `cell_fall`, and at the fastest with A=0 +43.63 ps against +43.63 ps in `cell_rise` (bound 10% or 5 ps), in the CI run whose times are given below.
 
 Z's own capacitance is the charge drawn from a ramp on the pin over the swing, with the driver off under each state that floats it (`decks/pin_charge.sp`): 12.70 fF, the larger of both edges, against 12.35 fF from a small-signal sweep of the same state (`threestate-charge-3`).
 The pin carries that one `capacitance` and no rise and fall figures, because OpenSTA adds the rise figure to a rising load and the fall figure to a falling one, and Z's index adds one figure to every table.
