@@ -7,7 +7,8 @@ bound_ps  2
 # CI's time estimate, which make refine prints for the grids it writes
 ci_workers       2
 ci_limit_minutes 50
-# the rest of CI (installs, tests, the step check, signoff and its faults):
-# the clean-clone CI run of commit 3f4ca48 took 1382 s, of which
-# characterising the sample took 411 s and its unseen decks 168 s
-ci_rest_seconds  803
+# the rest of CI (installs, tests, the step check, the three-state gate,
+# signoff and its faults): the clean-clone CI run of commit 68d5ab1 took
+# 2530 s, of which characterising the sample took 942 s and its unseen
+# decks 391 s
+ci_rest_seconds  1197

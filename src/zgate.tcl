@@ -754,10 +754,19 @@ proc ::nisense::zgate::femto {value} {
 }
 
 # The report of a RESULT of run, as Markdown text.
-proc ::nisense::zgate::report {result} {
+proc ::nisense::zgate::report {result {command ""}} {
     set settings [dict get $result settings]
-    set lines [list "# Three-state gate ([dict get $settings cell] [dict get $settings output])" "" \
-        "From the library [dict get $result library]."]
+    set library [dict get $result library]
+    set root [file normalize $::nisense::root]/
+    if {[string first $root [file normalize $library]] == 0} {
+        set library [string range [file normalize $library] [string length $root] end]
+    }
+    set lines [list "# Three-state gate ([dict get $settings cell] [dict get $settings output])" ""]
+    if {$command ne ""} {
+        lappend lines "Written by `$command` at [::nisense::util::commit_words], from the library $library."
+    } else {
+        lappend lines "From the library $library."
+    }
     set plan [dict get $result plan]
     if {$plan ne ""} {
         set pin [dict get $plan pin]

@@ -234,4 +234,12 @@ test zgate-22 {the report marks a miss, names a problem and fails} {
     list [lsearch -inline -glob $lines {| A-Z@!TE_B*}] [lindex $lines end-1]
 } {{| A-Z@!TE_B cell_rise | centre 1,1 | 800.00 | 17.0000 | 29.5000 | 110.000 | 100.000 | 2.000 MISS |} {- ZGATE FAIL}}
 
+test zgate-23 {the report names its command and commit, and a library of the tree by its path in the tree} {
+    set result [dict merge [nisense::zgate::judge {} {} $settings] \
+        [dict create library [file join $::root build ci lib tt x.lib] plan {} \
+        settings [dict merge $settings {cell zgate_tbuf output Z}] figures {} seconds 1.0]]
+    set line [lindex [split [nisense::zgate::report $result "bin/nisense zgate --scope ci"] \n] 2]
+    string match "Written by `bin/nisense zgate --scope ci` at commit *, from the library build/ci/lib/tt/x.lib." $line
+} 1
+
 cleanupTests
