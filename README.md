@@ -42,6 +42,7 @@ nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, 
 `signoff run signoff/nisense.toml` simulates the written Liberty again and compares it with ngspice and with the kit's tables, and only a run whose last line is `SIGNOFF PASS` is signed off.
 `.ci/run` installs the Debian packages it uses, prints `signoff/pending`, characterises the CI sample afresh (`make ci`, which also adds the committed cells), runs `make check` and then `signoff run signoff/nisense.toml -D scope=ci`, so signoff judges all six cells in CI.
 The tests read the CI sample's decks from the cache, which is why the characterisation comes first.
+All six cells are judged by signoff in CI, and `make signoff` ends `SIGNOFF OPEN` (not `SIGNOFF PASS`) for as long as the `tool:` row for Z stands, because signoff places Z's index outside the pin.
 The locked files of the specification are committed under `signoff/`, and signoff's own `lock` check compares them with the lock.
 
 ## How a cell is characterised
@@ -222,39 +223,47 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 | figure | value | run that made it |
 |---|---|---|
-| median error of our tables against the kit's (plain netlists, bound 25%) | 15.1% (a2111oi_1 and mux2i_1), 20.8% (all six cells) | signoff in the CI run of commit 26704a6 below, and `make signoff` at commit 1687655 (`reports/signoff_full_tt.md`) |
-| worst unseen-point error, full library | 0.999 of 5% or 2 ps (fa_2 `B-COUT@!A&CIN`) over 5400 centres | `make check-unseen-full` at commit 1687655 |
+| median error of our tables against the kit's (plain netlists, bound 25%) | 21.2% over the six cells, ebufn_8 furthest at 33.2% | `make signoff` at commit 2068fa6 (`reports/signoff_full_tt.md`), and signoff in the CI run of commit 68d5ab1 below, whose library holds the same tables |
+| three-state tables of Z in OpenSTA against ngspice (bound 5% or 2 ps) | worst 0.948 of the allowed error over 30 values | `make check-z` in the CI run of commit 68d5ab1 |
+| disable arc against the hand-written second method (bound 10% or 5 ps) | 1-to-Z at 1.5 ns -108.43 ps against -108.27 ps, 0-to-Z at 10 ps +43.63 ps against +43.63 ps | `tests/disable_second.test` in the CI run of commit 68d5ab1 |
+| max_capacitance (pF, a total for Z) | a2111oi_1 Y 0.03284, mux2i_1 Y 0.06875, fa_2 COUT 0.2837 and SUM 0.2833, xnor3_1 X 0.1420, o2bb2ai_4 Y 0.2779, ebufn_8 Z 0.5585 | `make committed` at commit b3d38a6, which built the full library |
+| worst unseen-point error, full library | 0.999 of 5% or 2 ps (fa_2 `B-COUT@!A&CIN`) over 5400 centres; ebufn_8's combinational and enable tables 0.882 at every centre | `make check-unseen-full` at commit 1687655, and `make refine` at commit 90a0774 for ebufn_8 |
 | level 1 inverter in ngspice against the formulas | tpHL 322.15 ps against 322.11 ps, V_M 2.5 V against 2.5 V | `tests/level1.test` in `make check` |
 | side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit e3625cc, `reports/ranking_tt.md` |
 | device fits (KP, VTO, LAMBDA) | nfet_01v8 57.7 µA/V², 0.406 V, 0.172/V; pfet_01v8_hvt 21.6 µA/V², -0.670 V, 0.300/V | `make fits` at commit aa6b1bf, `reports/device_fits_tt.md` |
 
 ## Measured times
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a149cd1 with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run), with nothing else running.
-A deck is one arc and side state with both input edges over the cell's committed grid (9 slews by 7 loads for both cells of the CI sample), swept in one ngspice session with the step control described above.
-The decks ran about a third slower than in the CI run of commit 26704a6 before it (median 40.2 s against 29.7 s for a2111oi_1), on the same grids.
+The figures below come from one run of `.ci/run` on a clean clone of commit 68d5ab1 with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run), with nothing else running.
+A deck is one arc and side state with both input edges (one edge for an enable arc, the slews alone for a disable arc) over the cell's committed grid, swept in one ngspice session with the step control described above.
+The CI sample is now a2111oi_1 (9 slews by 7 loads), xnor3_1 and ebufn_8 (7 by 7 each), and the three other cells come from their committed files.
+The sample's characterisation also runs ebufn_8's charge deck and one max_capacitance deck an output, which the deck counts below leave out.
 
 | item | figure |
 |---|---|
-| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 40.2 s, slowest 46.0 s, 2.11 transients a point |
-| one deck of sky130_fd_sc_hd__mux2i_1 (6 decks) | median 42.9 s, slowest 46.8 s, 2.11 transients a point |
-| characterising both cells on two workers | 374 s wall, 701 CPU s of ngspice, decks running 94% of the workers' time |
-| `make check-steps` in CI (the xnor3_1 deck, and four reference decks) | 84.6 CPU s for our decks, 594.0 CPU s and 310.0 s wall for the reference |
-| `make check-unseen` in CI (34 decks, 340 centres) | 321.2 CPU s and 164.2 s wall |
-| `make check` (749 tests, step check, unseen-point check), after the characterisation | 760 s |
-| signoff's faults check (the length fault, rebuilt and judged again) | 304 s |
-| whole CI run (pending list, characterisation, tests, step and unseen-point checks, signoff) | 1444 s |
+| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 42.3 s, slowest 52.4 s, 2.11 transients a point |
+| one deck of sky130_fd_sc_hd__xnor3_1 (12 decks) | median 84.9 s, slowest 101.7 s, 2.10 transients a point |
+| one deck of sky130_fd_sc_hd__ebufn_8 (5 decks and the charge of Z) | median 53.9 s, slowest 115.1 s, 2.13 transients a point |
+| characterising the sample on two workers | 942 s wall, 1809 CPU s of ngspice, decks running 93% of the workers' time |
+| `make check-steps` in CI (both decks from the cache, four reference decks) | 591.7 CPU s and 327.0 s wall for the reference |
+| `make check-unseen` in CI (50 decks, 444 centres) | 766.9 CPU s and 390.5 s wall |
+| `make check-z` in CI (6 decks, 30 values) | 89.2 CPU s and 48.6 s wall, 50.4 s in all |
+| `make check` (852 tests, the committed files' key check, the step, unseen-point and three-state checks), after the characterisation | 1154 s |
+| signoff's faults check (the length, load-unit and parity faults, each rebuilt and judged again) | 418 s |
+| whole CI run (pending list, characterisation, tests and checks, signoff) | 2530 s (42 min) |
 
-`make refine` at commit 29f21b0 estimated CI for these grids at 22 minutes (535 s for the sample's grid and unseen decks, and 803 s for the rest as the CI run of commit 3f4ca48 measured it); the run took 24 minutes, and its grid and unseen decks took 538 s.
+`make refine` at commit 90a0774 estimated CI for these grids at 31 minutes, with 803 s for the rest of CI as the CI run of commit 3f4ca48 had measured it with two cells and no three-state checks; the run took 42 minutes.
+The rest of this run (everything but the sample's characterisation and its unseen decks) took 1197 s, which `config/unseen.tcl` now gives `make refine`.
 In the same run `make check-steps` compared 64 points and found the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, point 1,6, delay 0.730 ps from the reference where 5.626 ps is allowed).
-`make check-unseen` compared 340 centres and found the worst at 0.806 of the allowed error (mux2i_1 `A0-Y@A1&!S`, input rising, centre of cell 3,2, slew 202.39 ps and load 4.2198 fF, cell_fall 85.989 ps against ngspice 89.598 ps); `reports/unseen_ci_tt.md` is its report.
-Signoff gave `SIGNOFF OPEN`: the logic, reference, arcs and faults checks passed (144 of 144 arc items), the median error against the kit's tables was 15.1% over 4284 entries (plain netlists, bound 25%), and the liberty check held the four cells outside the CI sample open as listed.
+`make check-unseen` compared 444 centres and found the worst at 0.907 of the allowed error (xnor3_1 `C-X@A&!B`, input rising, centre of cell 5,0, slew 1075.37 ps and load 0.9002 fF, cell_rise 119.889 ps against ngspice 125.584 ps); `reports/unseen_ci_tt.md` is its report.
+`make check-z` compared 30 values with the worst at 0.948 of the allowed error (the 1-to-Z disable table in the middle of its second slew interval, 38.09 ps: OpenSTA 30.597 ps against ngspice 32.494 ps), and every grid point within 0.003 ps; `reports/zgate_ci_tt.md` holds the same figures from the same decks.
+Signoff gave `SIGNOFF OPEN`: the logic, liberty, reference and faults checks passed, the arcs check passed 492 of 508 items with the 16 Z items of ebufn_8 open under their `tool:` row, and the median error against the kit's tables was 21.2% over 14,444 entries (plain netlists, bound 25%).
+The faults check caught the length fault in the arcs check, the load-unit fault in the arcs check (`capacitance/A1` of a2111oi_1, 2034 fF against 1.4 to 1.8 fF) and the parity fault in the liberty check (24 arcs of xnor3_1 against the function).
 `liberty/sample_tt.lib` is that run's CI library, copied by `make sample` in the same clone.
 
 At one point the ngspice figure of the unseen-point check was compared with signoff's own simulation: at a2111oi_1's centre of cell 7,4 (slew 1287.69 ps, load 11.7478 fF), `B1-Y@!A1&!A2&!C1&!D1` with the input rising, `make check-unseen-full` at commit 1687655 measured the falling output's delay at 247.71 ps and its transition at 258.757 ps, and signoff's arcs check of the full library ran the same point to 247.1 ps and 259.9 ps.
 
 `make check` on a fresh clone takes longer, because the tests run ngspice through the pool (all 11 decks of a2111oi_1, the device sweeps, the ranking and capacitance decks and a few small ones) and the step check runs its decks, and on a fresh clone nothing is cached.
-On a fresh clone of commit 368012f it took 473 s for 675 cases and the step check, while another run shared the machine; it was not timed again here.
 CI therefore characterises the sample before it runs the tests, so that they read the a2111oi_1 decks from the cache.
 
 ## Before and after the step study

@@ -1,6 +1,6 @@
 # Grid refinement (tt)
 
-Written by `bin/nisense refine --corner tt --workers 4` (make refine) at commit 90a0774, in 0 min, with config/grids.tcl.
+Written by `bin/nisense refine --corner tt --workers 2` (make refine) at commit 294675d, in 0 min, with config/grids.tcl.
 Each round characterised every cell on its grid of the round and looked up the tables at the centres of the grid cells of every output that changed in the round before (every output in round 1).
 A centre misses when its delay or transition lies outside 5% or 2 ps of ngspice's, whichever is larger, and share is the larger ratio of error to allowed error.
 The side midpoints of a missed cell choose the axis: the axis whose sides miss more gains the cell's arithmetic midpoint (slews in ns, loads in pF).
@@ -23,4 +23,4 @@ The side midpoints of a missed cell choose the axis: the axis whose sides miss m
 | sky130_fd_sc_hd__ebufn_8/Z | 7 slews by 7 loads | TE_B-Z@A~three_state_enable fall input, centre of cell 5,3 (slew 1075.37 ps, load 27.7517 fF): cell_rise, 0.882 of the allowed error, delay 356.607 ps against ngspice 373.067, transition 209.612 ps against 213.630 |
 
 - wrote config/grids.tcl
-- CI estimate: 31 min (1851 s), of which the CI sample's grid and unseen decks take 1048 s (82 decks, 3262 points on 2 workers, at sky130_fd_sc_hd__a2111oi_1 7.06 s a deck and 0.2719 s a point; sky130_fd_sc_hd__xnor3_1 -7.93 s a deck and 1.0329 s a point; sky130_fd_sc_hd__ebufn_8 -9.36 s a deck and 1.4785 s a point) and the rest of CI 803 s
+- CI estimate: 37 min (2245 s), of which the CI sample's grid and unseen decks take 1048 s (82 decks, 3262 points on 2 workers, at sky130_fd_sc_hd__a2111oi_1 7.06 s a deck and 0.2719 s a point; sky130_fd_sc_hd__xnor3_1 -7.93 s a deck and 1.0329 s a point; sky130_fd_sc_hd__ebufn_8 -9.36 s a deck and 1.4785 s a point) and the rest of CI 1197 s
