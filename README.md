@@ -253,10 +253,10 @@ The sample's characterisation also runs ebufn_8's charge deck and one max_capaci
 | whole CI run (pending list, characterisation, tests and checks, signoff) | 2530 s (42 min) |
 
 `make refine` at commit 90a0774 estimated CI for these grids at 31 minutes, with 803 s for the rest of CI as the CI run of commit 3f4ca48 had measured it with two cells and no three-state checks; the run took 42 minutes.
-The rest of this run (everything but the sample's characterisation and its unseen decks) took 1197 s, which `config/unseen.tcl` now gives `make refine`.
+The rest of this run (everything but the sample's characterisation and its unseen decks) took 1197 s, which `config/unseen.tcl` now gives `make refine`; with it, `make refine` at commit 294675d estimates 37 minutes (`reports/refine_tt.md`).
 In the same run `make check-steps` compared 64 points and found the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, point 1,6, delay 0.730 ps from the reference where 5.626 ps is allowed).
 `make check-unseen` compared 444 centres and found the worst at 0.907 of the allowed error (xnor3_1 `C-X@A&!B`, input rising, centre of cell 5,0, slew 1075.37 ps and load 0.9002 fF, cell_rise 119.889 ps against ngspice 125.584 ps); `reports/unseen_ci_tt.md` is its report.
-`make check-z` compared 30 values with the worst at 0.948 of the allowed error (the 1-to-Z disable table in the middle of its second slew interval, 38.09 ps: OpenSTA 30.597 ps against ngspice 32.494 ps), and every grid point within 0.003 ps; `reports/zgate_ci_tt.md` holds the same figures from the same decks.
+`make check-z` compared 30 values with the worst at 0.948 of the allowed error (the 1-to-Z disable table in the middle of its second slew interval, 38.09 ps: OpenSTA 30.597 ps against ngspice 32.494 ps), and every grid point within 0.003 ps; `reports/zgate_ci_tt.md`, written by `bin/nisense zgate` in the main tree at commit 657c4f5 from the same decks (all from the cache), holds the same figures.
 Signoff gave `SIGNOFF OPEN`: the logic, liberty, reference and faults checks passed, the arcs check passed 492 of 508 items with the 16 Z items of ebufn_8 open under their `tool:` row, and the median error against the kit's tables was 21.2% over 14,444 entries (plain netlists, bound 25%).
 The faults check caught the length fault in the arcs check, the load-unit fault in the arcs check (`capacitance/A1` of a2111oi_1, 2034 fF against 1.4 to 1.8 fF) and the parity fault in the liberty check (24 arcs of xnor3_1 against the function).
 `liberty/sample_tt.lib` is that run's CI library, copied by `make sample` in the same clone.
