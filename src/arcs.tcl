@@ -63,6 +63,15 @@ proc ::nisense::arcs::find {table} {
     return $arcs
 }
 
+# The input edges an arc is timed for: both for a combinational arc, the
+# one that causes it for a three-state arc.
+proc ::nisense::arcs::edges {arc} {
+    if {[dict exists $arc input_edge]} {
+        return [list [dict get $arc input_edge]]
+    }
+    return {rise fall}
+}
+
 # Name of an arc as signoff prints it (D1-Y, S-Y@A0&!A1).
 proc ::nisense::arcs::label {arc} {
     set text [dict get $arc input]-[dict get $arc output]

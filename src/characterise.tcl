@@ -143,7 +143,7 @@ proc ::nisense::characterise::decks {cells corner_name scope {override {}}} {
             set tag [::nisense::deck::tag $arc]
             if {[dict get $arc timing_type] eq "three_state_enable"} {
                 set deck [::nisense::deck::arc [dict get $data netlist] [dict get $data roles] \
-                    $arc [list [dict get $arc input_edge]] $header $grid $corner $kit $method]
+                    $arc [::nisense::arcs::edges $arc] $header $grid $corner $kit $method]
                 set points [expr {[llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}]
             } else {
                 set deck [::nisense::deck::disable [dict get $data netlist] [dict get $data roles] \
@@ -245,30 +245,16 @@ proc ::nisense::characterise::run {cells corner_name scope workers {progress 0}}
 # output measured. Failed decks and points leave their arc out, and the
 # arc's own failure is reported where the cell is written.
 proc ::nisense::characterise::slowest_arcs {data results header method} {
-    set cell [dict get $data cell]
     set candidates {}
     foreach arc [concat [dict get $data arcs] [dict get $data three_state]] {
-        if {[dict get $arc timing_type] eq "three_state_disable"} {
+        if {[dict get $arc timing_type] eq "three_state_disable"
+                || [catch {measure_sweeps $data $results $header $method $arc} measured]} {
             continue
         }
-        set output [dict get $arc output]
-        set grid [dict get $data grids $output]
-        set rows [llength [dict get $grid index_1]]
-        set columns [llength [dict get $grid index_2]]
-        set result [dict get $results $cell/[::nisense::deck::tag $arc]]
-        set edges [expr {[dict exists $arc input_edge] ? [list [dict get $arc input_edge]] : {rise fall}}]
-        if {![dict get $result ok] || [catch {::nisense::measure::sweeps [dict get $result log] $edges} parts]} {
-            continue
-        }
-        foreach edge $edges {
-            set levels [::nisense::deck::levels $header [dict get $data roles] $arc $edge]
-            if {[catch {::nisense::measure::arc [dict get $parts $edge] $rows $columns \
-                    $levels $header $method $grid} measured]} {
-                continue
-            }
-            dict lappend candidates $output [dict create arc $arc input_edge $edge \
+        dict for {edge tables} $measured {
+            dict lappend candidates [dict get $arc output] [dict create arc $arc input_edge $edge \
                 label [::nisense::arcs::label $arc] edge $edge \
-                transition [lindex [dict get $measured transition] end end]]
+                transition [lindex [dict get $tables transition] end end]]
         }
     }
     set chosen {}
@@ -280,6 +266,31 @@ proc ::nisense::characterise::slowest_arcs {data results header method} {
         dict set chosen $output [::nisense::maxcap::slowest [dict get $candidates $output]]
     }
     return $chosen
+}
+
+# The tables of ARC's grid deck for each of its input edges, as edge ->
+# {delay transition charge transients} from measure::arc, or an error that
+# says what failed. Not for a disable arc, whose deck has no grid.
+proc ::nisense::characterise::measure_sweeps {data results header method arc} {
+    set grid [dict get $data grids [dict get $arc output]]
+    set result [dict get $results [dict get $data cell]/[::nisense::deck::tag $arc]]
+    if {![dict get $result ok]} {
+        return -code error "deck: [dict get $result reason]"
+    }
+    set edges [::nisense::arcs::edges $arc]
+    if {[catch {::nisense::measure::sweeps [dict get $result log] $edges} parts]} {
+        return -code error "deck: $parts"
+    }
+    set measured {}
+    foreach edge $edges {
+        set levels [::nisense::deck::levels $header [dict get $data roles] $arc $edge]
+        if {[catch {::nisense::measure::arc [dict get $parts $edge] [llength [dict get $grid index_1]] \
+                [llength [dict get $grid index_2]] $levels $header $method $grid} tables]} {
+            return -code error "$edge sweep: $tables"
+        }
+        dict set measured $edge $tables
+    }
+    return $measured
 }
 
 # Measure the decks of one cell and write its Liberty and failure files.
@@ -306,8 +317,7 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
         set result [dict get $results $cell/$output-charge]
         dict set seconds $output-charge [dict get $result seconds]
         incr cached [dict get $result cached]
-        set levels [::nisense::deck::levels $header $roles \
-            [dict create input $output output $output side {} timing_type combinational timing_sense positive_unate] rise]
+        set levels [::nisense::deck::pin_levels $header $roles $output rise]
         if {![dict get $result ok]} {
             lappend missing "$output has no capacitance, because its charge deck failed: [dict get $result reason]"
         } elseif {[catch {::nisense::measure::pin_charge [dict get $result log] [expr {2 * [llength $states]}] \
@@ -324,53 +334,45 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
     foreach arc [concat [dict get $data arcs] [dict get $data three_state]] {
         set output [dict get $arc output]
         set grid [dict get $data grids $output]
-        set rows [llength [dict get $grid index_1]]
-        set columns [llength [dict get $grid index_2]]
         lassign [capacitance_place $grid [dict get $data kit_grids $output] \
             [dict get $method capacitance_point]] cap_row cap_column
         set type [dict get $arc timing_type]
-        set edges [expr {$type eq "combinational" ? {rise fall} : [list [dict get $arc input_edge]]}]
         set tables {}
         set problem ""
         set tag [::nisense::deck::tag $arc]
         set result [dict get $results $cell/$tag]
         dict set seconds $tag [dict get $result seconds]
         incr cached [dict get $result cached]
-        if {![dict get $result ok]} {
-            set problem "deck: [dict get $result reason]"
-        } elseif {$type eq "three_state_disable"} {
-            if {[catch {::nisense::measure::disable [dict get $result log] $rows $header \
-                    [dict get $grid index_1]} measured]} {
+        if {$type eq "three_state_disable"} {
+            set edge [dict get $arc input_edge]
+            if {![dict get $result ok]} {
+                set problem "deck: [dict get $result reason]"
+            } elseif {[catch {::nisense::measure::disable [dict get $result log] \
+                    [llength [dict get $grid index_1]] $header [dict get $grid index_1]} measured]} {
                 set problem "deck: $measured"
             } else {
                 # cell_rise holds the 0-to-Z arc and cell_fall the 1-to-Z arc
-                set edge [expr {[dict get $arc level] ? "fall" : "rise"}]
-                dict set tables cell_$edge [scale [list [dict get $measured delay]] $time_scale]
-                dict set tables zero_transition $edge
+                set out_edge [expr {[dict get $arc level] ? "fall" : "rise"}]
+                dict set tables cell_$out_edge [scale [list [dict get $measured delay]] $time_scale]
+                dict set tables zero_transition $out_edge
                 lappend transients {*}[dict get $measured transients]
-                dict set charges [dict get $arc input] [list [::nisense::arcs::label $arc] [dict get $arc input_edge]] \
-                    [expr {[lindex [dict get $measured charge] $cap_row] / [dict get [::nisense::deck::levels $header $roles $arc [dict get $arc input_edge]] swing] / $load_scale}]
+                set levels [::nisense::deck::levels $header $roles $arc $edge]
+                dict set charges [dict get $arc input] [list [::nisense::arcs::label $arc] $edge] \
+                    [expr {[lindex [dict get $measured charge] $cap_row] / [dict get $levels swing] / $load_scale}]
             }
-        } elseif {[catch {::nisense::measure::sweeps [dict get $result log] $edges} parts]} {
-            set problem "deck: $parts"
-        }
-        foreach edge $edges {
-            if {$problem ne "" || $type eq "three_state_disable"} {
-                break
+        } elseif {[catch {measure_sweeps $data $results $header $method $arc} measured]} {
+            set problem $measured
+        } else {
+            dict for {edge sweep} $measured {
+                set levels [::nisense::deck::levels $header $roles $arc $edge]
+                lappend transients {*}[concat {*}[dict get $sweep transients]]
+                set out_edge [dict get $levels out_edge]
+                dict set tables cell_$out_edge [scale [dict get $sweep delay] $time_scale]
+                dict set tables ${out_edge}_transition [scale [dict get $sweep transition] $time_scale]
+                set charge [lindex [dict get $sweep charge] $cap_row $cap_column]
+                dict set charges [dict get $arc input] [list [::nisense::arcs::label $arc] $edge] \
+                    [expr {$charge / [dict get $levels swing] / $load_scale}]
             }
-            set levels [::nisense::deck::levels $header $roles $arc $edge]
-            if {[catch {::nisense::measure::arc [dict get $parts $edge] $rows $columns \
-                    $levels $header $method $grid} measured]} {
-                set problem "$edge sweep: $measured"
-                break
-            }
-            lappend transients {*}[concat {*}[dict get $measured transients]]
-            set out_edge [dict get $levels out_edge]
-            dict set tables cell_$out_edge [scale [dict get $measured delay] $time_scale]
-            dict set tables ${out_edge}_transition [scale [dict get $measured transition] $time_scale]
-            set charge [lindex [dict get $measured charge] $cap_row $cap_column]
-            dict set charges [dict get $arc input] [list [::nisense::arcs::label $arc] $edge] \
-                [expr {$charge / [dict get $levels swing] / $load_scale}]
         }
         set key [arc_key $cell $arc $corner_name]
         if {$problem ne ""} {
@@ -538,11 +540,7 @@ proc ::nisense::characterise::input_states {data port} {
         if {[dict get $arc input] ne $port} {
             continue
         }
-        set edges {rise fall}
-        if {[dict exists $arc input_edge]} {
-            set edges [list [dict get $arc input_edge]]
-        }
-        foreach edge $edges {
+        foreach edge [::nisense::arcs::edges $arc] {
             lappend states [list [::nisense::arcs::label $arc] $edge]
         }
     }

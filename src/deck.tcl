@@ -370,6 +370,13 @@ proc ::nisense::deck::ramp_ends {levels edge} {
     return [list [dict get $levels high] [dict get $levels low]]
 }
 
+# Levels of a ramp of EDGE driven onto output pin OUTPUT itself, as a
+# pin-charge deck drives it.
+proc ::nisense::deck::pin_levels {header roles output edge} {
+    return [levels $header $roles [dict create input $output output $output side {} \
+        timing_type combinational timing_sense positive_unate] $edge]
+}
+
 # DC sources that hold the side inputs of ARC at their rails.
 proc ::nisense::deck::side_sources {arc levels} {
     set sides {}
@@ -460,9 +467,7 @@ proc ::nisense::deck::pin_charge {netlist roles output states header slew corner
     if {![string is double -strict $slew] || $slew <= 0} {
         return -code error "a pin-charge deck runs no slew of $slew"
     }
-    set arc [dict create input $output output $output side {} timing_type combinational \
-        timing_sense positive_unate]
-    set levels [levels $header $roles $arc rise]
+    set levels [pin_levels $header $roles $output rise]
     set low [dict get $levels low]
     set high [dict get $levels high]
     set slew_seconds [expr {$slew * [dict get $header time_scale]}]

@@ -465,8 +465,7 @@ proc ::nisense::rank::cell_states {cell kit corner header fits} {
         set cl [expr {[lindex $loads $column] * [dict get $header load_scale]}]
         set point [dict create index_1 [list [lindex $slews $row]] index_2 [list [lindex $loads $column]]]
         set type [dict get $arc timing_type]
-        set edges [expr {$type eq "combinational" ? {rise fall} : [list [dict get $arc input_edge]]}]
-        foreach edge $edges {
+        foreach edge [::nisense::arcs::edges $arc] {
             set state [dict create cell $cell arc $arc edge $edge type $type \
                 name [dict get $arc when] cl $cl point $point]
             if {$type eq "three_state_disable"} {

@@ -242,10 +242,7 @@ proc ::nisense::unseen::plan {decks results tables points_of corner_name listed}
             set key [::nisense::characterise::arc_key $cell $arc $corner_name]
             set tag [::nisense::deck::tag $arc]
             set grid [dict get $data grids [dict get $arc output]]
-            set edges {rise fall}
-            if {[dict exists $arc input_edge]} {
-                set edges [list [dict get $arc input_edge]]
-            }
+            set edges [::nisense::arcs::edges $arc]
             set found {}
             try {
                 foreach edge $edges {

@@ -148,8 +148,7 @@ proc ::nisense::zgate::plan {path cell output arcs settings} {
         set type [dict get $arc timing_type]
         set label [::nisense::arcs::label $arc]
         set base [list $output [dict get $arc input] $type [dict get $arc when]]
-        set edges [expr {$type eq "combinational" ? {rise fall} : [list [dict get $arc input_edge]]}]
-        foreach edge $edges {
+        foreach edge [::nisense::arcs::edges $arc] {
             set id [llength $groups]
             set group [dict create arc $arc edge $edge label $label line [arc_line $arc $edge]]
             if {$type eq "three_state_disable"} {

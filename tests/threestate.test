@@ -167,6 +167,14 @@ test threestate-deck-5 {Z's deck grid holds the kit's external loads, not its ti
     list [lindex [dict get $grid index_2] 0] [lindex [dict get $data kit_grids Z index_2] 0]
 } {0.0005000000 0.0005000000}
 
+# the input edges each kind of arc is timed for
+
+test threestate-edges-1 {a combinational arc takes both input edges, a three-state arc the edge that causes it} {
+    list [nisense::arcs::edges [dict create input A output Z timing_type combinational]] \
+        [nisense::arcs::edges [dict get $data by_label TE_B-Z@A~three_state_enable]] \
+        [nisense::arcs::edges [dict get $data by_label TE_B-Z@A~three_state_disable]]
+} {{rise fall} fall rise}
+
 # the written index of a pin with its own capacitance
 
 test threestate-loads-1 {a three-state output's loads gain the pin's capacitance, another output's do not} {
