@@ -1,12 +1,12 @@
 /* sky130_fd_sc_hd__mux2i_1 at corner tt for the CI library, copied from
    build/full/lib/tt/cells/sky130_fd_sc_hd__mux2i_1.lib
-   by bin/nisense committed --write --corner tt at commit b3d38a6.
+   by bin/nisense committed --write --corner tt at commit bd839c9.
    nisense committed --check compares the record below with the tree,
    and make committed writes the file again.
 record cell sky130_fd_sc_hd__mux2i_1
 record corner tt
 record command {bin/nisense committed --write --corner tt}
-record commit {commit b3d38a6}
+record commit {commit bd839c9}
 record deck A0-Y-00 dfeb0bb390082412743d1abcd6d0384efab50af704239bc602cc4cc5e4762bf7
 record deck A0-Y-10 6814361e25cb2f6fa30c60d10c9e4956fbdfa9c2f877d36b6b1ca16b9d4f161c
 record deck A1-Y-01 c143e6fd4d40d301c19aecd4e05f71b0d3032ad30189a71d3f5a957ee9f871a0
@@ -14,7 +14,7 @@ record deck A1-Y-11 a3abe7595dc72e086702abaa41bc4b69a7b4c7ca9f8f7b898538aa140aa1
 record deck S-Y-01 ad1d72495dc8ac9fd4c70860a41391a4259f4787cb67a388bad4933396008bae
 record deck S-Y-10 68f40366962e01c9a224e95bfbdaa0e336b4b15d69ab509b4e16bc413f169502
 record grid 50d7adb63b51e91f62dd7c094ad614758d52d2bfd550f4ebbad9b5e6844a3b3d
-record writer 73c29179f0b35f10c069d6f96e2646cc5f305736c93576853b71b6a0d47c089b
+record writer c7f4e72a3ff809e928697454220e99dae27123766c065e46b7c4bfaf1ec11c28
 */
   cell ("sky130_fd_sc_hd__mux2i_1") {
     area : 10.0096;
