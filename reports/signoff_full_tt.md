@@ -3,7 +3,7 @@
 This report records one run of `make signoff` (`signoff run signoff/nisense.toml`, scope `full`) in the main tree at commit 2068fa6, on the library that `make committed` had just written into `build/full/lib/tt/` (through `make`) from the committed grids of `config/grids.tcl`.
 The library holds the six cells of the specification, characterised from the kit's plain netlists at tt_025C_1v80, with ebufn_8's three-state arcs and every output's `max_capacitance`.
 The last line of the run was `SIGNOFF OPEN nisense-full (not signed off): 5 passed; open: arcs; not applicable: spec, rebuilt, goals`.
-The commits after 2068fa6 that this change made touch the unseen-point check and `make refine` only, and the grids that `make refine` wrote again hold the same points, so the library is the same.
+The commits after 2068fa6 touch the unseen-point check, `make refine`, the three-state gate and, at bd839c9, the code that measures the logs, without changing what it writes (`make` at bd839c9 wrote cell files equal byte for byte to those that `make` had written just before it), and the grids that `make refine` wrote again hold the same points.
 
 ## Checks
 
