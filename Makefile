@@ -4,7 +4,7 @@ WORKERS ?= 2
 CORNER ?= tt
 NISENSE = bin/nisense
 
-.PHONY: all ci committed rebuild check test check-committed check-z check-steps check-unseen check-unseen-full refine signoff signoff-ci sample arcs fits ranking bench fault-shift clean
+.PHONY: all ci committed rebuild check test check-committed check-z check-steps check-unseen check-unseen-full check-ecsm check-ecsm-full histograms refine signoff signoff-ci sample arcs fits ranking bench fault-shift clean
 
 all:
 	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
@@ -36,6 +36,7 @@ check test:
 	$(MAKE) check-steps
 	$(MAKE) check-unseen
 	$(MAKE) check-z
+	$(MAKE) check-ecsm
 
 # the committed cell files against the decks, grids and code of this tree
 check-committed:
@@ -59,6 +60,36 @@ check-unseen: ci
 check-unseen-full: all
 	$(NISENSE) unseen --scope full --corner $(CORNER) --workers $(WORKERS)
 
+# every ECSM waveform of the CI library, and of the full one, played into
+# inv_1 against the full-resolution waveform and the transistor chain
+check-ecsm: ci
+	$(NISENSE) playback --scope ci --corner $(CORNER) --workers $(WORKERS)
+
+check-ecsm-full: all
+	$(NISENSE) playback --scope full --corner $(CORNER) --workers $(WORKERS)
+
+# error histograms of a library that signoff and make check have judged
+# (SCOPE ci or full), drawn into build/reports, with their summary
+SCOPE ?= full
+PYTHON = build/python/bin/python
+
+build/python/installed: scripts/requirements.txt
+	python3 -m venv build/python
+	build/python/bin/pip install -r scripts/requirements.txt
+	touch $@
+
+histograms: build/python/installed
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) scripts/histograms.py \
+	  --reference build/signoff/nisense-$(SCOPE)/models/reference.$(CORNER).csv \
+	  --signoff-report build/signoff/nisense-$(SCOPE)/report.json \
+	  --liberty build/$(SCOPE)/lib/$(CORNER)/nisense__tt_025C_1v80.lib \
+	  --unseen build/reports/unseen_$(SCOPE)_$(CORNER).md \
+	  --playback build/reports/playback_$(SCOPE)_$(CORNER).tsv \
+	  --out build/reports/histograms_$(SCOPE)_$(CORNER) \
+	  --summary build/reports/errors_$(SCOPE)_$(CORNER).md \
+	  --run "signoff/nisense.toml with scope $(SCOPE) in build/signoff/nisense-$(SCOPE), make check's unseen and playback reports, at commit $$(git rev-parse --short HEAD)" \
+	  --corner $(CORNER)
+
 # a design step, never run by make or CI: refine every cell's grid where the
 # unseen points miss and write config/grids.tcl, which make and CI read
 refine:
@@ -70,10 +101,14 @@ signoff:
 signoff-ci:
 	signoff run signoff/nisense.toml -D scope=ci
 
-# the committed sample is the CI library as make ci last wrote it
+# the committed sample: three cells of the CI library as make ci last wrote
+# them, under its header (the whole library with its waveforms runs to
+# megabytes)
+SAMPLE_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__ebufn_8
 sample:
-	{ echo "/* liberty/sample_tt.lib: written by make ci, then copied by make sample, at commit $$(git rev-parse --short HEAD) */"; \
-	  cat build/ci/lib/tt/nisense__tt_025C_1v80.lib; } > liberty/sample_tt.lib
+	$(NISENSE) liberty --scope ci --corner $(CORNER) --output liberty/sample_tt.lib \
+	  --generator "liberty/sample_tt.lib: inv_1, nand2_1 and ebufn_8 as make ci wrote them, joined by make sample at commit $$(git rev-parse --short HEAD)" \
+	  $(SAMPLE_CELLS)
 
 arcs:
 	$(NISENSE) arcs

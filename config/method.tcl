@@ -8,7 +8,7 @@ edge_span             10
 rerun_ceilings        20
 smallest_ceiling_ns   1e-7
 most_extensions       2
-most_halvings         2
+most_halvings         3
 converge_pct          0.5
 converge_ps           0.1
 rail_tolerance        0.01

@@ -11,6 +11,9 @@ xdut @PINS@ @CELL@
 @SIDES@
 vin @INPUT@ 0 pwl(0 'vfrom' @TSTART@ 'vfrom' '@TSTART@+slew*ramp' 'vto')
 cload @OUTPUT@ 0 'load'
+* only what the control block reads is kept, which makes each meas several
+* times faster than over every node and device vector of the cell
+.save v(@INPUT@) v(@OUTPUT@) i(vin)
 
 .control
 * every vector the loop keeps is made here, before the first transient,

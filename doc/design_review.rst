@@ -33,7 +33,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The time budget of CI did not close: a rerun rule that always fired, one stop time for a whole deck, and playback and fault rebuilds left out.
      - high
      - Set the step ceiling and stop time of each point from its neighbour, rerun only when that guess was wrong, and budget every part. Time real decks before fixing the sample.
-     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1, ``tests/convergence.test`` runs the deck's own convergence rule, and the README's table of measured times comes from the clean-clone CI run of commit 68d5ab1 (2.10 to 2.13 transients a point on the three cells of the CI sample, with the step control of row S1, which replaced the convergence run at half the ceiling; 2530 s in all, with the three-state checks and three planted faults).
+     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1 (a listed miss since step doubling also compares the 13 ECSM crossings: 2.225), ``tests/convergence.test`` runs the deck's own convergence rule, and the README's table of measured times comes from the clean-clone CI run of commit 68d5ab1 (2.10 to 2.13 transients a point on the three cells of the CI sample, with the step control of row S1, which replaced the convergence run at half the ceiling; 2530 s in all, with the three-state checks and three planted faults).
    * - 4
      - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
      - medium

@@ -133,7 +133,7 @@ proc ::nisense::characterise::decks {cells corner_name scope {override {}}} {
             set points [expr {2 * [llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}]
             dict set jobs $cell/$tag [dict create \
                 folder [file join [dict get $where runs] $cell $tag] \
-                deck $deck points $points]
+                deck $deck points $points waves 1]
         }
 
         # three-state arcs: an enable deck sweeps the grid for its one
@@ -145,14 +145,16 @@ proc ::nisense::characterise::decks {cells corner_name scope {override {}}} {
                 set deck [::nisense::deck::arc [dict get $data netlist] [dict get $data roles] \
                     $arc [::nisense::arcs::edges $arc] $header $grid $corner $kit $method]
                 set points [expr {[llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}]
+                set waves 1
             } else {
                 set deck [::nisense::deck::disable [dict get $data netlist] [dict get $data roles] \
                     $arc $header [dict get $grid index_1] $corner $kit $method]
                 set points [llength [dict get $grid index_1]]
+                set waves 0
             }
             dict set jobs $cell/$tag [dict create \
                 folder [file join [dict get $where runs] $cell $tag] \
-                deck $deck points $points]
+                deck $deck points $points waves $waves]
         }
 
         # the charge of each three-state output with its driver off, at the
@@ -369,6 +371,21 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
                 set out_edge [dict get $levels out_edge]
                 dict set tables cell_$out_edge [scale [dict get $sweep delay] $time_scale]
                 dict set tables ${out_edge}_transition [scale [dict get $sweep transition] $time_scale]
+                if {![dict exists $sweep ecsm]} {
+                    set problem "the $edge sweep printed no ECSM crossings"
+                    break
+                }
+                set times {}
+                foreach row [dict get $sweep ecsm] {
+                    foreach point $row {
+                        lappend times [lmap time $point {expr {$time / $time_scale}}]
+                    }
+                }
+                set voltages {}
+                foreach {name level} [::nisense::deck::ecsm_points $levels] {
+                    lappend voltages $level
+                }
+                dict set tables ecsm_$out_edge [dict create voltages $voltages times $times]
                 set charge [lindex [dict get $sweep charge] $cap_row $cap_column]
                 dict set charges [dict get $arc input] [list [::nisense::arcs::label $arc] $edge] \
                     [expr {$charge / [dict get $levels swing] / $load_scale}]

@@ -6,6 +6,9 @@
 
 namespace eval ::nisense::deck {
     namespace import ::nisense::util::*
+    # the fractions of the supply whose crossings make an ECSM waveform, the
+    # 13 that Liberate writes in its ECSM views
+    variable ecsm_fractions {0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.98}
 }
 
 proc ::nisense::deck::template {name} {
@@ -49,14 +52,70 @@ proc ::nisense::deck::levels {header roles arc edge} {
     return $levels
 }
 
+# The ECSM points of LEVELS in the order the output crosses them, as a
+# list of name and voltage (w2 0.036 w5 0.09 ... for a rising output).
+proc ::nisense::deck::ecsm_points {levels} {
+    variable ecsm_fractions
+    set fractions $ecsm_fractions
+    if {[dict get $levels out_edge] eq "fall"} {
+        set fractions [lreverse $fractions]
+    }
+    set points {}
+    foreach fraction $fractions {
+        lappend points w[expr {round($fraction * 100)}] \
+            [expr {[dict get $levels low] + $fraction * [dict get $levels swing]}]
+    }
+    return $points
+}
+
+# Names of the ECSM fields of a point line.
+proc ::nisense::deck::ecsm_fields {} {
+    variable ecsm_fractions
+    set names {}
+    foreach fraction $ecsm_fractions {
+        lappend names w[expr {round($fraction * 100)}]
+    }
+    return $names
+}
+
 # Crossings a deck measures: name, level and which crossing. Each first
-# crossing has a last one of the same level, so a second crossing shows.
+# crossing of a delay or slew threshold has a last one of the same level,
+# so a second crossing shows. The ECSM levels are taken on the output's own
+# edge, the one through its delay threshold: a level the output reaches
+# before that threshold at its last crossing (before), a later one at its
+# first (after). A glitch of a few percent as the input starts to move
+# (seen on xnor3_1, fa_2, o2bb2ai_4 and ebufn_8 at a 10 ps input and
+# 0.5 fF) is thereby no part of the waveform, and a glitch that reaches
+# back across the delay threshold fails the point as a second crossing.
+# A meas bounded by from= or to= at the delay crossing is not used, because
+# it fails as out of interval when both crossings fall in one time step.
 proc ::nisense::deck::crossing_list {levels} {
     set list {}
     foreach {name key} {out vout lo vlo hi vhi} {
         lappend list $name [dict get $levels $key] 1 ${name}last [dict get $levels $key] last
     }
+    set rising [expr {[dict get $levels out_edge] eq "rise"}]
+    set vout [dict get $levels vout]
+    foreach {name level} [ecsm_points $levels] {
+        if {$level == $vout} {
+            set which 1
+        } elseif {($level < $vout) == $rising} {
+            set which before
+        } else {
+            set which after
+        }
+        lappend list $name $level $which
+    }
     return $list
+}
+
+# The meas arguments that pick crossing WHICH of a crossing_list entry.
+proc ::nisense::deck::crossing_text {which} {
+    switch -- $which {
+        before { return "cross=last" }
+        after  { return "cross=1" }
+        default { return "cross=$which" }
+    }
 }
 
 # Names of the first crossings, which convergence compares.
@@ -72,7 +131,10 @@ proc ::nisense::deck::compared {levels} {
 
 # Control-block text: measures and checks of one run, the values kept for
 # the convergence comparison, the comparison itself, and the printed fields.
-proc ::nisense::deck::blocks {input output levels method} {
+# With WAVE, the output of each kept run is also written to the run folder
+# as wave-WAVE-ROW-COLUMN.txt, the full-resolution waveform that ECSM
+# playback sets against the sampled one.
+proc ::nisense::deck::blocks {input output levels method {wave ""}} {
     set rail [expr {[dict get $levels out_edge] eq "rise" ? [dict get $levels high] : [dict get $levels low]}]
     set tolerance [expr {[dict get $method rail_tolerance] * [dict get $levels swing]}]
     set same [expr {[dict get $method crossing_tolerance_ns] * 1e-9}]
@@ -95,7 +157,7 @@ proc ::nisense::deck::blocks {input output levels method} {
     lappend lines "      if settled = 1" \
         "        meas tran tin when v($input)=[num [dict get $levels vin]] cross=1"
     foreach {name level cross} $list {
-        lappend lines "        meas tran t$name when v($output)=[num $level] cross=$cross"
+        lappend lines "        meas tran t$name when v($output)=[num $level] [crossing_text $cross]"
     }
     lappend lines "        meas tran qin integ i(vin) from=0 to=\$&tstop" \
         "      end" \
@@ -123,6 +185,10 @@ proc ::nisense::deck::blocks {input output levels method} {
         lappend lines "            let keep$name = t$name - tin"
     }
     lappend lines "            let keeptransition = abs(thi - tlo)"
+    if {$wave ne ""} {
+        lappend lines "            set wavefile = \"wave-$wave-{\$&row}-{\$&column}.txt\"" \
+            "            wrdata \$wavefile v($output)"
+    }
     set save [join $lines \n]
 
     # the worst gap as a share of its allowance, and the gap itself
@@ -313,7 +379,7 @@ proc ::nisense::deck::arc {netlist roles arc edges header grid corner kit method
     set first {}
     foreach edge $edges {
         set levels [levels $header $roles $arc $edge]
-        set blocks [blocks $input $output $levels $method]
+        set blocks [blocks $input $output $levels $method [llength $sweeps]]
         lassign [ramp_ends $levels $edge] from to
         if {![llength $first]} {
             set first [list $from $to [dict get $levels ramp]]

@@ -116,8 +116,11 @@ proc ::nisense::liberty::header_text {header sizes} {
     return [join $out \n]\n
 }
 
-# A table with no index_2 is one-dimensional, its ROWS one row.
-proc ::nisense::liberty::table_text {name index_1 index_2 rows indent} {
+# A table with no index_2 is one-dimensional, its ROWS one row. ECSM, when
+# given, is {voltages {..} times {..}}: the levels the output crosses, in
+# that order, and for each point in the order of values its crossing times,
+# each written as one ecsm_waveform group numbered by that order.
+proc ::nisense::liberty::table_text {name index_1 index_2 rows indent {ecsm {}}} {
     set columns [expr {[llength $index_2] ? [llength $index_2] : ""}]
     set template [template_name [llength $index_1] $columns]
     set out [list "$indent$name ($template) \{" \
@@ -130,6 +133,22 @@ proc ::nisense::liberty::table_text {name index_1 index_2 rows indent} {
         lappend lines [list_text $row]
     }
     lappend out "$indent  values ([join $lines ", \\\n$indent    "]);"
+    if {[llength $ecsm]} {
+        set count [expr {[llength $index_1] * max(1, [llength $index_2])}]
+        set waveforms [dict get $ecsm times]
+        if {[llength $waveforms] != $count} {
+            return -code error "$name has [llength $waveforms] ECSM waveforms for $count points"
+        }
+        set voltages [list_text [dict get $ecsm voltages]]
+        set k 0
+        foreach times $waveforms {
+            lappend out "$indent  ecsm_waveform ($k) \{" \
+                "$indent    index_1 ($voltages);" \
+                "$indent    values ([list_text $times]);" \
+                "$indent  \}"
+            incr k
+        }
+    }
     lappend out "$indent\}"
     return [join $out \n]
 }
@@ -142,9 +161,11 @@ proc ::nisense::liberty::table_text {name index_1 index_2 rows indent} {
 #             outputs function (and three_state, capacitances and
 #             max_capacitance) and timing, a list of groups {related_pin
 #             timing_type timing_sense when index_1 index_2 and any of
-#             cell_rise cell_fall rise_transition fall_transition}; a group
-#             with an empty index_2 holds one-dimensional tables, and one
-#             with zero_transition EDGE a scalar zero EDGE_transition
+#             cell_rise cell_fall rise_transition fall_transition, and
+#             ecsm_rise and ecsm_fall for the waveforms of the transition
+#             tables (see table_text)}; a group with an empty index_2 holds
+#             one-dimensional tables, and one with zero_transition EDGE a
+#             scalar zero EDGE_transition
 #   power, ground: the pins named as related_power_pin and related_ground_pin
 proc ::nisense::liberty::cell_text {cell} {
     set out [list "  cell ([quote [dict get $cell name]]) \{" \
@@ -181,8 +202,12 @@ proc ::nisense::liberty::cell_text {cell} {
                 }
                 foreach table {cell_rise rise_transition cell_fall fall_transition} {
                     if {[dict exists $group $table]} {
+                        set ecsm {}
+                        if {[regexp {^(rise|fall)_transition$} $table -> edge] && [dict exists $group ecsm_$edge]} {
+                            set ecsm [dict get $group ecsm_$edge]
+                        }
                         lappend out [table_text $table [dict get $group index_1] \
-                            [dict get $group index_2] [dict get $group $table] "        "]
+                            [dict get $group index_2] [dict get $group $table] "        " $ecsm]
                     }
                 }
 
@@ -203,9 +228,20 @@ proc ::nisense::liberty::cell_text {cell} {
     return [join $out \n]\n
 }
 
-# Join the cell files of FOLDER/cells under one header into OUTPUT.
-proc ::nisense::liberty::merge {header folder output generator} {
+# Join the cell files of FOLDER/cells under one header into OUTPUT, or of
+# the cells ONLY alone, each of which must have its file.
+proc ::nisense::liberty::merge {header folder output generator {only {}}} {
     set cells [lsort [glob -nocomplain -directory [file join $folder cells] *.lib]]
+    if {[llength $only]} {
+        set cells {}
+        foreach cell [lsort $only] {
+            set path [file join $folder cells $cell.lib]
+            if {![file exists $path]} {
+                return -code error "no cell file $path"
+            }
+            lappend cells $path
+        }
+    }
     if {![llength $cells]} {
         return -code error "no cell files under [file join $folder cells]"
     }

@@ -1,7 +1,8 @@
-# Delay, transition and input charge of every grid point from an arc deck's
-# log. A point fails on a failed measure, a second crossing of any threshold,
-# crossings in the wrong order, or an output that ends more than the rail
-# tolerance from its rail; one failed point fails the arc. Nothing gets a default.
+# Delay, transition, input charge and ECSM crossing times of every grid
+# point from an arc deck's log. A point fails on a failed measure, a second
+# crossing of a delay or slew threshold, crossings in the wrong order, or
+# an output that ends more than the rail tolerance from its rail; one failed
+# point fails the arc. Nothing gets a default.
 
 namespace eval ::nisense::measure {
     namespace import ::nisense::util::*
@@ -13,12 +14,14 @@ namespace eval ::nisense::measure {
 # Point lines of LOG as a dict {i j} -> field dict. Every point of an
 # ROWS x COLUMNS grid must appear exactly once, and every field must be a
 # number or the word fail. REQUIRED names the fields a line must carry and
-# the only ones it may carry, by default those of an arc deck.
+# the only ones it may carry besides the ECSM crossings, by default those of
+# an arc deck. A line carries every ECSM crossing or none.
 proc ::nisense::measure::points {log rows columns {required {}}} {
     variable fields
     if {![llength $required]} {
         set required $fields
     }
+    set ecsm [::nisense::deck::ecsm_fields]
     set points {}
     set number 0
     foreach line [split $log \n] {
@@ -44,10 +47,10 @@ proc ::nisense::measure::points {log rows columns {required {}}} {
         }
         set values [dict create slew $slew load $load]
         foreach word [lrange $words 4 end] {
-            if {![regexp {^([a-z]+)=(.*)$} $word -> key value]} {
+            if {![regexp {^([a-z][a-z0-9]*)=(.*)$} $word -> key value]} {
                 return -code error "line $number: garbled field $word"
             }
-            if {$key ni $required} {
+            if {$key ni $required && $key ni $ecsm} {
                 return -code error "line $number: unknown field $key"
             }
             if {[dict exists $values $key]} {
@@ -61,6 +64,17 @@ proc ::nisense::measure::points {log rows columns {required {}}} {
         foreach key $required {
             if {![dict exists $values $key]} {
                 return -code error "line $number: point $i $j has no $key"
+            }
+        }
+        set carried 0
+        foreach key $ecsm {
+            incr carried [dict exists $values $key]
+        }
+        if {$carried && $carried != [llength $ecsm]} {
+            foreach key $ecsm {
+                if {![dict exists $values $key]} {
+                    return -code error "line $number: point $i $j has ECSM crossings but no $key"
+                }
             }
         }
         dict set points [list $i $j] $values
@@ -108,7 +122,8 @@ proc ::nisense::measure::sweeps {log edges} {
     return $parts
 }
 
-# Delay, transition and input charge (seconds and coulombs) of one point.
+# Delay, transition and input charge (seconds and coulombs) of one point,
+# and its ECSM crossing times (ecsm_times) when its line carries them.
 # LEVELS comes from deck::levels, TOLERANCE is the rail tolerance as a share
 # of the swing, SAME the largest gap (s) between a first and last crossing
 # that still counts as one crossing. A point is judged on convergence only
@@ -156,10 +171,35 @@ proc ::nisense::measure::point {values levels derate tolerance same {required {}
     if {$span <= 0} {
         return -code error "the output crosses its slew thresholds in the wrong order"
     }
-    return [dict create delay [dict get $values out] \
+    set result [dict create delay [dict get $values out] \
         transition [expr {$span / $derate}] \
         charge [expr {abs([dict get $values qin])}] \
         transients [dict get $values transients]]
+    if {[dict exists $values [lindex [::nisense::deck::ecsm_fields] 0]]} {
+        dict set result ecsm [ecsm_times $values $levels]
+    }
+    return $result
+}
+
+# The ECSM crossing times of a point (seconds from the input's crossing) in
+# the order the output crosses the levels of deck::ecsm_points, each taken
+# on the output's own edge (deck::crossing_list). Each level must be
+# crossed later than the level before it.
+proc ::nisense::measure::ecsm_times {values levels} {
+    set times {}
+    set previous ""
+    foreach {name level} [::nisense::deck::ecsm_points $levels] {
+        if {[dict get $values $name] eq "fail"} {
+            return -code error "failed measure of the ECSM crossing $name"
+        }
+        set time [dict get $values $name]
+        if {$previous ne "" && $time <= [lindex $times end]} {
+            return -code error "the output crosses its ECSM level $name ([format %.4g $level] V) no later than $previous"
+        }
+        lappend times $time
+        set previous $name
+    }
+    return $times
 }
 
 # Tables of one arc deck: delay, transition and charge, each a list of rows
@@ -175,6 +215,7 @@ proc ::nisense::measure::arc {log rows columns levels header method {grid {}}} {
     set tolerance [dict get $method rail_tolerance]
     set same [expr {[dict get $method crossing_tolerance_ns] * 1e-9}]
     set tables [dict create delay {} transition {} charge {} transients {}]
+    set with_ecsm 0
     for {set i 0} {$i < $rows} {incr i} {
         set row [dict create delay {} transition {} charge {} transients {}]
         for {set j 0} {$j < $columns} {incr j} {
@@ -182,6 +223,7 @@ proc ::nisense::measure::arc {log rows columns levels header method {grid {}}} {
             if {[catch {point $values $levels $derate $tolerance $same} result]} {
                 return -code error "point $i $j (slew [dict get $values slew] s, load [dict get $values load] F): $result"
             }
+            incr with_ecsm [dict exists $result ecsm]
             dict for {key value} $result {
                 dict lappend row $key $value
             }
@@ -189,6 +231,9 @@ proc ::nisense::measure::arc {log rows columns levels header method {grid {}}} {
         dict for {key list} $row {
             dict lappend tables $key $list
         }
+    }
+    if {$with_ecsm && $with_ecsm != $rows * $columns} {
+        return -code error "$with_ecsm of [expr {$rows * $columns}] points carry ECSM crossings"
     }
     return $tables
 }

@@ -1,8 +1,8 @@
 package ifneeded nisense 0.1 [list apply {{dir} {
     foreach file {
         util config netlist stages switch logic arcs libread header lef
-        grids deck measure pool liberty lookup characterise unseen refine findings models squarelaw devicefit rank
-        shift steps bench maxcap committed zgate
+        grids deck measure pool liberty ecsm lookup characterise unseen refine findings models squarelaw devicefit rank
+        shift steps bench maxcap committed zgate playback
     } {
         source [file join $dir $file.tcl]
     }

@@ -130,6 +130,84 @@ proc ::nisense::pool::cache_text {key log} {
     return [join $lines \n]\n
 }
 
+# The waveform bundle of KEY: every wave-S-R-C.txt that a deck wrote with
+# wrdata (time and value, one sample a line), kept as ngspice wrote them
+# under a line "wave S R C N" of each, gzipped. The files themselves are
+# then deleted from the run folder.
+proc ::nisense::pool::waves_path {key} {
+    return [file rootname [cache_path $key]].waves
+}
+
+proc ::nisense::pool::bundle_waves {key folder} {
+    set parts [list "nisense waves $key"]
+    foreach path [lsort -dictionary [glob -nocomplain -directory $folder wave-*.txt]] {
+        if {![regexp {^wave-(\d+)-(\d+)-(\d+)\.txt$} [file tail $path] -> sweep row column]} {
+            return -code error "a waveform file with a garbled name: [file tail $path]"
+        }
+        set text [string trim [slurp $path]]
+        set count [llength [split $text \n]]
+        if {$text eq ""} {
+            return -code error "the waveform file [file tail $path] is empty"
+        }
+        lappend parts "wave $sweep $row $column $count" $text
+    }
+    lappend parts "nisense end"
+    set files [glob -nocomplain -directory $folder wave-*.txt]
+    set temporary [waves_path $key].[pid]
+    file mkdir [file dirname $temporary]
+    set channel [open $temporary wb]
+    puts -nonewline $channel [zlib gzip [encoding convertto utf-8 [join $parts \n]\n]]
+    close $channel
+    file rename -force $temporary [waves_path $key]
+
+    # the bundle is the one copy kept
+    foreach path $files {
+        file delete $path
+    }
+}
+
+# The waveforms of a bundle as {sweep row column} -> {times values}. A
+# bundle that does not read whole is an error.
+proc ::nisense::pool::read_waves {path} {
+    if {![file exists $path]} {
+        return -code error "no waveform bundle $path"
+    }
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    if {[catch {encoding convertfrom utf-8 [zlib gunzip $data]} text]} {
+        return -code error "the waveform bundle $path does not unzip: $text"
+    }
+    set lines [split [string trimright $text \n] \n]
+    if {![string match "nisense waves *" [lindex $lines 0]] || [lindex $lines end] ne "nisense end"} {
+        return -code error "the waveform bundle $path is not whole"
+    }
+    set waves {}
+    set index 1
+    set last [expr {[llength $lines] - 1}]
+    while {$index < $last} {
+        set line [lindex $lines $index]
+        if {![regexp {^wave (\d+) (\d+) (\d+) (\d+)$} $line -> sweep row column count]} {
+            return -code error "$path line [expr {$index + 1}]: garbled waveform header: $line"
+        }
+        if {$index + $count >= $last} {
+            return -code error "$path: waveform $sweep $row $column stops short of its $count samples"
+        }
+        set times {}
+        set values {}
+        foreach sample [lrange $lines $index+1 $index+$count] {
+            if {[scan $sample " %g %g %s" time value extra] != 2} {
+                return -code error "$path: waveform $sweep $row $column has a garbled sample: $sample"
+            }
+            lappend times $time
+            lappend values $value
+        }
+        dict set waves [list $sweep $row $column] [list $times $values]
+        incr index [expr {$count + 1}]
+    }
+    return $waves
+}
+
 # The cached log of KEY, or "" when there is none. An entry that does not
 # parse is deleted, so the job runs again.
 proc ::nisense::pool::cached {key points} {
@@ -175,7 +253,7 @@ proc ::nisense::pool::well_formed {line} {
         return 0
     }
     foreach word $values {
-        regexp {^[a-z]+=(.*)$} $word -> word
+        regexp {^[a-z][a-z0-9]*=(.*)$} $word -> word
         if {$word ne "fail" && ![is_number $word]} {
             return 0
         }
@@ -231,10 +309,20 @@ proc ::nisense::pool::collect {id channel} {
     write_file [file join [dict get $job folder] run.log] $log
     set seconds [expr {([clock milliseconds] - $state(start,$id)) / 1000.0}]
     set reason [judge $status $log [dict get $job points]]
+    if {$reason eq "" && [dict exists $job waves] && [dict get $job waves]} {
+        set key [dict get $state(keys) $id]
+        if {[catch {bundle_waves $key [dict get $job folder]} message]} {
+            set reason "its waveforms could not be kept: $message"
+        }
+    }
     if {$reason eq ""} {
         set key [dict get $state(keys) $id]
         write_file [cache_path $key] [cache_text $key $log]
-        finish $id [dict create ok 1 log $log seconds $seconds cached 0]
+        set result [dict create ok 1 log $log seconds $seconds cached 0]
+        if {[dict exists $job waves] && [dict get $job waves]} {
+            dict set result waves [waves_path $key]
+        }
+        finish $id $result
     } else {
         finish $id [dict create ok 0 log $log seconds $seconds cached 0 \
             reason "$reason; log tail:\n[tail $log]"]
@@ -306,13 +394,18 @@ proc ::nisense::pool::run {jobs {workers 2} {progress 0}} {
         total [dict size $jobs] workers $workers results {} finished 0 \
         progress $progress points_total $points points_done 0 hits 0 failures 0]
 
-    # cached results first
+    # cached results first; a job that keeps its waveforms needs them too
     dict for {id job} $jobs {
         set key [cache_key [dict get $job deck]]
         dict set state(keys) $id $key
         set log [cached $key [dict get $job points]]
-        if {$log ne ""} {
-            finish $id [dict create ok 1 log $log seconds 0 cached 1]
+        set waves [expr {[dict exists $job waves] && [dict get $job waves]}]
+        if {$log ne "" && (!$waves || [file exists [waves_path $key]])} {
+            set result [dict create ok 1 log $log seconds 0 cached 1]
+            if {$waves} {
+                dict set result waves [waves_path $key]
+            }
+            finish $id $result
         } else {
             lappend state(queue) $id
         }

@@ -11,10 +11,17 @@ set runs [scratch convergence]
 
 # Worst gap over its allowance, and that gap in ps, for kept and new crossing
 # times given in ps after the input crossing. The transition follows from lo
-# and hi.
+# and hi. An ECSM crossing not given stays at 200 ps in both runs.
 proc crossings {kept now} {
     set lines [list "* convergence rule" ".control" [dict get $::blocks init] "let tin = 1e-9"]
-    foreach name {out lo hi} {
+    foreach {name level} [nisense::deck::ecsm_points $::levels] {
+        foreach which {kept now} {
+            if {![dict exists [set $which] $name]} {
+                dict set $which $name 200.0
+            }
+        }
+    }
+    foreach name [concat {out lo hi} [dict keys [nisense::deck::ecsm_points $::levels]]] {
         lappend lines "let keep$name = [expr {[dict get $kept $name] * 1e-12}]" \
             "let t$name = [expr {1e-9 + [dict get $now $name] * 1e-12}]"
     }
@@ -66,8 +73,11 @@ test convergence-7 {a slew crossing that moves is caught as well} {
     set lines [list "* convergence rule" ".control" [dict get $::blocks init] \
         "let tin = 1e-9" "let keepout = 50e-12" "let tout = 1.05e-9" \
         "let keeplo = 80e-12" "let tlo = 1.0805e-9" \
-        "let keephi = 20e-12" "let thi = 1.02e-9" "let keeptransition = 60e-12" \
-        [dict get $::blocks compare] {echo "worst=$&worst"} quit .endc .end]
+        "let keephi = 20e-12" "let thi = 1.02e-9" "let keeptransition = 60e-12"]
+    foreach {name level} [nisense::deck::ecsm_points $::levels] {
+        lappend lines "let keep$name = 200e-12" "let t$name = 1.2e-9"
+    }
+    lappend lines [dict get $::blocks compare] {echo "worst=$&worst"} quit .endc .end
     set folder [file join $::runs lo]
     file mkdir $folder
     nisense::util::write_file [file join $folder deck.sp] [join $lines \n]\n
@@ -105,5 +115,19 @@ test convergence-12 {out at four times its allowance wins over lo at three} {
 test convergence-13 {lo at three times its allowance wins over out at two} {
     crossings {out 50.0 lo 20.0 hi 80.0} {out 50.5 lo 20.3 hi 80.3}
 } {apart 3.000 0.300}
+
+# every ECSM crossing is held to the same rule: w98 at 200 ps has 1 ps
+
+test convergence-14 {an ECSM crossing 0.99 ps apart at 200 ps is inside 0.5%} {
+    crossings {out 50.0 lo 80.0 hi 20.0 w98 200.0} {out 50.0 lo 80.0 hi 20.0 w98 200.99}
+} {converged 0.990 0.990}
+
+test convergence-15 {an ECSM crossing 1.01 ps apart at 200 ps is outside 0.5%} {
+    crossings {out 50.0 lo 80.0 hi 20.0 w2 200.0} {out 50.0 lo 80.0 hi 20.0 w2 201.01}
+} {apart 1.010 1.010}
+
+test convergence-16 {an early ECSM crossing is held to 0.1 ps} {
+    crossings {out 50.0 lo 80.0 hi 20.0 w5 5.0} {out 50.0 lo 80.0 hi 20.0 w5 5.11}
+} {apart 1.100 0.110}
 
 cleanupTests

@@ -523,11 +523,30 @@ proc hot_expected {edge out_edge} {
     set ramp [expr {0.5 * 100.0 / ($in_upper - $in_lower)}]
     set from [expr {$edge eq "rise" ? 0.0 : $vdd}]
     set to [expr {$edge eq "rise" ? $vdd : 0.0}]
+    set thresholds [list [list S [expr {$vdd * $input_pct / 100.0}]] \
+        [list Y [expr {$vdd * $output_pct / 100.0}]] \
+        [list Y [expr {$vdd * $lower / 100.0}]] \
+        [list Y [expr {$vdd * $upper / 100.0}]]]
     return [dict create ramp [list $from $from $to $ramp] \
-        thresholds [list [list S [expr {$vdd * $input_pct / 100.0}]] \
-            [list Y [expr {$vdd * $output_pct / 100.0}]] \
-            [list Y [expr {$vdd * $lower / 100.0}]] \
-            [list Y [expr {$vdd * $upper / 100.0}]]]]
+        thresholds [with_ecsm_levels $thresholds Y $vdd]]
+}
+
+# THRESHOLDS with the ECSM levels of output NODE at supply VDD added, each
+# level once: 2, 5, 10 to 90 in steps of 10, 95 and 98% of the supply
+proc with_ecsm_levels {thresholds node vdd} {
+    foreach percent {2 5 10 20 30 40 50 60 70 80 90 95 98} {
+        set level [expr {$vdd * $percent / 100.0}]
+        set known 0
+        foreach threshold $thresholds {
+            if {[lindex $threshold 0] eq $node && [close_to [lindex $threshold 1] $level]} {
+                set known 1
+            }
+        }
+        if {!$known} {
+            lappend thresholds [list $node $level]
+        }
+    }
+    return $thresholds
 }
 
 proc check_hot_deck {arc edge out_edge side_levels} {
@@ -604,7 +623,7 @@ test deck-tt-1 {the same deck from the tt header holds the tt levels} {
     set facts [deck_facts [mux_deck $header [s_arc {A0 1 A1 0}] rise $hot_grid]]
     list [dict get $facts temp] \
         [dict_differences [dict get $facts sources] {VGND 0 VNB 0 VPB 1.8 VPWR 1.8 A0 1.8 A1 0}] \
-        [thresholds_match [dict get $facts thresholds] {{S 0.9} {Y 0.9} {Y 0.36} {Y 1.44}}] \
+        [thresholds_match [dict get $facts thresholds] [with_ecsm_levels {{S 0.9} {Y 0.9} {Y 0.36} {Y 1.44}} Y 1.8]] \
         [numbers_match [dict get $facts slews] {5e-11 4e-10 2.5e-9}] \
         [numbers_match [dict get $facts loads] {1e-12 1.2e-11}]
 } {25 {} 1 1 1}
@@ -628,5 +647,34 @@ test grid-bad-6 {tables of one pin on two grids fail} -body {
 test grid-agree-1 {the same tables with one grid pass} {
     dict get [nisense::header::grid $tt_path sky130_fd_sc_hd__mux2i_1 Y] index_1
 } {0.0100000000 0.0230506000 0.0531329000 0.1224740000 0.2823110000 0.6507430000 1.5000000000}
+
+# ECSM levels are read on the output's own edge: the levels before the
+# delay threshold at their last crossing, the others at their first
+
+proc ecsm_crossings {text} {
+    set found {}
+    foreach {-> name cross} [regexp -all -line -inline {meas tran t(w\d+) when v\(Y\)=\S+ cross=(\S+)$} $text] {
+        if {![dict exists $found $name]} {
+            dict set found $name $cross
+        }
+    }
+    return $found
+}
+
+test deck-ecsm-1 {a falling output's levels above the threshold take their last crossing} {
+    set header [nisense::header::read $tt_path]
+    ecsm_crossings [mux_deck $header [s_arc {A0 0 A1 1}] rise $hot_grid]
+} {w98 last w95 last w90 last w80 last w70 last w60 last w50 1 w40 1 w30 1 w20 1 w10 1 w5 1 w2 1}
+
+test deck-ecsm-2 {a rising output's levels below the threshold take their last crossing} {
+    set header [nisense::header::read $tt_path]
+    ecsm_crossings [mux_deck $header [s_arc {A0 1 A1 0}] rise $hot_grid]
+} {w2 last w5 last w10 last w20 last w30 last w40 last w50 1 w60 1 w70 1 w80 1 w90 1 w95 1 w98 1}
+
+test deck-ecsm-3 {the hot corner's 45% rising threshold puts w40 before it and w50 after} {
+    set header [nisense::header::read $hot_path]
+    set found [ecsm_crossings [mux_deck $header [s_arc {A0 1 A1 0}] rise $hot_grid]]
+    list [dict get $found w40] [dict get $found w50]
+} {last 1}
 
 cleanupTests

@@ -151,6 +151,41 @@ test liberty-merge-2 {a folder with no cell files fails} -body {
     nisense::liberty::merge $header $folder [file join $folder all.lib] "made by liberty.test"
 } -returnCodes error -match glob -result {no cell files under *}
 
+test liberty-merge-3 {the named cells alone are joined, the others left out} {
+    set folder [scratch liberty-merge-some]
+    file mkdir [file join $folder cells]
+    foreach name {first_inv second_inv} {
+        nisense::util::write_file [file join $folder cells $name.lib] \
+            [nisense::liberty::cell_text [dict replace [small_cell] name $name]]
+    }
+    set output [nisense::liberty::merge $header $folder [file join $folder some.lib] "made by liberty.test" second_inv]
+    set body [nisense::libread::children [lindex [parsed [nisense::util::slurp $output]] 0]]
+    lmap cell [nisense::libread::all $body group cell] {lindex $cell 2 0}
+} second_inv
+
+test liberty-merge-4 {a named cell without its file fails} -body {
+    set folder [scratch liberty-merge-missing]
+    file mkdir [file join $folder cells]
+    nisense::util::write_file [file join $folder cells first_inv.lib] \
+        [nisense::liberty::cell_text [dict replace [small_cell] name first_inv]]
+    nisense::liberty::merge $header $folder [file join $folder some.lib] "made by liberty.test" {first_inv other_inv}
+} -returnCodes error -match glob -result {no cell file *other_inv.lib}
+
+test liberty-ecsm-1 {a transition table holds one waveform a point, numbered in the order of its values} {
+    set text [nisense::liberty::table_text fall_transition {0.01 1.5} {0.001 0.01} {{0.02 0.2} {0.5 0.9}} "" \
+        {voltages {1.764 0.9 0.036} times {{0.001 0.002 0.003} {0.011 0.012 0.013} {0.021 0.022 0.023} {0.031 0.032 0.033}}}]
+    set found {}
+    foreach {-> k index values} [regexp -all -inline {ecsm_waveform \((\d+)\) \{\s*index_1 \("([^"]*)"\);\s*values \("([^"]*)"\);} $text] {
+        lappend found $k $index $values
+    }
+    set found
+} {0 {1.764, 0.9, 0.036} {0.001, 0.002, 0.003} 1 {1.764, 0.9, 0.036} {0.011, 0.012, 0.013} 2 {1.764, 0.9, 0.036} {0.021, 0.022, 0.023} 3 {1.764, 0.9, 0.036} {0.031, 0.032, 0.033}}
+
+test liberty-ecsm-2 {a waveform count other than the table's points fails} -body {
+    nisense::liberty::table_text rise_transition {0.01 1.5} {0.001 0.01} {{0.02 0.2} {0.5 0.9}} "" \
+        {voltages {0.036 0.9 1.764} times {{0.001 0.002 0.003} {0.011 0.012 0.013} {0.021 0.022 0.023}}}
+} -returnCodes error -result {rise_transition has 3 ECSM waveforms for 4 points}
+
 test characterise-listed-1 {brief:arc rows are read with their reasons} {
     set rows [nisense::characterise::listed_arcs]
     set keys {}

@@ -340,4 +340,70 @@ test measure-transients-1 {the transient count of every point comes back with it
     dict get [nisense::measure::arc $sweep 2 2 $falling $whole $method] transients
 } {{2 2} {3 2}}
 
+# ECSM crossings: a rising line with 13 crossings 2 ps apart in the order the
+# output crosses them, w2 first for a rising output and w98 first for a
+# falling one
+
+set rising_base {nisense point 0 0 1E-11 5E-16 in=5.83333E-11 out=2.1E-11 outlast=2.1E-11 lo=1.2E-11 lolast=1.2E-11 hi=3.3E-11 hilast=3.3E-11 qin=3.1E-15 final=1.79999 tmax=1e-12 tstop=1e-9 transients=2 converged=1 spread=0}
+set percents {2 5 10 20 30 40 50 60 70 80 90 95 98}
+
+# the line with ECSM fields in crossing order ORDER (a list of percents),
+# the k-th crossed at 10 + 2k ps, CHANGES overriding fields by name
+proc ecsm_line {order {changes {}}} {
+    set line $::rising_base
+    set k 0
+    foreach percent $order {
+        set time [expr {(10 + 2 * $k) * 1e-12}]
+        set name w$percent
+        set value $time
+        if {[dict exists $changes $name]} {
+            set value [dict get $changes $name]
+        }
+        append line " $name=$value"
+        incr k
+    }
+    return $line
+}
+
+test measure-ecsm-1 {a rising output's crossings come back in its own order, w2 first} {
+    set tables [one_point [ecsm_line $percents] $rising]
+    lmap time [lindex [dict get $tables ecsm] 0 0] {format %.0f [expr {$time * 1e12}]}
+} {10 12 14 16 18 20 22 24 26 28 30 32 34}
+
+test measure-ecsm-2 {a falling output's crossings come back with w98 first} {
+    set line [string map {final=1.79999 final=0 lo=1.2E-11 lo=3.3E-11 lolast=1.2E-11 lolast=3.3E-11 hi=3.3E-11 hi=1.2E-11 hilast=3.3E-11 hilast=1.2E-11} \
+        [ecsm_line [lreverse $percents]]]
+    set tables [one_point $line $falling]
+    set times [lindex [dict get $tables ecsm] 0 0]
+    list [format %.0f [expr {[lindex $times 0] * 1e12}]] [format %.0f [expr {[lindex $times end] * 1e12}]]
+} {10 34}
+
+test measure-ecsm-3 {the rising order read as a falling output fails, its crossings running backwards} -body {
+    set line [string map {final=1.79999 final=0 lo=1.2E-11 lo=3.3E-11 lolast=1.2E-11 lolast=3.3E-11 hi=3.3E-11 hi=1.2E-11 hilast=3.3E-11 hilast=1.2E-11} \
+        [ecsm_line $percents]]
+    one_point $line $falling
+} -returnCodes error -match glob -result {*ECSM level w95 (1.71 V) no later than w98*}
+
+test measure-ecsm-4 {a failed ECSM measure fails the point} -body {
+    one_point [ecsm_line $percents {w60 fail}] $rising
+} -returnCodes error -match glob -result {*failed measure of the ECSM crossing w60*}
+
+test measure-ecsm-6 {two ECSM levels crossed out of order fail the point} -body {
+    one_point [ecsm_line $percents {w30 15e-12}] $rising
+} -returnCodes error -match glob -result {*ECSM level w30 (0.54 V) no later than w20*}
+
+test measure-ecsm-7 {a line with some ECSM fields and not others fails} -body {
+    nisense::measure::points "$rising_base w2=1e-11\nnisense end\n" 1 1
+} -returnCodes error -match glob -result {*point 0 0 has ECSM crossings but no w5*}
+
+test measure-ecsm-8 {a grid whose points carry ECSM crossings only in part fails} -body {
+    set with [ecsm_line $percents]
+    set without [string map {{point 0 0} {point 0 1}} $rising_base]
+    nisense::measure::arc "$with\n$without\nnisense end\n" 1 2 $rising $half $method
+} -returnCodes error -result {1 of 2 points carry ECSM crossings}
+
+test measure-ecsm-9 {a line without ECSM fields still reads, with no ecsm table} {
+    dict exists [one_point $rising_base $rising] ecsm
+} 0
+
 cleanupTests

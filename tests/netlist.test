@@ -194,7 +194,7 @@ test config-root-2 {an unset PDK_ROOT fails} -setup {
 test config-cells-1 {the characterised sample is part of the library} {
     set library [nisense::config::cells library]
     lmap cell [nisense::config::cells characterised] {expr {$cell in $library}}
-} {1 1 1 1 1 1}
+} {1 1 1 1 1 1 1 1}
 
 # reading the inverter case
 test read-inv-1 {cell, ports and line, asked in another case} {

@@ -430,4 +430,73 @@ test pool-cache-8 {a stub ngspice on PATH with another version gives another key
     set nisense::pool::version_text ""
 } -result {1 1}
 
+# waveforms kept beside a result
+
+proc wave_deck {note names} {
+    set lines [list "* pool test: a job that writes waveforms" "*stub echo ran >> $note"]
+    foreach name $names {
+        lappend lines "*stub printf ' 0.00000000e+00  1.80000000e+00 \\n 1.00000000e-11  9.00000000e-01 \\n 2.00000000e-11  0.00000000e+00 \\n' > $name"
+    }
+    lappend lines "*stub echo \"nisense point 0 0 1E-11 5E-16 in=1E-10\"" "*stub echo \"nisense end\""
+    return [join $lines \n]\n
+}
+
+test pool-waves-1 {a job's waveforms are bundled into the cache and leave its run folder} {
+    set note [file join $runs waves-1.note]
+    file delete -force $note
+    set jobs [dict create waved [dict merge [job waved [wave_deck $note {wave-0-0-0.txt wave-1-0-0.txt}] 1] {waves 1}]]
+    set result [dict get [guarded_run $jobs 1] waved]
+    set waves [nisense::pool::read_waves [dict get $result waves]]
+    list [dict get $result ok] [lsort [dict keys $waves]] [dict get $waves {1 0 0}] \
+        [llength [glob -nocomplain -directory [file join $runs waved] wave-*]]
+} {1 {{0 0 0} {1 0 0}} {{0.0 1e-11 2e-11} {1.8 0.9 0.0}} 0}
+
+test pool-waves-2 {a cached result whose bundle is gone runs again} {
+    set note [file join $runs waves-2.note]
+    file delete -force $note
+    set jobs [dict create waved [dict merge [job waved [wave_deck $note {wave-0-0-0.txt}] 1] {waves 1}]]
+    set first [dict get [guarded_run $jobs 1] waved]
+    set second [dict get [nisense::pool::run $jobs 1] waved]
+    file delete [dict get $second waves]
+    set third [dict get [nisense::pool::run $jobs 1] waved]
+    list [dict get $first cached] [dict get $second cached] [dict get $third cached] [runs_noted $note] \
+        [file exists [dict get $third waves]]
+} {0 1 0 2 1}
+
+test pool-waves-3 {a waveform file with a garbled name fails the job} -body {
+    set note [file join $runs waves-3.note]
+    set jobs [dict create waved [dict merge [job waved [wave_deck $note {wave-0-x-0.txt}] 1] {waves 1}]]
+    set result [dict get [guarded_run $jobs 1] waved]
+    list [dict get $result ok] [dict get $result reason]
+} -match glob -result {0 {its waveforms could not be kept: a waveform file with a garbled name: wave-0-x-0.txt*}}
+
+test pool-waves-4 {a bundle cut short does not read} -body {
+    set note [file join $runs waves-4.note]
+    set jobs [dict create waved [dict merge [job waved [wave_deck $note {wave-0-0-0.txt}] 1] {waves 1}]]
+    set path [dict get [guarded_run $jobs 1] waved waves]
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set channel [open $path wb]
+    puts -nonewline $channel [string range $data 0 end-12]
+    close $channel
+    nisense::pool::read_waves $path
+} -returnCodes error -match glob -result {*does not unzip*}
+
+test pool-waves-5 {a bundle with a garbled sample does not read} -body {
+    set path [file join $runs garbled.waves]
+    set channel [open $path wb]
+    puts -nonewline $channel [zlib gzip "nisense waves x\nwave 0 0 0 2\n 0 1.8\n 1e-11 volts\nnisense end\n"]
+    close $channel
+    nisense::pool::read_waves $path
+} -returnCodes error -match glob -result {*waveform 0 0 0 has a garbled sample:  1e-11 volts}
+
+test pool-waves-6 {a bundle whose waveform runs past its end does not read} -body {
+    set path [file join $runs short.waves]
+    set channel [open $path wb]
+    puts -nonewline $channel [zlib gzip "nisense waves x\nwave 0 0 0 3\n 0 1.8\n 1e-11 0.9\nnisense end\n"]
+    close $channel
+    nisense::pool::read_waves $path
+} -returnCodes error -match glob -result {*waveform 0 0 0 stops short of its 3 samples}
+
 cleanupTests

@@ -43,6 +43,12 @@ proc stub_deck {grid drift {lose 0} {edge 60} {settle 1}} {
             {^meas tran t(lo|lolast) } {
                 lappend lines "${indent}let t[lindex $match 1] = 1e-9 + [expr {20 + $edge}]e-12"
             }
+            {^meas tran t(w(\d+))(last)? } {
+                # the ECSM crossings of the falling output stay put along its edge
+                set at [expr {20 + $edge * (80 - [lindex $match 2]) / 60.0}]
+                lappend lines "${indent}let t[lindex $match 1][lindex $match 3] = 1e-9 + ${at}e-12"
+            }
+            {^(set wavefile|wrdata) } { continue }
             {^let final = } {
                 lappend lines "${indent}let final = [dict get $::levels high]" \
                     "${indent}if tstop >= $settle * firststop" \
@@ -101,10 +107,10 @@ test stepdoubling-2 {a ceiling that must halve twice converges on the last pair 
 } {4 0.250 50.200 1 0.200 ok}
 
 test stepdoubling-3 {a point that never converges fails with the spread of its last pair} {
-    # gaps of 2, 1 and 0.5 ps; halving stops after two
-    set values [dict get [run_stub never $one 2.0] {0 0}]
-    list {*}[summary $values] [string match "*did not converge*0.5 ps after 4 transients*" [dict get $values verdict]]
-} {4 0.250 50.500 0 0.500 1}
+    # gaps of 4, 2, 1 and 0.5 ps; halving stops after three
+    set values [dict get [run_stub never $one 4.0] {0 0}]
+    list {*}[summary $values] [string match "*did not converge*0.5 ps after 5 transients*" [dict get $values verdict]]
+} {5 0.125 50.500 0 0.500 1}
 
 test stepdoubling-4 {a check run that loses a crossing fails the point, though the kept run has them all} {
     set values [dict get [run_stub lost $one 0.2 1] {0 0}]

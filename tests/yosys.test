@@ -202,7 +202,7 @@ test prove-2 {a small model that drives where the function floats} {
 # the six cells of the library
 test library-1 {every cell of the library equals its truth table} {
     nisense::models::prove [library_folder]
-} "prove_functions: 6 cells of [file join [library_folder] functions.lib] equal their tables"
+} "prove_functions: 8 cells of [file join [library_folder] functions.lib] equal their tables"
 
 test library-2 {the proof runs as the make target calls it, from the top folder} {
     set here [pwd]
@@ -212,11 +212,11 @@ test library-2 {the proof runs as the make target calls it, from the top folder}
     } output]
     cd $here
     list $status $output
-} [list 0 "prove_functions: 6 cells of [file join [library_folder] functions.lib] equal their tables"]
+} [list 0 "prove_functions: 8 cells of [file join [library_folder] functions.lib] equal their tables"]
 
 test library-3 {the folder may also come as an argument of the tcl command} {
     exec yosys -q -p "tcl $prover [library_folder]" 2>@1
-} "prove_functions: 6 cells of [file join [library_folder] functions.lib] equal their tables"
+} "prove_functions: 8 cells of [file join [library_folder] functions.lib] equal their tables"
 
 test library-4 {ebufn_8 floats under TE_B and follows A} {
     set text [nisense::util::slurp [file join [library_folder] functions.lib]]
@@ -226,7 +226,7 @@ test library-4 {ebufn_8 floats under TE_B and follows A} {
 test library-5 {every cell has its table module} {
     set text [nisense::util::slurp [file join [library_folder] models.v]]
     lmap cell $library {regexp -- "module ${cell}_table \\(" $text}
-} {1 1 1 1 1 1}
+} {1 1 1 1 1 1 1 1}
 
 # planted faults that the proof must catch and name
 test planted-1 {mux2i_1 with its data inputs swapped} {

@@ -1,0 +1,11 @@
+library (x) {
+  cell ("c") {
+    pin ("Y") {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_type combinational;
+      }
+    }
+  }
+}

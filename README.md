@@ -1,7 +1,7 @@
 # nisense
 
 nisense derives the timing view of a standard cell from its transistor netlist.
-It reads a cell of sky130_fd_sc_hd from the kit's SPICE netlist, finds its function and every input-to-output arc by switch-level evaluation, simulates each arc in ngspice over the kit's slew-by-load grid, and writes Liberty (NLDM) that OpenSTA and Yosys read.
+It reads a cell of sky130_fd_sc_hd from the kit's SPICE netlist, finds its function and every input-to-output arc by switch-level evaluation, simulates each arc in ngspice over the kit's slew-by-load grid, and writes Liberty (NLDM tables with an ECSM waveform at every grid point) that OpenSTA and Yosys read.
 The arcs are combinational or, on a three-state output, three_state_enable and three_state_disable, and every output gets its `max_capacitance` from a bisection in ngspice.
 Every number in the written Liberty comes from one of our own ngspice runs, and each table can be traced back to its deck under `build/runs/`.
 The kit's Liberty is read for its header and its index points only, never for a value.
@@ -11,14 +11,17 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | command | what it does |
 |---|---|
 | `make` | characterises every cell of the library into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
-| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, then `make check-committed`, `make check-steps`, `make check-unseen` and `make check-z` |
+| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, then `make check-committed`, `make check-steps`, `make check-unseen`, `make check-z` and `make check-ecsm` |
 | `make check-committed` | holds each committed cell file under `liberty/committed/` against the decks, grid and Liberty-writing code of the tree, and fails naming `make committed` when one differs |
 | `make check-z` | builds the CI library and sets OpenSTA's `report_dcalc` against ngspice on every table of ebufn_8's three-state output Z, into `build/reports/zgate_ci_tt.md` |
 | `make check-steps` | the accuracy check of the step control against a reference at a 400th of the faster edge, into `build/reports/steps_tt.md` |
 | `make check-unseen` | builds the CI library (`make ci`, from the cache where its decks have run) and compares its tables with ngspice at the CI set of grid-cell centres, into `build/reports/unseen_ci_tt.md` |
 | `make check-unseen-full` | the same for the full library (`make`) at the centre of every grid cell, into `build/reports/unseen_full_tt.md` |
+| `make check-ecsm` | builds the CI library and plays every ECSM waveform of it into inv_1, against the full-resolution waveform of the same run and against the cell driving inv_1, into `build/reports/playback_ci_tt.md` and `.tsv` |
+| `make check-ecsm-full` | the same for the full library, into `build/reports/playback_full_tt.md` |
+| `make histograms SCOPE=ci` | error histograms by arc class of a library that signoff and `make check` have judged (`SCOPE=full` for `make signoff`'s), into `build/reports/histograms_SCOPE_tt/` and `build/reports/errors_SCOPE_tt.md` |
 | `make refine` | a design step that neither `make` nor CI runs: refines each cell output's grid where the points between grid points miss, writes `config/grids.tcl` and `reports/refine_tt.md` (each round's missed centres and added points), and prints CI's time estimate for those grids; grids whose estimate passes 50 minutes are not written |
-| `make ci` | characterises the CI sample (a2111oi_1, xnor3_1 and ebufn_8) and adds the committed files of the other three cells, into `build/ci/lib/tt/` |
+| `make ci` | characterises the CI sample (a2111oi_1, xnor3_1, ebufn_8, inv_1 and nand2_1) and adds the committed files of the other three cells, into `build/ci/lib/tt/` |
 | `make committed` | builds the full library (`make`) and writes the cell files of mux2i_1, fa_2 and o2bb2ai_4 to `liberty/committed/tt/`, each with the command, the commit and the keys that `make check-committed` holds it against |
 | `make signoff` | runs `signoff run signoff/nisense.toml` on the full library; it ends `SIGNOFF OPEN` while signoff places Z's index outside the pin (see Three-state outputs) |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
@@ -26,7 +29,7 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | `make ranking` | ranks the side states of every arc by the square-law strength of the driving network and checks the order in ngspice, into `reports/ranking_tt.md` |
 | `make bench` | times one deck three ways (not a test): our sweep, one ngspice process a point, and the reference of `make check-steps` at every point, with CPU time and the worst error against the reference for each |
 | `make fault-shift` | characterises a2111oi_1 in two copies of the committed tree, one with the length fault planted, and writes `reports/faults_tt.md` from both and from signoff's clean and fault runs |
-| `make sample` | copies the CI library to `liberty/sample_tt.lib`, naming the commit |
+| `make sample` | writes inv_1, nand2_1 and ebufn_8 of the CI library under its header to `liberty/sample_tt.lib`, naming the commit (the whole library with its waveforms runs to megabytes) |
 | `make rebuild` | builds again every library under `build/` (the planted faults use it), and fails when there is none |
 | `bin/nisense characterise --scope S --corner C --workers N CELL...` | the characterisation step alone |
 | `bin/nisense findings --corner C` | the findings report alone |
@@ -37,7 +40,7 @@ Each ngspice run has one thread and its own run folder. `OMP_NUM_THREADS=1` alon
 
 ## Tools
 
-nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, and `signoff`, and Python 3 with numpy, matplotlib and liberty-parser for the histograms.
 `signoff` is the project's sign-off tool.
 `signoff run signoff/nisense.toml` simulates the written Liberty again and compares it with ngspice and with the kit's tables, and only a run whose last line is `SIGNOFF PASS` is signed off.
 `.ci/run` installs the Debian packages it uses, prints `signoff/pending`, characterises the CI sample afresh (`make ci`, which also adds the committed cells), runs `make check` and then `signoff run signoff/nisense.toml -D scope=ci`, so signoff judges all six cells in CI.
@@ -70,7 +73,7 @@ A ceiling that is not positive is never run, because ngspice would fall back to 
 
 Convergence is checked by step doubling.
 Once the main run has every crossing, a check run at twice its ceiling must agree with it within 0.5% or 0.1 ps on delay, transition and every crossing the deck measures, and the finer run is kept.
-Otherwise the ceiling is halved and the new run is compared with the one before it, two halvings at most, always keeping the finer run.
+Otherwise the ceiling is halved and the new run is compared with the one before it, three halvings at most, always keeping the finer run.
 A point that still differs fails its arc with the spread of its last pair, and a check run that loses a crossing or its rail fails the point too, even though the kept run had them all.
 Every run uses ngspice's default `reltol`.
 The step study of the first build (design review row S1) found that with the default `chgtol` of 1e-14, which is larger than the charges in these cells, ngspice's own truncation-error control does not act, so the ceiling sets the step count.
@@ -127,6 +130,70 @@ One deck runs it at that slew with the load at the grid's first point and at 16 
 A three-state output's figure is a total, like its index.
 The a2111oi_1 test of `tests/maxcap.test` runs one more transient at the found load with a 400th of the limit as its ceiling and `reltol=1e-5`, which must give the limit within 1%.
 For o2bb2ai_4 and ebufn_8 the figure lies beyond the grid's last load, where OpenSTA extrapolates the tables.
+
+## ECSM waveforms
+
+Every `rise_transition` and `fall_transition` table holds one `ecsm_waveform (K)` group a grid point, K being the point's row-major place in `values`:
+
+```
+rise_transition (nisense_delay_7x7) {
+  index_1 ("0.01, 0.0230506, ...");
+  index_2 ("0.0005, 0.00133517, ...");
+  values ("0.0211, ...", ...);
+  ecsm_waveform (0) {
+    index_1 ("0.036, 0.09, 0.18, 0.36, 0.54, 0.72, 0.9, 1.08, 1.26, 1.44, 1.62, 1.71, 1.764");
+    values ("-0.00106, 0.00063, ...");
+  }
+  ...
+}
+```
+
+The `index_1` of a waveform holds the voltages at 2%, 5%, 10% to 90% in steps of 10%, 95% and 98% of the corner's supply, in the order the output crosses them (falling in a `fall_transition`), and `values` holds the crossing times in ns from the input's threshold crossing.
+An output can start to move before the input reaches its threshold, so the first times may be negative.
+The crossings come from the same run as the delay and transition, and step doubling holds every one of them to 0.5% or 0.1 ps as it holds the delay.
+They are taken on the output's own edge, the one through its delay threshold: a level that the output reaches before that threshold at its last crossing, a later level at its first.
+Several cells (xnor3_1, fa_2, o2bb2ai_4 and ebufn_8) glitch by more than 2% of the supply as a 10 ps input starts to move at 0.5 fF, before the output's edge, and the first crossing of 98% would then lie on the glitch.
+A glitch that reaches back across the delay threshold still fails the point, because that threshold must be crossed once.
+
+Two things in the deck changed with ECSM.
+A point may now halve its ceiling three times instead of two, because the 2% crossing of a2111oi_1's slow rising output (`A2-Y@A1&!B1&!C1&!D1` at a 10 ps input and 15.64 fF) was still 0.60 ps apart at a 2.75 ps ceiling, where 0.57 ps is allowed, and agreed within 0.10 ps at 1.37 ps.
+And an arc deck keeps only the vectors that its control block reads (`.save`), because each `meas` over every node and device vector of a cell took about 4 ms.
+The 26 new measures made one deck of a2111oi_1 take 74 s, against 46 s before ECSM; with `.save` it takes 43 s, with the same figures at every point.
+
+The kept run of every point also writes its output vector (`wrdata`) into its run folder.
+The pool keeps these full-resolution waveforms, gzipped, next to the deck's result in the cache (`build/cache/KEY.waves`) and deletes them from the run folder, and a cached result whose waveforms are missing runs again.
+`tests/ecsm_raw.test` characterises inv_1 on a 2 by 2 grid and reads the written waveforms at one point against the crossings of that run's raw vector: both the rising and the falling waveform lie within 0.001 ps of them, while the falling waveform set against the rising run misses by 294 ps and the rising one with its times doubled by 309 ps.
+
+`ecsm.tcl` reads the waveforms back.
+It refuses a waveform whose times do not increase, whose point count differs from its `index_1`, whose K lies outside the table or comes twice, or whose voltages run against the output's edge, and a grid point that has no waveform, each time naming the cell, the arc, the table and the point.
+
+## ECSM playback
+
+`make check-ecsm` (`bin/nisense playback`) plays every waveform of the CI library into sky130_fd_sc_hd__inv_1, which drives four times its own input capacitance, and `make check-ecsm-full` does the same for the full library.
+The waveforms are read first, and a waveform that the reader refuses fails the check before anything runs.
+Each waveform is played in two ways.
+
+| way | deck | what drives inv_1 | against |
+|---|---|---|---|
+| sampled | `decks/playback_sampled.sp`, one a cell | the 13 points as a PWL, extended along their first and last segments to the rails | every sample of the same characterisation run, into a second inv_1 in the same transient |
+| chain | `decks/playback_chain.sp`, one an arc | the same PWL | the cell itself, from the same input ramp, driving inv_1 and the rest of the grid load |
+
+inv_1's delay (from its input's threshold crossing to its output's) and its transition must agree within 5% or 2 ps, whichever is larger, both ways.
+A miss fails CI, and such an arc would be left out of the library and listed in `signoff/pending` with its error.
+The chain can only be built where the grid load is larger than inv_1's input capacitance, so the lightest one or two load columns of every table are played the sampled way alone, and the report (`build/reports/playback_SCOPE_tt.md`) names them by table and load.
+Every row also goes to `build/reports/playback_SCOPE_tt.tsv` for the histograms.
+
+ngspice 45 silently keeps a PWL's old points when `alter` gives it more than a few hundred (450 took, 500 did not), so a full-resolution waveform is split over a series of sources of at most 200 points each, every one flat outside its own span.
+The check also compares the threshold crossing of each driven inv_1 input with the waveform's own, within 0.05 ps, which would show a source that kept its old points.
+The time-step ceiling of a playback run is a fortieth of inv_1's output edge as our own inv_1 tables give it, and of the cell's output edge as well in a chain, because ngspice lands a step on every corner of a PWL and so follows the played waveform by itself.
+The stop time runs ten such edges past the end of the sampled waveform and doubles, twice at most, while an inv_1 output has not settled.
+
+## Error histograms
+
+`make histograms SCOPE=ci` (or `full`) draws the errors of a library that signoff and `make check` have judged, by arc class, into `build/reports/histograms_SCOPE_tt/`, and writes a summary of their bins to `build/reports/errors_SCOPE_tt.md`.
+The classes are the combinational arcs by sense and output edge, three_state_enable and three_state_disable, and the sources are our tables against the kit's (signoff's `models/reference.tt.csv`), against signoff's own ngspice runs (`table_ps` and `ngspice_ps` of its arcs items), our unseen-point check and both ways of the playback.
+`scripts/histograms.py` is the only Python in the project besides its tests. It needs numpy, matplotlib and liberty-parser (which reads our Liberty for each arc's sense), pinned in `scripts/requirements.txt` and installed by `make build/python/installed` into `build/python`.
+A missing input, a missing section or a line that does not parse fails it.
 
 ## Committed cell files
 
