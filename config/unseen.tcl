@@ -5,7 +5,7 @@ bound_pct 5
 bound_ps  2
 
 # CI's time estimate, which make refine prints for the grids it writes
-ci_workers       2
+ci_workers       4
 ci_limit_minutes 50
 # the rest of CI (installs, tests, the step check, the three-state gate,
 # signoff and its faults): the clean-clone CI run of commit 68d5ab1 took

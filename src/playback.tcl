@@ -86,10 +86,16 @@ proc ::nisense::playback::full_segments {times values count} {
     set total [llength $kept_times]
     while {$start < $total - 1} {
         set end [expr {min($start + $count - 1, $total - 1)}]
-        set base [expr {[llength $segments] ? [lindex $kept_values $start] : 0.0}]
         set points {}
-        for {set k $start} {$k <= $end} {incr k} {
-            lappend points [lindex $kept_times $k] [expr {[lindex $kept_values $k] - $base}]
+        if {![llength $segments]} {
+            for {set k $start} {$k <= $end} {incr k} {
+                lappend points [lindex $kept_times $k] [lindex $kept_values $k]
+            }
+        } else {
+            set base [lindex $kept_values $start]
+            for {set k $start} {$k <= $end} {incr k} {
+                lappend points [lindex $kept_times $k] [expr {[lindex $kept_values $k] - $base}]
+            }
         }
         lappend segments $points
         set start $end
@@ -440,25 +446,36 @@ proc ::nisense::playback::timing {point pwl receiver next_load header method set
 }
 
 # The deck of the sampled-against-full playback of every table of one cell,
-# one sweep a table.
+# one sweep a table, as {deck .. tables ..}: the tables come back with the
+# receiver's threshold crossing of each full-resolution waveform (full_in),
+# which shows later that its sources took it. The two tables of an arc share
+# one waveform bundle, which is read once.
 proc ::nisense::playback::sampled_deck {cell tables receiver settings header kit corner method next_load} {
     set count [dict get $settings segment_points]
     set receivers {sampled psampled ysampled full pfull yfull}
     set sections {}
     set most 1
     set sweep 0
+    set bundle ""
+    set marked {}
     foreach table $tables {
-        set waves [::nisense::pool::read_waves [dict get $table waves]]
+        if {[dict get $table waves] ne $bundle} {
+            set bundle [dict get $table waves]
+            set waves [::nisense::pool::read_waves $bundle]
+        }
         set levels [dict get $table levels]
         set receiver_levels [receiver_levels $receiver $header [dict get $levels out_edge]]
         lassign [rails $levels] from to
         lappend sections "echo nisense sweep $sweep"
+        set points {}
         foreach point [dict get $table points] {
             set key [list [dict get $table sweep] [dict get $point i] [dict get $point j]]
             if {![dict exists $waves $key]} {
                 return -code error "$cell [dict get $table label] [dict get $table table]: no full-resolution waveform of point [dict get $point i] [dict get $point j]"
             }
             lassign [dict get $waves $key] times values
+            dict set point full_in [crossing $times $values [dict get $receiver_levels vin]]
+            lappend points $point
             set pwl [sampled_pwl [dict get $point tin] [dict get $point times] [dict get $point voltages] $from $to]
             set segments [full_segments $times $values $count]
             set most [expr {max($most, [llength $segments])}]
@@ -466,13 +483,15 @@ proc ::nisense::playback::sampled_deck {cell tables receiver settings header kit
             set s 0
             foreach segment $segments {
                 incr s
-                lappend setup "alter @vfull$s\[pwl\] = [vector_text $segment]"
+                lappend setup "alter @vfull$s\[pwl\] = \[ [join $segment] \]"
             }
             lappend setup @FLAT[llength $segments]@
             lassign [timing $point $pwl $receiver $next_load $header $method $settings sampled] tstop ceiling
             set head "nisense point [dict get $point i] [dict get $point j] [num [dict get $point slew]] [num [dict get $point load]]"
             lappend sections [point_text $setup $receivers $receiver_levels $method $settings $ceiling $tstop $head]
         }
+        dict set table points $points
+        lappend marked $table
         incr sweep
     }
 
@@ -506,7 +525,7 @@ proc ::nisense::playback::sampled_deck {cell tables receiver settings header kit
         @NEXT_LOAD@ [num $next_load] \
         @INIT@ [init_text {sampled full}]]
     set frame [string map $map [::nisense::deck::template playback_sampled]]
-    return [string map [list @POINTS@ $text] $frame]
+    return [dict create deck [string map [list @POINTS@ $text] $frame] tables $marked]
 }
 
 # The chain deck of one arc: for each of its tables, the points whose load
@@ -813,7 +832,6 @@ proc ::nisense::playback::run {cells corner_name scope workers} {
     set tables {}
     set unreachable {}
     foreach table [dict get $plan tables] {
-        set waves [::nisense::pool::read_waves [dict get $table waves]]
         set levels [receiver_levels $receiver $header [dict get $table levels out_edge]]
         set points {}
         foreach point [dict get $table points] {
@@ -823,13 +841,6 @@ proc ::nisense::playback::run {cells corner_name scope workers} {
                 dict lappend unreachable [list [dict get $table cell] [dict get $table label] [dict get $table table]] \
                     [list [dict get $point i] [dict get $point j] [dict get $point slew] [dict get $point written_load]]
             }
-            set key [list [dict get $table sweep] [dict get $point i] [dict get $point j]]
-            if {![dict exists $waves $key]} {
-                dict lappend result problems "[dict get $table cell] [dict get $table label] [dict get $table table]: no full-resolution waveform of point [dict get $point i] [dict get $point j]"
-                continue
-            }
-            lassign [dict get $waves $key] times values
-            dict set point full_in [crossing $times $values [dict get $levels vin]]
             lassign [rails [dict get $table levels]] from to
             if {[catch {sampled_pwl [dict get $point tin] [dict get $point times] [dict get $point voltages] $from $to} pwl]} {
                 dict lappend result problems "[dict get $table cell] [dict get $table label] [dict get $table table] point [dict get $point k]: $pwl"
@@ -862,12 +873,13 @@ proc ::nisense::playback::run {cells corner_name scope workers} {
         foreach table $own {
             incr points [llength [dict get $table points]]
         }
-        if {[catch {sampled_deck $cell $own $receiver $settings $header $kit $corner $method $next_load} deck]} {
-            dict lappend result problems "$cell: $deck"
+        if {[catch {sampled_deck $cell $own $receiver $settings $header $kit $corner $method $next_load} sampled]} {
+            dict lappend result problems "$cell: $sampled"
             continue
         }
-        dict set jobs $cell/sampled [dict create folder [file join $where $cell sampled] deck $deck points $points]
-        dict set entries $cell/sampled [dict create way sampled tables $own]
+        dict set jobs $cell/sampled [dict create folder [file join $where $cell sampled] \
+            deck [dict get $sampled deck] points $points]
+        dict set entries $cell/sampled [dict create way sampled tables [dict get $sampled tables]]
 
         set data [dict get $decks prepared $cell]
         foreach arc [concat [dict get $data arcs] [dict get $data three_state]] {

@@ -223,22 +223,24 @@ A timing group (an arc under one side state) whose table still misses then is le
 When that estimate passes 50 minutes, `make refine` stops with the estimate and writes no grid file, so the CI sample must shrink first, with the reason here.
 Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each round's missed centres, the shares of their side midpoints and the points added.
 
-The committed grids come from `make refine WORKERS=4` at commit 90a0774 (`reports/refine_tt.md`), whose check judges the enable arcs of ebufn_8 between grid points as well as the combinational arcs.
-It took under a minute, because its decks came from the cache of the run at commit 29f21b0 (53 minutes from an empty build tree) and of the ebufn_8 runs made since, and it wrote the same points as the run at 29f21b0 except for Z, whose loads are now the kit's external ones.
-The worst errors below are that run's, and those of the five cells without a three-state output match `make check-unseen-full WORKERS=6` at commit 1687655 on the library that `make` wrote from the same decks (5400 centres, none outside the bound).
-On the kit's grids the first round missed at 8 centres of a2111oi_1, 6 of mux2i_1 and 9 of o2bb2ai_4, all in the last two slew intervals (282 ps to 1.5 ns), the worst at 2.32 of the allowed error (a2111oi_1, centre of cell 5,1).
-Their side midpoints put the point on the slew axis everywhere except at two cells of o2bb2ai_4, which gained load points in intervals 2 and 4: at cell 5,2 the load sides missed as well (1.15 against 1.85 on the slew sides), so both axes gained a point, and at cell 5,4 neither side missed but the load sides came closer (0.82 against 0.70).
+The committed grids come from `make refine WORKERS=6` on the work tree that became commit 0752015 (`reports/refine_tt.md`, which names its base, 1ee8e1d, with changes not yet committed), the first refinement with the ECSM decks and with inv_1 and nand2_1.
+It ran every deck afresh and took 53 minutes.
+On the kit's grids the first round missed at 8 centres of a2111oi_1, 5 of mux2i_1, 9 of o2bb2ai_4, 11 of inv_1 and 9 of nand2_1, all but two of inv_1's in the last two slew intervals (282 ps to 1.5 ns), the worst at 3.29 of the allowed error (inv_1, centre of cell 5,1).
+Their side midpoints put the point on the slew axis, and where the load sides missed as well the load axis gained one too: o2bb2ai_4 in load intervals 2 and 4 as in earlier runs, inv_1 in four load intervals and one more slew interval (202.39 ps), and nand2_1 in three load intervals.
+mux2i_1 gained 1075.371 ps alone this time, where the run at commit 29f21b0 also added 466.527 ps: its worst centre in that interval now lies at 0.994 of the allowed error.
 After one round of added points every centre passed.
 
 | cell | output | grid (slews by loads) | points added to the kit's | worst share of the allowed error at a centre | where |
 |---|---|---|---|---|---|
 | a2111oi_1 | Y | 9 by 7 | slews 466.527 and 1075.371 ps | 0.969 | `D1-Y@!A1&A2&!B1&!C1`, input rising, slew 863.06 ps, load 1.4887 fF: cell_fall 37.568 ps against ngspice 39.506 ps |
-| mux2i_1 | Y | 9 by 7 | slews 466.527 and 1075.371 ps | 0.844 | `A1-Y@A0&S`, input rising, slew 1287.69 ps, load 1.8577 fF: cell_fall 53.018 ps against 55.355 ps |
+| mux2i_1 | Y | 8 by 7 | slew 1075.371 ps | 0.994 | `A0-Y@A1&!S`, input rising, slew 466.53 ps, load 0.8179 fF: cell_fall 47.596 ps against 50.085 ps |
 | fa_2 | COUT | 7 by 7 | none | 0.999 | `B-COUT@!A&CIN`, input falling, slew 466.53 ps, load 0.9732 fF: fall_transition 38.548 ps against 36.550 ps |
 | fa_2 | SUM | 7 by 7 | none | 0.771 | `CIN-SUM@!A&!B`, input falling, slew 466.53 ps, load 0.9713 fF: fall_transition 45.657 ps against 43.962 ps |
 | xnor3_1 | X | 7 by 7 | none | 0.908 | `C-X@A&!B`, input rising, slew 1075.37 ps, load 2.3412 fF: cell_rise 139.373 ps against 146.005 ps |
-| o2bb2ai_4 | Y | 9 by 9 | slews 466.527 and 1075.371 ps, loads 7.52288 and 59.41205 fF | 0.994 | `B2-Y@!A1_N&!A2_N&!B1`, input rising, slew 1287.69 ps, load 21.1412 fF: cell_fall 143.966 ps against 151.494 ps |
+| o2bb2ai_4 | Y | 9 by 9 | slews 466.527 and 1075.371 ps, loads 7.52288 and 59.41205 fF | 0.995 | `B2-Y@!A1_N&!A2_N&!B1`, input rising, slew 1287.69 ps, load 21.1412 fF: cell_fall 143.966 ps against 151.505 ps |
 | ebufn_8 | Z | 7 by 7 (external loads) | none | 0.882 | `TE_B-Z@A~three_state_enable`, input falling, slew 1075.37 ps, load 27.7517 fF outside the pin: cell_rise 356.607 ps against 373.067 ps |
+| inv_1 | Y | 10 by 11 | slews 202.3925, 466.527 and 1075.371 ps, loads 2.45025, 6.542975, 17.47191 and 46.65575 fF | 0.996 | `A-Y`, input rising, slew 863.06 ps, load 1.8927 fF: cell_fall 30.087 ps against 32.079 ps |
+| nand2_1 | Y | 9 by 10 | slews 466.527 and 1075.371 ps, loads 2.39157, 16.58118 and 43.65985 fF | 0.968 | `A-Y@B`, input rising, slew 202.39 ps, load 6.2972 fF: cell_fall 99.248 ps against 104.298 ps |
 
 ## Cache
 
