@@ -38,7 +38,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
      - medium
      - Play every waveform into inv_1 against the full-resolution waveform of the same run, use the chain where the load allows, and list the other points by name.
-     - Not built yet (``brief:playback``).
+     - ``make check-ecsm`` (``src/playback.tcl``) plays every waveform of the CI library into inv_1 both ways, and ``make check-ecsm-full`` those of the full library. ``make check-ecsm-full WORKERS=4`` on commit 0752015 (``reports/playback_full_tt.md``) compared 7718 points the sampled way and 5492 through the chain, all within 5% or 2 ps (worst 0.482 and 0.637 of the allowed error), and names by table and load the 2226 points below inv_1's 2.056 fF that the chain cannot reach. ``make check-ecsm`` runs in CI on the five cells of the sample.
    * - 5
      - A cache key built from the first line of ``ngspice --version`` never changes, and the ``.spiceinit`` text was left out of it.
      - medium

@@ -23,7 +23,7 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | `make refine` | a design step that neither `make` nor CI runs: refines each cell output's grid where the points between grid points miss, writes `config/grids.tcl` and `reports/refine_tt.md` (each round's missed centres and added points), and prints CI's time estimate for those grids; grids whose estimate passes 50 minutes are not written |
 | `make ci` | characterises the CI sample (a2111oi_1, xnor3_1, ebufn_8, inv_1 and nand2_1) and adds the committed files of the other three cells, into `build/ci/lib/tt/` |
 | `make committed` | builds the full library (`make`) and writes the cell files of mux2i_1, fa_2 and o2bb2ai_4 to `liberty/committed/tt/`, each with the command, the commit and the keys that `make check-committed` holds it against |
-| `make signoff` | runs `signoff run signoff/nisense.toml` on the full library; it ends `SIGNOFF OPEN` while signoff places Z's index outside the pin (see Three-state outputs) |
+| `make signoff` | runs `signoff run signoff/nisense.toml` on the full library; it ends `SIGNOFF OPEN` while signoff places Z's index outside the pin (see Three-state outputs) and cannot judge inv_1 and nand2_1 |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
 | `make fits` | fits KP, VTO and LAMBDA of the kit's two devices to ngspice DC sweeps, into `reports/device_fits_tt.md` |
 | `make ranking` | ranks the side states of every arc by the square-law strength of the driving network and checks the order in ngspice, into `reports/ranking_tt.md` |
@@ -43,9 +43,10 @@ Each ngspice run has one thread and its own run folder. `OMP_NUM_THREADS=1` alon
 nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, and `signoff`, and Python 3 with numpy, matplotlib and liberty-parser for the histograms.
 `signoff` is the project's sign-off tool.
 `signoff run signoff/nisense.toml` simulates the written Liberty again and compares it with ngspice and with the kit's tables, and only a run whose last line is `SIGNOFF PASS` is signed off.
-`.ci/run` installs the Debian packages it uses, prints `signoff/pending`, characterises the CI sample afresh (`make ci`, which also adds the committed cells), runs `make check` and then `signoff run signoff/nisense.toml -D scope=ci`, so signoff judges all six cells in CI.
+`.ci/run` installs the Debian packages and the Python packages it uses, prints `signoff/pending`, characterises the CI sample afresh (`make ci`, which also adds the committed cells), runs `make check`, then `signoff run signoff/nisense.toml -D scope=ci`, and last `make histograms SCOPE=ci`, with four ngspice runs at once.
+signoff judges the six cells that the locked specification names. It fails a library that holds any other cell, and a configuration cannot add to the locked list, so inv_1 and nand2_1 stand under a `tool:` row of `signoff/pending`, with `make check-unseen`, `make check-ecsm` and the Yosys proof of every cell's function in `tests/yosys.test` as their own checks.
 The tests read the CI sample's decks from the cache, which is why the characterisation comes first.
-All six cells are judged by signoff in CI, and `make signoff` ends `SIGNOFF OPEN` (not `SIGNOFF PASS`) for as long as the `tool:` row for Z stands, because signoff places Z's index outside the pin.
+`make signoff` ends `SIGNOFF OPEN` (not `SIGNOFF PASS`) for as long as the `tool:` rows for Z and for the two cells stand.
 The locked files of the specification are committed under `signoff/`, and signoff's own `lock` check compares them with the lock.
 
 ## How a cell is characterised
@@ -188,12 +189,22 @@ The check also compares the threshold crossing of each driven inv_1 input with t
 The time-step ceiling of a playback run is a fortieth of inv_1's output edge as our own inv_1 tables give it, and of the cell's output edge as well in a chain, because ngspice lands a step on every corner of a PWL and so follows the played waveform by itself.
 The stop time runs ten such edges past the end of the sampled waveform and doubles, twice at most, while an inv_1 output has not settled.
 
+`reports/playback_full_tt.md` is the report of `make check-ecsm-full WORKERS=4`, which ran the code of commit 0752015 in 1317 s on four workers (5121 CPU s of ngspice for 73 decks and 13,210 points).
+The changes to the work tree that its first line records were made while it ran: CI's worker count, and the assembly of the sampled decks, which now keeps each sample as ngspice wrote it instead of printing it again to nine digits.
+Every point of every table passed both ways, and no point failed to run.
+
 ## Error histograms
 
 `make histograms SCOPE=ci` (or `full`) draws the errors of a library that signoff and `make check` have judged, by arc class, into `build/reports/histograms_SCOPE_tt/`, and writes a summary of their bins to `build/reports/errors_SCOPE_tt.md`.
 The classes are the combinational arcs by sense and output edge, three_state_enable and three_state_disable, and the sources are our tables against the kit's (signoff's `models/reference.tt.csv`), against signoff's own ngspice runs (`table_ps` and `ngspice_ps` of its arcs items), our unseen-point check and both ways of the playback.
 `scripts/histograms.py` is the only Python in the project besides its tests. It needs numpy, matplotlib and liberty-parser (which reads our Liberty for each arc's sense), pinned in `scripts/requirements.txt` and installed by `make build/python/installed` into `build/python`.
 A missing input, a missing section or a line that does not parse fails it.
+
+`reports/errors_tt.md` is the summary of `make histograms SCOPE=ci` at commit 5a974e3.
+Its inputs are signoff's lock, logic, liberty, arcs and reference checks of the CI library (`signoff run signoff/nisense.toml -D scope=ci --only lock,logic,liberty,arcs,reference`), `make check-unseen` and `make check-ecsm`, all on the library that `make ci` wrote at commit 0752015, whose decks commit 5a974e3 leaves unchanged.
+Against the kit's tables every class lies below the kit's (medians from -17% to -33%), as the plain netlists lead one to expect, while against signoff's own ngspice the combinational medians lie within 0.4% and the tails are the 16 Z items under their `tool:` row.
+Both ways of the playback lie within 3% in every class, and the unseen points within 5% except on short delays, where the 2 ps floor of the bound allows more (the worst, -23.5%, is a nand2_1 delay of 5.14 ps against 6.73 ps at a centre of the last slew interval).
+The disable class is empty in every source: signoff does not simulate disable arcs, they have no waveform, and `make check-z` rather than the unseen-point check judges their tables.
 
 ## Committed cell files
 
@@ -245,7 +256,7 @@ After one round of added points every centre passed.
 ## Cache
 
 The cache key is the SHA-256 of the deck text, the `.spiceinit` text, the digest of every file under the kit's `libs.tech/combined`, and the whole output of `ngspice --version`.
-A passed job's result lines go to `build/cache/KEY.meas` through a temporary file and a rename.
+A passed job's result lines go to `build/cache/KEY.meas` through a temporary file and a rename, and an arc deck's full-resolution waveforms go beside them to `build/cache/KEY.waves` (see ECSM waveforms).
 An entry that does not parse is deleted and its job runs again, so a second `make` with nothing changed runs no ngspice.
 A progress line on the terminal counts jobs, points, cache hits and failures.
 Input capacitance is the charge drawn from the input source over the swing, at the middle point of the kit's grid (index 3 of its seven slews and seven loads, wherever a refined grid places that point), for both edges under every side state, and the largest of each edge is written.
@@ -295,8 +306,10 @@ CI prints it on every run, and nothing is released while it holds a row.
 | median error of our tables against the kit's (plain netlists, bound 25%) | 21.2% over the six cells, ebufn_8 furthest at 33.2% | `make signoff` at commit 2068fa6 (`reports/signoff_full_tt.md`), and signoff in the CI run of commit 68d5ab1 below, whose library holds the same tables |
 | three-state tables of Z in OpenSTA against ngspice (bound 5% or 2 ps) | worst 0.948 of the allowed error over 30 values | `make check-z` in the CI run of commit 68d5ab1 |
 | disable arc against the hand-written second method (bound 10% or 5 ps) | 1-to-Z at 1.5 ns -108.43 ps against -108.27 ps, 0-to-Z at 10 ps +43.63 ps against +43.63 ps | `tests/disable_second.test` in the CI run of commit 68d5ab1 |
-| max_capacitance (pF, a total for Z) | a2111oi_1 Y 0.03284, mux2i_1 Y 0.06875, fa_2 COUT 0.2837 and SUM 0.2833, xnor3_1 X 0.1420, o2bb2ai_4 Y 0.2779, ebufn_8 Z 0.5585 | `make committed` at commit b3d38a6, which built the full library |
-| worst unseen-point error, full library | 0.999 of 5% or 2 ps (fa_2 `B-COUT@!A&CIN`) over 5400 centres; ebufn_8's combinational and enable tables 0.882 at every centre | `make check-unseen-full` at commit 1687655, and `make refine` at commit 90a0774 for ebufn_8 |
+| max_capacitance (pF, a total for Z) | a2111oi_1 Y 0.03284, mux2i_1 Y 0.06875, fa_2 COUT 0.2837 and SUM 0.2833, xnor3_1 X 0.1420, o2bb2ai_4 Y 0.2779, ebufn_8 Z 0.5585, inv_1 Y 0.1412, nand2_1 Y 0.1402 | `make committed` on commit 0752015, which built the full library |
+| worst unseen-point error, full library | 0.999 of 5% or 2 ps (fa_2 `B-COUT@!A&CIN`), every other output at most 0.996 (inv_1), at every centre | the last check of every output in `make refine` on the tree of commit 0752015 (`reports/refine_tt.md`) |
+| written ECSM waveforms against the raw output vector of the same run (inv_1, 2 by 2 grid, point 1,1) | rising and falling within 0.001 ps at all 13 points; the falling waveform set against the rising run misses by 294 ps, the rising one with doubled times by 309 ps | `tests/ecsm_raw.test` in `make check` |
+| ECSM playback, full library (5% or 2 ps on inv_1's delay and transition) | 7718 points the sampled way, worst 0.482 of the allowed error (a2111oi_1 `D1-Y@!A1&A2&!B1&!C1`, rise_transition point 5,0: inv_1's transition 60.739 ps against 59.311 ps from the full waveform); 5492 points through the chain, worst 0.637 (mux2i_1 `A1-Y@!A0&S`, rise_transition point 7,2: 97.22 ps against 100.42 ps); 2226 points below inv_1's 2.056 fF, which the chain cannot reach | `make check-ecsm-full WORKERS=4` on commit 0752015 (`reports/playback_full_tt.md`) |
 | level 1 inverter in ngspice against the formulas | tpHL 322.15 ps against 322.11 ps, V_M 2.5 V against 2.5 V | `tests/level1.test` in `make check` |
 | side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit e3625cc, `reports/ranking_tt.md` |
 | device fits (KP, VTO, LAMBDA) | nfet_01v8 57.7 µA/V², 0.406 V, 0.172/V; pfet_01v8_hvt 21.6 µA/V², -0.670 V, 0.300/V | `make fits` at commit aa6b1bf, `reports/device_fits_tt.md` |
