@@ -8,7 +8,7 @@ bound_ps  2
 ci_workers       4
 ci_limit_minutes 50
 # the rest of CI (installs, tests, the step check, the three-state gate,
-# signoff and its faults): the clean-clone CI run of commit 68d5ab1 took
-# 2530 s, of which characterising the sample took 942 s and its unseen
-# decks 391 s
-ci_rest_seconds  1197
+# the playback, signoff and its faults, the histograms): the clean-clone CI
+# run of commit 0df586a on four workers took 2301 s, of which
+# characterising the sample took 513 s and its unseen decks 144 s
+ci_rest_seconds  1644

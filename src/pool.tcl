@@ -172,9 +172,7 @@ proc ::nisense::pool::read_waves {path} {
     if {![file exists $path]} {
         return -code error "no waveform bundle $path"
     }
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
+    set data [slurp $path 1]
     if {[catch {encoding convertfrom utf-8 [zlib gunzip $data]} text]} {
         return -code error "the waveform bundle $path does not unzip: $text"
     }

@@ -44,12 +44,13 @@ proc ::nisense::util::num {value} {
     return [format %.10g $value]
 }
 
-# Read a whole file, failing clearly when it is missing.
-proc ::nisense::util::slurp {path} {
+# Read a whole file, failing clearly when it is missing; with BINARY its
+# bytes as they are.
+proc ::nisense::util::slurp {path {binary 0}} {
     if {![file readable $path]} {
         return -code error "cannot read $path"
     }
-    set channel [open $path r]
+    set channel [open $path [expr {$binary ? "rb" : "r"}]]
     set text [read $channel]
     close $channel
     return $text

@@ -200,8 +200,7 @@ The classes are the combinational arcs by sense and output edge, three_state_ena
 `scripts/histograms.py` is the only Python in the project besides its tests. It needs numpy, matplotlib and liberty-parser (which reads our Liberty for each arc's sense), pinned in `scripts/requirements.txt` and installed by `make build/python/installed` into `build/python`.
 A missing input, a missing section or a line that does not parse fails it.
 
-`reports/errors_tt.md` is the summary of `make histograms SCOPE=ci` at commit 5a974e3.
-Its inputs are signoff's lock, logic, liberty, arcs and reference checks of the CI library (`signoff run signoff/nisense.toml -D scope=ci --only lock,logic,liberty,arcs,reference`), `make check-unseen` and `make check-ecsm`, all on the library that `make ci` wrote at commit 0752015, whose decks commit 5a974e3 leaves unchanged.
+`reports/errors_tt.md` is the summary of `make histograms SCOPE=ci` in the clean-clone CI run of commit 0df586a (see Measured times), whose signoff run and `make check` gave its inputs.
 Against the kit's tables every class lies below the kit's (medians from -17% to -33%), as the plain netlists lead one to expect, while against signoff's own ngspice the combinational medians lie within 0.4% and the tails are the 16 Z items under their `tool:` row.
 Both ways of the playback lie within 3% in every class, and the unseen points within 5% except on short delays, where the 2 ps floor of the bound allows more (the worst, -23.5%, is a nand2_1 delay of 5.14 ps against 6.73 ps at a centre of the last slew interval).
 The disable class is empty in every source: signoff does not simulate disable arcs, they have no waveform, and `make check-z` rather than the unseen-point check judges their tables.
@@ -230,7 +229,7 @@ Each centre takes its ceiling and stop time from the grid point at the heavier-l
 Where a centre misses, the midpoints of its grid cell's four sides run too, and the axis whose side midpoints miss by more (the slew axis on a tie) gains the arithmetic midpoint of the cell's interval; the other axis gains its midpoint as well when its own sides miss.
 The outputs whose grids changed are characterised and checked again at every centre, up to 11 points an axis.
 A timing group (an arc under one side state) whose table still misses then is left out whole and listed with its measured error, because OpenSTA warns on a group with a table missing and times that edge at zero (design review finding 15).
-`make refine` works out CI's time for the new grids from each CI cell's fitted cost of a deck and a point in its own run and the rest of CI as the clean-clone CI run of commit 3f4ca48 measured it (803 s of its 1382 s went to other parts than the sample's grid and unseen decks).
+`make refine` works out CI's time for the new grids from each CI cell's fitted cost of a deck and a point in its own run, CI's worker count, and the rest of CI as the last measured clean-clone CI run gave it (`config/unseen.tcl`, which names that run).
 When that estimate passes 50 minutes, `make refine` stops with the estimate and writes no grid file, so the CI sample must shrink first, with the reason here.
 Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each round's missed centres, the shares of their side midpoints and the points added.
 
@@ -303,9 +302,10 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 | figure | value | run that made it |
 |---|---|---|
-| median error of our tables against the kit's (plain netlists, bound 25%) | 21.2% over the six cells, ebufn_8 furthest at 33.2% | `make signoff` at commit 2068fa6 (`reports/signoff_full_tt.md`), and signoff in the CI run of commit 68d5ab1 below, whose library holds the same tables |
-| three-state tables of Z in OpenSTA against ngspice (bound 5% or 2 ps) | worst 0.948 of the allowed error over 30 values | `make check-z` in the CI run of commit 68d5ab1 |
-| disable arc against the hand-written second method (bound 10% or 5 ps) | 1-to-Z at 1.5 ns -108.43 ps against -108.27 ps, 0-to-Z at 10 ps +43.63 ps against +43.63 ps | `tests/disable_second.test` in the CI run of commit 68d5ab1 |
+| median error of our tables against the kit's (plain netlists, bound 25%) | 21.3% over the six cells that signoff judges (14,276 entries), ebufn_8 furthest at 33.2% | signoff in the CI run of commit 0df586a below; `make signoff` at commit 2068fa6 (`reports/signoff_full_tt.md`) gave 21.2% on the full library before ECSM |
+| three-state tables of Z in OpenSTA against ngspice (bound 5% or 2 ps) | worst 0.948 of the allowed error over 30 values | `make check-z` in the CI run of commit 0df586a |
+| disable arc against the hand-written second method (bound 10% or 5 ps) | 1-to-Z at 1.5 ns -108.43 ps against -108.27 ps, 0-to-Z at 10 ps +43.63 ps against +43.63 ps | `tests/disable_second.test` in the CI run of commit 0df586a |
+| ECSM playback, CI library (5% or 2 ps on inv_1's delay and transition) | 3338 points the sampled way and 2240 through the chain, worst 0.482 and 0.581 of the allowed error, 1098 points below inv_1's input capacitance | `make check-ecsm` in the CI run of commit 0df586a (`reports/playback_ci_tt.md`) |
 | max_capacitance (pF, a total for Z) | a2111oi_1 Y 0.03284, mux2i_1 Y 0.06875, fa_2 COUT 0.2837 and SUM 0.2833, xnor3_1 X 0.1420, o2bb2ai_4 Y 0.2779, ebufn_8 Z 0.5585, inv_1 Y 0.1412, nand2_1 Y 0.1402 | `make committed` on commit 0752015, which built the full library |
 | worst unseen-point error, full library | 0.999 of 5% or 2 ps (fa_2 `B-COUT@!A&CIN`), every other output at most 0.996 (inv_1), at every centre | the last check of every output in `make refine` on the tree of commit 0752015 (`reports/refine_tt.md`) |
 | written ECSM waveforms against the raw output vector of the same run (inv_1, 2 by 2 grid, point 1,1) | rising and falling within 0.001 ps at all 13 points; the falling waveform set against the rising run misses by 294 ps, the rising one with doubled times by 309 ps | `tests/ecsm_raw.test` in `make check` |
@@ -316,32 +316,38 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 ## Measured times
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 68d5ab1 with an empty HOME, on this machine (eight cores, two workers, one thread an ngspice run), with nothing else running.
+The figures below come from one run of `.ci/run` on a clean clone of commit 0df586a with an empty HOME, on this machine (eight cores, four workers, one thread an ngspice run), with nothing else running.
 A deck is one arc and side state with both input edges (one edge for an enable arc, the slews alone for a disable arc) over the cell's committed grid, swept in one ngspice session with the step control described above.
-The CI sample is now a2111oi_1 (9 slews by 7 loads), xnor3_1 and ebufn_8 (7 by 7 each), and the three other cells come from their committed files.
+The CI sample is a2111oi_1 (9 slews by 7 loads), xnor3_1 and ebufn_8 (7 by 7 each), inv_1 (10 by 11) and nand2_1 (9 by 10), and the three other cells come from their committed files.
 The sample's characterisation also runs ebufn_8's charge deck and one max_capacitance deck an output, which the deck counts below leave out.
 
 | item | figure |
 |---|---|
-| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 42.3 s, slowest 52.4 s, 2.11 transients a point |
-| one deck of sky130_fd_sc_hd__xnor3_1 (12 decks) | median 84.9 s, slowest 101.7 s, 2.10 transients a point |
-| one deck of sky130_fd_sc_hd__ebufn_8 (5 decks and the charge of Z) | median 53.9 s, slowest 115.1 s, 2.13 transients a point |
-| characterising the sample on two workers | 942 s wall, 1809 CPU s of ngspice, decks running 93% of the workers' time |
-| `make check-steps` in CI (both decks from the cache, four reference decks) | 591.7 CPU s and 327.0 s wall for the reference |
-| `make check-unseen` in CI (50 decks, 444 centres) | 766.9 CPU s and 390.5 s wall |
-| `make check-z` in CI (6 decks, 30 values) | 89.2 CPU s and 48.6 s wall, 50.4 s in all |
-| `make check` (852 tests, the committed files' key check, the step, unseen-point and three-state checks), after the characterisation | 1154 s |
-| signoff's faults check (the length, load-unit and parity faults, each rebuilt and judged again) | 418 s |
-| whole CI run (pending list, characterisation, tests and checks, signoff) | 2530 s (42 min) |
+| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 47.4 s, slowest 49.3 s, 2.23 transients a point |
+| one deck of sky130_fd_sc_hd__xnor3_1 (12 decks) | median 78.9 s, slowest 95.0 s, 2.13 transients a point |
+| one deck of sky130_fd_sc_hd__ebufn_8 (5 decks and the charge of Z) | median 30.8 s, slowest 106.9 s, 2.14 transients a point |
+| the deck of sky130_fd_sc_hd__inv_1 | 40.8 s, 2.31 transients a point |
+| one deck of sky130_fd_sc_hd__nand2_1 (2 decks) | 47.0 s, 2.34 transients a point |
+| characterising the sample on four workers | 513 s wall, 1883 CPU s of ngspice, decks running 89% of the workers' time |
+| installing numpy, matplotlib and liberty-parser into `build/python` | about 60 s |
+| `make check-steps` in CI (both decks from the cache, four reference decks) | 523.0 CPU s and 188.4 s wall for the reference |
+| `make check-unseen` in CI (56 decks, 506 centres) | 571.3 CPU s and 144.4 s wall |
+| `make check-z` in CI (6 decks, 30 values) | 68.1 CPU s and 24.4 s wall, 26.2 s in all |
+| `make check-ecsm` in CI (5 sampled decks and 29 chain decks, 5578 points) | 1710.8 CPU s and 469.4 s wall |
+| `make check` (982 tests and one listed miss, the committed files' key check, the step, unseen-point, three-state and playback checks), after the characterisation and the installs | ended 1953 s after the start of CI |
+| signoff's faults check (the length, load-unit, parity and reversed-waveform faults, each rebuilt and judged again) | 321 s |
+| whole CI run (pending list, characterisation, installs, tests and checks, signoff, histograms) | 2301 s (38 min) |
 
-`make refine` at commit 90a0774 estimated CI for these grids at 31 minutes, with 803 s for the rest of CI as the CI run of commit 3f4ca48 had measured it with two cells and no three-state checks; the run took 42 minutes.
-The rest of this run (everything but the sample's characterisation and its unseen decks) took 1197 s, which `config/unseen.tcl` now gives `make refine`; with it, `make refine` at commit 294675d estimates 37 minutes (`reports/refine_tt.md`).
-In the same run `make check-steps` compared 64 points and found the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, point 1,6, delay 0.730 ps from the reference where 5.626 ps is allowed).
-`make check-unseen` compared 444 centres and found the worst at 0.907 of the allowed error (xnor3_1 `C-X@A&!B`, input rising, centre of cell 5,0, slew 1075.37 ps and load 0.9002 fF, cell_rise 119.889 ps against ngspice 125.584 ps); `reports/unseen_ci_tt.md` is its report.
-`make check-z` compared 30 values with the worst at 0.948 of the allowed error (the 1-to-Z disable table in the middle of its second slew interval, 38.09 ps: OpenSTA 30.597 ps against ngspice 32.494 ps), and every grid point within 0.003 ps; `reports/zgate_ci_tt.md`, written by `bin/nisense zgate` in the main tree at commit 657c4f5 from the same decks (all from the cache), holds the same figures.
-Signoff gave `SIGNOFF OPEN`: the logic, liberty, reference and faults checks passed, the arcs check passed 492 of 508 items with the 16 Z items of ebufn_8 open under their `tool:` row, and the median error against the kit's tables was 21.2% over 14,444 entries (plain netlists, bound 25%).
-The faults check caught the length fault in the arcs check, the load-unit fault in the arcs check (`capacitance/A1` of a2111oi_1, 2034 fF against 1.4 to 1.8 fF) and the parity fault in the liberty check (24 arcs of xnor3_1 against the function).
-`liberty/sample_tt.lib` is that run's CI library, copied by `make sample` in the same clone.
+CI runs four ngspice processes at once since ECSM playback joined it, whose decks take 1711 CPU s in CI (about 14 minutes on two workers).
+`make refine` on the tree of commit 0752015 estimated 42 minutes for two workers from the rest of CI (1197 s) that the run of commit 68d5ab1 had measured before playback, the histograms and the fourth fault joined it.
+The rest of this run (everything but the sample's characterisation and its unseen decks) took 1644 s on four workers, which `config/unseen.tcl` now gives `make refine` together with the four workers.
+In the same run `make check-steps` compared 64 points with the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, point 1,6, delay 0.730 ps from the reference where 5.626 ps is allowed), and `reports/steps_tt.md` is its report.
+`make check-unseen` compared 506 centres with the worst at 0.968 of the allowed error (nand2_1 `A-Y@B`, input rising, centre of cell 3,3, slew 202.39 ps and load 6.2972 fF, cell_fall 99.248 ps against ngspice 104.298 ps); `reports/unseen_ci_tt.md` is its report.
+`make check-z` compared 30 values with the worst at 0.948 of the allowed error (the 1-to-Z disable table in the middle of its second slew interval, 38.09 ps: OpenSTA 30.597 ps against ngspice 32.494 ps); `reports/zgate_ci_tt.md` is its report.
+`make check-ecsm` compared 3338 points the sampled way and 2240 through the chain, none outside the bound, and lists 1098 points that the chain cannot reach; `reports/playback_ci_tt.md` is its report.
+Signoff gave `SIGNOFF OPEN`: the logic, reference and faults checks passed, the liberty check passed 21 of 22 items with `tt/listed` (inv_1 and nand2_1) open under its `tool:` row, the arcs check passed 492 of 508 items with the 16 Z items of ebufn_8 open under theirs, and the median error against the kit's tables was 21.3% over 14,276 entries (plain netlists, bound 25%).
+The faults check caught the length fault in the arcs check, the load-unit fault in the arcs check (`capacitance/A1` of a2111oi_1, 2034 fF against 1.4 to 1.8 fF), the parity fault in the liberty check (24 arcs of xnor3_1 against the function), and the reversed-waveform fault in `make check-ecsm`, which exited with status 2 and printed `times do not increase`.
+`reports/errors_tt.md` is the summary of that run's `make histograms SCOPE=ci`, and `liberty/sample_tt.lib` holds inv_1, nand2_1 and ebufn_8 of its CI library, joined by `make sample` in the same clone.
 
 At one point the ngspice figure of the unseen-point check was compared with signoff's own simulation: at a2111oi_1's centre of cell 7,4 (slew 1287.69 ps, load 11.7478 fF), `B1-Y@!A1&!A2&!C1&!D1` with the input rising, `make check-unseen-full` at commit 1687655 measured the falling output's delay at 247.71 ps and its transition at 258.757 ps, and signoff's arcs check of the full library ran the same point to 247.1 ps and 259.9 ps.
 
