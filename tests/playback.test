@@ -293,6 +293,11 @@ test playback-read-no-waveform {the reader's refusal of a missing point comes th
 } -returnCodes error -match glob \
     -result "*cell $a2111oi arc $combinational_arc rise_transition point 2 (slew 1.5, load 0.0005): no ecsm_waveform"
 
+test playback-read-point-missing {a waveform one point short is refused with its point named} -body {
+    nisense::playback::read_waveforms [file join $::cases ecsm bad_short_values.lib] [list $a2111oi] $rails
+} -returnCodes error -match glob \
+    -result "*cell $a2111oi arc $combinational_arc fall_transition point 1 (slew 0.01, load 0.0311379): values hold 4 times but index_1 holds 5 voltages"
+
 # rows_text
 test playback-rows-text {one row in ps, fF and percent of its reference} -body {
     set row [dict create cell sky130_fd_sc_hd__inv_1 arc A-Y timing_type combinational \
