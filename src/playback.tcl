@@ -448,8 +448,9 @@ proc ::nisense::playback::timing {point pwl receiver next_load header method set
 # The deck of the sampled-against-full playback of every table of one cell,
 # one sweep a table, as {deck .. tables ..}: the tables come back with the
 # receiver's threshold crossing of each full-resolution waveform (full_in),
-# which shows later that its sources took it. The two tables of an arc share
-# one waveform bundle, which is read once.
+# which shows later that its sources took it. Each point carries its sampled
+# PWL (pwl), as run makes it. The two tables of an arc share one waveform
+# bundle, which is read once.
 proc ::nisense::playback::sampled_deck {cell tables receiver settings header kit corner method next_load} {
     set count [dict get $settings segment_points]
     set receivers {sampled psampled ysampled full pfull yfull}
@@ -465,7 +466,6 @@ proc ::nisense::playback::sampled_deck {cell tables receiver settings header kit
         }
         set levels [dict get $table levels]
         set receiver_levels [receiver_levels $receiver $header [dict get $levels out_edge]]
-        lassign [rails $levels] from to
         lappend sections "echo nisense sweep $sweep"
         set points {}
         foreach point [dict get $table points] {
@@ -476,7 +476,7 @@ proc ::nisense::playback::sampled_deck {cell tables receiver settings header kit
             lassign [dict get $waves $key] times values
             dict set point full_in [crossing $times $values [dict get $receiver_levels vin]]
             lappend points $point
-            set pwl [sampled_pwl [dict get $point tin] [dict get $point times] [dict get $point voltages] $from $to]
+            set pwl [dict get $point pwl]
             set segments [full_segments $times $values $count]
             set most [expr {max($most, [llength $segments])}]
             set setup [list "alter @vsampled\[pwl\] = [vector_text $pwl]"]
@@ -528,10 +528,10 @@ proc ::nisense::playback::sampled_deck {cell tables receiver settings header kit
     return [dict create deck [string map [list @POINTS@ $text] $frame] tables $marked]
 }
 
-# The chain deck of one arc: for each of its tables, the points whose load
-# reaches past the receiver's input capacitance, the cell driving the
-# receiver and the rest of the load. Returns {deck .. points ..}, or a deck
-# of "" when no point is reachable.
+# The chain deck of one arc: for each of its tables, the points (each with
+# its sampled PWL) whose load reaches past the receiver's input capacitance,
+# the cell driving the receiver and the rest of the load. Returns {deck ..
+# points ..}, or a deck of "" when no point is reachable.
 proc ::nisense::playback::chain_deck {data arc tables receiver settings header kit corner method next_load receiver_cap} {
     set cell [dict get $data cell]
     set netlist [dict get $data netlist]
@@ -547,7 +547,6 @@ proc ::nisense::playback::chain_deck {data arc tables receiver settings header k
     foreach table $tables {
         set levels [dict get $table levels]
         set receiver_levels [receiver_levels $receiver $header [dict get $levels out_edge]]
-        lassign [rails $levels] from to
         lassign [::nisense::deck::ramp_ends $levels [dict get $table edge]] vfrom vto
         lappend sections "echo nisense sweep $sweep" \
             "alterparam vfrom = [num $vfrom]" \
@@ -562,7 +561,7 @@ proc ::nisense::playback::chain_deck {data arc tables receiver settings header k
             if {![llength $first]} {
                 set first [list $slew [expr {$rest * $load_scale}] $vfrom $vto [dict get $levels ramp]]
             }
-            set pwl [sampled_pwl [dict get $point tin] [dict get $point times] [dict get $point voltages] $from $to]
+            set pwl [dict get $point pwl]
             set setup [list "alterparam slew = [num $slew]" \
                 "alterparam rest = [num [expr {$rest * $load_scale}]]" \
                 "reset" \
@@ -853,6 +852,7 @@ proc ::nisense::playback::run {cells corner_name scope workers} {
                 lappend pwl_values $value
             }
             dict set point sampled_in [crossing $pwl_times $pwl_values [dict get $levels vin]]
+            dict set point pwl $pwl
             lappend points $point
         }
         dict set table points $points

@@ -140,7 +140,8 @@ proc ::nisense::pool::waves_path {key} {
 
 proc ::nisense::pool::bundle_waves {key folder} {
     set parts [list "nisense waves $key"]
-    foreach path [lsort -dictionary [glob -nocomplain -directory $folder wave-*.txt]] {
+    set files [lsort -dictionary [glob -nocomplain -directory $folder wave-*.txt]]
+    foreach path $files {
         if {![regexp {^wave-(\d+)-(\d+)-(\d+)\.txt$} [file tail $path] -> sweep row column]} {
             return -code error "a waveform file with a garbled name: [file tail $path]"
         }
@@ -152,7 +153,6 @@ proc ::nisense::pool::bundle_waves {key folder} {
         lappend parts "wave $sweep $row $column $count" $text
     }
     lappend parts "nisense end"
-    set files [glob -nocomplain -directory $folder wave-*.txt]
     set temporary [waves_path $key].[pid]
     file mkdir [file dirname $temporary]
     set channel [open $temporary wb]

@@ -190,7 +190,7 @@ The time-step ceiling of a playback run is a fortieth of inv_1's output edge as 
 The stop time runs ten such edges past the end of the sampled waveform and doubles, twice at most, while an inv_1 output has not settled.
 
 `reports/playback_full_tt.md` is the report of `make check-ecsm-full WORKERS=4`, which ran the code of commit 0752015 in 1317 s on four workers (5121 CPU s of ngspice for 73 decks and 13,210 points).
-The changes to the work tree that its first line records were made while it ran: CI's worker count, and the assembly of the sampled decks, which now keeps each sample as ngspice wrote it instead of printing it again to nine digits.
+The changes to the work tree that its first line records were made while it ran: CI's worker count, and the assembly of the sampled decks, which now writes each sample's value as read instead of rounding it again to nine digits.
 Every point of every table passed both ways, and no point failed to run.
 
 ## Error histograms
