@@ -60,7 +60,7 @@ check-unseen: ci
 check-unseen-full: all
 	$(NISENSE) unseen --scope full --corner $(CORNER) --workers $(WORKERS)
 
-# every ECSM waveform of the CI library, and of the full one, played into
+# every ECSM waveform of the CI sample, and of the full library, played into
 # inv_1 against the full-resolution waveform and the transistor chain
 check-ecsm: ci
 	$(NISENSE) playback --scope ci --corner $(CORNER) --workers $(WORKERS)

@@ -11,6 +11,9 @@
 * because a vector made after one lives in that run's plot and is lost at
 * the next
 @INIT@
+* ngspice's time so far, the model load that make refine fits a deck's cost
+* no lower than (this keyword prints the elapsed time)
+rusage totalcputime
 compose slews values @SLEWS@
 compose loads values @LOADS@
 compose guessdelays values @DELAYS@

@@ -6,6 +6,7 @@ The first found nine failures of the plan, and each was fixed in the plan.
 The second, a reading of the plan and its specification, found two more cases, and the first landing's review one more (row 12).
 A third review, of the changed step control, grid refinement and CI library, found five more (rows 13 to 17).
 A fourth, of the three-state trial and the plan for the next release, found six more. Rows 18, 19, 20 and 22 hold those of this release, and the other two (the lock of the extracted configuration, and the counter that the mapping step would need before flip-flops exist) belong to parts not built yet.
+A fifth, of the fourth landing and the extracted configuration, found four more. Rows 24 and 27 hold the two that the built parts need, and the other two (the extracted lock's corner and the budget of the extracted CI work) belong to the extraction, which is not built yet (``brief:extraction``).
 Row S1 is not a review finding but a study of the step control made here after the first build, which changed the plan's step-control section.
 This table names each one with the case that shows it, its severity, the fix, and the test or run of this project that covers it.
 Where the covering part is not built yet, the table says so and names its row in ``signoff/pending``.
@@ -38,7 +39,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
      - medium
      - Play every waveform into inv_1 against the full-resolution waveform of the same run, use the chain where the load allows, and list the other points by name.
-     - ``make check-ecsm`` (``src/playback.tcl``) plays every waveform of the CI library into inv_1 both ways, and ``make check-ecsm-full`` those of the full library. ``make check-ecsm-full WORKERS=4`` on commit 0752015 (``reports/playback_full_tt.md``) compared 7718 points the sampled way and 5492 through the chain, all within 5% or 2 ps (worst 0.482 and 0.637 of the allowed error), and names by table and load the 2226 points below inv_1's 2.056 fF that the chain cannot reach. ``make check-ecsm`` runs in CI on the five cells of the sample.
+     - ``make check-ecsm`` (``src/playback.tcl``) plays every waveform of the CI sample into inv_1 both ways, and ``make check-ecsm-full`` those of the full library. The committed cells enter the CI library as NLDM only (row 24), and CI's playback report lists them so. ``make check-ecsm-full WORKERS=4`` on commit 0752015 (``reports/playback_full_tt.md``) compared 7718 points the sampled way and 5492 through the chain, all within 5% or 2 ps (worst 0.482 and 0.637 of the allowed error), and names by table and load the 2226 points below inv_1's 2.056 fF that the chain cannot reach. ``make check-ecsm`` runs in CI on the five cells of the sample.
    * - 5
      - A cache key built from the first line of ``ngspice --version`` never changes, and the ``.spiceinit`` text was left out of it.
      - medium
@@ -124,6 +125,16 @@ Where the covering part is not built yet, the table says so and names its row in
      - medium
      - The digest covers the cell's own grid at that corner.
      - ``tests/committed.test``: a new point in another cell's grid (``committed-6``) and changed header, cost, ``added`` and ``unseen`` entries (``committed-7``) leave the check passing.
+   * - 24
+     - The committed cell files carried ECSM waveforms (4,380 groups in 1.47 MB for mux2i_1, fa_2 and o2bb2ai_4), which are bulk results, and CI neither read nor played them while the CI playback report said that every waveform of the CI library was played. A committed file whose body was edited still passed ``make check-committed``.
+     - high
+     - Committed files are NLDM only, CI's playback report lists the committed cells as NLDM only, and each record holds a digest of its file's body, which the key check recomputes.
+     - @ROW24@
+   * - 27
+     - The length fault doubled the device named X4. In Magic's extraction of a2111oi_1, X4 is the A1 PMOS and the D1 PMOS is X8, so wherever an extracted netlist is emitted the patch would plant another bug than its first lines say.
+     - low
+     - The patch picks the PMOS whose gate is D1, whatever its name.
+     - ``tests/faults/length_doubled.patch`` matches the pfet of a2111oi_1 whose gate is D1. ``tests/faults.test`` applies it to a copy of ``src/`` and emits the cell: from the kit's netlist exactly one device changes, the D1 pfet X4, from l=0.15 to 0.3 (``faults-length-1``), and from a copy whose devices are renamed as Magic names them (X4 the A1 pfet, X8 the D1 pfet) exactly X8 changes (``faults-length-2``), which the old patch failed. The emit from the kit's netlist is the same as the old patch gave, so signoff's faults check still plants the same bug.
    * - S1
      - The first build's step control spent most of its time where accuracy did not need it. A throw-away study of three decks (a2111oi_1, mux2i_1 and fa_2, 49 points each) against a reference at a 400th of the faster edge with ``reltol=1e-5`` found the convergence run at half the ceiling with ``reltol=1e-4`` taking 67% of the transient CPU, the first slew row 40% to 50% of a deck because a ceiling set by a 10 ps input was held over a slow output, and a second ngspice thread costing 39% more CPU.
      - medium

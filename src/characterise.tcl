@@ -1,10 +1,6 @@
-# Characterisation of a set of cells at one corner: arcs from the netlist,
-# one deck an arc and side state with both input edges, all decks through
-# one pool, then measurement and one Liberty file a cell. An arc that
-# signoff/pending lists as left out (a brief:arc row) is not written. An
-# input needs a charge under every side state and edge of its arcs, so an
-# arc with a failed deck or point takes its input's capacitance, and with it
-# the whole cell, away; the cell's .failed file names both.
+# Characterisation of a set of cells at one corner, one deck an arc and side state.
+# An input needs a charge under every side state and edge of its arcs, so a
+# failed arc takes the input's capacitance, and with it the whole cell, away.
 
 namespace eval ::nisense::characterise {
     namespace import ::nisense::util::*
@@ -297,7 +293,8 @@ proc ::nisense::characterise::measure_sweeps {data results header method arc} {
 
 # Measure the decks of one cell and write its Liberty and failure files.
 # MAXCAP gives each output's max_capacitance (farads) or, under the key
-# failed, the reason it has none.
+# failed, the reason it has none; with MAXCAP empty no output gets one
+# (make refine and some tests, which bisect nothing).
 proc ::nisense::characterise::write_cell {data results header method corner_name where listed {maxcap {}}} {
     set cell [dict get $data cell]
     set roles [dict get $data roles]
@@ -465,6 +462,8 @@ proc ::nisense::characterise::write_cell {data results header method corner_name
                     dict set pin max_capacitance [expr {[dict get $maxcap $port] / $load_scale + $own}]
                 } elseif {[dict exists $maxcap failed $port]} {
                     lappend missing "$port has no max_capacitance: [dict get $maxcap failed $port]"
+                } elseif {[dict size $maxcap]} {
+                    lappend missing "$port has no max_capacitance, and the bisection gave no reason"
                 }
                 if {[dict exists $groups $port]} {
                     dict set pin timing [dict get $groups $port]

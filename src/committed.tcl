@@ -1,9 +1,6 @@
 # Committed NLDM groups of the cells that CI does not characterise afresh.
-# make committed copies each such cell's group from the full library to
-# liberty/committed/CORNER/CELL.lib under a comment that records what made
-# it: the cache key of every deck, a digest of the cell's own grid and a
-# digest of the code that writes Liberty from the logs. CI builds the same
-# decks as text, without running them, and fails when any of these differ.
+# Each file's record holds its deck keys and digests of its grid, the
+# Liberty writer and its own body, which CI recomputes without running ngspice.
 
 namespace eval ::nisense::committed {
     namespace import ::nisense::util::*
@@ -11,7 +8,7 @@ namespace eval ::nisense::committed {
     variable folder {}
     # the files of the Liberty writer; tests point it at scratch copies
     variable writer {}
-    variable fields {cell corner command commit grid writer}
+    variable fields {cell corner command commit grid writer body}
 }
 
 proc ::nisense::committed::folder {} {
@@ -111,8 +108,9 @@ proc ::nisense::committed::record {cell corner_name} {
     return [dict create decks $keys grid [grid_digest $cell $corner_name] writer [writer_digest]]
 }
 
-# The one cell group of CELL in TEXT, or an error naming FILE.
-proc ::nisense::committed::group {cell text file} {
+# Statements of TEXT, which must be the one cell group of CELL, or an error
+# naming FILE.
+proc ::nisense::committed::statements {cell text file} {
     if {[catch {::nisense::libread::parse $text $file} statements]} {
         if {![string match "$file:*" $statements]} {
             set statements "$file: $statements"
@@ -126,16 +124,75 @@ proc ::nisense::committed::group {cell text file} {
     if {$kind ne "group" || $name ne "cell" || $arguments ne [list $cell]} {
         return -code error "$file holds no cell group of $cell"
     }
-    return $text
+    return $statements
 }
 
-# Text of a committed file: the record comment, then the group.
+# The ecsm_waveform groups among STATEMENTS, at any depth.
+proc ::nisense::committed::waveforms {statements} {
+    set found {}
+    foreach statement $statements {
+        if {[lindex $statement 0] ne "group"} {
+            continue
+        }
+        if {[lindex $statement 1] eq "ecsm_waveform"} {
+            lappend found $statement
+        } else {
+            lappend found {*}[waveforms [::nisense::libread::children $statement]]
+        }
+    }
+    return $found
+}
+
+# The cell group of CELL in TEXT with every ecsm_waveform group cut out, its
+# lines with it, and every other byte kept. Only a waveform group that has
+# its lines to itself and holds no brace of its own is cut, as the Liberty
+# writer writes them. A waveform group of another form is left behind and
+# fails here, and so does a cut that is none of the group's own waveforms
+# (one inside a comment). Both are named by their line in FILE.
+proc ::nisense::committed::nldm {cell text file} {
+    set wanted {}
+    foreach group [waveforms [statements $cell $text $file]] {
+        dict set wanted [lindex $group 3] 1
+    }
+
+    # each cut starts at the newline that ends the line before its group
+    set pattern {\n[ \t]*ecsm_waveform[ \t]*\([^(){}\n]*\)[ \t]*\{[^{}]*\}[ \t]*(?=\n)}
+    set stripped ""
+    set position 0
+    set newlines 0
+    set cut {}
+    foreach match [regexp -all -inline -indices $pattern $text] {
+        lassign $match start end
+        incr newlines [regexp -all \n [string range $text $position $start-1]]
+        set line [expr {$newlines + 2}]
+        if {![dict exists $wanted $line]} {
+            return -code error "$file:$line: text in the form of an ecsm_waveform group lies outside\
+                the statements of $cell, so the waveforms cannot be cut out alone"
+        }
+        dict set cut $line 1
+        append stripped [string range $text $position $start-1]
+        incr newlines [regexp -all \n [string range $text $start $end]]
+        set position [expr {$end + 1}]
+    }
+    append stripped [string range $text $position end]
+
+    foreach line [dict keys $wanted] {
+        if {![dict exists $cut $line]} {
+            return -code error "$file:$line: the ecsm_waveform group of $cell is not written as the\
+                Liberty writer writes one, so it cannot be cut out"
+        }
+    }
+    return $stripped
+}
+
+# Text of a committed file: the record comment, then the group. The record
+# ends with the digest of BODY, the text after the comment.
 proc ::nisense::committed::text {cell corner_name command commit record source body} {
-    set lines [list "/* $cell at corner $corner_name for the CI library, copied from" \
+    set lines [list "/* $cell at corner $corner_name for the CI library, NLDM only, copied from" \
         "   [shown $source]" \
-        "   by $command at $commit." \
-        "   nisense committed --check compares the record below with the tree," \
-        "   and make committed writes the file again."]
+        "   without its ECSM waveforms by $command at $commit." \
+        "   nisense committed --check compares the record below with the tree and with" \
+        "   the cell group after it, and make committed writes the file again."]
     foreach {field value} [list cell $cell corner $corner_name command $command commit $commit] {
         lappend lines [list record $field $value]
     }
@@ -145,12 +202,14 @@ proc ::nisense::committed::text {cell corner_name command commit record source b
     foreach field {grid writer} {
         lappend lines [list record $field [dict get $record $field]]
     }
+    lappend lines [list record body [::nisense::pool::sha256 $body]]
     lappend lines "*/"
     return [join $lines \n]\n$body
 }
 
-# Copy CELL's group from the full library at CORNER_NAME (or from SOURCE) to
-# its committed file, under the record of the tree as it stands.
+# Copy CELL's group from the full library at CORNER_NAME (or from SOURCE),
+# less its ecsm_waveform groups, to its committed file under the record of
+# the tree as it stands.
 proc ::nisense::committed::write {cell corner_name command {source {}}} {
     if {$source eq ""} {
         set source [file join [dict get [::nisense::characterise::folders full $corner_name] cells] $cell.lib]
@@ -158,7 +217,7 @@ proc ::nisense::committed::write {cell corner_name command {source {}}} {
     if {![file exists $source]} {
         return -code error "[shown $source] is missing; make all writes it"
     }
-    set body [group $cell [slurp $source] [shown $source]]
+    set body [nldm $cell [slurp $source] [shown $source]]
     set record [record $cell $corner_name]
 
     # our own committed files are what this writes, so they do not count as changes
@@ -169,8 +228,9 @@ proc ::nisense::committed::write {cell corner_name command {source {}}} {
 }
 
 # The record and group of a committed file's TEXT as {cell .. corner ..
-# command .. commit .. decks {tag key ...} grid .. writer .. body ..}.
-# FILE names it in errors.
+# command .. commit .. decks {tag key ...} grid .. writer .. body .. group ..},
+# body being the recorded digest and group the text after the record. FILE
+# names it in errors.
 proc ::nisense::committed::parse {text file} {
     variable fields
     set advice "make committed writes it again"
@@ -204,7 +264,7 @@ proc ::nisense::committed::parse {text file} {
             return -code error "$file records $field twice; $advice"
         }
         set value [lindex $words 0]
-        if {$field in {grid writer} && ![regexp {^[0-9a-f]{64}$} $value]} {
+        if {$field in {grid writer body} && ![regexp {^[0-9a-f]{64}$} $value]} {
             return -code error "$file has a garbled $field digest ($value); $advice"
         }
         dict set parsed $field $value
@@ -217,7 +277,7 @@ proc ::nisense::committed::parse {text file} {
     if {![dict size [dict get $parsed decks]]} {
         return -code error "$file records no deck keys; $advice"
     }
-    dict set parsed body [string range $text [string length $whole] end]
+    dict set parsed group [string range $text [string length $whole] end]
     return $parsed
 }
 
@@ -236,9 +296,10 @@ proc ::nisense::committed::read {cell corner_name} {
     return $parsed
 }
 
-# Compare the committed file of CELL at CORNER_NAME with the tree. Passes
-# only when the deck tags are the same set and every key, the grid digest
-# and the writer digest match; otherwise the error names what differs.
+# Compare the committed file of CELL at CORNER_NAME with the tree and with
+# itself. Passes only when the deck tags are the same set and every key, the
+# grid digest, the writer digest and the digest of the group after the record
+# match; otherwise the error names what differs.
 proc ::nisense::committed::check {cell corner_name} {
     set parsed [read $cell $corner_name]
     set fresh [record $cell $corner_name]
@@ -277,22 +338,35 @@ proc ::nisense::committed::check {cell corner_name} {
     if {[dict get $parsed writer] ne [dict get $fresh writer]} {
         lappend differences "the Liberty writer"
     }
+    if {[dict get $parsed body] ne [::nisense::pool::sha256 [dict get $parsed group]]} {
+        lappend differences "the group of $cell, which differs from its recorded digest"
+    }
     set shown [shown [path $cell $corner_name]]
     if {[llength $differences]} {
         return -code error "$shown is out of date ([join $differences {; }]); make committed writes it again"
     }
-    return "$shown matches its [dict size $wanted] deck keys, grid and writer"
+    return "$shown matches its [dict size $wanted] deck keys, grid, writer and body"
 }
 
 # Put the group of every committed cell at CORNER_NAME into FOLDER/cells,
 # where nisense liberty merges it with the cells CI characterised. The
-# record comment stays behind. Every file is read before any is written, so
-# a bad one installs none.
+# record comment stays behind. A group must match its recorded digest and
+# hold no ecsm_waveform, because CI plays no waveform of a committed cell.
+# Every file is read before any is written, so a bad one installs none.
 proc ::nisense::committed::install {corner_name folder} {
     set bodies {}
     foreach cell [cells] {
         set parsed [read $cell $corner_name]
-        dict set bodies $cell [group $cell [dict get $parsed body] [shown [path $cell $corner_name]]]
+        set shown [shown [path $cell $corner_name]]
+        set body [dict get $parsed group]
+        if {[dict get $parsed body] ne [::nisense::pool::sha256 $body]} {
+            return -code error "$shown: the group of $cell differs from its recorded digest; make committed writes it again"
+        }
+        set found [waveforms [statements $cell $body $shown]]
+        if {[llength $found]} {
+            return -code error "$shown: the group of $cell holds [llength $found] ecsm_waveform groups, but a committed file is NLDM only; make committed writes it again"
+        }
+        dict set bodies $cell $body
     }
 
     set written {}

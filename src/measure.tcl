@@ -1,8 +1,4 @@
-# Delay, transition, input charge and ECSM crossing times of every grid
-# point from an arc deck's log. A point fails on a failed measure, a second
-# crossing of a delay or slew threshold, crossings in the wrong order, or
-# an output that ends more than the rail tolerance from its rail; one failed
-# point fails the arc. Nothing gets a default.
+# Figures of every point from a deck's log; a failed point fails its arc, and nothing gets a default.
 
 namespace eval ::nisense::measure {
     namespace import ::nisense::util::*
@@ -294,6 +290,10 @@ proc ::nisense::measure::disable_point {values} {
     }
     if {[dict get $values before] <= 0} {
         return -code error "no current flows through the held output before the edge"
+    }
+    if {[dict get $values after] < 0} {
+        return -code error [format "the held current after the edge is negative (%.4g A), where the deck prints its magnitude" \
+            [dict get $values after]]
     }
     if {[dict get $values after] >= [dict get $values before] / 10.0} {
         return -code error [format "the held current never falls through 10%% of its %.4g A before the edge (%.4g A at the end)" \

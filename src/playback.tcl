@@ -1,4 +1,4 @@
-# ECSM playback. Every waveform of the written library is read back (the
+# ECSM playback. Every waveform of the cells played is read back (the
 # reader refuses a malformed one before anything runs) and played into the
 # receiver, inv_1, in two ways: as a PWL of its 13 points against every
 # sample of the same characterisation run, and, where the grid load is at
@@ -723,23 +723,25 @@ proc ::nisense::playback::rows {log tables way receiver header method settings} 
                 lappend problems "$name: $message"
                 continue
             }
+            # each source must carry its waveform, which its own threshold
+            # crossing shows; a chain's other input is the cell itself
+            set sources [list $a sampled_in "sampled source"]
             if {$way eq "sampled"} {
-                # each source must carry its waveform, which its own
-                # threshold crossing shows
-                set tolerance_s [expr {[dict get $settings source_tolerance_ps] * 1e-12}]
-                set wrong ""
-                foreach {figures key what} [list $a sampled_in "sampled source" $b full_in "full-resolution sources"] {
-                    set expected_in [dict get $point $key]
-                    if {$expected_in eq "" || abs([dict get $figures input] - $expected_in) > $tolerance_s} {
-                        set wrong [format "%s: the receiver input driven by the %s crosses its threshold at %.6g s, the waveform at %s s" \
-                            $name $what [dict get $figures input] $expected_in]
-                        break
-                    }
+                lappend sources $b full_in "full-resolution sources"
+            }
+            set tolerance_s [expr {[dict get $settings source_tolerance_ps] * 1e-12}]
+            set wrong ""
+            foreach {figures key what} $sources {
+                set expected_in [dict get $point $key]
+                if {$expected_in eq "" || abs([dict get $figures input] - $expected_in) > $tolerance_s} {
+                    set wrong [format "%s: the receiver input driven by the %s crosses its threshold at %.6g s, the waveform at %s s" \
+                        $name $what [dict get $figures input] $expected_in]
+                    break
                 }
-                if {$wrong ne ""} {
-                    lappend problems $wrong
-                    continue
-                }
+            }
+            if {$wrong ne ""} {
+                lappend problems $wrong
+                continue
             }
             foreach what {delay transition} {
                 set row [compare [dict get $b $what] [dict get $a $what] $settings]
@@ -993,19 +995,31 @@ proc ::nisense::playback::summary {result} {
 }
 
 # The report: how the check ran, the worst of each table both ways, the
-# points the chain cannot reach by table and load, and the summary.
+# points the chain cannot reach by table and load, and the summary. In scope
+# ci it names the committed cells, which are NLDM only in that library.
 proc ::nisense::playback::report {result corner_name scope command} {
     set settings [dict get $result settings]
     set lines [list "# ECSM playback ($corner_name, $scope library)" "" \
         "Written by `$command` at [::nisense::util::commit_words], from the library [file tail [dict get $result library]]." ""]
+    set committed {}
+    if {$scope eq "ci"} {
+        set committed [list "The committed cells [join [::nisense::committed::cells] {, }] are NLDM only in the CI library. Their waveforms are written and played in the full library by `make check-ecsm-full`."]
+    }
     if {[dict get $result refused] ne ""} {
-        lappend lines "The ECSM reader refused a waveform, so nothing was played." ""
+        lappend lines "The ECSM reader refused a waveform, so nothing was played." {*}$committed ""
         foreach line [summary $result] {
             lappend lines "- $line"
         }
         return [join $lines \n]\n
     }
-    lappend lines "Every waveform of every grid point is played into [dict get $result receiver cell], which drives [format %.4g [expr {[dict get $result receiver next_load] * 1e15}]] fF ([dict get $settings fanout] times its input capacitance of [format %.4g [expr {[dict get $result receiver capacitance] * 1e3}]] fF in this library)." \
+    set receiver "[dict get $result receiver cell], which drives [format %.4g [expr {[dict get $result receiver next_load] * 1e15}]] fF ([dict get $settings fanout] times its input capacitance of [format %.4g [expr {[dict get $result receiver capacitance] * 1e3}]] fF in this library)"
+    if {$scope eq "ci"} {
+        lappend lines "Every waveform of every grid point of the cells that CI characterises ([join [::nisense::config::cells ci] {, }]) is played into $receiver." \
+            {*}$committed
+    } else {
+        lappend lines "Every waveform of every grid point is played into $receiver."
+    }
+    lappend lines \
         "The sampled way plays the 13 ECSM points, extended along their end segments to the rails, against every sample of the same characterisation run. The chain way plays them against the cell itself driving the receiver and the rest of the grid load, from the same input ramp." \
         "The receiver's delay and transition must agree within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps, whichever is larger. Share is the larger ratio of error to allowed error in the table." "" \
         "| cell | arc | table | points | sampled worst | chain points | chain worst | loads the chain cannot reach (pF) |" \

@@ -1,15 +1,7 @@
-# Grid refinement, a design step (make refine). Every cell output starts
-# from the kit's index points. Each round characterises the outputs whose
-# grid changed, writes their Liberty with no arc left out, and runs the
-# unseen-point check at the centre of every grid cell. Where a centre
-# misses, the midpoints of the cell's four sides run too, and the axis
-# whose side midpoints miss by more (the slew axis on a tie) gains the
-# arithmetic midpoint of the cell's interval; the other axis gains its
-# midpoint as well when its own side midpoints miss. The two new intervals
-# are checked again in the next round. An axis holds at most most_points
-# points; a miss whose axes are both full stays, and its groups are left
-# out and listed with their measured error. The grids are written with their
-# generator to config/grids.tcl, which make and CI read.
+# Grid refinement (make refine). Every output starts from the kit's index
+# points, and each round characterises the changed outputs and checks every
+# grid-cell centre. A missed centre gives the axis whose side midpoints miss
+# more its interval's midpoint, up to most_points points an axis.
 
 namespace eval ::nisense::refine {
     namespace import ::nisense::util::*
@@ -165,40 +157,78 @@ proc ::nisense::refine::write_library {decks results corner_name} {
     return $path
 }
 
-# {cell points seconds} of every job in RESULTS that ran (not from the
-# cache), the cell being the first part of the job's id.
+# {cell points seconds load} of every job in RESULTS that ran (not from the
+# cache), the cell being the first part of the job's id and load the model
+# load that the deck printed before its first transient, or "" without one.
 proc ::nisense::refine::costs {jobs results} {
     set costs {}
     dict for {id result} $results {
         if {![dict get $result cached] && [dict get $result ok]} {
-            lappend costs [list [lindex [split $id /] 0] [dict get $jobs $id points] [dict get $result seconds]]
+            lappend costs [list [lindex [split $id /] 0] [dict get $jobs $id points] \
+                [dict get $result seconds] [model_load [dict get $result log]]]
         }
     }
     return $costs
 }
 
-# The fit of each cell whose runs in COSTS have at least two sizes, as cell
-# -> {deck_seconds a point_seconds b runs n}. A point of a larger cell costs
-# more, so each cell has its own line.
+# ngspice's elapsed seconds at the deck's rusage line, before its first
+# transient, or "" when the log has none.
+proc ::nisense::refine::model_load {log} {
+    if {![regexp -line {^Total elapsed time \(seconds\) = (\S+)} $log -> seconds]} {
+        return ""
+    }
+    if {![string is double -strict $seconds] || $seconds < 0} {
+        return -code error "the model load \"$seconds\" is not a time"
+    }
+    return $seconds
+}
+
+# The fit of each cell whose runs in COSTS have at least two sizes and a
+# measured model load, as cell -> {deck_seconds a point_seconds b runs n
+# model_load_seconds l}. A point of a larger cell costs more, so each cell
+# has its own line.
 proc ::nisense::refine::cell_costs {costs} {
     set by {}
+    set loads {}
     foreach cost $costs {
-        lassign $cost cell points seconds
+        lassign $cost cell points seconds load
         dict lappend by $cell [list $points $seconds]
+        if {$load ne ""} {
+            dict lappend loads $cell $load
+        }
     }
     set fits {}
     dict for {cell pairs} $by {
-        if {![catch {fit $pairs} line]} {
+        if {![dict exists $loads $cell]} {
+            continue
+        }
+        set floor [median [dict get $loads $cell]]
+        if {![catch {fit $pairs $floor} line]} {
             lassign $line a b
             dict set fits $cell [dict create deck_seconds [format %.2f $a] \
-                point_seconds [format %.4f $b] runs [llength $pairs]]
+                point_seconds [format %.4f $b] runs [llength $pairs] \
+                model_load_seconds [format %.2f $floor]]
         }
     }
     return $fits
 }
 
+proc ::nisense::refine::median {values} {
+    set sorted [lsort -real $values]
+    set n [llength $sorted]
+    if {!$n} {
+        return -code error "no values to take the median of"
+    }
+    if {$n % 2} {
+        return [lindex $sorted [expr {$n / 2}]]
+    }
+    return [expr {([lindex $sorted [expr {$n / 2 - 1}]] + [lindex $sorted [expr {$n / 2}]]) / 2.0}]
+}
+
 # The least-squares line seconds = a + b points through COSTS, as {a b}.
-proc ::nisense::refine::fit {costs} {
+# A deck never costs less than loading its models, so where the free line
+# would start below FLOOR, a is held at FLOOR and b alone is fitted.
+proc ::nisense::refine::fit {costs {floor ""}} {
     set n [llength $costs]
     if {$n < 2} {
         return -code error "[llength $costs] runs are too few to fit a cost a point"
@@ -217,6 +247,10 @@ proc ::nisense::refine::fit {costs} {
     }
     set b [expr {($n * $sxy - $sx * $sy) / $d}]
     set a [expr {($sy - $b * $sx) / $n}]
+    if {$floor ne "" && $a < $floor} {
+        set a [expr {double($floor)}]
+        set b [expr {($sxy - $a * $sx) / $sxx}]
+    }
     return [list $a $b]
 }
 
@@ -582,7 +616,9 @@ proc ::nisense::refine::write {result corner_name command seconds {settings {}}}
         "share of the allowed error over every centre of the output's arcs in the last check." \
         "cost is each cell's fit of seconds a deck = deck_seconds + point_seconds x points" \
         "over its decks that ran (not from the cache) in the run it names, which make" \
-        "refine uses for CI's time estimate."]
+        "refine uses for CI's time estimate. deck_seconds is held no lower than" \
+        "model_load_seconds, the median time ngspice took before the first transient" \
+        "of the cell's arc decks in that run."]
     write_file $path [::nisense::grids::text $header $corners]
     lappend lines "wrote [file tail [file dirname $path]]/[file tail $path]"
 

@@ -1,14 +1,13 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-# A whole cell through the pool, one deck an arc with both input edges. The
-# decks are those of make ci, so after a CI characterisation they come from
-# the cache.
+# a whole cell through the pool; after make ci its decks come from the cache
 
 set cell sky130_fd_sc_hd__a2111oi_1
 
 test characterise-transients-1 {a2111oi_1 takes at most 2.2 transients a point on average} {
     set summary [nisense::characterise::run [list $cell] tt test 2]
     set result [dict get $summary $cell]
+    puts [format "characterise: a2111oi_1 took %.3f transients a point" [dict get $result transients_per_point]]
     list [dict size [dict get $result seconds]] [dict size [dict get $result failed]] \
         [expr {[dict get $result transients_per_point] <= 2.2}]
 } {11 0 1}

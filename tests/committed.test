@@ -1,12 +1,11 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-# The record of a committed cell file against the tree. Decks are written as
-# text and never run. Every case works on scratch copies of the grid file and
-# of the writer's files, and writes its committed files to a scratch folder.
+# committed cell files against the tree, on scratch copies; no deck runs
 
 set corner tt
 set cell sky130_fd_sc_hd__mux2i_1
 set source [file join $::cases committed_mux2i_1.lib]
+set ecsm_source [file join $::cases committed_mux2i_1_ecsm.lib]
 set writer_names {liberty characterise measure maxcap}
 
 # A scratch folder holding copies of the grid file and of the writer's Tcl
@@ -77,6 +76,50 @@ proc record_index {lines field} {
     return [lsearch -glob $lines "record $field *"]
 }
 
+# The committed file of the case's cell with the text after its record
+# passed through SCRIPT, which sees it in the variable group.
+proc edit_group {script} {
+    set path [nisense::committed::path $::cell $::corner]
+    set text [nisense::util::slurp $path]
+    regexp {\A/\*.*?\*/\n} $text comment
+    set group [string range $text [string length $comment] end]
+    eval $script
+    nisense::util::write_file $path $comment$group
+}
+
+# TEXT from its cell group on, without the comment of a case file.
+proc from_cell {text} {
+    return [string range $text [string first "  cell (" $text] end]
+}
+
+# The four timing tables of a cell group's TEXT, each as written.
+proc timing_tables {text} {
+    return [regexp -all -inline {(?:cell|rise|fall)_(?:rise|fall|transition) \(nisense_delay_2x2\) \{[^{}]*\}} $text]
+}
+
+# A committed file of every committed cell, each holding GROUP with the
+# case's cell renamed, under a record of stand-in keys.
+proc write_all {group} {
+    set record [dict create decks [list A-Y-0 $::stand_in] grid $::stand_in writer $::stand_in]
+    foreach name [nisense::committed::cells] {
+        nisense::util::write_file [nisense::committed::path $name $::corner] \
+            [nisense::committed::text $name $::corner "committed.test" "commit 0000000" $record $::source \
+                [string map [list $::cell $name] $group]]
+    }
+}
+
+# A playback result in the form run gives, with one row of inv_1, refused
+# when REFUSED names a waveform.
+proc playback_result {{refused ""}} {
+    set row [dict create cell sky130_fd_sc_hd__inv_1 arc A-Y timing_type combinational \
+        timing_sense negative_unate table rise_transition i 0 j 1 k 1 slew 0.01 load 0.005 \
+        way sampled what delay reference 2.5e-11 playback 2.4e-11 error -1e-12 allowed 2e-12 share 0.5]
+    return [dict create settings {bound_pct 5 bound_ps 2 fanout 4} \
+        library [file join $::root build ci lib tt nisense__tt_025C_1v80.lib] \
+        rows [list $row] problems {} refused $refused absent {} unreachable {} figures {} \
+        receiver {cell sky130_fd_sc_hd__inv_1 capacitance 0.002056 next_load 8.224e-15}]
+}
+
 set stand_in [string repeat 0 64]
 
 test committed-1 {a written record reads back as it was made, with the group after it} -setup {
@@ -91,15 +134,16 @@ test committed-1 {a written record reads back as it was made, with the group aft
         [dict size [dict get $parsed decks]] \
         [expr {[dict get $parsed grid] eq [dict get $fresh grid]}] \
         [expr {[dict get $parsed writer] eq [dict get $fresh writer]}] \
-        [expr {[dict get $parsed body] eq [nisense::util::slurp $source]}]
-} -cleanup restore -result {sky130_fd_sc_hd__mux2i_1 tt committed.test 1 1 6 1 1 1}
+        [expr {[dict get $parsed group] eq [nisense::util::slurp $source]}] \
+        [expr {[dict get $parsed body] eq [nisense::pool::sha256 [nisense::util::slurp $source]]}]
+} -cleanup restore -result {sky130_fd_sc_hd__mux2i_1 tt committed.test 1 1 6 1 1 1 1}
 
 test committed-2 {the check passes on a fresh record} -setup {
     scratch_set committed-2
 } -body {
     nisense::committed::write $cell $corner "committed.test" $source
     nisense::committed::check $cell $corner
-} -cleanup restore -match glob -result {*sky130_fd_sc_hd__mux2i_1.lib matches its 6 deck keys, grid and writer}
+} -cleanup restore -match glob -result {*sky130_fd_sc_hd__mux2i_1.lib matches its 6 deck keys, grid, writer and body}
 
 test committed-3 {one new point in the cell's own grid fails the check, naming the grid and make committed} -setup {
     scratch_set committed-3
@@ -171,7 +215,7 @@ test committed-7 {what make refine rewrites besides the cell's index points leav
         dict set grids $::corner cells $::cell Y unseen {share 0.5 arc S-Y@A0&!A1 edge fall cell 1,1}
     }
     nisense::committed::check $cell $corner
-} -cleanup restore -match glob -result {*matches its 6 deck keys, grid and writer}
+} -cleanup restore -match glob -result {*matches its 6 deck keys, grid, writer and body}
 
 test committed-8 {a deck the record lacks or one the tree no longer makes fails the check} -setup {
     scratch_set committed-8
@@ -238,7 +282,7 @@ test committed-11 {a record that lacks any one field fails, naming the field} -s
     scratch_set committed-11
 } -body {
     set results {}
-    foreach field {cell corner command commit deck grid writer} {
+    foreach field {cell corner command commit deck grid writer body} {
         nisense::committed::write $cell $corner "committed.test" $source
         edit_record {
             set lines [lsearch -all -inline -not -glob $lines "record $::field *"]
@@ -247,7 +291,7 @@ test committed-11 {a record that lacks any one field fails, naming the field} -s
         lappend results [regexp {records no (\w+)} $message -> named] $named
     }
     set results
-} -cleanup restore -result {1 cell 1 corner 1 command 1 commit 1 deck 1 grid 1 writer}
+} -cleanup restore -result {1 cell 1 corner 1 command 1 commit 1 deck 1 grid 1 writer 1 body}
 
 test committed-12 {the Liberty writer is these files, and a missing one fails} -setup {
     scratch_set committed-12
@@ -333,5 +377,120 @@ test committed-16 {the committed cells are the three outside the CI sample} {
     set committed [nisense::committed::cells]
     list $committed [lmap name $committed {expr {$name in [nisense::config::cells ci]}}]
 } {{sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__o2bb2ai_4} {0 0 0}}
+
+test committed-17 {a source whose transition tables carry ecsm_waveform groups is committed without them, its timing tables and every other byte of its group kept} -setup {
+    scratch_set committed-17
+} -body {
+    set path [nisense::committed::write $cell $corner "committed.test" $ecsm_source]
+    set text [nisense::util::slurp $path]
+    set group [dict get [nisense::committed::read $cell $corner] group]
+    set plain [nisense::util::slurp $source]
+    set carried [nisense::committed::waveforms \
+        [nisense::committed::statements $cell [nisense::util::slurp $ecsm_source] source]]
+    list [llength $carried] [string first ecsm_waveform $text] \
+        [llength [timing_tables $group]] [expr {[timing_tables $group] eq [timing_tables $plain]}] \
+        [expr {[from_cell $group] eq [from_cell $plain]}] \
+        [string match "*matches*" [nisense::committed::check $cell $corner]]
+} -cleanup restore -result {8 -1 4 1 1 1}
+
+test committed-18 {a waveform group the Liberty writer would not write, and waveform text in a comment, fail by line and write nothing} -setup {
+    set folder [scratch_set committed-18]
+} -body {
+    set original [nisense::util::slurp $ecsm_source]
+    set nested [file join $folder nested.lib]
+    regsub {ecsm_waveform \(0\) \{\n} $original "&            extra () \{\n            \}\n" text
+    nisense::util::write_file $nested $text
+    set shared [file join $folder shared.lib]
+    regsub {(ecsm_waveform \(0\) \{\n[^\n]*\n[^\n]*\n *\})\n} $original "\\1 cell_fall_spare : 1;\n" text
+    nisense::util::write_file $shared $text
+    set commented [file join $folder commented.lib]
+    regsub {\*/\n} $original "*/\n/*\n  ecsm_waveform (9) \{ \}\n*/\n" text
+    nisense::util::write_file $commented $text
+    set results {}
+    foreach path [list $nested $shared $commented] \
+            pattern {"*nested.lib:51: the ecsm_waveform group of sky130_fd_sc_hd__mux2i_1 is not written as the*"
+                     "*shared.lib:51: the ecsm_waveform group of sky130_fd_sc_hd__mux2i_1 is not written as the*"
+                     "*commented.lib:5: text in the form of an ecsm_waveform group lies outside the statements of sky130_fd_sc_hd__mux2i_1*"} {
+        lappend results [catch {nisense::committed::write $cell $corner "committed.test" $path} message] \
+            [string match $pattern $message]
+    }
+    lappend results [file exists [nisense::committed::path $cell $corner]]
+} -cleanup restore -result {1 1 1 1 1 1 0}
+
+test committed-19 {an edited value, or one added space, in the group of a committed file fails the check, naming the cell and make committed} -setup {
+    scratch_set committed-19
+} -body {
+    set results {}
+    foreach edit {
+        {regsub {"0.03, 0.04"} $group {"0.03, 0.05"} group}
+        {regsub {area : 10;} $group {area : 10; } group}
+    } {
+        nisense::committed::write $cell $corner "committed.test" $source
+        lappend results [string match "*matches*" [nisense::committed::check $cell $corner]]
+        edit_group $edit
+        catch {nisense::committed::check $cell $corner} message
+        lappend results [string match "*sky130_fd_sc_hd__mux2i_1.lib is out of date (the group of sky130_fd_sc_hd__mux2i_1, which differs from its recorded digest); make committed writes it again" $message]
+    }
+    set results
+} -cleanup restore -result {1 1 1 1}
+
+test committed-20 {a missing body digest, and one of 63 or 65 digits, a letter past f or in capitals, fails; a well-formed digest of other text fails the check} -setup {
+    scratch_set committed-20
+} -body {
+    set results {}
+    nisense::committed::write $cell $corner "committed.test" $source
+    edit_record {
+        set lines [lsearch -all -inline -not -glob $lines "record body *"]
+    }
+    catch {nisense::committed::check $cell $corner} message
+    lappend results [string match "*records no body; make committed writes it again" $message]
+
+    foreach digest [list [string repeat a 63] [string repeat a 65] "[string repeat a 63]g" [string repeat A 64]] {
+        nisense::committed::write $cell $corner "committed.test" $source
+        edit_record {
+            lset lines [record_index $lines body] "record body $::digest"
+        }
+        catch {nisense::committed::check $cell $corner} message
+        lappend results [string match "*has a garbled body digest ($digest); make committed writes it again" $message]
+    }
+
+    nisense::committed::write $cell $corner "committed.test" $source
+    edit_record {
+        lset lines [record_index $lines body] "record body [string repeat a 64]"
+    }
+    catch {nisense::committed::check $cell $corner} message
+    lappend results [string match "*(the group of sky130_fd_sc_hd__mux2i_1, which differs from its recorded digest); make committed*" $message]
+} -cleanup restore -result {1 1 1 1 1 1}
+
+test committed-21 {install refuses a group that differs from its digest and one that holds waveforms, installing none} -setup {
+    set folder [scratch_set committed-21]
+} -body {
+    set group [nisense::util::slurp $source]
+    set lib [file join $folder lib]
+    set results {}
+    write_all $group
+    edit_group {regsub {"0.03, 0.04"} $group {"0.03, 0.05"} group}
+    lappend results [catch {nisense::committed::install $corner $lib} message] \
+        [string match "*sky130_fd_sc_hd__mux2i_1.lib: the group of sky130_fd_sc_hd__mux2i_1 differs from its recorded digest; make committed writes it again" $message]
+    write_all [nisense::util::slurp $ecsm_source]
+    lappend results [catch {nisense::committed::install $corner $lib} message] \
+        [string match "*sky130_fd_sc_hd__mux2i_1.lib: the group of sky130_fd_sc_hd__mux2i_1 holds 8 ecsm_waveform groups, but a committed file is NLDM only; make committed writes it again" $message] \
+        [file exists [file join $lib cells]]
+    write_all $group
+    lappend results [llength [nisense::committed::install $corner $lib]]
+} -cleanup restore -result {1 1 1 1 0 3}
+
+test committed-22 {the playback report of the CI library names the committed cells as NLDM only, also when a waveform was refused, and the full library's report does not} -body {
+    set ci [nisense::playback::report [playback_result] $corner ci "committed.test"]
+    set refused [nisense::playback::report [playback_result "a refused waveform"] $corner ci "committed.test"]
+    set full [nisense::playback::report [playback_result] $corner full "committed.test"]
+    set named "The committed cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__fa_2, sky130_fd_sc_hd__o2bb2ai_4 are NLDM only in the CI library. Their waveforms are written and played in the full library by `make check-ecsm-full`."
+    set sample "Every waveform of every grid point of the cells that CI characterises (sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__xnor3_1, sky130_fd_sc_hd__ebufn_8, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1) is played into sky130_fd_sc_hd__inv_1,"
+    set every "Every waveform of every grid point is played into"
+    list [expr {[string first $named $ci] >= 0}] [expr {[string first $sample $ci] >= 0}] \
+        [expr {[string first $every $ci] >= 0}] \
+        [expr {[string first $named $refused] >= 0}] \
+        [expr {[string first "NLDM only" $full] >= 0}] [expr {[string first $every $full] >= 0}]
+} -result {1 1 0 1 0 1}
 
 cleanupTests

@@ -83,21 +83,31 @@ proc edge_crossing {times values level middle} {
     return $pick
 }
 
+# Each gap is printed in ps, so that the run shows its figure.
+proc printed_gap {what table sweep scale} {
+    set gap [largest_gap $table $sweep $scale]
+    if {![string is double -strict $gap]} {
+        error $gap
+    }
+    puts [format "ecsm-raw: %s, largest gap %.5f ps" $what [expr {$gap * 1e12}]]
+    return $gap
+}
+
 # the falling input's sweep (1) gives the rising output of inv_1
 test ecsm-raw-1 {the rising waveform at one point lies within 0.01 ps of the raw vector's crossings} {
-    expr {[largest_gap rise_transition 1 1] < 1e-14}
+    expr {[printed_gap "rising waveform at point 1,1 against its own run" rise_transition 1 1] < 1e-14}
 } 1
 
 test ecsm-raw-2 {the falling waveform at one point lies within 0.01 ps of the raw vector's crossings} {
-    expr {[largest_gap fall_transition 0 1] < 1e-14}
+    expr {[printed_gap "falling waveform at point 1,1 against its own run" fall_transition 0 1] < 1e-14}
 } 1
 
 test ecsm-raw-3 {the falling waveform set against the rising run misses by more than a picosecond} {
-    expr {[largest_gap fall_transition 1 1] > 1e-12}
+    expr {[printed_gap "falling waveform against the rising run" fall_transition 1 1] > 1e-12}
 } 1
 
 test ecsm-raw-4 {the rising waveform's times doubled miss by more than a picosecond} {
-    expr {[largest_gap rise_transition 1 2] > 1e-12}
+    expr {[printed_gap "rising waveform with its times doubled" rise_transition 1 2] > 1e-12}
 } 1
 
 test ecsm-raw-5 {every point of both tables carries one waveform of 13 crossings} {

@@ -113,6 +113,76 @@ test maxcap-17 {a transition well above the limit but below it by the deck fails
     nisense::maxcap::measure [side_log 1.50102e-09 0] $header Y
 } -returnCodes error -result {max_capacitance of output Y: run 12 at 3.47339e-13 F puts its transition 1.50102e-09 s on the wrong side of the limit (above=0)}
 
+# the written max_capacitance of a plain and a three-state output
+
+# A stub cell with a plain output Y and a three-state output Z in the port
+# order ORDER, no arcs, and Z's charge log. Z's charge is 2.25e-14 C on its
+# rising point and 2.16e-14 C on its falling one, so over 1.8 V its own
+# capacitance is 0.0125 pF.
+proc stub_outputs {order} {
+    set cell stub_outputs
+    set ports [concat {A TE_B VGND VPWR} $order]
+    set roles [dict create A input TE_B input VGND ground VPWR power Y output Z output]
+    set data [dict create cell $cell area 5.0 roles $roles \
+        netlist [dict create ports $ports] \
+        functions [dict create Y {function !A} Z {function !A three_state TE_B}] \
+        floating [dict create Z {{A 1 TE_B 1}}] \
+        arcs {} three_state {} skipped {} grids {} kit_grids {}]
+    set log "nisense point 0 0 1e-10 0 q=-2.25e-14 final=1.8\nnisense point 1 0 1e-10 0 q=2.16e-14 final=0\nnisense end\n"
+    set results [dict create $cell/Z-charge [dict create ok 1 log $log seconds 1.0 cached 1 reason ""]]
+    return [dict create data $data results $results]
+}
+
+# The written cell of the stub in ORDER with the bisection results MAXCAP,
+# as the dict of write_cell and the pins' max_capacitance as written.
+proc written_outputs {name order maxcap} {
+    set stub [stub_outputs $order]
+    set folder [scratch $name]
+    set where [dict create lib $folder cells [file join $folder cells] runs [file join $folder runs]]
+    file mkdir [dict get $where cells]
+    set written [nisense::characterise::write_cell [dict get $stub data] [dict get $stub results] \
+        $::header $::method tt $where {} $maxcap]
+    set path [file join $folder cells stub_outputs.lib]
+    set limits {}
+    if {[file exists $path]} {
+        set cell [lindex [nisense::libread::parse [nisense::util::slurp $path] $path] 0]
+        foreach pin [nisense::libread::all [nisense::libread::children $cell] group pin] {
+            dict set limits [lindex $pin 2 0] \
+                [nisense::libread::attribute [nisense::libread::children $pin] max_capacitance none]
+        }
+    }
+    return [dict create written $written limits $limits file [file exists $path]]
+}
+
+test maxcap-written-1 {Y is written as its found load alone and Z as its found load plus Z's own capacitance, in either port order} {
+    lmap order {{Y Z} {Z Y}} {
+        set found [written_outputs maxcap-written-1 $order {Y 2.5e-13 Z 4e-13}]
+        list [dict get $found written cell_failed] [dict get $found limits Y] [dict get $found limits Z]
+    }
+} {{{} 0.25 0.4125} {{} 0.25 0.4125}}
+
+test maxcap-written-2 {an output without a found load takes the cell away with the bisection's reason} {
+    set found [written_outputs maxcap-written-2 {Y Z} {Y 2.5e-13 failed {Z {no arc of Z was measured}}}]
+    list [dict get $found file] [dict get $found written cell_failed]
+} {0 {Z has no max_capacitance: no arc of Z was measured}}
+
+test maxcap-written-4 {an output that the bisection neither found nor failed takes the cell away, where an empty bisection writes no limit} {
+    set missing [written_outputs maxcap-written-4 {Y Z} {Y 2.5e-13}]
+    set none [written_outputs maxcap-written-4b {Y Z} {}]
+    list [dict get $missing file] [dict get $missing written cell_failed] [dict get $none file] [dict get $none written cell_failed]
+} {0 {Z has no max_capacitance, and the bisection gave no reason} 1 {}}
+
+test maxcap-written-3 {a three-state output whose charge deck failed takes the cell away, with no limit written} {
+    set stub [stub_outputs {Y Z}]
+    set folder [scratch maxcap-written-3]
+    set where [dict create lib $folder cells [file join $folder cells] runs [file join $folder runs]]
+    file mkdir [dict get $where cells]
+    set results [dict create stub_outputs/Z-charge [dict create ok 0 log "" seconds 1.0 cached 0 reason "planted failure"]]
+    set written [nisense::characterise::write_cell [dict get $stub data] $results \
+        $header $method tt $where {} {Y 2.5e-13 Z 4e-13}]
+    list [file exists [file join $folder cells stub_outputs.lib]] [dict get $written cell_failed]
+} {0 {Z has no capacitance, because its charge deck failed: planted failure}}
+
 # one real bisection, then a finer plain transient at the load it found
 
 # The circuit of DATA's ARC at SLEW and LOAD (seconds, farads) with one

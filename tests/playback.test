@@ -298,6 +298,324 @@ test playback-read-point-missing {a waveform one point short is refused with its
 } -returnCodes error -match glob \
     -result "*cell $a2111oi arc $combinational_arc fall_transition point 1 (slew 0.01, load 0.0311379): values hold 4 times but index_1 holds 5 voltages"
 
+# rows, passed, plan and table_points
+set nand2 sky130_fd_sc_hd__nand2_1
+set play_settings [nisense::playback::settings]
+set play_method [nisense::config::method]
+set play_header [dict create voltage_map {VPWR 1.8 VGND 0} \
+    input_threshold_pct_rise 50 input_threshold_pct_fall 50 \
+    output_threshold_pct_rise 50 output_threshold_pct_fall 50 \
+    slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 \
+    slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 \
+    slew_derate_from_library 1 time_scale 1e-9 load_scale 1e-12]
+set inv_receiver [dict create cell sky130_fd_sc_hd__inv_1 input A output Y \
+    roles {A input VGND ground VNB pwell VPB nwell VPWR power Y output}]
+set nand2_arc [dict create input A output Y side {B 1} when {} \
+    timing_type combinational timing_sense negative_unate]
+
+# The fall_transition table of nand2_1's A-Y as run hands it to rows. The
+# load of point 0 0 lies below inv_1's input capacitance, so the chain deck
+# leaves it out.
+proc rows_tables {{full_in 2e-10}} {
+    set points [list \
+        [dict create i 0 j 0 k 0 slew 0.01 load 0.0005 written_load 0.0005 \
+            sampled_in 1e-10 full_in 1e-10 reachable 0] \
+        [dict create i 0 j 1 k 1 slew 0.01 load 0.005 written_load 0.005 \
+            sampled_in 2e-10 full_in $full_in reachable 1]]
+    return [list [dict create cell $::nand2 label A-Y arc $::nand2_arc table fall_transition \
+        levels {out_edge fall} points $points]]
+}
+
+# The fields of one receiver in a point line as ngspice echoes them. Its
+# input falls through 0.9 V at IN, its output rises through 0.9 V DELAY
+# later and from 20% to 80% in 25 ps.
+proc receiver_words {name in {delay 25e-12}} {
+    set out [expr {$in + $delay}]
+    set lo [expr {$out - 10e-12}]
+    set hi [expr {$out + 15e-12}]
+    set words {}
+    foreach {suffix time} [list in $in out $out outlast $out lo $lo lolast $lo hi $hi hilast $hi] {
+        lappend words $name$suffix=[format %.6G $time]
+    }
+    lappend words ${name}final=1.79999
+    return [join $words]
+}
+
+proc sampled_line {i j slew load sampled_in full_in {delay 25e-12}} {
+    return "nisense point $i $j $slew $load [receiver_words sampled $sampled_in $delay] [receiver_words full $full_in] tstop=6.1E-10 extensions=0"
+}
+
+proc chain_line {i j slew load chain_in sampled_in} {
+    return "nisense point $i $j $slew $load [receiver_words chain $chain_in] [receiver_words sampled $sampled_in] tstop=6.1E-10 extensions=0"
+}
+
+proc playback_log {way lines} {
+    return [join [list "" "Circuit: * nisense playback, $way: $::nand2 into sky130_fd_sc_hd__inv_1" "" \
+        "nisense sweep 0" {*}$lines "nisense end" ""] \n]
+}
+
+# the count of rows and the problems of rows on a log of LINES
+proc play_rows {way lines {tables ""}} {
+    if {$tables eq ""} {
+        set tables [rows_tables]
+    }
+    set found [nisense::playback::rows [playback_log $way $lines] $tables $way \
+        $::inv_receiver $::play_header $::play_method $::play_settings]
+    return [list [llength [dict get $found rows]] [dict get $found problems]]
+}
+
+test playback-rows-sampled-source-inside {a sampled source that crosses 0.049 ps after the waveform passes} -body {
+    play_rows sampled [list [sampled_line 0 0 0.01 0.0005 1e-10 1e-10] [sampled_line 0 1 0.01 0.005 2.00049e-10 2e-10]]
+} -result {4 {}}
+
+test playback-rows-sampled-source-past {a sampled source that crosses 0.051 ps after the waveform fails, naming the point} -body {
+    play_rows sampled [list [sampled_line 0 0 0.01 0.0005 1e-10 1e-10] [sampled_line 0 1 0.01 0.005 2.00051e-10 2e-10]]
+} -match glob -result [list 2 [list "$nand2 A-Y fall_transition point 1 (0,1): *sampled source*"]]
+
+test playback-rows-full-source-inside {full-resolution sources that cross 0.049 ps before the waveform pass} -body {
+    play_rows sampled [list [sampled_line 0 0 0.01 0.0005 1e-10 1e-10] [sampled_line 0 1 0.01 0.005 2e-10 1.99951e-10]]
+} -result {4 {}}
+
+test playback-rows-full-source-past {full-resolution sources that cross 0.051 ps before the waveform fail, naming the point} -body {
+    play_rows sampled [list [sampled_line 0 0 0.01 0.0005 1e-10 1e-10] [sampled_line 0 1 0.01 0.005 2e-10 1.99949e-10]]
+} -match glob -result [list 2 [list "$nand2 A-Y fall_transition point 1 (0,1): *full-resolution sources*"]]
+
+test playback-rows-full-source-never {a full-resolution waveform that never crosses the threshold fails its point} -body {
+    play_rows sampled [list [sampled_line 0 0 0.01 0.0005 1e-10 1e-10] [sampled_line 0 1 0.01 0.005 2e-10 2e-10]] \
+        [rows_tables ""]
+} -match glob -result [list 2 [list "$nand2 A-Y fall_transition point 1 (0,1): *full-resolution sources*"]]
+
+test playback-rows-chain-source-inside {in the chain way a sampled source that crosses 0.049 ps after the waveform passes} -body {
+    play_rows chain [list [chain_line 0 1 0.01 0.005 2.0002e-10 2.00049e-10]]
+} -result {2 {}}
+
+test playback-rows-chain-source-past {in the chain way a sampled source that crosses 0.051 ps after the waveform fails, naming the point} -body {
+    play_rows chain [list [chain_line 0 1 0.01 0.005 2.0002e-10 2.00051e-10]]
+} -match glob -result [list 0 [list "$nand2 A-Y fall_transition point 1 (0,1): *sampled source*"]]
+
+test playback-rows-figures {the sampled receiver 1 ps late on a 25 ps delay uses half the 2 ps allowance} -body {
+    set found [nisense::playback::rows [playback_log sampled [list \
+        [sampled_line 0 0 0.01 0.0005 1e-10 1e-10] [sampled_line 0 1 0.01 0.005 2e-10 2e-10 26e-12]]] \
+        [rows_tables] sampled $inv_receiver $play_header $play_method $play_settings]
+    set rows [dict get $found rows]
+    list [lmap row $rows {list {*}[fields $row {cell arc table i j k slew load way what}] [format %.4f [dict get $row share]]}] \
+        [numbers_apart [fields [lindex $rows 2] {reference playback error allowed}] {25e-12 26e-12 1e-12 2e-12}] \
+        [dict get $found problems]
+} -result [list [list \
+    [list $nand2 A-Y fall_transition 0 0 0 0.01 0.0005 sampled delay 0.0000] \
+    [list $nand2 A-Y fall_transition 0 0 0 0.01 0.0005 sampled transition 0.0000] \
+    [list $nand2 A-Y fall_transition 0 1 1 0.01 0.005 sampled delay 0.5000] \
+    [list $nand2 A-Y fall_transition 0 1 1 0.01 0.005 sampled transition 0.0000]] {} {}]
+
+test playback-rows-sampled-line-missing {a sampled deck's log without the line of point 0 0 fails, naming it} -body {
+    play_rows sampled [list [sampled_line 0 1 0.01 0.005 2e-10 2e-10]]
+} -result [list 2 [list "$nand2 A-Y fall_transition: no line for point 0 0"]]
+
+test playback-rows-chain-unreachable {the chain deck prints no line for point 0 0, whose load lies below inv_1's input capacitance} -body {
+    play_rows chain [list [chain_line 0 1 0.01 0.005 2.0002e-10 2e-10]]
+} -result {2 {}}
+
+test playback-rows-chain-line-missing {a chain deck's log without the line of point 0 1 fails, naming it and not point 0 0} -body {
+    play_rows chain {}
+} -result [list 0 [list "$nand2 A-Y fall_transition: no line for point 0 1"]]
+
+test playback-rows-unplanned {a line of a point that is not in the plan fails} -body {
+    play_rows sampled [list [sampled_line 0 0 0.01 0.0005 1e-10 1e-10] [sampled_line 0 1 0.01 0.005 2e-10 2e-10] \
+        [sampled_line 1 0 0.5 0.0005 3e-10 3e-10]]
+} -returnCodes error -result "$nand2 A-Y: the deck printed point 1 0, which is not in the plan"
+
+test playback-rows-no-sweep {a log without its sweep line fails} -body {
+    nisense::playback::rows [string map {"nisense sweep 0\n" ""} [playback_log sampled [list \
+        [sampled_line 0 0 0.01 0.0005 1e-10 1e-10] [sampled_line 0 1 0.01 0.005 2e-10 2e-10]]]] \
+        [rows_tables] sampled $inv_receiver $play_header $play_method $play_settings
+} -returnCodes error -match glob -result {line *: a point line before the first sweep line}
+
+test playback-rows-garbled {a field that is not a number fails} -body {
+    play_rows sampled [list [sampled_line 0 0 0.01 0.0005 1e-10 1e-10] \
+        [string map {sampledout=2.25E-10 sampledout=nan} [sampled_line 0 1 0.01 0.005 2e-10 2e-10]]]
+} -returnCodes error -match glob -result {sampledout is not a number in: nisense point 0 1 *}
+
+# the verdict on rows of SHARES, with no problem and nothing refused
+proc verdict {shares} {
+    set rows [lmap share $shares {dict create share $share what delay}]
+    return [nisense::playback::passed [dict create refused "" problems {} rows $rows]]
+}
+
+test playback-passed-empty {no rows do not pass} -body {
+    verdict {}
+} -result 0
+
+test playback-passed-inside-last {a worst share of 0.999 after 0.5 passes} -body {
+    verdict {0.5 0.999}
+} -result 1
+
+test playback-passed-inside-first {a worst share of 0.999 before 0.5 passes} -body {
+    verdict {0.999 0.5}
+} -result 1
+
+test playback-passed-past-last {a worst share of 1.001 after 0.5 fails} -body {
+    verdict {0.5 1.001}
+} -result 0
+
+test playback-passed-past-first {a worst share of 1.001 before 0.5 fails} -body {
+    verdict {1.001 0.5}
+} -result 0
+
+test playback-passed-problem {rows inside the bound with one problem fail} -body {
+    nisense::playback::passed [dict create refused "" problems {{a deck failed}} rows {{share 0.5}}]
+} -result 0
+
+test playback-passed-no-share {a row without a share fails} -body {
+    nisense::playback::passed [dict create refused "" problems {} rows {{share 0.5} {what delay}}]
+} -returnCodes error -match glob -result {*share*}
+
+# the ECSM waveforms of nand2_1's A-Y on a 2 by 2 grid as ecsm::read gives
+# them, times in ns
+proc nand2_waveforms {tables} {
+    set waveforms {}
+    foreach table $tables {
+        if {$table eq "rise_transition"} {
+            set times $::rising_times
+            set volts $::rising_volts
+        } else {
+            set times $::falling_times
+            set volts $::falling_volts
+        }
+        foreach k {0 1 2 3} {
+            set i [expr {$k / 2}]
+            set j [expr {$k % 2}]
+            lappend waveforms [dict create cell $::nand2 pin Y related_pin A when {} \
+                timing_type combinational arc A-Y table $table k $k i $i j $j \
+                slew [lindex {0.01 0.5} $i] load [lindex {0.0005 0.005} $j] voltages $volts \
+                times [lmap time $times {expr {$time * 1e9}}]]
+        }
+    }
+    return $waveforms
+}
+
+set nand2_grid {index_1 {0.01 0.5} index_2 {0.0005 0.005}}
+set nand2_data [dict create cell $nand2 arcs [list $nand2_arc] three_state {} grids [list Y $nand2_grid] \
+    roles {A input B input VGND ground VNB pwell VPB nwell VPWR power Y output}]
+set nand2_decks [dict create header $play_header method $play_method prepared [dict create $nand2 $nand2_data]]
+set arc_log [nisense::util::slurp [file join $::cases playback nand2_arc_sweep.log]]
+# the waveform bundle is named and never read here
+set nand2_result [dict create ok 1 log $arc_log waves nand2_A-Y-1.waves]
+
+proc plan_of {results waveforms {listed {}}} {
+    return [nisense::playback::plan $::nand2_decks $results $waveforms [list $::nand2] tt $listed]
+}
+
+# each table of a plan with its sweep, edges, bundle and points (i j k load)
+proc plan_tables {plan} {
+    lmap table [dict get $plan tables] {
+        list [dict get $table table] [dict get $table sweep] [dict get $table edge] \
+            [dict get $table levels out_edge] [dict get $table waves] \
+            [lmap point [dict get $table points] {fields $point {i j k load}}]
+    }
+}
+
+test playback-plan-points {both tables of A-Y are planned with every point, the light load too} -body {
+    set plan [plan_of [dict create $nand2/A-Y-1 $nand2_result] [nand2_waveforms {rise_transition fall_transition}]]
+    list [plan_tables $plan] [dict get $plan absent] [dict get $plan problems]
+} -result [list [list \
+    {fall_transition 0 rise fall nand2_A-Y-1.waves {{0 0 0 0.0005} {0 1 1 0.005} {1 0 2 0.0005} {1 1 3 0.005}}} \
+    {rise_transition 1 fall rise nand2_A-Y-1.waves {{0 0 0 0.0005} {0 1 1 0.005} {1 0 2 0.0005} {1 1 3 0.005}}}] {} {}]
+
+test playback-plan-sweeps {each table takes its figures from its own sweep of the arc deck} -body {
+    set plan [plan_of [dict create $nand2/A-Y-1 $nand2_result] [nand2_waveforms {rise_transition fall_transition}]]
+    lmap table [dict get $plan tables] {
+        lmap point [dict get $table points] {format %.4g [expr {[dict get $point edge2080] * 1e12}]}
+    }
+} -result {{12 37 36 56} {14 46 42 77}}
+
+test playback-plan-listed-absent {an arc that signoff/pending leaves out and the library lacks is absent} -body {
+    set plan [plan_of [dict create $nand2/A-Y-1 $nand2_result] {} [dict create $nand2/A-Y/tt "transition off by 6%"]]
+    list [dict get $plan tables] [dict get $plan absent] [dict get $plan problems]
+} -result [list {} [list $nand2/A-Y/tt] {}]
+
+test playback-plan-listed-held {an arc that signoff/pending leaves out yet the library holds fails in both tables} -body {
+    set plan [plan_of [dict create $nand2/A-Y-1 $nand2_result] [nand2_waveforms {rise_transition fall_transition}] \
+        [dict create $nand2/A-Y/tt "transition off by 6%"]]
+    list [dict get $plan tables] [llength [dict get $plan problems]] [dict get $plan absent]
+} -result {{} 2 {}}
+
+test playback-plan-no-waveform {a table without waveforms in the library fails and the other is planned} -body {
+    set plan [plan_of [dict create $nand2/A-Y-1 $nand2_result] [nand2_waveforms fall_transition]]
+    list [lmap table [dict get $plan tables] {dict get $table table}] [llength [dict get $plan problems]] \
+        [string match "$nand2 A-Y rise_transition: *" [lindex [dict get $plan problems] 0]]
+} -result {fall_transition 1 1}
+
+test playback-plan-deck-failed {an arc whose deck failed fails in both tables} -body {
+    set plan [plan_of [dict create $nand2/A-Y-1 [dict create ok 0 reason "ngspice exited 1" log "" waves ""]] \
+        [nand2_waveforms {rise_transition fall_transition}]]
+    list [dict get $plan tables] [llength [dict get $plan problems]]
+} -result {{} 2}
+
+test playback-plan-sweep-missing {an arc deck log that lacks its second sweep fails in both tables} -body {
+    set cut [string range $arc_log 0 [string first "nisense sweep 1" $arc_log]-1]
+    set plan [plan_of [dict create $nand2/A-Y-1 [dict replace $nand2_result log $cut]] \
+        [nand2_waveforms {rise_transition fall_transition}]]
+    list [dict get $plan tables] [llength [dict get $plan problems]]
+} -result {{} 2}
+
+test playback-plan-no-result {an arc without a characterisation result fails} -body {
+    plan_of {} [nand2_waveforms {rise_transition fall_transition}]
+} -returnCodes error -match glob -result "*$nand2/A-Y-1*"
+
+# table_points on the first sweep of the arc deck (input rise, output fall)
+set rise_part [dict get [nisense::measure::sweeps $arc_log {rise fall}] rise]
+set fall_levels_nand2 [nisense::deck::levels $play_header [dict get $nand2_data roles] $nand2_arc rise]
+
+# table_points on WAVEFORMS, with the log, header or result that ARGS
+# replaces
+proc points_of {waveforms args} {
+    set inputs [dict merge [dict create log $::rise_part header $::play_header result $::nand2_result] $args]
+    return [nisense::playback::table_points $::nand2_data $::nand2_arc rise 0 $::fall_levels_nand2 \
+        $waveforms [dict get $inputs log] $::nand2_grid [dict get $inputs header] $::play_method [dict get $inputs result]]
+}
+
+test playback-table-points-values {each point keeps its place, the run's input crossing, stop time and 20%-80% time, and its waveform in seconds} -body {
+    set points [points_of [nand2_waveforms fall_transition] header [dict replace $play_header slew_derate_from_library 0.5]]
+    set last [lindex $points end]
+    list [lmap point $points {fields $point {i j k slew load written_load}}] \
+        [numbers_apart [fields $last {tin tstop edge2080 transition}] {4.66667e-10 2.06667e-9 56e-12 0.112}] \
+        [numbers_apart [dict get $last times] $falling_times] [dict get $last voltages]
+} -result [list {{0 0 0 0.01 0.0005 0.0005} {0 1 1 0.01 0.005 0.005} {1 0 2 0.5 0.0005 0.0005} {1 1 3 0.5 0.005 0.005}} \
+    {} {} $falling_volts]
+
+test playback-table-points-count {three waveforms for a grid of four points fail} -body {
+    points_of [lrange [nand2_waveforms fall_transition] 0 2]
+} -returnCodes error -result {3 waveforms for a grid of 4 points}
+
+test playback-table-points-slew-inside {a waveform slew 0.8 ppm off its grid slew is the grid's} -body {
+    set waveforms [nand2_waveforms fall_transition]
+    lset waveforms 2 [dict replace [lindex $waveforms 2] slew 0.5000004]
+    lmap point [points_of $waveforms] {dict get $point slew}
+} -result {0.01 0.01 0.5 0.5}
+
+test playback-table-points-slew-past {a waveform slew 1.2 ppm off its grid slew fails, naming the point} -body {
+    set waveforms [nand2_waveforms fall_transition]
+    lset waveforms 2 [dict replace [lindex $waveforms 2] slew 0.5000006]
+    points_of $waveforms
+} -returnCodes error -result {point 2 lies at slew 0.5000006 in the library and 0.5 in the grid}
+
+test playback-table-points-failed-point {a point whose input crossing the run failed to measure fails} -body {
+    points_of [nand2_waveforms fall_transition] log [string map {"nisense point 1 0 5E-10 5E-16 in=4.66667E-10" "nisense point 1 0 5E-10 5E-16 in=fail"} $rise_part]
+} -returnCodes error -result {point 1 0 of the run has no in}
+
+test playback-table-points-line-missing {a sweep without the line of point 1 1 fails} -body {
+    regsub -line {^nisense point 1 1 .*\n} $rise_part {} cut
+    points_of [nand2_waveforms fall_transition] log $cut
+} -returnCodes error -result {no line for point 1 1}
+
+test playback-table-points-garbled {a field that is neither a number nor fail fails} -body {
+    points_of [nand2_waveforms fall_transition] log [string map {tstop=6.66667E-10 tstop=6.66667E-1O} $rise_part]
+} -returnCodes error -match glob -result {*tstop is not a number: 6.66667E-1O}
+
+test playback-table-points-no-waves {a run that kept no waveforms fails} -body {
+    points_of [nand2_waveforms fall_transition] result [dict remove $nand2_result waves]
+} -returnCodes error -result {its characterisation run kept no waveforms}
+
 # rows_text
 test playback-rows-text {one row in ps, fF and percent of its reference} -body {
     set row [dict create cell sky130_fd_sc_hd__inv_1 arc A-Y timing_type combinational \

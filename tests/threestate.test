@@ -1,10 +1,7 @@
 source [file join [file dirname [info script]] setup.tcl]
 source [file join $::cases simulate_setup.tcl]
 
-# The three-state benches of ebufn_8: the disable deck (Z held at half the
-# supply, delay to the last fall of the held current through 10%), the
-# charge of Z with its driver off, the enable deck's start at the other
-# rail, and the load convention of a pin with its own capacitance.
+# three-state benches of ebufn_8
 
 set cell sky130_fd_sc_hd__ebufn_8
 
@@ -127,6 +124,42 @@ test threestate-read-6 {a point at another slew than its grid's fails} -body {
 test threestate-read-7 {a pair of ceilings that disagrees fails the point} -body {
     nisense::measure::disable [disable_log [string map {converged=1 converged=0 spread=2e-15 spread=3e-13} $disable_line]] 1 $header
 } -returnCodes error -match glob -result {*did not converge*0.3 ps*}
+
+# The held current at the end of the run just under and just over a tenth
+# of its value before the edge, for a 0-to-Z point (A=0, fast slew) and a
+# 1-to-Z point (A=1, slow slew) with unequal currents. The deck prints the
+# magnitude of i(vhold), so both are positive. A point over a tenth prints
+# as the deck leaves it, with no crossing measured and its stop time doubled
+# twice.
+
+set zero_settled "nisense point 0 0 1e-11 0 in=5.83e-11 delay=4.36e-11 before=0.00062 after=6.138e-05 qin=-1.6e-14 tmax=2.5e-13 tstop=5.6e-10 transients=2 converged=1 spread=2e-15"
+set zero_held "nisense point 0 0 1e-11 0 in=fail delay=fail before=0.00062 after=6.262e-05 qin=0 tmax=2.5e-13 tstop=2.24e-09 transients=3 converged=0 spread=-1"
+set one_settled "nisense point 0 0 1.5e-09 0 in=1.3e-09 delay=-1.083e-10 before=0.0004 after=3.96e-05 qin=-2.1e-14 tmax=3.75e-11 tstop=3.1e-09 transients=2 converged=1 spread=4e-14"
+set one_held "nisense point 0 0 1.5e-09 0 in=fail delay=fail before=0.0004 after=4.04e-05 qin=0 tmax=3.75e-11 tstop=1.24e-08 transients=3 converged=0 spread=-1"
+
+test threestate-tenth-1 {0-to-Z: a current at 0.099 of its value before the edge passes with its delay} {
+    dict get [nisense::measure::disable [disable_log $zero_settled] 1 $header {0.01}] delay
+} 4.36e-11
+
+test threestate-tenth-2 {1-to-Z: a current at 0.099 of its value before the edge passes with its negative delay} {
+    dict get [nisense::measure::disable [disable_log $one_settled] 1 $header {1.5}] delay
+} -1.083e-10
+
+test threestate-tenth-3 {0-to-Z: a current at 0.101 of its value before the edge fails with that reason} -body {
+    nisense::measure::disable [disable_log $zero_held] 1 $header {0.01}
+} -returnCodes error -result {point 0 (slew 1e-11 s): the held current never falls through 10% of its 0.00062 A before the edge (6.262e-05 A at the end)}
+
+test threestate-tenth-4 {1-to-Z: a current at 0.101 of its value before the edge fails with that reason} -body {
+    nisense::measure::disable [disable_log $one_held] 1 $header {1.5}
+} -returnCodes error -result {point 0 (slew 1.5e-09 s): the held current never falls through 10% of its 0.0004 A before the edge (4.04e-05 A at the end)}
+
+test threestate-tenth-5 {a negative current before the edge fails, because the deck prints magnitudes} -body {
+    nisense::measure::disable [disable_log [string map {before=0.0004 before=-0.0004 after=3.96e-05 after=-3.96e-05} $one_settled]] 1 $header {1.5}
+} -returnCodes error -result {point 0 (slew 1.5e-09 s): no current flows through the held output before the edge}
+
+test threestate-tenth-6 {a negative current after the edge fails, though it lies below a tenth of the current before} -body {
+    nisense::measure::disable [disable_log [string map {after=3.96e-05 after=-3.96e-05} $one_settled]] 1 $header {1.5}
+} -returnCodes error -result {point 0 (slew 1.5e-09 s): the held current after the edge is negative (-3.96e-05 A), where the deck prints its magnitude}
 
 # the deck itself
 

@@ -1,7 +1,6 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-# The unseen-point check: lookup, bound, cells of the grid, points and
-# guesses, the grid file, refinement steps, and OpenSTA's reading.
+# unseen-point check and grid refinement
 
 set settings [nisense::unseen::settings]
 set unseen_cases [file join $::cases unseen]
@@ -412,10 +411,62 @@ test unseen-refine-15 {each deck besides the grid and unseen decks costs a deck 
 } {6 184 35.0}
 
 test unseen-refine-11 {each cell gets its own cost line, and a cell with runs of one size none} {
-    set fits [nisense::refine::cell_costs {{a 98 30} {b 98 60} {a 16 8} {b 16 20} {c 98 50} {a 8 6} {c 98 52} {a 98 32}}]
+    set fits [nisense::refine::cell_costs {{a 98 30 3} {b 98 60 3} {a 16 8 3} {b 16 20 3} {c 98 50 3} {a 8 6 3} {c 98 52 3} {a 98 32 3}}]
     list [dict keys $fits] [dict get $fits a deck_seconds] [dict get $fits a point_seconds] [dict get $fits a runs] \
-        [dict get $fits b deck_seconds] [dict get $fits b point_seconds]
-} {{a b} 3.66 0.2789 4 12.20 0.4878}
+        [dict get $fits b deck_seconds] [dict get $fits b point_seconds] [dict get $fits a model_load_seconds]
+} {{a b} 3.66 0.2789 4 12.20 0.4878 3.00}
+
+test unseen-refine-18 {a deck term that the free fit puts below the model load is held at the load, and b refitted} {
+    # the free line through these runs starts at -6.667 s; held at 4 s,
+    # b = (sum x y - 4 sum x) / sum x^2 = (6800 - 4 x 240) / 22400
+    set runs {{40 10} {80 20} {120 40}}
+    lassign [nisense::refine::fit $runs] free_a free_b
+    lassign [nisense::refine::fit $runs 4] a b
+    lassign [nisense::refine::fit $runs -10] low_a low_b
+    list [format %.3f $free_a] [format %.4f $free_b] [format %.3f $a] [format %.4f $b] \
+        [format %.3f $low_a] [format %.4f $low_b]
+} {-6.667 0.3750 4.000 0.2607 -6.667 0.3750}
+
+test unseen-refine-19 {a free fit just above the model load stands, and one just below is held} {
+    # the free line through {10 15} {30 25} starts at exactly 10 s; held
+    # at 10.01 s, b = (900 - 10.01 x 40) / 1000
+    set found {}
+    foreach floor {9.99 10.01} {
+        lassign [nisense::refine::fit {{10 15} {30 25}} $floor] a b
+        lappend found [format %.2f $a] [format %.4f $b]
+    }
+    set found
+} {10.00 0.5000 10.01 0.4996}
+
+test unseen-refine-20 {the floor is the median model load of a cell's runs, with the loads in either order} {
+    set runs {{c 40 10 5} {c 80 20 3} {c 120 40 4} {c 60 15 9}}
+    set found {}
+    foreach order [list $runs [lreverse $runs]] {
+        set fit [dict get [nisense::refine::cell_costs $order] c]
+        lappend found [dict get $fit model_load_seconds] [dict get $fit deck_seconds]
+    }
+    lappend found [nisense::refine::median {3 9 4}] [nisense::refine::median {9 3 4}] \
+        [catch {nisense::refine::median {}}]
+} {4.50 4.50 4.50 4.50 4 4 1}
+
+test unseen-refine-21 {a cell whose runs printed no model load gets no fit} {
+    dict keys [nisense::refine::cell_costs {{a 40 10 {}} {a 80 20 {}} {b 40 10 3} {b 80 20 {}}}]
+} {b}
+
+test unseen-refine-22 {the model load is read from ngspice's rusage line, and a garbled one fails} -body {
+    set log "nisense sweep 0\nTotal elapsed time (seconds) = 3.749 \nnisense point 0 0 ok\n"
+    list [nisense::refine::model_load $log] [nisense::refine::model_load "nisense sweep 0\n"] \
+        [catch {nisense::refine::model_load "Total elapsed time (seconds) = 3.7x\n"} message] $message
+} -result {3.749 {} 1 {the model load "3.7x" is not a time}}
+
+test unseen-refine-23 {a run that ran gives its cell, points, seconds and model load; a cached or failed one none} {
+    set jobs [dict create c/A-Y [dict create points 98] c/B-Y [dict create points 98] c/C-Y [dict create points 49]]
+    set results [dict create \
+        c/A-Y [dict create ok 1 cached 0 seconds 30.5 log "Total elapsed time (seconds) = 3.2 \n"] \
+        c/B-Y [dict create ok 1 cached 1 seconds 0 log ""] \
+        c/C-Y [dict create ok 0 cached 0 seconds 12 log ""]]
+    nisense::refine::costs $jobs $results
+} {{c 98 30.5 3.2}}
 
 test unseen-refine-12 {the worst share of each grid cell and side, with unequal shares in both orders} {
     set arc [dict create input A output Y when "" timing_type combinational]
@@ -458,7 +509,7 @@ test unseen-refine-13 {a CI estimate one second over the limit stops make refine
         set output [lindex [dict get [nisense::models::tables [list $cell]] $cell outputs] 0]
         dict set result grids $cell [dict create $output $seven]
         dict set result arcs $cell [list $output $output]
-        dict lappend result costs [list $cell 98 28.5] [list $cell 16 8]
+        dict lappend result costs [list $cell 98 28.5 3] [list $cell 16 8 3]
         dict set result worst $cell [dict create $output $worst]
     }
     set sample [expr {40.5 * [llength $cells]}]

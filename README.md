@@ -12,18 +12,18 @@ The kit's Liberty is read for its header and its index points only, never for a 
 |---|---|
 | `make` | characterises every cell of the library into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
 | `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, then `make check-committed`, `make check-steps`, `make check-unseen`, `make check-z` and `make check-ecsm` |
-| `make check-committed` | holds each committed cell file under `liberty/committed/` against the decks, grid and Liberty-writing code of the tree, and fails naming `make committed` when one differs |
+| `make check-committed` | holds each committed cell file under `liberty/committed/` against the decks, grid and Liberty-writing code of the tree and against its own recorded body, and fails naming `make committed` when one differs |
 | `make check-z` | builds the CI library and sets OpenSTA's `report_dcalc` against ngspice on every table of ebufn_8's three-state output Z, into `build/reports/zgate_ci_tt.md` |
 | `make check-steps` | the accuracy check of the step control against a reference at a 400th of the faster edge, into `build/reports/steps_tt.md` |
 | `make check-unseen` | builds the CI library (`make ci`, from the cache where its decks have run) and compares its tables with ngspice at the CI set of grid-cell centres, into `build/reports/unseen_ci_tt.md` |
 | `make check-unseen-full` | the same for the full library (`make`) at the centre of every grid cell, into `build/reports/unseen_full_tt.md` |
-| `make check-ecsm` | builds the CI library and plays every ECSM waveform of it into inv_1, against the full-resolution waveform of the same run and against the cell driving inv_1, into `build/reports/playback_ci_tt.md` and `.tsv` |
+| `make check-ecsm` | builds the CI library and plays every ECSM waveform of the CI sample into inv_1, against the full-resolution waveform of the same run and against the cell driving inv_1, into `build/reports/playback_ci_tt.md` and `.tsv`, which list the committed cells as NLDM only |
 | `make check-ecsm-full` | the same for the full library, into `build/reports/playback_full_tt.md` |
 | `make histograms SCOPE=ci` | error histograms by arc class of a library that signoff and `make check` have judged (`SCOPE=full` for `make signoff`'s), into `build/reports/histograms_SCOPE_tt/` and `build/reports/errors_SCOPE_tt.md` |
 | `make refine` | a design step that neither `make` nor CI runs: refines each cell output's grid where the points between grid points miss, writes `config/grids.tcl` and `reports/refine_tt.md` (each round's missed centres and added points), and prints CI's time estimate for those grids; grids whose estimate passes 50 minutes are not written |
 | `make ci` | characterises the CI sample (a2111oi_1, xnor3_1, ebufn_8, inv_1 and nand2_1) and adds the committed files of the other three cells, into `build/ci/lib/tt/` |
-| `make committed` | builds the full library (`make`) and writes the cell files of mux2i_1, fa_2 and o2bb2ai_4 to `liberty/committed/tt/`, each with the command, the commit and the keys that `make check-committed` holds it against |
-| `make signoff` | runs `signoff run signoff/nisense.toml` on the full library; it ends `SIGNOFF OPEN` while signoff places Z's index outside the pin (see Three-state outputs) and cannot judge inv_1 and nand2_1 |
+| `make committed` | builds the full library (`make`) and writes the cell files of mux2i_1, fa_2 and o2bb2ai_4 to `liberty/committed/tt/`, NLDM only, each with the command, the commit and the keys and digests that `make check-committed` holds it against |
+| `make signoff` | runs `signoff run signoff/nisense.toml` on the full library; it ends `SIGNOFF OPEN` while signoff places Z's index outside the pin (see Three-state outputs) |
 | `make arcs` | lists the functions and arcs of every cell of the library in `build/arcs/`, writes `reports/findings_tt.md` and proves the functions in Yosys, with no simulation |
 | `make fits` | fits KP, VTO and LAMBDA of the kit's two devices to ngspice DC sweeps, into `reports/device_fits_tt.md` |
 | `make ranking` | ranks the side states of every arc by the square-law strength of the driving network and checks the order in ngspice, into `reports/ranking_tt.md` |
@@ -44,9 +44,9 @@ nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, 
 `signoff` is the project's sign-off tool.
 `signoff run signoff/nisense.toml` simulates the written Liberty again and compares it with ngspice and with the kit's tables, and only a run whose last line is `SIGNOFF PASS` is signed off.
 `.ci/run` installs the Debian packages and the Python packages it uses, prints `signoff/pending`, characterises the CI sample afresh (`make ci`, which also adds the committed cells), runs `make check`, then `signoff run signoff/nisense.toml -D scope=ci`, and last `make histograms SCOPE=ci`, with four ngspice runs at once.
-signoff judges the six cells that the locked specification names. It fails a library that holds any other cell, and a configuration cannot add to the locked list, so inv_1 and nand2_1 stand under a `tool:` row of `signoff/pending`, with `make check-unseen`, `make check-ecsm` and the Yosys proof of every cell's function in `tests/yosys.test` as their own checks.
+signoff judges the eight cells that the locked specification names, inv_1 and nand2_1 among them, and fails a library that holds any other cell.
 The tests read the CI sample's decks from the cache, which is why the characterisation comes first.
-`make signoff` ends `SIGNOFF OPEN` (not `SIGNOFF PASS`) for as long as the `tool:` rows for Z and for the two cells stand.
+`make signoff` ends `SIGNOFF OPEN` (not `SIGNOFF PASS`) for as long as the `tool:` row for Z stands.
 The locked files of the specification are committed under `signoff/`, and signoff's own `lock` check compares them with the lock.
 
 ## How a cell is characterised
@@ -56,7 +56,7 @@ The locked files of the specification are committed under `signoff/`, and signof
 3. `arcs.tcl` finds every arc by Boolean difference. Each side state under which an input changes an output becomes its own timing group with a `when`. Where an input floats the output, its driving edge gives a three_state_enable arc and the other edge a three_state_disable arc.
 4. `header.tcl` reads the corner's header (units, thresholds, slew derate, operating conditions, `voltage_map`, `default_max_transition`) and the kit's index points for the cell, and `grids.tcl` reads each output's grid from `config/grids.tcl`, which must hold every one of the kit's index points (see below).
 5. `deck.tcl` writes one deck an arc and side state from `decks/arc_sweep.sp`. The deck sweeps the whole grid for the rising input and then for the falling input in one ngspice session with `alterparam` and `reset`, and prints one line a point. A three_state_enable deck sweeps its one input edge, and a three_state_disable deck (`decks/arc_disable.sp`) the slews alone (see below).
-6. `pool.tcl` runs the decks, at most two at once, and keeps each passed result in `build/cache/`. A job passes only with exit status 0, the end marker, a line for every grid point and no line with `Error`.
+6. `pool.tcl` runs the decks, as many at once as `WORKERS` gives (two by default, four in CI), and keeps each passed result in `build/cache/`. A job passes only with exit status 0, the end marker, a line for every grid point and no line with `Error`.
 7. `measure.tcl` turns each line into a delay and a transition. A failed measure, a second crossing of a threshold, an output that ends more than 1% of the supply from its rail, or a point that did not converge fails the arc. A failed arc also leaves its input without a charge under that side state, so the whole cell fails and is not written (see the input capacitance below).
 8. Once every grid deck has run, each output's slowest arc is bisected for `max_capacitance` (`maxcap.tcl`, `decks/maxcap.sp`).
 9. `liberty.tcl` writes one file a cell, and `nisense liberty` joins them under the corner's header.
@@ -163,14 +163,18 @@ The 26 new measures made one deck of a2111oi_1 take 74 s, against 46 s before EC
 
 The kept run of every point also writes its output vector (`wrdata`) into its run folder.
 The pool keeps these full-resolution waveforms, gzipped, next to the deck's result in the cache (`build/cache/KEY.waves`) and deletes them from the run folder, and a cached result whose waveforms are missing runs again.
-`tests/ecsm_raw.test` characterises inv_1 on a 2 by 2 grid and reads the written waveforms at one point against the crossings of that run's raw vector: both the rising and the falling waveform lie within 0.001 ps of them, while the falling waveform set against the rising run misses by 294 ps and the rising one with its times doubled by 309 ps.
+`tests/ecsm_raw.test` characterises inv_1 on a 2 by 2 grid and reads the written waveforms at one point against the crossings of that run's raw vector.
+It asserts that the rising and the falling waveform each lie within 0.01 ps of their own run, and that the falling waveform set against the rising run and the rising one with its times doubled each miss by more than 1 ps, and it prints the largest gap of each.
+In the CI run of commit @CIRUN@ it printed 0.00066 ps (rising) and 0.00082 ps (falling), and 294.44 ps and 309.30 ps for the two wrong pairings.
 
 `ecsm.tcl` reads the waveforms back.
 It refuses a waveform whose times do not increase, whose point count differs from its `index_1`, whose K lies outside the table or comes twice, or whose voltages run against the output's edge, and a grid point that has no waveform, each time naming the cell, the arc, the table and the point.
 
 ## ECSM playback
 
-`make check-ecsm` (`bin/nisense playback`) plays every waveform of the CI library into sky130_fd_sc_hd__inv_1, which drives four times its own input capacitance, and `make check-ecsm-full` does the same for the full library.
+`make check-ecsm` (`bin/nisense playback`) plays every waveform of the CI sample into sky130_fd_sc_hd__inv_1, which drives four times its own input capacitance, and `make check-ecsm-full` does the same for the full library.
+The committed cells enter the CI library as NLDM only (see Committed cell files), so CI has no waveform of theirs to play, and its report lists them by name.
+Their waveforms are written and played in the full library.
 The waveforms are read first, and a waveform that the reader refuses fails the check before anything runs.
 Each waveform is played in two ways.
 
@@ -207,9 +211,11 @@ The disable class is empty in every source: signoff does not simulate disable ar
 
 ## Committed cell files
 
-CI characterises a2111oi_1, xnor3_1 and ebufn_8 afresh, and takes mux2i_1, fa_2 and o2bb2ai_4 from `liberty/committed/tt/`, which `make committed` writes from the full library.
-Each file opens with a comment that names the command and commit that wrote it and records the cache key of every deck of the cell, a digest of the cell's own grids at the corner (never of the whole grid file, whose header and cost lines change on every `make refine`), and a digest of the code that turns logs into Liberty and of the max_capacitance template, whose deck is built after the others.
-`make check-committed` writes the decks again as text, runs no ngspice, and fails on any difference, naming `make committed`.
+CI characterises a2111oi_1, xnor3_1, ebufn_8, inv_1 and nand2_1 afresh, and takes mux2i_1, fa_2 and o2bb2ai_4 from `liberty/committed/tt/`, which `make committed` writes from the full library.
+A committed file holds the cell's NLDM group with every `ecsm_waveform` group taken out, because the waveforms are bulk results (the three cells carry 4,380 groups in 1.47 MB), and nothing else of the group changes.
+Each file opens with a comment that names the command and commit that wrote it and records the cache key of every deck of the cell, a digest of the cell's own grids at the corner (never of the whole grid file, whose header and cost lines change on every `make refine`), a digest of the code that turns logs into Liberty and of the max_capacitance template, whose deck is built after the others, and a digest of the file's own body.
+`make check-committed` writes the decks again as text, runs no ngspice, recomputes every digest and fails on any difference, naming the cell and `make committed`, so an edited value fails too.
+`nisense committed --install` refuses a file whose body differs from its digest or that holds a waveform.
 
 ## Grids and the points between them
 
@@ -308,7 +314,7 @@ CI prints it on every run, and nothing is released while it holds a row.
 | ECSM playback, CI library (5% or 2 ps on inv_1's delay and transition) | 3338 points the sampled way and 2240 through the chain, worst 0.482 and 0.581 of the allowed error, 1098 points below inv_1's input capacitance | `make check-ecsm` in the CI run of commit 0df586a (`reports/playback_ci_tt.md`) |
 | max_capacitance (pF, a total for Z) | a2111oi_1 Y 0.03284, mux2i_1 Y 0.06875, fa_2 COUT 0.2837 and SUM 0.2833, xnor3_1 X 0.1420, o2bb2ai_4 Y 0.2779, ebufn_8 Z 0.5585, inv_1 Y 0.1412, nand2_1 Y 0.1402 | `make committed` on commit 0752015, which built the full library |
 | worst unseen-point error, full library | 0.999 of 5% or 2 ps (fa_2 `B-COUT@!A&CIN`), every other output at most 0.996 (inv_1), at every centre | the last check of every output in `make refine` on the tree of commit 0752015 (`reports/refine_tt.md`) |
-| written ECSM waveforms against the raw output vector of the same run (inv_1, 2 by 2 grid, point 1,1) | rising and falling within 0.001 ps at all 13 points; the falling waveform set against the rising run misses by 294 ps, the rising one with doubled times by 309 ps | `tests/ecsm_raw.test` in `make check` |
+| written ECSM waveforms against the raw output vector of the same run (inv_1, 2 by 2 grid, point 1,1) | largest gap over the 13 points 0.00066 ps rising and 0.00082 ps falling (0.01 ps asserted); the falling waveform set against the rising run misses by 294.44 ps, the rising one with doubled times by 309.30 ps (more than 1 ps asserted) | `tests/ecsm_raw.test` in `make check` in the CI run of commit @CIRUN@ |
 | ECSM playback, full library (5% or 2 ps on inv_1's delay and transition) | 7718 points the sampled way, worst 0.482 of the allowed error (a2111oi_1 `D1-Y@!A1&A2&!B1&!C1`, rise_transition point 5,0: inv_1's transition 60.739 ps against 59.311 ps from the full waveform); 5492 points through the chain, worst 0.637 (mux2i_1 `A1-Y@!A0&S`, rise_transition point 7,2: 97.22 ps against 100.42 ps); 2226 points below inv_1's 2.056 fF, which the chain cannot reach | `make check-ecsm-full WORKERS=4` on commit 0752015 (`reports/playback_full_tt.md`) |
 | level 1 inverter in ngspice against the formulas | tpHL 322.15 ps against 322.11 ps, V_M 2.5 V against 2.5 V | `tests/level1.test` in `make check` |
 | side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit e3625cc, `reports/ranking_tt.md` |
