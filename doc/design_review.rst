@@ -129,7 +129,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The committed cell files carried ECSM waveforms (4,380 groups in 1.47 MB for mux2i_1, fa_2 and o2bb2ai_4), which are bulk results, and CI neither read nor played them while the CI playback report said that every waveform of the CI library was played. A committed file whose body was edited still passed ``make check-committed``.
      - high
      - Committed files are NLDM only, CI's playback report lists the committed cells as NLDM only, and each record holds a digest of its file's body, which the key check recomputes.
-     - @ROW24@
+     - ``make committed`` writes NLDM only, and ``nisense committed --install`` refuses a file that holds a waveform or whose body differs from its digest. ``tests/committed.test``: the file written from a group with waveforms holds none and keeps its NLDM tables byte for byte (``committed-17``), every committed file of the tree holds none (``committed-23``), an edited value or an added space in the body fails ``make check-committed`` naming the cell and ``make committed`` (``committed-19``), a missing or garbled body digest fails (``committed-20``), install refuses both faults (``committed-21``), and the CI playback report names the three committed cells as NLDM only (``committed-22``).
    * - 27
      - The length fault doubled the device named X4. In Magic's extraction of a2111oi_1, X4 is the A1 PMOS and the D1 PMOS is X8, so wherever an extracted netlist is emitted the patch would plant another bug than its first lines say.
      - low

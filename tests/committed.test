@@ -493,4 +493,13 @@ test committed-22 {the playback report of the CI library names the committed cel
         [expr {[string first "NLDM only" $full] >= 0}] [expr {[string first $every $full] >= 0}]
 } -result {1 1 0 1 0 1}
 
+test committed-23 {every committed file of the tree is NLDM only} {
+    set files [glob -directory [file join $::root liberty committed $corner] *.lib]
+    set found {}
+    foreach path [lsort $files] {
+        lappend found [file tail $path] [regexp -all {ecsm_waveform} [nisense::util::slurp $path]]
+    }
+    list [llength $files] $found
+} {3 {sky130_fd_sc_hd__fa_2.lib 0 sky130_fd_sc_hd__mux2i_1.lib 0 sky130_fd_sc_hd__o2bb2ai_4.lib 0}}
+
 cleanupTests

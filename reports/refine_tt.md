@@ -1,6 +1,6 @@
 # Grid refinement (tt)
 
-Written by `bin/nisense refine --corner tt --workers 6` (make refine) at commit 1ee8e1d, with changes to the work tree that were not committed, in 53 min, with config/grids.tcl.
+Written by `bin/nisense refine --corner tt --workers 4` (make refine) at commit d3c6464, in 31 min, with config/grids.tcl.
 Each round characterised every cell on its grid of the round and looked up the tables at the centres of the grid cells of every output that changed in the round before (every output in round 1).
 A centre misses when its delay or transition lies outside 5% or 2 ps of ngspice's, whichever is larger, and share is the larger ratio of error to allowed error.
 The side midpoints of a missed cell choose the axis: the axis whose sides miss more gains the cell's arithmetic midpoint (slews in ns, loads in pF).
@@ -27,4 +27,4 @@ The side midpoints of a missed cell choose the axis: the axis whose sides miss m
 | sky130_fd_sc_hd__nand2_1/Y | 9 slews by 10 loads | A-Y@B rise input, centre of cell 3,3 (slew 202.39 ps, load 6.2972 fF): cell_fall, 0.968 of the allowed error, delay 99.248 ps against ngspice 104.298, transition 79.676 ps against 81.373 |
 
 - wrote config/grids.tcl
-- CI estimate: 42 min (2522 s), of which the CI sample's grid and unseen decks take 1325 s (93 decks, 3932 points on 2 workers, at sky130_fd_sc_hd__a2111oi_1 9.71 s a deck and 0.2815 s a point; sky130_fd_sc_hd__xnor3_1 5.18 s a deck and 0.7636 s a point; sky130_fd_sc_hd__ebufn_8 4.05 s a deck and 1.3307 s a point; sky130_fd_sc_hd__inv_1 7.60 s a deck and 0.1790 s a point; sky130_fd_sc_hd__nand2_1 10.20 s a deck and 0.1881 s a point) and the rest of CI 1197 s
+- CI estimate: 32 min (1920 s), of which the CI sample's grid and unseen decks take 276 s (93 decks, 3932 points on 4 workers, at sky130_fd_sc_hd__a2111oi_1 4.62 s a deck and 0.0883 s a point; sky130_fd_sc_hd__xnor3_1 3.62 s a deck and 0.2988 s a point; sky130_fd_sc_hd__ebufn_8 3.79 s a deck and 0.5121 s a point; sky130_fd_sc_hd__inv_1 3.51 s a deck and 0.0492 s a point; sky130_fd_sc_hd__nand2_1 3.78 s a deck and 0.0703 s a point) and the rest of CI 1644 s
