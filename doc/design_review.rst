@@ -119,7 +119,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - signoff places Z's index itself as the external capacitor, so its Z items miss by the pin's capacitance and their ``tool:`` row can never go, and ``make signoff`` ends OPEN.
      - medium
      - None in the design, because the library must be right in OpenSTA. The ``tool:`` row says what was seen, and our own gate stands in.
-     - ``make check-z`` in CI: OpenSTA's ``report_dcalc`` against ngspice at the load outside the pin, at a grid point and a point between grid points of every Z table (and every slew interval's midpoint of a disable table), within 5% or 2 ps; ``tests/zgate.test`` holds the bound and the reading of the report. ``make signoff`` at commit 2068fa6 ended ``SIGNOFF OPEN`` with only that row open (``reports/signoff_full_tt.md``).
+     - ``make check-z`` in CI: OpenSTA's ``report_dcalc`` against ngspice at the load outside the pin, at a grid point and a point between grid points of every Z table (and every slew interval's midpoint of a disable table), within 5% or 2 ps; ``tests/zgate.test`` holds the bound and the reading of the report. ``make signoff`` at commit 36c1977, on the full library of eight cells, ended ``SIGNOFF OPEN`` with only that row open (``reports/signoff_full_tt.md``): liberty 28 of 28, logic 9 of 9, arcs 519 of 535 with the 16 Z items open, and a kit median of 20.4% over 15,436 entries.
    * - 22
      - A key check that hashes the whole grid file fails every committed file on any ``make refine``, whose cost figures and commit line change every time.
      - medium

@@ -236,11 +236,14 @@ Where a centre misses, the midpoints of its grid cell's four sides run too, and 
 The outputs whose grids changed are characterised and checked again at every centre, up to 11 points an axis.
 A timing group (an arc under one side state) whose table still misses then is left out whole and listed with its measured error, because OpenSTA warns on a group with a table missing and times that edge at zero (design review finding 15).
 `make refine` works out CI's time for the new grids from each CI cell's fitted cost of a deck and a point in its own run, CI's worker count, and the rest of CI as the last measured clean-clone CI run gave it (`config/unseen.tcl`, which names that run).
+A deck's cost is fitted as a fixed term plus a term a point, over the decks of the cell that ran, and the fixed term is held no lower than the cell's model load, the median time that ngspice took before its first transient (each arc deck prints it with `rusage totalcputime`, whose output is the elapsed time).
+A free fit can put the fixed term below zero when the larger decks of a cell cost more a point, and its estimate then falls short of CI's time. In the refinement of commit d3c6464 the floor held fa_2, xnor3_1 and ebufn_8, whose fixed terms equal their model loads (3.95, 3.62 and 3.79 s), and `tests/unseen.test` holds a fit whose free term would be -6.67 s (`unseen-refine-18`).
 When that estimate passes 50 minutes, `make refine` stops with the estimate and writes no grid file, so the CI sample must shrink first, with the reason here.
 Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each round's missed centres, the shares of their side midpoints and the points added.
 
-The committed grids come from `make refine WORKERS=6` on the work tree that became commit 0752015 (`reports/refine_tt.md`, which names its base, 1ee8e1d, with changes not yet committed), the first refinement with the ECSM decks and with inv_1 and nand2_1.
-It ran every deck afresh and took 53 minutes.
+The committed grids come from `make refine WORKERS=4` at commit d3c6464 (`reports/refine_tt.md`), run from an empty cache so that every deck was simulated and its cost measured.
+It ran on four workers because CI runs four, so the costs it fits were taken with as many ngspice processes sharing the machine as in CI, and nothing else ran beside it but short unit tests.
+It took 31 minutes and found the same points and the same worst centres as the refinement of commit 0752015 (on six workers, 53 minutes), the first with the ECSM decks and with inv_1 and nand2_1.
 On the kit's grids the first round missed at 8 centres of a2111oi_1, 5 of mux2i_1, 9 of o2bb2ai_4, 11 of inv_1 and 9 of nand2_1, all but two of inv_1's in the last two slew intervals (282 ps to 1.5 ns), the worst at 3.29 of the allowed error (inv_1, centre of cell 5,1).
 Their side midpoints put the point on the slew axis, and where the load sides missed as well the load axis gained one too: o2bb2ai_4 in load intervals 2 and 4 as in earlier runs, inv_1 in four load intervals and one more slew interval (202.39 ps), and nand2_1 in three load intervals.
 mux2i_1 gained 1075.371 ps alone this time, where the run at commit 29f21b0 also added 466.527 ps: its worst centre in that interval now lies at 0.994 of the allowed error.
@@ -308,7 +311,7 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 | figure | value | run that made it |
 |---|---|---|
-| median error of our tables against the kit's (plain netlists, bound 25%) | 21.3% over the six cells that signoff judges (14,276 entries), ebufn_8 furthest at 33.2% | signoff in the CI run of commit 0df586a below; `make signoff` at commit 2068fa6 (`reports/signoff_full_tt.md`) gave 21.2% on the full library before ECSM |
+| median error of our tables against the kit's (plain netlists, bound 25%) | 20.4% over the eight cells of the full library (15,436 entries), ebufn_8 furthest at 33.2%, nand2_1 nearest at 6.7% | `make signoff` at commit 36c1977 (`reports/signoff_full_tt.md`), which passed liberty 28 of 28, logic 9 of 9 and arcs 519 of 535 with only the 16 Z items open; @CIMEDIAN@ in the CI run of commit @CIRUN@ below |
 | three-state tables of Z in OpenSTA against ngspice (bound 5% or 2 ps) | worst 0.948 of the allowed error over 30 values | `make check-z` in the CI run of commit 0df586a |
 | disable arc against the hand-written second method (bound 10% or 5 ps) | 1-to-Z at 1.5 ns -108.43 ps against -108.27 ps, 0-to-Z at 10 ps +43.63 ps against +43.63 ps | `tests/disable_second.test` in the CI run of commit 0df586a |
 | ECSM playback, CI library (5% or 2 ps on inv_1's delay and transition) | 3338 points the sampled way and 2240 through the chain, worst 0.482 and 0.581 of the allowed error, 1098 points below inv_1's input capacitance | `make check-ecsm` in the CI run of commit 0df586a (`reports/playback_ci_tt.md`) |
