@@ -9,6 +9,6 @@ ci_workers       4
 ci_limit_minutes 50
 # the rest of CI (installs, tests, the step check, the three-state gate,
 # the playback, signoff and its faults, the histograms): the clean-clone CI
-# run of commit 0df586a on four workers took 2301 s, of which
-# characterising the sample took 513 s and its unseen decks 144 s
-ci_rest_seconds  1644
+# run of commit f2c57c9 on four workers took 1042 s, of which
+# characterising the sample took 230 s and its unseen decks 78 s
+ci_rest_seconds  734

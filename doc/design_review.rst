@@ -34,7 +34,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The time budget of CI did not close: a rerun rule that always fired, one stop time for a whole deck, and playback and fault rebuilds left out.
      - high
      - Set the step ceiling and stop time of each point from its neighbour, rerun only when that guess was wrong, and budget every part. Time real decks before fixing the sample.
-     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1 (a listed miss since step doubling also compares the 13 ECSM crossings: 2.225), ``tests/convergence.test`` runs the deck's own convergence rule, and the README's table of measured times comes from the clean-clone CI run of commit 68d5ab1 (2.10 to 2.13 transients a point on the three cells of the CI sample, with the step control of row S1, which replaced the convergence run at half the ceiling; 2530 s in all, with the three-state checks and three planted faults).
+     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1 (a listed miss since step doubling also compares the 13 ECSM crossings: the case printed 2.225 in the CI run of commit f2c57c9), ``tests/convergence.test`` runs the deck's own convergence rule, and the README's table of measured times comes from the clean-clone CI run of commit f2c57c9 (2.13 to 2.34 transients a point on the five cells of the CI sample, with the step control of row S1, which replaced the convergence run at half the ceiling; 1042 s in all on four workers, with the three-state checks, the playback and four planted faults).
    * - 4
      - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
      - medium
@@ -104,7 +104,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - The CI budget counted 49 points and eight centres a deck, but refined grids grow, and "six diagonal cells" has no meaning on a 9 by 8 grid.
      - medium
      - The CI set is, for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, plus the two off-diagonal corner cells, and ``make refine`` prints CI's time estimate from the committed grid sizes and each CI cell's measured cost of a deck and a point.
-     - ``tests/unseen.test`` (``unseen-cells-1`` to ``unseen-cells-4``: eight cells on 7 by 7, ten on 9 by 8, and other shapes) and ``unseen-refine-10``. A refinement whose estimate passes 50 minutes stops and writes no grid file (``unseen-refine-13``, one second either side of the limit). ``make refine`` at commit 29f21b0 estimated CI at 22 min, and the clean-clone CI run of commit a149cd1 that followed took 24 min. With the CI sample of a2111oi_1, xnor3_1 and ebufn_8, ``make refine`` at commit 90a0774 estimated 31 min, because the rest of CI still came from the two-cell run of commit 3f4ca48, and the CI run of commit 68d5ab1 took 42 min; its rest (1197 s) is now the setting, and the estimate counts the three-state, charge and max_capacitance decks (``unseen-refine-15`` and ``unseen-refine-17``).
+     - ``tests/unseen.test`` (``unseen-cells-1`` to ``unseen-cells-4``: eight cells on 7 by 7, ten on 9 by 8, and other shapes) and ``unseen-refine-10``. A refinement whose estimate passes 50 minutes stops and writes no grid file (``unseen-refine-13``, one second either side of the limit). ``make refine`` at commit 29f21b0 estimated CI at 22 min, and the clean-clone CI run of commit a149cd1 that followed took 24 min. With the CI sample of a2111oi_1, xnor3_1 and ebufn_8, ``make refine`` at commit 90a0774 estimated 31 min, because the rest of CI still came from the two-cell run of commit 3f4ca48, and the CI run of commit 68d5ab1 took 42 min. The estimate counts the three-state, charge and max_capacitance decks (``unseen-refine-15`` and ``unseen-refine-17``), and each cell's fixed cost of a deck is held no lower than its measured model load (``unseen-refine-18`` to ``unseen-refine-23``). ``make refine WORKERS=4`` at commit d3c6464, from an empty cache, estimated 32 min with the rest of CI of the run of commit 0df586a (1644 s), and the CI run of commit f2c57c9 took 1042 s (17 min), of which the rest was 734 s, now the setting; with it the same costs give 1010 s.
    * - 18
      - The second method of row 1, the time at which the cut-off device's gate crosses its fitted threshold, marks zero current while the bench takes 10% of it, so it measures another quantity and would fail a right table at slow inputs.
      - high

@@ -1,6 +1,6 @@
 # Timing errors by arc class (tt)
 
-These errors come from the run signoff/nisense.toml with scope ci in build/signoff/nisense-ci, make check's unseen and playback reports, at commit 0df586a, and `scripts/histograms.py --reference build/signoff/nisense-ci/models/reference.tt.csv --signoff-report build/signoff/nisense-ci/report.json --liberty build/ci/lib/tt/nisense__tt_025C_1v80.lib --unseen build/reports/unseen_ci_tt.md --playback build/reports/playback_ci_tt.tsv --out build/reports/histograms_ci_tt --summary build/reports/errors_ci_tt.md --run 'signoff/nisense.toml with scope ci in build/signoff/nisense-ci, make check'"'"'s unseen and playback reports, at commit 0df586a' --corner tt` wrote this page.
+These errors come from the run signoff/nisense.toml with scope ci in build/signoff/nisense-ci, make check's unseen and playback reports, at commit f2c57c9, and `scripts/histograms.py --reference build/signoff/nisense-ci/models/reference.tt.csv --signoff-report build/signoff/nisense-ci/report.json --liberty build/ci/lib/tt/nisense__tt_025C_1v80.lib --unseen build/reports/unseen_ci_tt.md --playback build/reports/playback_ci_tt.tsv --out build/reports/histograms_ci_tt --summary build/reports/errors_ci_tt.md --run 'signoff/nisense.toml with scope ci in build/signoff/nisense-ci, make check'"'"'s unseen and playback reports, at commit f2c57c9' --corner tt` wrote this page.
 The inputs are signoff's kit comparison `build/signoff/nisense-ci/models/reference.tt.csv`, signoff's report `build/signoff/nisense-ci/report.json`, our library `build/ci/lib/tt/nisense__tt_025C_1v80.lib`, our unseen-point report `build/reports/unseen_ci_tt.md` and our playback results `build/reports/playback_ci_tt.tsv`.
 Every error is signed and in percent of its reference, so a positive error means our figure is the larger.
 The median is of the signed errors and the mean is of their sizes.
@@ -9,27 +9,27 @@ The histograms are `build/reports/histograms_ci_tt/kit_tt.png`, `build/reports/h
 
 ## Kit tables
 
-Our tables against the kit's, 14276 entries of delay and transition tables from signoff's kit comparison.
+Our tables against the kit's, 15436 entries of delay and transition tables from signoff's kit comparison.
 
 | class | count | median % | mean of size % | worst % | worst entry | <-20 | -20..-10 | -10..-5 | -5..-2 | -2..0 | 0..2 | 2..5 | 5..10 | 10..20 | >20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | combinational positive_unate rise | 2946 | -22.19 | 22.07 | -67.40 | `sky130_fd_sc_hd__o2bb2ai_4 A1_N-Y@A2_N&!B1&B2 rise_transition 1,0` | 1660 | 545 | 186 | 111 | 80 | 138 | 136 | 90 | 0 | 0 |
 | combinational positive_unate fall | 2946 | -25.81 | 27.09 | -67.29 | `sky130_fd_sc_hd__o2bb2ai_4 A2_N-Y@A1_N&B1&B2 fall_transition 2,0` | 2078 | 663 | 181 | 6 | 4 | 2 | 4 | 8 | 0 | 0 |
-| combinational negative_unate rise | 4094 | -17.20 | 19.46 | -65.38 | `sky130_fd_sc_hd__a2111oi_1 D1-Y@!A1&!A2&!B1&!C1 cell_rise 0,0` | 1765 | 1198 | 443 | 186 | 55 | 148 | 142 | 143 | 14 | 0 |
-| combinational negative_unate fall | 4094 | -19.84 | 21.39 | -466.25 | `sky130_fd_sc_hd__o2bb2ai_4 B2-Y@!A1_N&!A2_N&!B1 cell_fall 8,1` | 2038 | 1022 | 595 | 254 | 59 | 55 | 45 | 15 | 11 | 0 |
+| combinational negative_unate rise | 4674 | -14.83 | 18.62 | -65.38 | `sky130_fd_sc_hd__a2111oi_1 D1-Y@!A1&!A2&!B1&!C1 cell_rise 0,0` | 1769 | 1226 | 478 | 218 | 83 | 171 | 190 | 211 | 232 | 96 |
+| combinational negative_unate fall | 4674 | -17.35 | 20.13 | -466.25 | `sky130_fd_sc_hd__o2bb2ai_4 B2-Y@!A1_N&!A2_N&!B1 cell_fall 8,1` | 2109 | 1118 | 699 | 341 | 104 | 112 | 133 | 47 | 11 | 0 |
 | three_state_enable | 196 | -33.33 | 33.73 | -63.45 | `sky130_fd_sc_hd__ebufn_8 TE_B-Z@A rise_transition 1,0` | 168 | 22 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | three_state_disable | 0 |  |  |  |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## Signoff's ngspice
 
-The table figure signoff looked up against its own ngspice run, 488 delay and slew items of corner tt, 16 of them with a pending note.
+The table figure signoff looked up against its own ngspice run, 512 delay and slew items of corner tt, 16 of them with a pending note.
 
 | class | count | median % | mean of size % | worst % | worst entry | <-20 | -20..-10 | -10..-5 | -5..-2 | -2..0 | 0..2 | 2..5 | 5..10 | 10..20 | >20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | combinational positive_unate rise | 104 | -0.21 | 1.44 | -38.02 | `sky130_fd_sc_hd__ebufn_8/tt/slew/A-Z@!TE_B/rise` | 3 | 1 | 0 | 3 | 79 | 18 | 0 | 0 | 0 | 0 |
 | combinational positive_unate fall | 104 | -0.37 | 1.03 | -25.79 | `sky130_fd_sc_hd__ebufn_8/tt/slew/A-Z@!TE_B/fall/between` | 1 | 1 | 2 | 2 | 80 | 17 | 1 | 0 | 0 | 0 |
-| combinational negative_unate rise | 136 | -0.09 | 0.51 | 3.46 | `sky130_fd_sc_hd__fa_2/tt/delay/CIN-SUM@A&!B/rise/between` | 0 | 0 | 0 | 1 | 104 | 27 | 4 | 0 | 0 | 0 |
-| combinational negative_unate fall | 136 | -0.22 | 0.76 | -8.15 | `sky130_fd_sc_hd__a2111oi_1/tt/delay/D1-Y@!A1&!A2&!B1&!C1/fall/between` | 0 | 0 | 1 | 8 | 82 | 42 | 3 | 0 | 0 | 0 |
+| combinational negative_unate rise | 148 | -0.10 | 0.53 | 3.46 | `sky130_fd_sc_hd__fa_2/tt/delay/CIN-SUM@A&!B/rise/between` | 0 | 0 | 0 | 3 | 113 | 28 | 4 | 0 | 0 | 0 |
+| combinational negative_unate fall | 148 | -0.22 | 0.75 | -8.15 | `sky130_fd_sc_hd__a2111oi_1/tt/delay/D1-Y@!A1&!A2&!B1&!C1/fall/between` | 0 | 0 | 1 | 8 | 89 | 47 | 3 | 0 | 0 | 0 |
 | three_state_enable | 8 | -26.84 | 28.52 | -51.00 | `sky130_fd_sc_hd__ebufn_8/tt/slew/TE_B-Z@A/rise` | 5 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | three_state_disable | 0 |  |  |  |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
