@@ -4,7 +4,7 @@ WORKERS ?= 2
 CORNER ?= tt
 NISENSE = bin/nisense
 
-.PHONY: all ci committed rebuild check test check-committed check-z check-steps check-unseen check-unseen-full check-ecsm check-ecsm-full histograms refine signoff signoff-ci sample arcs fits ranking bench fault-shift clean
+.PHONY: all ci committed rebuild check test check-committed check-z check-steps check-unseen check-unseen-full check-ecsm check-ecsm-full check-paths paths-report check-map histograms refine signoff signoff-ci sample arcs fits ranking bench fault-shift clean
 
 all:
 	$(NISENSE) characterise --scope full --corner $(CORNER) --workers $(WORKERS)
@@ -37,6 +37,8 @@ check test:
 	$(MAKE) check-unseen
 	$(MAKE) check-z
 	$(MAKE) check-ecsm
+	$(MAKE) check-paths
+	$(MAKE) check-map
 
 # the committed cell files against the decks, grids and code of this tree
 check-committed:
@@ -67,6 +69,20 @@ check-ecsm: ci
 
 check-ecsm-full: all
 	$(NISENSE) playback --scope full --corner $(CORNER) --workers $(WORKERS)
+
+# whole timed paths of the CI library in OpenSTA, with a SPEF we write,
+# against ngspice on the deck of OpenSTA's write_path_spice, and the SDF of
+# each chain read back; make paths-report writes the committed report
+check-paths: ci
+	$(NISENSE) paths --scope ci --corner $(CORNER) --workers $(WORKERS)
+
+paths-report: ci
+	$(NISENSE) paths --scope ci --corner $(CORNER) --workers $(WORKERS) --output reports/paths_$(CORNER).md
+
+# every cell of the CI library placed by Yosys in a small design, and the
+# netlist proved equal to the design with the library's functions
+check-map: ci
+	$(NISENSE) map --scope ci --corner $(CORNER)
 
 # error histograms of a library that signoff and make check have judged
 # (SCOPE ci or full), drawn into build/reports, with their summary

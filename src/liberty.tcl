@@ -11,6 +11,23 @@ proc ::nisense::liberty::quote {text} {
     return "\"$text\""
 }
 
+# The SDF condition of a `when` of the form A&!B, as A == 1'b1 && B == 1'b0.
+# Without it OpenSTA writes every conditional arc of a pin pair as a bare
+# IOPATH, and reading the SDF back gives each arc the delay of the last.
+proc ::nisense::liberty::sdf_cond {when} {
+    if {$when eq ""} {
+        return -code error "an empty when has no SDF condition"
+    }
+    set terms {}
+    foreach literal [split $when &] {
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $literal -> not name]} {
+            return -code error "when \"$when\" is not a product of pins"
+        }
+        lappend terms "$name == 1'b[expr {$not eq "" ? 1 : 0}]"
+    }
+    return [join $terms " && "]
+}
+
 # VALUE in plain decimal with seven significant digits and no trailing
 # zeros. The digits are taken from the %e form, so a value of any size keeps
 # them and none becomes zero.
@@ -198,7 +215,8 @@ proc ::nisense::liberty::cell_text {cell} {
                     "        timing_type : [dict get $group timing_type];" \
                     "        timing_sense : [dict get $group timing_sense];"
                 if {[dict get $group when] ne ""} {
-                    lappend out "        when : [quote [dict get $group when]];"
+                    lappend out "        when : [quote [dict get $group when]];" \
+                        "        sdf_cond : [quote [sdf_cond [dict get $group when]]];"
                 }
                 foreach table {cell_rise rise_transition cell_fall fall_transition} {
                     if {[dict exists $group $table]} {

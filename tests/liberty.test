@@ -197,4 +197,13 @@ test characterise-listed-1 {brief:arc rows are read with their reasons} {
     set keys
 } {}
 
+test liberty-sdf-cond-1 {each when is written as its SDF condition} {
+    list [nisense::liberty::sdf_cond "A2&!B1&!C1"] [nisense::liberty::sdf_cond "!S"]
+} {{A2 == 1'b1 && B1 == 1'b0 && C1 == 1'b0} {S == 1'b0}}
+
+test liberty-sdf-cond-2 {a when that is no product of pins fails} {
+    list [catch {nisense::liberty::sdf_cond "A|B"}] [catch {nisense::liberty::sdf_cond ""}] \
+        [catch {nisense::liberty::sdf_cond "A&&B"}]
+} {1 1 1}
+
 cleanupTests

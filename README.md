@@ -11,7 +11,7 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | command | what it does |
 |---|---|
 | `make` | characterises every cell of the library into `build/full/lib/tt/nisense__tt_025C_1v80.lib` |
-| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, then `make check-committed`, `make check-steps`, `make check-unseen`, `make check-z` and `make check-ecsm` |
+| `make check` | runs the unit tests (`tclsh tests/all.tcl`), which end with `N passed, N failed` and fail on a case name that repeats, then `make check-committed`, `make check-steps`, `make check-unseen`, `make check-z`, `make check-ecsm`, `make check-paths` and `make check-map` |
 | `make check-committed` | holds each committed cell file under `liberty/committed/` against the decks, grid and Liberty-writing code of the tree and against its own recorded body, and fails naming `make committed` when one differs |
 | `make check-z` | builds the CI library and sets OpenSTA's `report_dcalc` against ngspice on every table of ebufn_8's three-state output Z, into `build/reports/zgate_ci_tt.md` |
 | `make check-steps` | the accuracy check of the step control against a reference at a 400th of the faster edge, into `build/reports/steps_tt.md` |
@@ -19,6 +19,8 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | `make check-unseen-full` | the same for the full library (`make`) at the centre of every grid cell, into `build/reports/unseen_full_tt.md` |
 | `make check-ecsm` | builds the CI library and plays every ECSM waveform of the CI sample into inv_1, against the full-resolution waveform of the same run and against the cell driving inv_1, into `build/reports/playback_ci_tt.md` and `.tsv`, which list the committed cells as NLDM only |
 | `make check-ecsm-full` | the same for the full library, into `build/reports/playback_full_tt.md` |
+| `make check-paths` | builds the CI library, times three chains of cells in OpenSTA with a SPEF we write against ngspice on the decks of OpenSTA's `write_path_spice`, and reads each chain's SDF back, into `build/reports/paths_ci_tt.md` |
+| `make paths-report` | the same, into the committed `reports/paths_tt.md` |
 | `make histograms SCOPE=ci` | error histograms by arc class of a library that signoff and `make check` have judged (`SCOPE=full` for `make signoff`'s), into `build/reports/histograms_SCOPE_tt/` and `build/reports/errors_SCOPE_tt.md` |
 | `make refine` | a design step that neither `make` nor CI runs: refines each cell output's grid where the points between grid points miss, writes `config/grids.tcl` and `reports/refine_tt.md` (each round's missed centres and added points), and prints CI's time estimate for those grids; grids whose estimate passes 50 minutes are not written |
 | `make ci` | characterises the CI sample (a2111oi_1, xnor3_1, ebufn_8, inv_1 and nand2_1) and adds the committed files of the other three cells, into `build/ci/lib/tt/` |
@@ -196,6 +198,33 @@ The stop time runs ten such edges past the end of the sampled waveform and doubl
 `reports/playback_full_tt.md` is the report of `make check-ecsm-full WORKERS=4`, which ran the code of commit 0752015 in 1317 s on four workers (5121 CPU s of ngspice for 73 decks and 13,210 points).
 The changes to the work tree that its first line records were made while it ran: CI's worker count, and the assembly of the sampled decks, which now writes each sample's value as read instead of rounding it again to nine digits.
 Every point of every table passed both ways, and no point failed to run.
+
+## Timed paths and SDF
+
+`make check-paths` (`bin/nisense paths`) times whole chains of cells through the CI library in OpenSTA and runs the same chains at transistor level in ngspice.
+The three chains in `tests/cases/paths/` have five or six stages each and reach every cell of the library: `path_xnor3` runs through xnor3_1 and a2111oi_1, `path_ebufn` through ebufn_8 with TE_B tied low, mux2i_1 and o2bb2ai_4, and `path_adder` through both outputs of fa_2.
+Side inputs are tied to constants that sensitise the path, so OpenSTA takes the timing group whose `when` holds.
+`config/paths.tcl` gives each chain its input slew and a lumped wire capacitance for every driven net, the output net's being the chain's load.
+
+The check runs three OpenSTA steps a chain with `sta/paths.tcl`.
+The first lists the nets, from which we write a SPEF that places each net's capacitance at its driver and joins every load to the driver by a 0.1 Ohm resistor.
+OpenSTA drops the capacitance of a pin that no resistor joins to the driver, so a SPEF of bare capacitors would lose the pin loads.
+The second step reads the Liberty, the Verilog and the SPEF, reports the path from each input edge with `report_checks`, writes each path as an ngspice deck with `write_path_spice -simulator ngspice`, and writes the chain's SDF.
+The third reads the Liberty, the Verilog and the SDF alone and reports the paths again.
+A warning or an error in any step fails the check.
+
+`write_path_spice` copies each cell's subcircuit from the file given as `-lib_subckt_file`.
+OpenSTA 3.1 takes the last word of every `X` line in a copied subcircuit as a further subcircuit to copy, which on the kit's devices is `l=150000u`, so it stops with error 1605 on the kit's own SPICE.
+We therefore give it the kit's `.subckt` lines with empty bodies, check that the pins it copied are the kit's, and put the kit's bodies back verbatim into each deck, with the model file's `.lib` and `.temp` lines.
+The deck's print line is dropped and a control block is added that measures every node of the path at the delay threshold and both slew thresholds.
+Everything else (the input ramp, the stages, the side-input sources, the wire capacitors and resistors) is OpenSTA's.
+OpenSTA's stop time ends just past the arrival it timed, so the transient runs for twice as long at OpenSTA's step.
+
+The whole-path delay, from the input's threshold crossing to the output's, must agree with ngspice within 10%, and a miss fails `make check` and CI.
+The report gives every stage's delay and slew from both tools as well, which are not judged.
+The SDF must give back each path's arrival within rounding: half a unit of the sixth decimal (ns) for every pin of the path and for each of the two printed arrivals.
+Our Liberty writes an `sdf_cond` beside every `when`, because without it OpenSTA writes the conditional arcs of one pin pair as bare IOPATHs, and reading them back gives every arc the delay of the last (path_xnor3 came back 64 ps slow from an input rise before the `sdf_cond` lines were added).
+`make paths-report` writes the committed report `reports/paths_tt.md`.
 
 ## Error histograms
 
