@@ -21,6 +21,7 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | `make check-ecsm-full` | the same for the full library, into `build/reports/playback_full_tt.md` |
 | `make check-paths` | builds the CI library, times three chains of cells in OpenSTA with a SPEF we write against ngspice on the decks of OpenSTA's `write_path_spice`, and reads each chain's SDF back, into `build/reports/paths_ci_tt.md` |
 | `make paths-report` | the same, into the committed `reports/paths_tt.md` |
+| `make check-map` | builds the CI library, maps a small design onto it in Yosys with every cell placed, and proves the netlist equal to the design with the library's functions, into `build/reports/map_ci_tt.md` |
 | `make histograms SCOPE=ci` | error histograms by arc class of a library that signoff and `make check` have judged (`SCOPE=full` for `make signoff`'s), into `build/reports/histograms_SCOPE_tt/` and `build/reports/errors_SCOPE_tt.md` |
 | `make refine` | a design step that neither `make` nor CI runs: refines each cell output's grid where the points between grid points miss, writes `config/grids.tcl` and `reports/refine_tt.md` (each round's missed centres and added points), and prints CI's time estimate for those grids; grids whose estimate passes 50 minutes are not written |
 | `make ci` | characterises the CI sample (a2111oi_1, xnor3_1, ebufn_8, inv_1 and nand2_1) and adds the committed files of the other three cells, into `build/ci/lib/tt/` |
@@ -42,7 +43,7 @@ Each ngspice run has one thread and its own run folder. `OMP_NUM_THREADS=1` alon
 
 ## Tools
 
-nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, and `signoff`, and Python 3 with numpy, matplotlib and liberty-parser for the histograms.
+nisense needs Tcl 8.6 (`tclsh`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenSTA 3.1 (`sta`) and Yosys for the three-state, path and mapping checks, and `signoff`, and Python 3 with numpy, matplotlib and liberty-parser for the histograms.
 `signoff` is the project's sign-off tool.
 `signoff run signoff/nisense.toml` simulates the written Liberty again and compares it with ngspice and with the kit's tables, and only a run whose last line is `SIGNOFF PASS` is signed off.
 `.ci/run` installs the Debian packages and the Python packages it uses, prints `signoff/pending`, characterises the CI sample afresh (`make ci`, which also adds the committed cells), runs `make check`, then `signoff run signoff/nisense.toml -D scope=ci`, and last `make histograms SCOPE=ci`, with four ngspice runs at once.
@@ -223,8 +224,25 @@ OpenSTA's stop time ends just past the arrival it timed, so the transient runs f
 The whole-path delay, from the input's threshold crossing to the output's, must agree with ngspice within 10%, and a miss fails `make check` and CI.
 The report gives every stage's delay and slew from both tools as well, which are not judged.
 The SDF must give back each path's arrival within rounding: half a unit of the sixth decimal (ns) for every pin of the path and for each of the two printed arrivals.
-Our Liberty writes an `sdf_cond` beside every `when`, because without it OpenSTA writes the conditional arcs of one pin pair as bare IOPATHs, and reading them back gives every arc the delay of the last (path_xnor3 came back 64 ps slow from an input rise before the `sdf_cond` lines were added).
+Our Liberty writes an `sdf_cond` beside every `when`, because without it OpenSTA writes the conditional arcs of one pin pair as bare IOPATHs, and reading them back gives every arc the delay of the last (in a run of `bin/nisense paths --scope ci` on the work tree before commit 53a62cc, which added the `sdf_cond` lines, path_xnor3 came back 64.2 ps slow from an input rise).
 `make paths-report` writes the committed report `reports/paths_tt.md`.
+
+## Yosys mapping
+
+`make check-map` (`bin/nisense map`) maps the small design `tests/cases/map/map_top.v` onto the CI library with `synth/map.tcl` and requires an instance of every library cell in the netlist, and of no other cell.
+The design holds one module a function (the and-or-invert of a2111oi_1, an inverting multiplexer, three-input parity, the or-nand of o2bb2ai_4, a NAND, an inverter, a two-bit adder and a bus driver with an active-low enable), written as plain assignments.
+`extract_fa` with the techmap `synth/map_fa.v` places fa_2, and `tribuf` with the techmap of `$_TBUF_` in `synth/map_tbuf.v` places ebufn_8, whose TE_B is asserted low.
+ABC maps the rest, because it takes only single-output cells without high impedance.
+
+The default script of `abc -liberty` maps with `&nf`, which crashes on a library without a buffer cell such as ours (Yosys reports ABC status B), so the script runs ABC's classic `map`.
+That mapper gives each module one required time, the arrival at its slowest output, and trades speed for area on every faster path.
+In one flat module the or-nand became three nand2_1 and two inv_1, which are smaller and still met the time of the parity path, so each function has a module of its own and is mapped for its own speed before the netlist is flattened.
+
+The netlist is then proved equal to the design in Yosys, with the library read by `read_liberty` without `-lib` so that each cell takes its Liberty function.
+ebufn_8's three-state model becomes a multiplexer to z, and floating nets are read as 0 in one proof and as 1 in a second, as in the function proof of `make arcs`.
+An unfinished proof, a cell missing from the netlist or a cell from outside the library fails `make check`.
+On the CI and the full library at commit 758b810 the netlist held fa_2 twice and every other cell once, and both proofs ended in SUCCESS.
+The combinational designs of the next cells (an adder, a comparator and a decoder) wait for those cells (`brief:more-cells`).
 
 ## Error histograms
 
@@ -348,6 +366,9 @@ CI prints it on every run, and nothing is released while it holds a row.
 | worst unseen-point error, full library | 0.999 of 5% or 2 ps (fa_2 `B-COUT@!A&CIN`), every other output at most 0.996 (inv_1), at every centre | the last check of every output in `make refine WORKERS=4` at commit d3c6464 (`reports/refine_tt.md`) |
 | written ECSM waveforms against the raw output vector of the same run (inv_1, 2 by 2 grid, point 1,1) | largest gap over the 13 points 0.00066 ps rising and 0.00082 ps falling (0.01 ps asserted); the falling waveform set against the rising run misses by 294.44 ps, the rising one with doubled times by 309.30 ps (more than 1 ps asserted) | `tests/ecsm_raw.test` in `make check` in the CI run of commit f2c57c9 |
 | ECSM playback, full library (5% or 2 ps on inv_1's delay and transition) | 7718 points the sampled way, worst 0.482 of the allowed error (a2111oi_1 `D1-Y@!A1&A2&!B1&!C1`, rise_transition point 5,0: inv_1's transition 60.739 ps against 59.311 ps from the full waveform); 5492 points through the chain, worst 0.637 (mux2i_1 `A1-Y@!A0&S`, rise_transition point 7,2: 97.22 ps against 100.42 ps); 2226 points below inv_1's 2.056 fF, which the chain cannot reach | `make check-ecsm-full WORKERS=4` on commit 0752015 (`reports/playback_full_tt.md`) |
+| whole timed paths in OpenSTA against ngspice (bound 10%) | six paths (three chains, both input edges), worst -2.72% (path_xnor3 from an input rise, 465.98 ps against 478.99 ps) | `make paths-report` at commit 758b810 (`reports/paths_tt.md`) |
+| SDF written by OpenSTA and read back | every path's arrival back within 3 fs (allowed 4.5 to 5 fs) | `make paths-report` at commit 758b810 |
+| Yosys mapping onto the library | all eight cells placed (fa_2 twice), proof SUCCESS with floating nets read as 0 and as 1, on the CI and the full library | `bin/nisense map` at commit 758b810 |
 | level 1 inverter in ngspice against the formulas | tpHL 322.15 ps against 322.11 ps, V_M 2.5 V against 2.5 V | `tests/level1.test` in `make check` |
 | side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit e3625cc, `reports/ranking_tt.md` |
 | device fits (KP, VTO, LAMBDA) | nfet_01v8 57.7 µA/V², 0.406 V, 0.172/V; pfet_01v8_hvt 21.6 µA/V², -0.670 V, 0.300/V | `make fits` at commit aa6b1bf, `reports/device_fits_tt.md` |
