@@ -1,7 +1,4 @@
-# Liberty writer. The library header repeats the kit's header for the corner
-# (units, thresholds, derate, operating conditions, nominal values,
-# voltage_map, default_max_transition, delay_model); each cell is written to
-# its own file and the files are joined under one library group.
+# Liberty writer: a file a cell, joined under the kit's header for the corner.
 
 namespace eval ::nisense::liberty {
     namespace import ::nisense::util::*

@@ -45,24 +45,7 @@ proc ::nisense::map::run {library netlist folder {mode map}} {
         NISENSE_MAP_NETLIST [file normalize $netlist] \
         NISENSE_MAP_MODE $mode]
     set command [list $yosys -q -l $log -c [file join $::nisense::root synth map.tcl]]
-    dict for {name value} $inputs {
-        set ::env($name) $value
-    }
-    set status 0
-    try {
-        if {[catch {exec {*}$command 2>@1} text options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                return -code error "$yosys could not run: $text"
-            }
-            set status [lindex $code 2]
-            regsub {\n?child process exited abnormally$} $text "" text
-        }
-    } finally {
-        foreach name [dict keys $inputs] {
-            unset -nocomplain ::env($name)
-        }
-    }
+    lassign [run_tool $yosys $command $inputs] status text
     if {$status != 0} {
         if {[string trim $text] eq "" && [file readable $log]} {
             set text [slurp $log]

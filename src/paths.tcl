@@ -72,24 +72,7 @@ proc ::nisense::paths::sta_step {step chain} {
         }
     }
     set command [list sta -no_init -no_splash -exit [file join $::nisense::root sta paths.tcl]]
-    set status 0
-    dict for {name value} $inputs {
-        set ::env($name) $value
-    }
-    try {
-        if {[catch {exec {*}$command 2>@1} text options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                return -code error "OpenSTA could not run: $text"
-            }
-            set status [lindex $code 2]
-            regsub {\nchild process exited abnormally$} $text "" text
-        }
-    } finally {
-        foreach name [dict keys $inputs] {
-            unset -nocomplain ::env($name)
-        }
-    }
+    lassign [run_tool OpenSTA $command $inputs] status text
     write_file [file join $folder $step.log] $text\n
     if {$status != 0} {
         return -code error "OpenSTA's $step step exited with status $status: [::nisense::pool::tail $text 4]"

@@ -106,3 +106,28 @@ proc ::nisense::util::commit_words {{paths {}} {root {}}} {
     }
     return "commit $commit"
 }
+
+# Run COMMAND with the environment variables of INPUTS set for it alone,
+# and give its exit status and output. A command that cannot start is an
+# error that names the tool as NAME.
+proc ::nisense::util::run_tool {name command inputs} {
+    dict for {key value} $inputs {
+        set ::env($key) $value
+    }
+    set status 0
+    try {
+        if {[catch {exec {*}$command 2>@1} text options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                return -code error "$name could not run: $text"
+            }
+            set status [lindex $code 2]
+            regsub {\n?child process exited abnormally$} $text "" text
+        }
+    } finally {
+        foreach key [dict keys $inputs] {
+            unset -nocomplain ::env($key)
+        }
+    }
+    return [list $status $text]
+}

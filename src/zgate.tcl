@@ -1,11 +1,7 @@
 # The three-state gate: OpenSTA's delay calculation against ngspice on every
-# table of a three-state output, at one grid point and one centre of a grid
-# cell a table (every slew interval's midpoint of a disable table). The
-# output's tables are indexed by total capacitance and OpenSTA adds the
-# pin's own capacitance to the load it is given, so both tools get the
-# capacitor outside the pin. A missing table, arc or tool, an
-# OpenSTA warning, a report line that does not parse or a failed deck fails
-# the gate like a value outside the bound.
+# table of a three-state output, at one grid point and one grid-cell centre
+# a table. Both tools get the capacitor outside the pin, because the tables
+# are indexed by total capacitance and OpenSTA adds the pin's own.
 
 namespace eval ::nisense::zgate {
     namespace import ::nisense::util::*
@@ -353,24 +349,7 @@ proc ::nisense::zgate::sta_side {plan folder} {
         NISENSE_ZGATE_TOP zgate_top \
         NISENSE_ZGATE_POINTS [file normalize $points]]
     set command [list sta -no_init -no_splash -exit [file join $::nisense::root sta dcalc.tcl]]
-    set status 0
-    dict for {name value} $inputs {
-        set ::env($name) $value
-    }
-    try {
-        if {[catch {exec {*}$command 2>@1} text options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                return -code error "OpenSTA could not run: $text"
-            }
-            set status [lindex $code 2]
-            regsub {\nchild process exited abnormally$} $text "" text
-        }
-    } finally {
-        foreach name [dict keys $inputs] {
-            unset -nocomplain ::env($name)
-        }
-    }
+    lassign [run_tool OpenSTA $command $inputs] status text
     write_file [file join $folder dcalc.log] $text\n
     return [read_report $text $status [expected $plan]]
 }
