@@ -1,12 +1,12 @@
 /* sky130_fd_sc_hd__mux2i_1 at corner tt for the CI library, NLDM only, copied from
    build/full/lib/tt/cells/sky130_fd_sc_hd__mux2i_1.lib
-   without its ECSM waveforms by bin/nisense committed --write --corner tt at commit 53a62cc.
+   without its ECSM waveforms by bin/nisense committed --write --corner tt at commit 47f3f3a.
    nisense committed --check compares the record below with the tree and with
    the cell group after it, and make committed writes the file again.
 record cell sky130_fd_sc_hd__mux2i_1
 record corner tt
 record command {bin/nisense committed --write --corner tt}
-record commit {commit 53a62cc}
+record commit {commit 47f3f3a}
 record deck A0-Y-00 4b7a2525b37464bec8bd77b134f22ffa634e0c7138ca9541b7d05f1023315bc9
 record deck A0-Y-10 f5c9170ab195983d4a248f4f12a4cf5d6cf18fbcfe5050448b1f764e80765718
 record deck A1-Y-01 6cde61dee25c4fcd307ae8a82d727af2b904b660af6ba35eb38bc82c8ccfd0e0
@@ -14,7 +14,7 @@ record deck A1-Y-11 b906566bab52b32dc2f507656f105eb58f40916cda57fdff947adcd3f7ba
 record deck S-Y-01 bf99f81f3c5c69ba3bd3abb9cc9ed53acb2ffee8f7ea483cd6f48cb67f907866
 record deck S-Y-10 d4c10e706b59bb143784225488addba4b7bfbc2224f870bfbf56503fba2e35f5
 record grid 4c464413b9e0b41fff136d0863d309b0286a2a733c3ebcd9703195373faae04c
-record writer ec369d2a5337afc196875b6b80f0b9e9ecb4c0c56b6760e4c48e67eb87e51ad8
+record writer 3e1f2f301516f9d9ef7910a705b5576f86b69677be0076f9b00d4a2f8bf0c7da
 record body 8afa031726a0af82480359800c828cea198439e4f8ce9575ca5c581c46e6c99f
 */
   cell ("sky130_fd_sc_hd__mux2i_1") {
