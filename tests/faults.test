@@ -96,4 +96,35 @@ test faults-length-4 {a missing patch file fails} -body {
     apply_patch [source_copy faults-length-missing] [file join $::tests faults no_such.patch]
 } -returnCodes error -match glob -result {*Can't open patch file*no_such.patch*}
 
+# the planted faults that signoff applies to a copy of the tree
+proc fault_patches {} {
+    set patches {}
+    foreach line [split [nisense::util::slurp [file join $::root signoff nisense.toml]] \n] {
+        if {[regexp {^patch = "([^"]+)"$} $line -> patch]} {
+            lappend patches $patch
+        }
+    }
+    return $patches
+}
+
+test faults-apply-1 {every planted fault of signoff/nisense.toml applies to the tree without a reject} {
+    set results {}
+    foreach patch [fault_patches] {
+        set folder [scratch faults-apply]
+        foreach name {src decks config} {
+            file copy [file join $::root $name] [file join $folder $name]
+        }
+        lappend results [file tail $patch] [catch {apply_patch $folder [file join $::root $patch]}]
+    }
+    set results
+} {length_doubled.patch 0 load_unit.patch 0 xnor3_parity.patch 0 ecsm_reversed.patch 0}
+
+test faults-apply-2 {a planted fault whose context the tree no longer holds fails to apply} -body {
+    set folder [source_copy faults-apply-stale]
+    set path [file join $folder src liberty.tcl]
+    set text [nisense::util::slurp $path]
+    nisense::util::write_file $path [string map {{timing_sense : [dict get $group timing_sense]} {timing_sense : [dict get $group sense]}} $text]
+    apply_patch $folder [file join $::tests faults xnor3_parity.patch]
+} -returnCodes error -match glob -result {*FAILED*}
+
 cleanupTests
