@@ -29,12 +29,12 @@ Where the covering part is not built yet, the table says so and names its row in
      - OpenSTA adds an output's own pin capacitance to its load, so a three-state output whose tables are indexed by the external capacitor is looked up about 10 fF too heavy.
      - high
      - Index such an output by total capacitance. One ``signoff run --only arcs`` on ebufn_8 shows which convention signoff uses. Row 19 turned the deck's side of this round: the deck places the external load and the index adds the pin capacitance.
-     - ebufn_8's Z is written with its capacitance (12.70 fF) and its tables at each external load plus it (``threestate-loads-1``). signoff places the index itself outside the pin (row 20), so its Z items stand under a ``tool:`` row, and ``make check-z`` stands in. The timed path through ebufn_8 (``path_ebufn`` of ``make check-paths``) agreed with ngspice within 2.40% from an input rise and 1.48% from an input fall, with ebufn_8's own stage at 175.26 and 183.17 ps in OpenSTA against 177.91 and 182.08 ps in ngspice (``make paths-report`` at commit 758b810, ``reports/paths_tt.md``).
+     - ebufn_8's Z is written with its capacitance (12.70 fF) and its tables at each external load plus it (``threestate-loads-1``). signoff places the index itself outside the pin (row 20), so its Z items stand under a ``tool:`` row, and ``make check-z`` stands in. The timed path through ebufn_8 (``path_ebufn`` of ``make check-paths``) agreed with ngspice within 2.40% from an input rise and 1.48% from an input fall, with ebufn_8's own stage at 175.26 and 183.17 ps in OpenSTA against 177.91 and 182.08 ps in ngspice (``make check-paths`` in the CI run of commit a8a0815, ``reports/paths_tt.md``).
    * - 3
      - The time budget of CI did not close: a rerun rule that always fired, one stop time for a whole deck, and playback and fault rebuilds left out.
      - high
      - Set the step ceiling and stop time of each point from its neighbour, rerun only when that guess was wrong, and budget every part. Time real decks before fixing the sample.
-     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1 (a listed miss since step doubling also compares the 13 ECSM crossings: the case printed 2.225 in the CI run of commit f2c57c9), ``tests/convergence.test`` runs the deck's own convergence rule, and the README's table of measured times comes from the clean-clone CI run of commit f2c57c9 (2.13 to 2.34 transients a point on the five cells of the CI sample, with the step control of row S1, which replaced the convergence run at half the ceiling; 1042 s in all on four workers, with the three-state checks, the playback and four planted faults).
+     - ``decks/arc_sweep.sp`` sets each point's ceiling and stop time from its neighbour on the row and reruns only when the output edge was faster than the ceiling allows. ``tests/characterise.test`` holds the average at 2.2 transients a point or less on a2111oi_1 (a listed miss since step doubling also compares the 13 ECSM crossings: the case printed 2.225 in the CI run of commit a8a0815), ``tests/convergence.test`` runs the deck's own convergence rule, and the README's table of measured times comes from the clean-clone CI run of commit a8a0815 (2.13 to 2.34 transients a point on the five cells of the CI sample, with the step control of row S1, which replaced the convergence run at half the ceiling; 1106 s in all on four workers, with the three-state checks, the playback, the timed paths, the mapping and four planted faults).
    * - 4
      - ECSM waveforms at loads below the receiver's input capacitance cannot be played into a transistor chain with the same load, so the fastest edges would go unchecked.
      - medium
@@ -54,7 +54,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - ABC maps only single-output cells without high impedance, so a mapping check that requires every cell cannot place fa_2 or ebufn_8.
      - medium
      - Map single-output cells with ABC (with inv_1 and nand2_1 in the library), place fa_2 by ``extract_fa`` and a techmap, and ebufn_8 by ``tribuf`` and a techmap of ``$_TBUF_``.
-     - ``make check-map`` (``bin/nisense map``, ``synth/map.tcl``) maps ``tests/cases/map/map_top.v`` onto the library. ``extract_fa`` with ``synth/map_fa.v`` places fa_2, ``tribuf`` with ``synth/map_tbuf.v`` places ebufn_8 with TE_B active low, and ABC places the six single-output cells. ABC runs its classic ``map``, because the default ``&nf`` mapper of ``abc -liberty`` crashes on a library without a buffer cell. The netlist is then proved equal to the design with ``read_liberty`` without ``-lib``, floating nets read as 0 and as 1. ``bin/nisense map`` at commit 758b810 placed every cell on the CI and the full library (fa_2 twice, each other cell once) and both proofs ended in SUCCESS, and ``make check`` runs it in CI. ``tests/map.test`` fails the census on copies of the mapped netlist with o2bb2ai_4 or both fa_2 replaced (``map-census-2``, ``map-census-3``).
+     - ``make check-map`` (``bin/nisense map``, ``synth/map.tcl``) maps ``tests/cases/map/map_top.v`` onto the library. ``extract_fa`` with ``synth/map_fa.v`` places fa_2, ``tribuf`` with ``synth/map_tbuf.v`` places ebufn_8 with TE_B active low, and ABC places the six single-output cells. ABC runs its classic ``map``, because the default ``&nf`` mapper of ``abc -liberty`` crashes on a library without a buffer cell. The netlist is then proved equal to the design with ``read_liberty`` without ``-lib``, floating nets read as 0 and as 1. ``make check-map`` in the clean-clone CI run of commit a8a0815 placed every cell of the CI library (fa_2 twice, each other cell once) and both proofs ended in SUCCESS, and ``bin/nisense map --scope full`` at commit 758b810 gave the same on the full library. ``tests/map.test`` fails the census on copies of the mapped netlist with o2bb2ai_4 or both fa_2 replaced (``map-census-2``, ``map-census-3``).
    * - 8
      - A header fixed to tt would give an ss library the wrong voltage and temperature, and a slew axis that stops at 1.5 ns.
      - medium

@@ -1,6 +1,6 @@
 # Timing errors by arc class (tt)
 
-These errors come from the run signoff/nisense.toml with scope ci in build/signoff/nisense-ci, make check's unseen and playback reports, at commit f2c57c9, and `scripts/histograms.py --reference build/signoff/nisense-ci/models/reference.tt.csv --signoff-report build/signoff/nisense-ci/report.json --liberty build/ci/lib/tt/nisense__tt_025C_1v80.lib --unseen build/reports/unseen_ci_tt.md --playback build/reports/playback_ci_tt.tsv --out build/reports/histograms_ci_tt --summary build/reports/errors_ci_tt.md --run 'signoff/nisense.toml with scope ci in build/signoff/nisense-ci, make check'"'"'s unseen and playback reports, at commit f2c57c9' --corner tt` wrote this page.
+These errors come from the run signoff/nisense.toml with scope ci in build/signoff/nisense-ci, make check's unseen and playback reports, at commit a8a0815, and `scripts/histograms.py --reference build/signoff/nisense-ci/models/reference.tt.csv --signoff-report build/signoff/nisense-ci/report.json --liberty build/ci/lib/tt/nisense__tt_025C_1v80.lib --unseen build/reports/unseen_ci_tt.md --playback build/reports/playback_ci_tt.tsv --out build/reports/histograms_ci_tt --summary build/reports/errors_ci_tt.md --run 'signoff/nisense.toml with scope ci in build/signoff/nisense-ci, make check'"'"'s unseen and playback reports, at commit a8a0815' --corner tt` wrote this page.
 The inputs are signoff's kit comparison `build/signoff/nisense-ci/models/reference.tt.csv`, signoff's report `build/signoff/nisense-ci/report.json`, our library `build/ci/lib/tt/nisense__tt_025C_1v80.lib`, our unseen-point report `build/reports/unseen_ci_tt.md` and our playback results `build/reports/playback_ci_tt.tsv`.
 Every error is signed and in percent of its reference, so a positive error means our figure is the larger.
 The median is of the signed errors and the mean is of their sizes.

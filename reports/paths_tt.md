@@ -1,6 +1,6 @@
 # Timed paths
 
-Written by `bin/nisense paths --scope ci --corner tt --workers 4` at commit 758b810, from the library build/ci/lib/tt/nisense__tt_025C_1v80.lib.
+Written by `bin/nisense paths --scope ci --corner tt --workers 4` at commit a8a0815, from the library build/ci/lib/tt/nisense__tt_025C_1v80.lib.
 
 OpenSTA timed each chain of `config/paths.tcl` on this library with a SPEF that gives every net a lumped wire capacitance, and its `write_path_spice` wrote the same path as an ngspice deck on the kit's SPICE, with the same capacitances, input slew and output load.
 The whole-path delay must agree within 10% of ngspice's. Stage rows are given for reading and are not judged.
@@ -96,6 +96,6 @@ OpenSTA wrote each chain's SDF and read it back without the SPEF, and the path's
 | path_adder | fall | 0.837348 | 0.837346 | 5.0e-06 |
 
 - worst path: path_xnor3 from an input rise, error -2.72%, 0.272 of the bound
-- ngspice decks: 66.6 CPU s of ngspice, 24.9 s wall, 6 decks (0 from the cache), 46 points
-- 6 paths compared, 0 outside the bound, 0 problems, in 25.5 s
+- ngspice decks: 77.8 CPU s of ngspice, 26.5 s wall, 6 decks (0 from the cache), 46 points
+- 6 paths compared, 0 outside the bound, 0 problems, in 27.3 s
 - verdict: pass

@@ -1,6 +1,6 @@
 # ECSM playback (tt, ci library)
 
-Written by `bin/nisense playback --scope ci --corner tt --workers 4` at commit f2c57c9, from the library nisense__tt_025C_1v80.lib.
+Written by `bin/nisense playback --scope ci --corner tt --workers 4` at commit a8a0815, from the library nisense__tt_025C_1v80.lib.
 
 Every waveform of every grid point of the cells that CI characterises (sky130_fd_sc_hd__a2111oi_1, sky130_fd_sc_hd__xnor3_1, sky130_fd_sc_hd__ebufn_8, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1) is played into sky130_fd_sc_hd__inv_1, which drives 8.226 fF (4 times its input capacitance of 2.056 fF in this library).
 The committed cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__fa_2, sky130_fd_sc_hd__o2bb2ai_4 are NLDM only in the CI library. Their waveforms are written and played in the full library by `make check-ecsm-full`.
@@ -76,6 +76,6 @@ The receiver's delay and transition must agree within 5% or 2 ps, whichever is l
 - worst of sky130_fd_sc_hd__nand2_1, sampled way: sky130_fd_sc_hd__nand2_1 A-Y@B fall_transition point 40 (4,0; slew 0.2823 ns, load 0.0005 pF), sampled way, receiver transition 92.362 ps against 93.703 ps, 0.286 of the allowed error
 - worst of sky130_fd_sc_hd__xnor3_1, chain way: sky130_fd_sc_hd__xnor3_1 C-X@A&B rise_transition point 44 (6,2; slew 1.5 ns, load 0.003382 pF), chain way, receiver delay 54.750 ps against 53.530 ps, 0.456 of the allowed error
 - worst of sky130_fd_sc_hd__xnor3_1, sampled way: sky130_fd_sc_hd__xnor3_1 B-X@A&!C fall_transition point 42 (6,0; slew 1.5 ns, load 0.0005 pF), sampled way, receiver transition 92.370 ps against 93.370 ps, 0.214 of the allowed error
-- playback decks: 821.6 CPU s of ngspice, 219.2 s wall, 34 decks (0 from the cache), 5578 points
+- playback decks: 672.8 CPU s of ngspice, 179.8 s wall, 34 decks (0 from the cache), 5578 points
 - 3338 comparisons of the sampled way and 2240 of the chain within 5% or 2 ps, 0 outside the bound; 1098 points below the receiver's input capacitance of 0.002056 pF, which the chain cannot reach; 0 problems; 0 arcs left out as listed
 - PLAYBACK PASS

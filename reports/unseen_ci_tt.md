@@ -1,6 +1,6 @@
 # Unseen points (tt, ci set)
 
-Written by `bin/nisense unseen --scope ci --corner tt --workers 4` at commit f2c57c9, from the library nisense__tt_025C_1v80.lib.
+Written by `bin/nisense unseen --scope ci --corner tt --workers 4` at commit a8a0815, from the library nisense__tt_025C_1v80.lib.
 Each table is looked up bilinearly at the centre of a grid cell and set against ngspice there; a point passes when its delay and its transition both lie within 5% or 2 ps of ngspice's, whichever is larger.
 Times are in ps and loads in fF, and share is the larger ratio of error to allowed error.
 
@@ -526,7 +526,7 @@ Times are in ps and loads in fF, and share is the larger ratio of error to allow
 - worst of sky130_fd_sc_hd__ebufn_8: TE_B-Z@A~three_state_enable fall input, centre of cell 5,0 (slew 1075.37 ps, load 1.0055 fF): cell_rise, 0.709 of the allowed error, delay 186.275 ps against ngspice 193.120, transition 121.427 ps against 122.179
 - worst of sky130_fd_sc_hd__inv_1: A-Y rise input, centre of cell 8,0 (slew 1287.69 ps, load 0.9176 fF): cell_fall, 0.889 of the allowed error, delay -27.832 ps against ngspice -26.053, transition 116.474 ps against 117.611
 - worst of sky130_fd_sc_hd__nand2_1: A-Y@B rise input, centre of cell 3,3 (slew 202.39 ps, load 6.2972 fF): cell_fall, 0.968 of the allowed error, delay 99.248 ps against ngspice 104.298, transition 79.676 ps against 81.373
-- grid decks: 0.1 CPU s of ngspice, 0.5 s wall, 32 decks (32 from the cache), 3356 points
-- unseen decks: 300.7 CPU s of ngspice, 77.8 s wall, 56 decks (0 from the cache), 506 points
+- grid decks: 0.1 CPU s of ngspice, 0.7 s wall, 32 decks (32 from the cache), 3356 points
+- unseen decks: 360.5 CPU s of ngspice, 93.7 s wall, 56 decks (0 from the cache), 506 points
 - 506 points compared within 5% or 2 ps, 0 outside the bound, 0 problems, 0 arcs left out as listed
 - UNSEEN PASS
