@@ -509,7 +509,6 @@ proc ::nisense::paths::path_row {chain edge report nodes points header} {
 # no share exceeds 1 and there is no problem. The worst row has the largest
 # share, the first of equals.
 proc ::nisense::paths::judge {rows problems settings} {
-    set bound [expr {[dict get $settings bound_pct] / 100.0}]
     set judged {}
     set misses 0
     set worst {}
@@ -521,7 +520,7 @@ proc ::nisense::paths::judge {rows problems settings} {
         }
         set error [expr {[dict get $row sta] / $ngspice - 1.0}]
         dict set row error $error
-        dict set row share [expr {abs($error) / $bound}]
+        dict set row share [expr {abs($error) * 100.0 / [dict get $settings bound_pct]}]
         if {[dict get $row share] > 1} {
             incr misses
         }
@@ -538,8 +537,9 @@ proc ::nisense::paths::judge {rows problems settings} {
 }
 
 # SDF read back: the arrival of each edge against the one before, within
-# half a unit of the last digit for every pin of the path (each delay of the
-# SDF ends at one) and for each of the two printed arrivals.
+# half a unit of the last digit for every pin that the report lists (the
+# path's input, each driver and its output) and for each of the two printed
+# arrivals.
 proc ::nisense::paths::sdf_rows {chain before after digits} {
     set rows {}
     foreach edge {rise fall} {
@@ -665,7 +665,8 @@ proc ::nisense::paths::run {library corner_name workers folder} {
                 [dict get $row chain] [dict get $row edge] [dict get $row after] [dict get $row before]]
         }
     }
-    set judged [judge $rows $problems [expr {$settings eq "" ? {bound_pct 10} : $settings}]]
+    # without settings there are no rows, and the set-up problem fails the check
+    set judged [judge $rows $problems $settings]
     return [dict merge $judged [dict create library $library settings $settings sdf $sdf \
         figures $figures seconds [expr {([clock milliseconds] - $start) / 1000.0}]]]
 }

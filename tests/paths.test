@@ -38,6 +38,10 @@ test paths-judge-problems "a problem, no ngspice delay or no path at all fails" 
         [verdict [nisense::paths::judge {} {} $settings]]
 } -result {{0 0 1} {0 0 2} {0 0 1}}
 
+test paths-judge-no-settings "a check whose settings could not be read fails on its problem alone" -body {
+    verdict [nisense::paths::judge {} {{the check cannot be set up: config/paths.tcl has no chains}} {}]
+} -result {0 0 2}
+
 test paths-settings "settings without a key or with a bad bound or slew fail" -body {
     set good {bound_pct 10 sdf_digits 6 power VPWR ground VGND
         chains {c {verilog c.v input in output out slew_ps 100 wire_ff {n1 1}}}}

@@ -223,7 +223,7 @@ OpenSTA's stop time ends just past the arrival it timed, so the transient runs f
 
 The whole-path delay, from the input's threshold crossing to the output's, must agree with ngspice within 10%, and a miss fails `make check` and CI.
 The report gives every stage's delay and slew from both tools as well, which are not judged.
-The SDF must give back each path's arrival within rounding: half a unit of the sixth decimal (ns) for every pin of the path and for each of the two printed arrivals.
+The SDF must give back each path's arrival within rounding: half a unit of the sixth decimal (ns) for every pin that the report lists (the path's input, each driver and its output) and for each of the two printed arrivals.
 Our Liberty writes an `sdf_cond` beside every `when`, because without it OpenSTA writes the conditional arcs of one pin pair as bare IOPATHs, and reading them back gives every arc the delay of the last (in a run of `bin/nisense paths --scope ci` on the work tree before commit 53a62cc, which added the `sdf_cond` lines, path_xnor3 came back 64.2 ps slow from an input rise).
 `make paths-report` writes the report `reports/paths_tt.md`, and the committed one is that of `make check-paths` in the CI run of commit a8a0815.
 
