@@ -785,3 +785,45 @@ test unseen-ngspice-1 {two centres of one slew row far apart in load both measur
 } {1 2 1}
 
 cleanupTests
+
+# a point between grid points of a committed table, run in a deck of its own
+
+test unseen-between-1 {fa_2 B-COUT@!A&CIN, B falling, between two grid slews on a grid load: the committed fall_transition holds the bound} {
+    set cell sky130_fd_sc_hd__fa_2
+    set folder [scratch unseen-between]
+    set nisense::pool::cache_folder [file join $folder cache]
+    set corner [nisense::config::corner tt]
+    set data [nisense::characterise::prepare $cell $corner [nisense::config::kit] $header]
+    set arc {}
+    foreach candidate [dict get $data arcs] {
+        if {[nisense::arcs::label $candidate] eq "B-COUT@!A&CIN"} {
+            set arc $candidate
+        }
+    }
+    file mkdir [file join $folder lib cells]
+    file copy [file join $::root liberty committed tt $cell.lib] [file join $folder lib cells]
+    set library [nisense::liberty::merge $header [file join $folder lib] [file join $folder lib fa_2.lib] \
+        "written by tests/unseen.test"]
+    set tables [nisense::unseen::library_tables $library [list $cell]]
+    set group [nisense::unseen::arc_tables $tables $cell $arc fall]
+    # 466.527 ps, halfway from 282.311 to 650.743 ps, at the grid load
+    # 1.44638 fF; the guess takes the table's delay and transition at 650.743
+    # ps and 1.44638 fF, converted from ns
+    set delay_table [dict get $group delay]
+    set transition_table [dict get $group transition]
+    set gi [lsearch -real [dict get $delay_table index_1] 0.650743]
+    set gj [lsearch -real [dict get $delay_table index_2] 0.00144638]
+    set point [dict create kind between i [expr {$gi - 1}] j $gj slew 0.466527 load 0.00144638 \
+        delay [expr {[lindex [dict get $delay_table rows] $gi $gj] * 1e-9}] \
+        transition [expr {[lindex [dict get $transition_table rows] $gi $gj] * 1e-9}]]
+    set method [nisense::config::method]
+    set deck [nisense::deck::unseen [dict get $data netlist] [dict get $data roles] $arc fall $header \
+        [dict get $data grids COUT] [list $point] $corner [nisense::config::kit] $method]
+    set results [nisense::pool::run [dict create between [dict create folder [file join $folder run] \
+        deck $deck points 1]] 1]
+    set log [nisense::steps::passed_log "the deck of fa_2's point" [dict get $results between]]
+    set entry [dict create cell $cell arc $arc key $cell/B-COUT@!A&CIN/tt edge fall points [list $point] \
+        group $group levels [nisense::deck::levels $header [dict get $data roles] $arc fall]]
+    set row [lindex [nisense::unseen::rows $entry $log $header $method $settings] 0]
+    list [dict get $row table] [expr {[dict get $row share] <= 1 ? "within" : [format "outside: %.3f of the allowed error, transition %.3f ps against ngspice %.3f ps" [dict get $row share] [expr {[dict get $row table_transition] * 1e12}] [expr {[dict get $row ngspice_transition] * 1e12}]]}]
+} {fall_transition within}
