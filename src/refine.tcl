@@ -1,23 +1,20 @@
-# Grid refinement (make refine). Every output starts from the kit's index
-# points, and each round characterises the changed outputs and checks every
-# grid-cell centre. A missed centre gives the axis whose side midpoints miss
-# more its interval's midpoint, up to most_points points an axis.
+# Grid refinement (make refine).
 
 namespace eval ::nisense::refine {
     namespace import ::nisense::util::*
 }
 
 # One round's new GRID of an output from its MISSED cells, each {i j slew
-# load share}: slew and load are the worst shares of the side midpoints on
-# each axis, share the worst of the centre. Returns {grid .. added {axis
-# value ...} stuck {{i j} ...}}, stuck being the missed cells that no axis
-# could take a point for.
+# load share}: slew and load are the worst shares of the cell's side
+# midpoints on each axis, share the worst of all its points. Returns {grid ..
+# added {axis value ...} stuck {{i j} ...}}, stuck being the missed cells
+# that no axis could take a point for.
 proc ::nisense::refine::step {grid missed most} {
     set count [dict create index_1 [llength [dict get $grid index_1]] \
         index_2 [llength [dict get $grid index_2]]]
     set splits [dict create index_1 {} index_2 {}]
     set stuck {}
-    # the worst centres choose first
+    # the worst cells choose first
     set order [lsort -real -decreasing -index 4 $missed]
     foreach cell $order {
         lassign $cell i j slew_share load_share share
@@ -65,52 +62,43 @@ proc ::nisense::refine::step {grid missed most} {
     return [dict create grid $grid added $added stuck $stuck]
 }
 
-# The side midpoints of the missed cells of each output: a command prefix
-# for unseen::plan, MISSED being cell -> output -> {{i j} ...}.
-proc ::nisense::refine::sides {missed cell output grid} {
-    set points {}
-    if {[dict exists $missed $cell $output]} {
-        foreach place [dict get $missed $cell $output] {
-            lassign $place i j
-            foreach kind {slew_low slew_high load_low load_high} {
-                lappend points [::nisense::unseen::point $grid $i $j $kind]
-            }
-        }
-    }
-    return $points
-}
-
-# The centres of every cell of the outputs in ACTIVE (cell -> output -> 1).
-proc ::nisense::refine::centres {active cell output grid} {
+# Every point of every cell of the outputs in ACTIVE (cell -> output -> 1).
+proc ::nisense::refine::cells_points {active cell output grid} {
     if {![dict exists $active $cell $output]} {
         return {}
     }
-    return [::nisense::unseen::centres ::nisense::unseen::all_cells $cell $output $grid]
+    return [::nisense::unseen::cells_points ::nisense::unseen::all_cells $cell $output $grid]
 }
 
-# The worst share of ROWS under each key that KEY_OF (a command prefix
-# called with the output and the row) gives, as key -> share.
-proc ::nisense::refine::worst_shares {rows decks key_of} {
+# The worst shares of one output's ROWS in each grid cell, as {i j} ->
+# {share slew load}: share over all the cell's points, slew over its slew
+# side midpoints (slew_low, slew_high) and load over its load side midpoints,
+# a point that two cells share counting in both.
+proc ::nisense::refine::cell_shares {rows} {
     set shares {}
     foreach row $rows {
-        set output [output_of $decks [dict get $row cell] [dict get $row arc]]
-        set key [{*}$key_of $output $row]
-        if {![dict exists $shares $key] || [dict get $row share] > [dict get $shares $key]} {
-            dict set shares $key [dict get $row share]
+        set share [dict get $row share]
+        if {![string is double -strict $share]} {
+            return -code error "a row of [dict get $row cell] has the share $share"
+        }
+        foreach label [concat [list [list [dict get $row kind] [dict get $row i] [dict get $row j]]] \
+                [dict get $row also]] {
+            lassign $label kind i j
+            set place [list $i $j]
+            if {[dict exists $shares $place]} {
+                lassign [dict get $shares $place] worst slew load
+            } else {
+                lassign {-1.0 0.0 0.0} worst slew load
+            }
+            set worst [expr {max($worst, $share)}]
+            switch -- $kind {
+                slew_low - slew_high { set slew [expr {max($slew, $share)}] }
+                load_low - load_high { set load [expr {max($load, $share)}] }
+            }
+            dict set shares $place [list $worst $slew $load]
         }
     }
     return $shares
-}
-
-# A centre's key: cell, output and grid cell.
-proc ::nisense::refine::centre_key {output row} {
-    return [list [dict get $row cell] $output [list [dict get $row i] [dict get $row j]]]
-}
-
-# A side midpoint's key: cell, output, grid cell and the axis it tests.
-proc ::nisense::refine::side_key {output row} {
-    set axis [expr {[string match slew_* [dict get $row kind]] ? "slew" : "load"}]
-    return [list [dict get $row cell] $output [dict get $row i] [dict get $row j] $axis]
 }
 
 # ROWS of each cell and output, as {cell output} -> rows.
@@ -274,10 +262,10 @@ proc ::nisense::refine::estimate {cells grids arcs costs workers {other {}}} {
             set n [llength [dict get $grid index_1]]
             set m [llength [dict get $grid index_2]]
             set grid_points [expr {2 * $n * $m}]
-            set centres [llength [::nisense::unseen::ci_cells [expr {$n - 1}] [expr {$m - 1}]]]
-            set seconds [expr {$seconds + $a + $b * $grid_points + 2 * ($a + $b * $centres)}]
+            set places [::nisense::unseen::place_count ::nisense::unseen::ci_cells $n $m]
+            set seconds [expr {$seconds + $a + $b * $grid_points + 2 * ($a + $b * $places)}]
             incr decks 3
-            incr points [expr {$grid_points + 2 * $centres}]
+            incr points [expr {$grid_points + 2 * $places}]
         }
         if {[dict exists $other $cell]} {
             foreach {output count} [dict get $other $cell] {
@@ -335,11 +323,11 @@ proc ::nisense::refine::run {cells corner_name workers} {
         set tables [::nisense::unseen::library_tables $library $cells]
 
         set checked [check_points $decks [dict get $grid_run results] $tables \
-            [list ::nisense::refine::centres $active] $corner_name $settings $workers "round $round"]
+            [list ::nisense::refine::cells_points $active] $corner_name $settings $workers "round $round"]
         lappend costs {*}[dict get $checked costs]
-        set shares [worst_shares [dict get $checked rows] $decks ::nisense::refine::centre_key]
         set by_output [rows_by_output [dict get $checked rows] $decks]
-        set missed {}
+        set changed {}
+        set line [list round $round]
         dict for {cell outputs} $active {
             dict for {output yes} $outputs {
                 if {![dict exists $by_output [list $cell $output]]} {
@@ -354,45 +342,23 @@ proc ::nisense::refine::run {cells corner_name workers} {
                     }
                 }
                 dict set misses $cell $output $list
-                set places {}
-                dict for {key share} $shares {
-                    lassign $key row_cell row_output place
-                    if {$row_cell eq $cell && $row_output eq $output && $share > 1} {
-                        lappend places $place
+                set missed {}
+                dict for {place shares} [cell_shares $rows] {
+                    lassign $shares share slew load
+                    if {$share > 1} {
+                        lappend missed [concat $place $slew $load $share]
                     }
                 }
-                if {[llength $places]} {
-                    dict set missed $cell $output $places
+                if {![llength $missed]} {
+                    continue
                 }
-            }
-        }
-
-        # the side midpoints of the missed cells decide the axis
-        set changed {}
-        set line [list round $round]
-        if {[dict size $missed]} {
-            set sided [check_points $decks [dict get $grid_run results] $tables \
-                [list ::nisense::refine::sides $missed] $corner_name $settings $workers \
-                "round $round, side midpoints"]
-            lappend costs {*}[dict get $sided costs]
-            set side_shares [worst_shares [dict get $sided rows] $decks ::nisense::refine::side_key]
-            dict for {cell outputs} $missed {
-                dict for {output places} $outputs {
-                    set list {}
-                    foreach place $places {
-                        lassign $place i j
-                        lappend list [list $i $j [dict get $side_shares [list $cell $output $i $j slew]] \
-                            [dict get $side_shares [list $cell $output $i $j load]] \
-                            [dict get $shares [list $cell $output $place]]]
-                    }
-                    set stepped [step [dict get $grids $cell $output] $list $most]
-                    if {[llength [dict get $stepped added]]} {
-                        dict set grids $cell $output [dict get $stepped grid]
-                        dict set changed $cell $output 1
-                    }
-                    lappend line $cell/$output [dict create missed $list added [dict get $stepped added] \
-                        stuck [dict get $stepped stuck]]
+                set stepped [step [dict get $grids $cell $output] $missed $most]
+                if {[llength [dict get $stepped added]]} {
+                    dict set grids $cell $output [dict get $stepped grid]
+                    dict set changed $cell $output 1
                 }
+                lappend line $cell/$output [dict create missed $missed added [dict get $stepped added] \
+                    stuck [dict get $stepped stuck]]
             }
         }
         lappend rounds $line
@@ -413,7 +379,7 @@ proc ::nisense::refine::run {cells corner_name workers} {
 
 # The decks of a cell that CI runs besides its combinational grid and unseen
 # decks, as {output points ...}: the enable decks over the grid for one
-# edge and their unseen decks at the CI set of centres, the disable decks
+# edge and their unseen decks at the points of the CI set, the disable decks
 # over the slews, each three-state output's charge deck and each output's
 # max_capacitance deck.
 proc ::nisense::refine::other_decks {data} {
@@ -424,7 +390,7 @@ proc ::nisense::refine::other_decks {data} {
         set m [llength [dict get $grid index_2]]
         if {[dict get $arc timing_type] eq "three_state_enable"} {
             lappend found [dict get $arc output] [expr {$n * $m}] [dict get $arc output] \
-                [llength [::nisense::unseen::ci_cells [expr {$n - 1}] [expr {$m - 1}]]]
+                [::nisense::unseen::place_count ::nisense::unseen::ci_cells $n $m]
         } else {
             lappend found [dict get $arc output] $n
         }
@@ -440,7 +406,7 @@ proc ::nisense::refine::other_decks {data} {
 
 # What each round of RESULT did, a row a missed output (or one row with an
 # empty output for a round with no miss): {round N output cell/output
-# missed {"i,j: centre, slew sides, load sides" ...} added {"axis point" ...}}.
+# missed {"i,j: worst point, slew sides, load sides" ...} added {"axis point" ...}}.
 proc ::nisense::refine::round_rows {result} {
     set rows {}
     foreach round [dict get $result rounds] {
@@ -468,7 +434,7 @@ proc ::nisense::refine::round_rows {result} {
     return $rows
 }
 
-# Each output's grid size and worst centre in RESULT, as {output size worst}.
+# Each output's grid size and worst point in RESULT, as {output size worst}.
 proc ::nisense::refine::output_rows {result} {
     set rows {}
     dict for {cell outputs} [dict get $result grids] {
@@ -486,10 +452,10 @@ proc ::nisense::refine::lines {result} {
     set lines {}
     foreach row [round_rows $result] {
         if {[dict get $row output] eq ""} {
-            lappend lines "round [dict get $row round]: no centre missed"
+            lappend lines "round [dict get $row round]: no point missed"
             continue
         }
-        lappend lines "round [dict get $row round]: [dict get $row output] missed at [join [dict get $row missed] {; }] (centre, slew sides, load sides); added [expr {[llength [dict get $row added]] ? [join [dict get $row added] {, }] : {nothing}}]"
+        lappend lines "round [dict get $row round]: [dict get $row output] missed at [join [dict get $row missed] {; }] (worst point, slew sides, load sides); added [expr {[llength [dict get $row added]] ? [join [dict get $row added] {, }] : {nothing}}]"
     }
     foreach row [output_rows $result] {
         lassign $row output size worst
@@ -610,10 +576,12 @@ proc ::nisense::refine::write {result corner_name command seconds {settings {}}}
         "Grids of every cell output, index_1 (input slew, ns) and index_2 (load, pF)." \
         "Generated by `$command` (make refine) at $commit, in [expr {$seconds / 60}] min;" \
         "do not edit by hand: make refine writes it again, and make and CI only read it." \
-        "Each grid started from the kit's index points. Where the centre of a grid cell missed" \
-        "[dict get $settings bound_pct]% or [dict get $settings bound_ps] ps, the axis whose side midpoints missed by more gained the" \
-        "cell's arithmetic midpoint (added), up to $::nisense::grids::most_points points an axis; unseen is the worst" \
-        "share of the allowed error over every centre of the output's arcs in the last check." \
+        "Each grid started from the kit's index points. Where a point of a grid cell (its centre," \
+        "the midpoints of its sides, or a quarter or three quarters of the way along an axis" \
+        "through the centre) missed [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps, the axis whose side midpoints" \
+        "missed by more gained the cell's arithmetic midpoint (added), up to $::nisense::grids::most_points points an" \
+        "axis; unseen is the worst share of the allowed error over every point of every cell of" \
+        "the output's arcs in the last check." \
         "cost is each cell's fit of seconds a deck = deck_seconds + point_seconds x points" \
         "over its decks that ran (not from the cache) in the run it names, which make" \
         "refine uses for CI's time estimate. deck_seconds is held no lower than" \
@@ -636,10 +604,10 @@ proc ::nisense::refine::report {result command seconds lines} {
     set settings [::nisense::unseen::settings]
     set text [list "# Grid refinement ([dict get $result corner])" "" \
         "Written by `$command` (make refine) at $commit, in [expr {$seconds / 60}] min, with config/grids.tcl." \
-        "Each round characterised every cell on its grid of the round and looked up the tables at the centres of the grid cells of every output that changed in the round before (every output in round 1)." \
-        "A centre misses when its delay or transition lies outside [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger, and share is the larger ratio of error to allowed error." \
-        "The side midpoints of a missed cell choose the axis: the axis whose sides miss more gains the cell's arithmetic midpoint (slews in ns, loads in pF)." "" \
-        "| round | output | centres missed (grid cell: centre, slew sides, load sides) | points added |" \
+        "Each round characterised every cell on its grid of the round and looked up the tables of every output that changed in the round before (every output in round 1) at nine points of each grid cell: its centre, the midpoints of its four sides, and a quarter and three quarters of the way along each axis through the centre." \
+        "A point misses when its delay or transition lies outside [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger, and share is the larger ratio of error to allowed error." \
+        "The side midpoints of a cell with a missed point choose the axis: the axis whose sides miss more gains the cell's arithmetic midpoint (slews in ns, loads in pF), and the other axis as well when its sides miss." "" \
+        "| round | output | cells missed (grid cell: worst point, slew sides, load sides) | points added |" \
         "|---|---|---|---|"]
     foreach row [round_rows $result] {
         if {[dict get $row output] eq ""} {
@@ -648,7 +616,7 @@ proc ::nisense::refine::report {result command seconds lines} {
         }
         lappend text "| [dict get $row round] | [dict get $row output] | [join [dict get $row missed] {; }] | [expr {[llength [dict get $row added]] ? [join [dict get $row added] {, }] : {none}}] |"
     }
-    lappend text "" "| output | grid | worst centre of the last check |" "|---|---|---|"
+    lappend text "" "| output | grid | worst point of the last check |" "|---|---|---|"
     foreach row [output_rows $result] {
         lappend text "| [join $row { | }] |"
     }

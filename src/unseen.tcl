@@ -1,17 +1,21 @@
-# The unseen-point check: every delay and transition table of the written
-# Liberty, looked up between its index points as OpenSTA looks it up
-# (bilinear in the index values), against ngspice at the arithmetic centres
-# of its grid cells. CI checks a fixed set of cells a table, and the full
-# check every cell. The centres of one arc, side state and input edge run in
-# a deck of their own through the pool and its cache, with the grid's step
-# control and convergence rule; each takes its ceiling and stop time from
-# the grid point at the heavier-load, slower-slew corner of its own cell,
-# never from another centre. A table missing from the library, a failed
-# deck or point, or a point line that does not parse is a problem, and a
-# problem fails the check like a miss.
+# The unseen-point check: written tables against ngspice between grid points.
 
 namespace eval ::nisense::unseen {
     namespace import ::nisense::util::*
+    # the points judged in each grid cell, as fractions of its slew and load
+    # intervals: the centre, the midpoints of the four sides, and a quarter
+    # and three quarters of the way along each axis through the centre
+    variable kinds {
+        centre              {0.5 0.5}
+        slew_low            {0.5 0}
+        slew_high           {0.5 1}
+        load_low            {0 0.5}
+        load_high           {1 0.5}
+        slew_quarter        {0.25 0.5}
+        slew_three_quarters {0.75 0.5}
+        load_quarter        {0.5 0.25}
+        load_three_quarters {0.5 0.75}
+    }
 }
 
 proc ::nisense::unseen::settings {} {
@@ -68,34 +72,60 @@ proc ::nisense::unseen::check_size {n m} {
 
 # points off the grid
 
-# Points of grid cell {I J} of GRID ({index_1 index_2}, the header's units)
-# of one KIND: centre (both midpoints), or the midpoints of its four sides,
-# slew_low and slew_high (the slew midpoint at the lighter and the heavier
-# load) and load_low and load_high (the load midpoint at the faster and the
-# slower slew). Each point is {kind i j slew load gi gj}, {gi gj} being the
-# grid point whose delay and transition guess its ceiling and stop time: the
-# corner of the cell at the heavier load and slower slew that lies on the
-# point's own side.
+# Point KIND of grid cell {I J} of GRID ({index_1 index_2}, the header's
+# units), as {kind i j slew load gi gj}: slew and load lie at the kind's
+# fractions of the cell's intervals, linear in the index values, and {gi gj}
+# is the grid point whose delay and transition guess its ceiling and stop
+# time, the cell's corner at the heavier load and slower slew on the point's
+# own side.
 proc ::nisense::unseen::point {grid i j kind} {
+    variable kinds
     set slews [dict get $grid index_1]
     set loads [dict get $grid index_2]
     if {$i < 0 || $i >= [llength $slews] - 1 || $j < 0 || $j >= [llength $loads] - 1} {
         return -code error "cell $i $j lies outside a grid of [llength $slews] by [llength $loads] points"
     }
-    set slew_mid [expr {([lindex $slews $i] + [lindex $slews $i+1]) / 2.0}]
-    set load_mid [expr {([lindex $loads $j] + [lindex $loads $j+1]) / 2.0}]
-    set i1 [expr {$i + 1}]
-    set j1 [expr {$j + 1}]
-    switch -- $kind {
-        centre    { set place [list $slew_mid $load_mid $i1 $j1] }
-        slew_low  { set place [list $slew_mid [lindex $loads $j] $i1 $j] }
-        slew_high { set place [list $slew_mid [lindex $loads $j1] $i1 $j1] }
-        load_low  { set place [list [lindex $slews $i] $load_mid $i $j1] }
-        load_high { set place [list [lindex $slews $i1] $load_mid $i1 $j1] }
-        default   { return -code error "unknown kind of point $kind" }
+    if {![dict exists $kinds $kind]} {
+        return -code error "unknown kind of point $kind"
     }
-    lassign $place slew load gi gj
+    lassign [dict get $kinds $kind] a b
+    set slew [expr {[lindex $slews $i] + $a * ([lindex $slews $i+1] - [lindex $slews $i])}]
+    set load [expr {[lindex $loads $j] + $b * ([lindex $loads $j+1] - [lindex $loads $j])}]
+    set gi [expr {$a == 0 ? $i : $i + 1}]
+    set gj [expr {$b == 0 ? $j : $j + 1}]
     return [dict create kind $kind i $i j $j slew $slew load $load gi $gi gj $gj]
+}
+
+# Every kind of point of grid cell {I J} of GRID.
+proc ::nisense::unseen::cell_points {grid i j} {
+    variable kinds
+    set points {}
+    foreach kind [dict keys $kinds] {
+        lappend points [point $grid $i $j $kind]
+    }
+    return $points
+}
+
+# POINTS with each place run once: a point that lies where an earlier one
+# lies (a side that two grid cells share) is dropped, and the earlier one
+# keeps its {kind i j} in its list also.
+proc ::nisense::unseen::merge_points {points} {
+    set kept {}
+    set places {}
+    foreach point $points {
+        set place [list [format %.9e [dict get $point slew]] [format %.9e [dict get $point load]]]
+        set label [list [dict get $point kind] [dict get $point i] [dict get $point j]]
+        if {[dict exists $places $place]} {
+            set k [dict get $places $place]
+            set first [lindex $kept $k]
+            dict lappend first also $label
+            lset kept $k $first
+            continue
+        }
+        dict set places $place [llength $kept]
+        lappend kept [dict merge $point [dict create also {}]]
+    }
+    return $kept
 }
 
 # The guess of POINT from GRID_POINTS, the grid deck's point lines of the
@@ -298,7 +328,7 @@ proc ::nisense::unseen::plan {decks results tables points_of corner_name listed}
                     set grid_points [::nisense::steps::our_points [dict get $result log] $edges \
                         $edge $grid $header]
                     set points {}
-                    foreach point [{*}$points_of $cell [dict get $arc output] $grid] {
+                    foreach point [merge_points [{*}$points_of $cell [dict get $arc output] $grid]] {
                         lappend points [guess $point $grid_points]
                     }
                     if {![llength $points]} {
@@ -362,7 +392,8 @@ proc ::nisense::unseen::rows {entry log header method settings} {
         }
         set row [dict create cell [dict get $entry cell] arc [::nisense::arcs::label [dict get $entry arc]] \
             edge [dict get $entry edge] kind [dict get $point kind] i [dict get $point i] j [dict get $point j] \
-            slew [dict get $values slew] load [dict get $values load]]
+            slew [dict get $values slew] load [dict get $values load] \
+            also [expr {[dict exists $point also] ? [dict get $point also] : {}}]]
         set share -1.0
         set out [::nisense::deck::output_edge [dict get $entry arc] [dict get $entry edge]]
         foreach what {delay transition} name [list cell_$out ${out}_transition] {
@@ -420,24 +451,36 @@ proc ::nisense::unseen::run {cells corner_name scope workers which} {
     set library [file join [dict get $decks where lib] [::nisense::liberty::library_name $header].lib]
     set tables [library_tables $library $cells]
     set plan [plan $decks [dict get $grid_run results] $tables \
-        [list ::nisense::unseen::centres $rule] $corner_name [::nisense::characterise::listed_arcs]]
+        [list ::nisense::unseen::cells_points $rule] $corner_name [::nisense::characterise::listed_arcs]]
     set result [judge_plan $plan $header $method $settings $workers]
     return [dict merge $result [dict create absent [dict get $plan absent] settings $settings \
         grid_figures [dict get $grid_run figures] library $library which $which \
         grids [grid_sizes $decks]]]
 }
 
-# The centres of the cells that RULE (ci_cells or all_cells) picks on GRID,
-# whatever the CELL and OUTPUT.
-proc ::nisense::unseen::centres {rule cell output grid} {
+# Every kind of point of the cells that RULE (ci_cells or all_cells) picks
+# on GRID, whatever the CELL and OUTPUT.
+proc ::nisense::unseen::cells_points {rule cell output grid} {
     set n [expr {[llength [dict get $grid index_1]] - 1}]
     set m [expr {[llength [dict get $grid index_2]] - 1}]
     set points {}
     foreach place [$rule $n $m] {
-        lassign $place i j
-        lappend points [point $grid $i $j centre]
+        lappend points {*}[cell_points $grid {*}$place]
     }
     return $points
+}
+
+# The count of places that the points of RULE's cells on an N by M point
+# grid run at, a side that two cells share counted once.
+proc ::nisense::unseen::place_count {rule n m} {
+    set grid [dict create index_1 {} index_2 {}]
+    for {set k 1} {$k <= $n} {incr k} {
+        dict lappend grid index_1 $k
+    }
+    for {set k 1} {$k <= $m} {incr k} {
+        dict lappend grid index_2 $k
+    }
+    return [llength [merge_points [cells_points $rule {} {} $grid]]]
 }
 
 # cell -> output -> {slews loads} of the grids in DECKS.
@@ -532,7 +575,7 @@ proc ::nisense::unseen::report {result corner_name command} {
     set commit [::nisense::util::commit_words]
     set lines [list "# Unseen points ($corner_name, [dict get $result which] set)" "" \
         "Written by `$command` at $commit, from the library [file tail [dict get $result library]]." \
-        "Each table is looked up bilinearly at the centre of a grid cell and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
+        "Each table is looked up bilinearly at nine points of each grid cell judged (its centre, the midpoints of its four sides, and a quarter and three quarters of the way along each axis through the centre; a side that two judged cells share runs once, under the first) and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
         "Times are in ps and loads in fF, and share is the larger ratio of error to allowed error." "" \
         "| cell | output | grid |" "|---|---|---|"]
     dict for {cell outputs} [dict get $result grids] {
