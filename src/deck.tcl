@@ -133,8 +133,9 @@ proc ::nisense::deck::compared {levels} {
 # the convergence comparison, the comparison itself, and the printed fields.
 # With WAVE, the output of each kept run is also written to the run folder
 # as wave-WAVE-ROW-COLUMN.txt, the full-resolution waveform that ECSM
-# playback sets against the sampled one.
-proc ::nisense::deck::blocks {input output levels method {wave ""}} {
+# playback sets against the sampled one. With ONLY, convergence compares
+# those first crossings alone, and the transition.
+proc ::nisense::deck::blocks {input output levels method {wave ""} {only {}}} {
     set rail [expr {[dict get $levels out_edge] eq "rise" ? [dict get $levels high] : [dict get $levels low]}]
     set tolerance [expr {[dict get $method rail_tolerance] * [dict get $levels swing]}]
     set same [expr {[dict get $method crossing_tolerance_ns] * 1e-9}]
@@ -176,6 +177,14 @@ proc ::nisense::deck::blocks {input output levels method {wave ""}} {
     # the run kept: every value it measured, for printing, and the values
     # that the next run is compared with
     set compared [compared $levels]
+    if {[llength $only]} {
+        foreach name $only {
+            if {$name ni $compared} {
+                return -code error "$name is not a first crossing that convergence can compare"
+            }
+        }
+        set compared $only
+    }
     set lines [list "            let bestin = tin" "            let bestqin = qin" \
         "            let bestfinal = final"]
     foreach {name level cross} $list {
@@ -649,7 +658,10 @@ proc ::nisense::deck::unseen {netlist roles arc edge header grid points corner k
     }
     set circuit [circuit $netlist $roles $arc $edge $header $grid $corner $kit $method]
     set levels [levels $header $roles $arc $edge]
-    set blocks [blocks [dict get $arc input] [dict get $arc output] $levels $method]
+    # an unseen point reads its delay and transition alone, so its early
+    # ECSM crossings, which on slow edges can keep halving the ceiling past
+    # the last halving allowed, take no part in its convergence
+    set blocks [blocks [dict get $arc input] [dict get $arc output] $levels $method "" {out lo hi}]
     set parts [sections [template arc_sweep] arc_sweep {SWEEP GUESS POINT}]
     set derate [dict get $header slew_derate_from_library]
     set tstart [expr {[dict get $method tstart_ns] * 1e-9}]

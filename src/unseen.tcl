@@ -89,11 +89,37 @@ proc ::nisense::unseen::point {grid i j kind} {
         return -code error "unknown kind of point $kind"
     }
     lassign [dict get $kinds $kind] a b
-    set slew [expr {[lindex $slews $i] + $a * ([lindex $slews $i+1] - [lindex $slews $i])}]
-    set load [expr {[lindex $loads $j] + $b * ([lindex $loads $j+1] - [lindex $loads $j])}]
+    set slew [between $slews $i $a]
+    set load [between $loads $j $b]
     set gi [expr {$a == 0 ? $i : $i + 1}]
     set gj [expr {$b == 0 ? $j : $j + 1}]
     return [dict create kind $kind i $i j $j slew $slew load $load gi $gi gj $gj]
+}
+
+# The place a FRACTION of the way along interval K of AXIS, its ends exact.
+proc ::nisense::unseen::between {axis k fraction} {
+    switch -- $fraction {
+        0 { return [lindex $axis $k] }
+        1 { return [lindex $axis $k+1] }
+    }
+    return [expr {[lindex $axis $k] + $fraction * ([lindex $axis $k+1] - [lindex $axis $k])}]
+}
+
+# VALUE brought onto the nearer end of AXIS when it lies outside by less
+# than a millionth of the axis's span. A point on a grid line of an output
+# with its own capacitance lies a rounding error outside the table, whose
+# index_2 was brought back from the library's seven-digit totals.
+proc ::nisense::unseen::onto {axis value} {
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    set slack [expr {1e-6 * ($high - $low)}]
+    if {$value < $low && $value >= $low - $slack} {
+        return $low
+    }
+    if {$value > $high && $value <= $high + $slack} {
+        return $high
+    }
+    return $value
 }
 
 # Every kind of point of grid cell {I J} of GRID.
@@ -398,8 +424,10 @@ proc ::nisense::unseen::rows {entry log header method settings} {
         set out [::nisense::deck::output_edge [dict get $entry arc] [dict get $entry edge]]
         foreach what {delay transition} name [list cell_$out ${out}_transition] {
             set group [dict get $entry group $what]
+            set slew [onto [dict get $group index_1] [dict get $point slew]]
+            set load [onto [dict get $group index_2] [dict get $point load]]
             set table [expr {[::nisense::lookup::bilinear [dict get $group index_1] [dict get $group index_2] \
-                [dict get $group rows] [dict get $point slew] [dict get $point load]] * $time_scale}]
+                [dict get $group rows] $slew $load] * $time_scale}]
             set compared [compare $table [dict get $measured $what] $settings]
             dict set row table_$what $table
             dict set row ngspice_$what [dict get $measured $what]
@@ -473,6 +501,11 @@ proc ::nisense::unseen::cells_points {rule cell output grid} {
 # The count of places that the points of RULE's cells on an N by M point
 # grid run at, a side that two cells share counted once.
 proc ::nisense::unseen::place_count {rule n m} {
+    foreach count [list $n $m] {
+        if {![string is integer -strict $count] || $count < 2} {
+            return -code error "a grid of $n by $m points has no cells"
+        }
+    }
     set grid [dict create index_1 {} index_2 {}]
     for {set k 1} {$k <= $n} {incr k} {
         dict lappend grid index_1 $k
