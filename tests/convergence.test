@@ -10,10 +10,14 @@ set blocks [nisense::deck::blocks A Y $levels $method]
 set runs [scratch convergence]
 
 # Worst gap over its allowance, and that gap in ps, for kept and new crossing
-# times given in ps after the input crossing. The transition follows from lo
-# and hi. An ECSM crossing not given stays at 200 ps in both runs.
-proc crossings {kept now} {
-    set lines [list "* convergence rule" ".control" [dict get $::blocks init] "let tin = 1e-9"]
+# times given in ps after the input crossing, compared by BLOCKS (every first
+# crossing when not given). The transition follows from lo and hi. An ECSM
+# crossing not given stays at 200 ps in both runs.
+proc crossings {kept now {blocks ""}} {
+    if {$blocks eq ""} {
+        set blocks $::blocks
+    }
+    set lines [list "* convergence rule" ".control" [dict get $blocks init] "let tin = 1e-9"]
     foreach {name level} [nisense::deck::ecsm_points $::levels] {
         foreach which {kept now} {
             if {![dict exists [set $which] $name]} {
@@ -26,7 +30,7 @@ proc crossings {kept now} {
             "let t$name = [expr {1e-9 + [dict get $now $name] * 1e-12}]"
     }
     lappend lines "let keeptransition = [expr {abs([dict get $kept hi] - [dict get $kept lo]) * 1e-12}]" \
-        [dict get $::blocks compare] \
+        [dict get $blocks compare] \
         {echo "worst=$&worst spread=$&spread"} quit .endc .end
     set folder [file join $::runs [incr ::count]]
     file mkdir $folder
@@ -129,5 +133,58 @@ test convergence-15 {an ECSM crossing 1.01 ps apart at 200 ps is outside 0.5%} {
 test convergence-16 {an early ECSM crossing is held to 0.1 ps} {
     crossings {out 50.0 lo 80.0 hi 20.0 w5 5.0} {out 50.0 lo 80.0 hi 20.0 w5 5.11}
 } {apart 1.100 0.110}
+
+# An unseen point reads its delay and transition alone, so its deck compares
+# out, lo, hi and the transition. w98 here lies 20 ps before the input's
+# crossing, where 0.1 ps is allowed.
+
+set only [nisense::deck::blocks A Y $levels $method "" {out lo hi}]
+
+test convergence-17 {with out, lo and hi alone an ECSM crossing far past its allowance does not count} {
+    list [crossings {out 50.0 lo 80.0 hi 20.0 w5 5.0} {out 50.0 lo 80.0 hi 20.0 w5 5.11} $only] \
+        [crossings {out 50.0 lo 80.0 hi 20.0 w98 -20.0} {out 50.0 lo 80.0 hi 20.0 w98 -20.54} $only] \
+        [crossings {out 50.0 lo 80.0 hi 20.0 w98 -20.0} {out 50.0 lo 80.0 hi 20.0 w98 -20.54}]
+} {{converged 0.000 0.000} {converged 0.000 0.000} {apart 5.400 0.540}}
+
+test convergence-18 {with out, lo and hi alone, out 0.51 ps apart at 100 ps is outside 0.5%} {
+    crossings {out 100.0 lo 80.0 hi 20.0 w98 -20.0} {out 100.51 lo 80.0 hi 20.0 w98 -20.54} $only
+} {apart 1.020 0.510}
+
+test convergence-19 {with out, lo and hi alone, out 0.49 ps apart at 100 ps is inside 0.5%} {
+    crossings {out 100.0 lo 80.0 hi 20.0 w98 -20.0} {out 100.49 lo 80.0 hi 20.0 w98 -20.54} $only
+} {converged 0.980 0.490}
+
+# lo later and hi earlier, each inside its own allowance (0.4 ps and 0.1 ps),
+# so that only the 60 ps transition (0.3 ps allowed) can push worst past 1
+
+test convergence-20 {with out, lo and hi alone, a transition 0.31 ps longer is outside 0.5%} {
+    crossings {out 50.0 lo 80.0 hi 20.0} {out 50.0 lo 80.22 hi 19.91} $only
+} {apart 1.033 0.310}
+
+test convergence-21 {with out, lo and hi alone, a transition 0.29 ps longer is inside 0.5%} {
+    crossings {out 50.0 lo 80.0 hi 20.0} {out 50.0 lo 80.20 hi 19.91} $only
+} {converged 0.967 0.290}
+
+test convergence-22 {a name that is not a first crossing fails} {
+    set messages {}
+    foreach name {w1 outlast transition} {
+        catch {nisense::deck::blocks A Y $levels $method "" [list out $name]} message
+        lappend messages $message
+    }
+    set messages
+} {{w1 is not a first crossing that convergence can compare} {outlast is not a first crossing that convergence can compare} {transition is not a first crossing that convergence can compare}}
+
+test convergence-23 {with out, lo and hi alone the comparison names no ECSM crossing, and every one without} {
+    list [lsort -unique [regexp -all -inline {keep\w+} [dict get $only compare]]] \
+        [regexp {\mw\d} [dict get $only compare]] [regexp {keepw\d} [dict get $only save]] \
+        [regexp {keepw\d} [dict get $only init]] \
+        [llength [lsort -unique [regexp -all -inline {keepw\d+} [dict get $blocks compare]]]]
+} {{keephi keeplo keepout keeptransition} 0 0 0 13}
+
+test convergence-24 {with out, lo and hi alone every crossing is still measured and printed} {
+    list [expr {[dict get $only measures] eq [dict get $blocks measures]}] \
+        [expr {[dict get $only texts] eq [dict get $blocks texts]}] \
+        [expr {[dict get $only fields] eq [dict get $blocks fields]}]
+} {1 1 1}
 
 cleanupTests
