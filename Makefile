@@ -53,8 +53,8 @@ check-z: ci
 check-steps:
 	$(NISENSE) steps --corner $(CORNER) --workers $(WORKERS)
 
-# the tables of the CI library against ngspice at the centres of the CI set
-# of grid cells, and of the full library at every centre; each builds its
+# the tables of the CI library against ngspice at nine points of each grid
+# cell of the CI set, and of the full library in every cell; each builds its
 # library first, from the cache where the decks have run
 check-unseen: ci
 	$(NISENSE) unseen --scope ci --corner $(CORNER) --workers $(WORKERS)
