@@ -3,19 +3,23 @@
 namespace eval ::nisense::unseen {
     namespace import ::nisense::util::*
     # the points judged in each grid cell, as fractions of its slew and load
-    # intervals: the centre, the midpoints of the four sides, and a quarter
-    # and three quarters of the way along each axis through the centre
-    variable kinds {
-        centre              {0.5 0.5}
-        slew_low            {0.5 0}
-        slew_high           {0.5 1}
-        load_low            {0 0.5}
-        load_high           {1 0.5}
-        slew_quarter        {0.25 0.5}
-        slew_three_quarters {0.75 0.5}
-        load_quarter        {0.5 0.25}
-        load_three_quarters {0.5 0.75}
-    }
+    # intervals: the centre, the midpoints of the four sides, and a quarter,
+    # a third, two thirds and three quarters of the way along each axis
+    # through the centre
+    variable kinds [dict create \
+        centre              {0.5 0.5} \
+        slew_low            {0.5 0} \
+        slew_high           {0.5 1} \
+        load_low            {0 0.5} \
+        load_high           {1 0.5} \
+        slew_quarter        {0.25 0.5} \
+        slew_three_quarters {0.75 0.5} \
+        load_quarter        {0.5 0.25} \
+        load_three_quarters {0.5 0.75} \
+        slew_third          [list [expr {1.0 / 3}] 0.5] \
+        slew_two_thirds     [list [expr {2.0 / 3}] 0.5] \
+        load_third          [list 0.5 [expr {1.0 / 3}]] \
+        load_two_thirds     [list 0.5 [expr {2.0 / 3}]]]
 }
 
 proc ::nisense::unseen::settings {} {
@@ -608,7 +612,7 @@ proc ::nisense::unseen::report {result corner_name command} {
     set commit [::nisense::util::commit_words]
     set lines [list "# Unseen points ($corner_name, [dict get $result which] set)" "" \
         "Written by `$command` at $commit, from the library [file tail [dict get $result library]]." \
-        "Each table is looked up bilinearly at nine points of each grid cell judged (its centre, the midpoints of its four sides, and a quarter and three quarters of the way along each axis through the centre; a side that two judged cells share runs once, under the first) and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
+        "Each table is looked up bilinearly at 13 points of each grid cell judged (its centre, the midpoints of its four sides, and a quarter, a third, two thirds and three quarters of the way along each axis through the centre; a side that two judged cells share runs once, under the first) and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
         "Times are in ps and loads in fF, and share is the larger ratio of error to allowed error." "" \
         "| cell | output | grid |" "|---|---|---|"]
     dict for {cell outputs} [dict get $result grids] {
