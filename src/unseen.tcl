@@ -20,6 +20,8 @@ namespace eval ::nisense::unseen {
         slew_two_thirds     [list [expr {2.0 / 3}] 0.5] \
         load_third          [list 0.5 [expr {1.0 / 3}]] \
         load_two_thirds     [list 0.5 [expr {2.0 / 3}]]]
+    # the most points an unseen deck runs
+    variable most_deck_points 500
 }
 
 proc ::nisense::unseen::settings {} {
@@ -361,26 +363,45 @@ proc ::nisense::unseen::plan {decks results tables points_of corner_name listed}
                     foreach point [merge_points [{*}$points_of $cell [dict get $arc output] $grid]] {
                         lappend points [guess $point $grid_points]
                     }
-                    if {![llength $points]} {
-                        continue
+                    set parts [deck_parts $points]
+                    set texts {}
+                    foreach part $parts {
+                        lappend texts [::nisense::deck::unseen [dict get $data netlist] [dict get $data roles] \
+                            $arc $edge $header $grid $part $corner $kit $method]
                     }
-                    set deck [::nisense::deck::unseen [dict get $data netlist] [dict get $data roles] \
-                        $arc $edge $header $grid $points $corner $kit $method]
                 } on error message {
                     lappend problems "$key $edge: $message"
                     continue
                 }
-                set id $cell/$tag-$edge-unseen
-                dict set jobs $id [dict create \
-                    folder [file join [dict get $decks where runs] $cell $tag-$edge-unseen] \
-                    deck $deck points [llength $points]]
-                dict set entries $id [dict create cell $cell arc $arc key $key edge $edge \
-                    points $points group $group levels \
-                    [::nisense::deck::levels $header [dict get $data roles] $arc $edge]]
+                set k 0
+                foreach part $parts deck $texts {
+                    incr k
+                    set name $tag-$edge-unseen[expr {[llength $parts] > 1 ? "-$k" : ""}]
+                    dict set jobs $cell/$name [dict create \
+                        folder [file join [dict get $decks where runs] $cell $name] \
+                        deck $deck points [llength $part]]
+                    dict set entries $cell/$name [dict create cell $cell arc $arc key $key edge $edge \
+                        points $part group $group levels \
+                        [::nisense::deck::levels $header [dict get $data roles] $arc $edge]]
+                }
             }
         }
     }
     return [dict create jobs $jobs entries $entries absent $absent problems $problems]
+}
+
+# POINTS in runs of at most most_deck_points, as even as they come, each a
+# deck of its own. ngspice's compose takes no more than about a thousand
+# values, and a deck with more prints no point at all.
+proc ::nisense::unseen::deck_parts {points} {
+    variable most_deck_points
+    set count [llength $points]
+    set decks [expr {($count + $most_deck_points - 1) / $most_deck_points}]
+    set parts {}
+    for {set k 0} {$k < $decks} {incr k} {
+        lappend parts [lrange $points [expr {$k * $count / $decks}] [expr {($k + 1) * $count / $decks - 1}]]
+    }
+    return $parts
 }
 
 # The point lines of an unseen deck's LOG for POINTS, each checked against
