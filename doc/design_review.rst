@@ -143,5 +143,5 @@ Where the covering part is not built yet, the table says so and names its row in
    * - S2
      - Bilinear error can peak away from a grid cell's centre, so centres alone passed tables that missed between them.
      - high
-     - Judge nine points a cell and refine on any miss.
+     - Judge 13 points a cell and refine on any miss.
      - ``unseen-between-1``.
