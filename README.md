@@ -292,25 +292,26 @@ A free fit can put the fixed term below zero when the larger decks of a cell cos
 When that estimate passes 50 minutes, `make refine` stops with the estimate and writes no grid file, so the CI sample must shrink first, with the reason here.
 Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each round's missed cells with the worst share of each cell's points and of its side midpoints, and the points added.
 
-The committed grids come from `make refine WORKERS=4` at commit d3c6464 (`reports/refine_tt.md`), run from an empty cache so that every deck was simulated and its cost measured.
-It ran on four workers because CI runs four, so the costs it fits were taken with as many ngspice processes sharing the machine as in CI, and nothing else ran beside it but short unit tests.
-It took 31 minutes and found the same points and the same worst centres as the refinement of commit 0752015 (on six workers, 53 minutes), the first with the ECSM decks and with inv_1 and nand2_1.
-On the kit's grids the first round missed at 8 centres of a2111oi_1, 5 of mux2i_1, 9 of o2bb2ai_4, 11 of inv_1 and 9 of nand2_1, all but two of inv_1's in the last two slew intervals (282 ps to 1.5 ns), the worst at 3.29 of the allowed error (inv_1, centre of cell 5,1).
-Their side midpoints put the point on the slew axis, and where the load sides missed as well the load axis gained one too: o2bb2ai_4 in load intervals 2 and 4 as in earlier runs, inv_1 in four load intervals and one more slew interval (202.39 ps), and nand2_1 in three load intervals.
-mux2i_1 gained 1075.371 ps alone this time, where the run at commit 29f21b0 also added 466.527 ps: its worst centre in that interval now lies at 0.994 of the allowed error.
-After one round of added points every centre passed.
+The committed grids come from `make refine WORKERS=7` at commit ab0bd35 (`reports/refine_tt.md`), which judged the 13 points of every grid cell.
+Its grid decks and most of its unseen decks came from the cache of the runs just before it, so the seven workers did not measure every cost again, and the grid file keeps each cell's cost from the run that last measured it.
+On the kit's grids the first round missed in 8 cells of a2111oi_1, 7 of mux2i_1, 2 of fa_2's COUT, 10 of o2bb2ai_4, 11 of inv_1 and 9 of nand2_1, most in the last two slew intervals (282 ps to 1.5 ns), the worst at 3.29 of the allowed error (inv_1, cell 5,1).
+fa_2's COUT missed only at the slew midpoints of its two lightest load columns (1.12), where the surface is flat up to about 466 ps and rises steeply to 651 ps, and its centres passed.
+The side midpoints put the new point on the slew axis, and where the load sides missed as well the load axis gained one too.
+In the second round o2bb2ai_4 missed at 1.08 and nand2_1 at 1.02, each in two cells of its last slew interval, where the load sides missed more, and each gained a load point.
+In the third round every point passed.
+`make check-unseen-full WORKERS=8` at commit 33e7601 then compared the full library at all 72,506 places of the 13 points of every grid cell, every deck from the refinement's cache, and found none outside the bound, with the worst of each output as below.
 
-| cell | output | grid (slews by loads) | points added to the kit's | worst share of the allowed error at a centre | where |
+| cell | output | grid (slews by loads) | points added to the kit's | worst share of the allowed error | where |
 |---|---|---|---|---|---|
-| a2111oi_1 | Y | 9 by 7 | slews 466.527 and 1075.371 ps | 0.969 | `D1-Y@!A1&A2&!B1&!C1`, input rising, slew 863.06 ps, load 1.4887 fF: cell_fall 37.568 ps against ngspice 39.506 ps |
-| mux2i_1 | Y | 8 by 7 | slew 1075.371 ps | 0.994 | `A0-Y@A1&!S`, input rising, slew 466.53 ps, load 0.8179 fF: cell_fall 47.596 ps against 50.085 ps |
-| fa_2 | COUT | 7 by 7 | none | 0.999 | `B-COUT@!A&CIN`, input falling, slew 466.53 ps, load 0.9732 fF: fall_transition 38.548 ps against 36.550 ps |
-| fa_2 | SUM | 7 by 7 | none | 0.771 | `CIN-SUM@!A&!B`, input falling, slew 466.53 ps, load 0.9713 fF: fall_transition 45.657 ps against 43.962 ps |
-| xnor3_1 | X | 7 by 7 | none | 0.908 | `C-X@A&!B`, input rising, slew 1075.37 ps, load 2.3412 fF: cell_rise 139.373 ps against 146.005 ps |
-| o2bb2ai_4 | Y | 9 by 9 | slews 466.527 and 1075.371 ps, loads 7.52288 and 59.41205 fF | 0.995 | `B2-Y@!A1_N&!A2_N&!B1`, input rising, slew 1287.69 ps, load 21.1412 fF: cell_fall 143.966 ps against 151.505 ps |
-| ebufn_8 | Z | 7 by 7 (external loads) | none | 0.882 | `TE_B-Z@A~three_state_enable`, input falling, slew 1075.37 ps, load 27.7517 fF outside the pin: cell_rise 356.607 ps against 373.067 ps |
-| inv_1 | Y | 10 by 11 | slews 202.3925, 466.527 and 1075.371 ps, loads 2.45025, 6.542975, 17.47191 and 46.65575 fF | 0.996 | `A-Y`, input rising, slew 863.06 ps, load 1.8927 fF: cell_fall 30.087 ps against 32.079 ps |
-| nand2_1 | Y | 9 by 10 | slews 466.527 and 1075.371 ps, loads 2.39157, 16.58118 and 43.65985 fF | 0.968 | `A-Y@B`, input rising, slew 202.39 ps, load 6.2972 fF: cell_fall 99.248 ps against 104.298 ps |
+| a2111oi_1 | Y | 9 by 7 | slews 466.527 and 1075.371 ps | 0.969 | `D1-Y@!A1&A2&!B1&!C1`, input rising, centre of cell 6,1 (slew 863.06 ps, load 1.4887 fF): cell_fall 37.568 ps against ngspice 39.506 ps |
+| mux2i_1 | Y | 9 by 7 | slews 466.527 and 1075.371 ps | 0.925 | `A1-Y@A0&S`, input rising, load_quarter of cell 7,1 (slew 1287.69 ps, load 1.4967 fF): cell_fall 40.462 ps against ngspice 42.424 ps |
+| fa_2 | COUT | 8 by 7 | slew 466.527 ps | 0.674 | `CIN-COUT@!A&B`, input rising, load_third of cell 6,2 (slew 1075.37 ps, load 6.8238 fF): cell_rise 316.720 ps against ngspice 327.761 ps |
+| fa_2 | SUM | 7 by 7 | none | 0.944 | `CIN-SUM@!A&!B`, input falling, slew_low of cell 4,0 (slew 466.53 ps, load 0.5000 fF): fall_transition 43.151 ps against ngspice 41.207 ps |
+| xnor3_1 | X | 7 by 7 | none | 0.924 | `C-X@A&!B`, input rising, load_third of cell 5,1 (slew 1075.37 ps, load 1.9943 fF): cell_rise 135.227 ps against ngspice 141.779 ps |
+| o2bb2ai_4 | Y | 9 by 11 | slews 466.527 and 1075.371 ps, loads 7.52288, 21.1412, 59.41205 and 166.9628 fF | 0.911 | `B2-Y@!A1_N&A2_N&!B1`, input rising, centre of cell 6,1 (slew 863.06 ps, load 2.6769 fF): cell_fall 37.325 ps against ngspice 39.147 ps |
+| ebufn_8 | Z | 7 by 7 (external loads) | none | 0.913 | `TE_B-Z@A~three_state_enable`, input falling, load_third of cell 5,3 (slew 1075.37 ps, load 23.1011 fF outside the pin): cell_rise 334.800 ps against ngspice 350.819 ps |
+| inv_1 | Y | 10 by 11 | slews 202.3925, 466.527 and 1075.371 ps, loads 2.45025, 6.542975, 17.47191 and 46.65575 fF | 0.996 | `A-Y`, input rising, centre of cell 7,1 (slew 863.06 ps, load 1.8927 fF): cell_fall 30.087 ps against ngspice 32.079 ps |
+| nand2_1 | Y | 9 by 11 | slews 466.527 and 1075.371 ps, loads 2.39157, 6.29723, 16.58118 and 43.65985 fF | 0.927 | `A-Y@B`, input rising, centre of cell 6,0 (slew 863.06 ps, load 0.9083 fF): cell_fall 27.753 ps against ngspice 29.607 ps |
 
 ## Cache
 
@@ -367,7 +368,7 @@ CI prints it on every run, and nothing is released while it holds a row.
 | disable arc against the hand-written second method (bound 10% or 5 ps) | 1-to-Z at 1.5 ns -108.43 ps against -108.27 ps, 0-to-Z at 10 ps +43.63 ps against +43.63 ps | `tests/disable_second.test` in the CI run of commit a8a0815 |
 | ECSM playback, CI sample (5% or 2 ps on inv_1's delay and transition) | 3338 points the sampled way and 2240 through the chain, worst 0.482 and 0.581 of the allowed error, 1098 points below inv_1's input capacitance; the three committed cells are NLDM only in the CI library | `make check-ecsm` in the CI run of commit a8a0815 (`reports/playback_ci_tt.md`) |
 | max_capacitance (pF, a total for Z) | a2111oi_1 Y 0.03284, mux2i_1 Y 0.06875, fa_2 COUT 0.2837 and SUM 0.2833, xnor3_1 X 0.1420, o2bb2ai_4 Y 0.2779, ebufn_8 Z 0.5585, inv_1 Y 0.1412, nand2_1 Y 0.1402 | `make committed` at commit c4ed319, which built the full library (the same figures as at commit 0752015) |
-| worst unseen-point error, full library | 0.999 of 5% or 2 ps (fa_2 `B-COUT@!A&CIN`), every other output at most 0.996 (inv_1), at every centre | the last check of every output in `make refine WORKERS=4` at commit d3c6464 (`reports/refine_tt.md`) |
+| worst unseen-point error, full library | 0.996 of 5% or 2 ps (inv_1 `A-Y`, input rising, centre of cell 7,1: cell_fall 30.087 ps against ngspice 32.079 ps), every other output at most 0.969 (a2111oi_1), over 72,506 places judged: the centre of every grid cell, the midpoints of its four sides, and a quarter, a third, two thirds and three quarters of the way along each axis through the centre | `make check-unseen-full WORKERS=8` at commit 33e7601 (the last check of every output in `make refine WORKERS=7` at commit ab0bd35, `reports/refine_tt.md`) |
 | written ECSM waveforms against the raw output vector of the same run (inv_1, 2 by 2 grid, point 1,1) | largest gap over the 13 points 0.00066 ps rising and 0.00082 ps falling (0.01 ps asserted); the falling waveform set against the rising run misses by 294.44 ps, the rising one with doubled times by 309.30 ps (more than 1 ps asserted) | `tests/ecsm_raw.test` in `make check` in the CI run of commit a8a0815 |
 | ECSM playback, full library (5% or 2 ps on inv_1's delay and transition) | 7718 points the sampled way, worst 0.482 of the allowed error (a2111oi_1 `D1-Y@!A1&A2&!B1&!C1`, rise_transition point 5,0: inv_1's transition 60.739 ps against 59.311 ps from the full waveform); 5492 points through the chain, worst 0.637 (mux2i_1 `A1-Y@!A0&S`, rise_transition point 7,2: 97.22 ps against 100.42 ps); 2226 points below inv_1's 2.056 fF, which the chain cannot reach | `make check-ecsm-full WORKERS=4` on commit 0752015 (`reports/playback_full_tt.md`) |
 | whole timed paths in OpenSTA against ngspice (bound 10%) | six paths (three chains, both input edges), worst -2.72% (path_xnor3 from an input rise, 465.98 ps against 478.99 ps) | `make check-paths` in the CI run of commit a8a0815 (`reports/paths_tt.md`), and the same figures from `make paths-report` at commit 758b810 |
@@ -414,7 +415,7 @@ In the run of commit a8a0815 `make check-steps` compared 64 points with the wors
 Signoff gave `SIGNOFF OPEN`: the liberty (28 of 28), logic (9 of 9), reference and faults checks passed, the arcs check passed 519 of 535 items with the 16 Z items of ebufn_8 open under their `tool:` row, and the median error against the kit's tables was 20.4% over 15,436 entries (plain netlists, bound 25%). The lock check had nothing to judge in the clone, which has no lock beside it.
 `make check-paths` compared six paths with the worst at -2.72% (path_xnor3 from an input rise, 465.98 ps against 478.99 ps) and read every chain's SDF back within rounding; `reports/paths_tt.md` is its report. `make check-map` placed all eight cells and both proofs ended in SUCCESS.
 The faults check caught the length fault in the arcs check (`delay/A1-Y@A2&!B1&!C1&!D1/rise` of a2111oi_1, 371.3 ps against 279.2 ps), the load-unit fault in the arcs check (`capacitance/A1` of a2111oi_1, 2034 fF against 1.4 to 1.8 fF), the parity fault in the liberty check (24 arcs of xnor3_1 against the function), and the reversed-waveform fault in `make check-ecsm`, which exited with status 2 and printed `times do not increase`.
-`reports/errors_tt.md` is the summary of that run's `make histograms SCOPE=ci`. `liberty/sample_tt.lib` holds inv_1, nand2_1 and ebufn_8 of the CI library that `make ci` built from the same decks in the main tree, joined by `make sample` at commit 47f3f3a.
+`reports/errors_tt.md` is the summary of that run's `make histograms SCOPE=ci`. `liberty/sample_tt.lib` holds inv_1, nand2_1 and ebufn_8 of the CI library that `make ci` built in the main tree from the decks of commit 33e7601, whose grids nand2_1 first used, joined by `make sample` at that commit.
 
 At one point the ngspice figure of the unseen-point check was compared with signoff's own simulation: at a2111oi_1's centre of cell 7,4 (slew 1287.69 ps, load 11.7478 fF), `B1-Y@!A1&!A2&!C1&!D1` with the input rising, `make check-unseen-full` at commit 1687655 measured the falling output's delay at 247.71 ps and its transition at 258.757 ps, and signoff's arcs check of the full library ran the same point to 247.1 ps and 259.9 ps.
 
