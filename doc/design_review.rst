@@ -144,4 +144,4 @@ Where the covering part is not built yet, the table says so and names its row in
      - Bilinear error can peak away from a grid cell's centre, so centres alone passed tables that missed between them.
      - high
      - Judge 13 points a cell and refine on any miss.
-     - ``unseen-between-1``.
+     - ``unseen-between-1`` and ``unseen-offgrid-1`` to ``-4``.

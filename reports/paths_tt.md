@@ -1,6 +1,6 @@
 # Timed paths
 
-Written by `bin/nisense paths --scope ci --corner tt --workers 4` at commit a8a0815, from the library build/ci/lib/tt/nisense__tt_025C_1v80.lib.
+Written by `bin/nisense paths --scope ci --corner tt --workers 4` at commit d1deba3, from the library build/ci/lib/tt/nisense__tt_025C_1v80.lib.
 
 OpenSTA timed each chain of `config/paths.tcl` on this library with a SPEF that gives every net a lumped wire capacitance, and its `write_path_spice` wrote the same path as an ngspice deck on the kit's SPICE, with the same capacitances, input slew and output load.
 The whole-path delay must agree within 10% of ngspice's. Stage rows are given for reading and are not judged.
@@ -8,36 +8,36 @@ Times are in ps, an arrival counts from the input's threshold crossing, and erro
 
 ## path_xnor3, input rise
 
-Path delay: OpenSTA 465.98, ngspice 478.99, error -2.72%.
+Path delay: OpenSTA 466.12, ngspice 478.99, error -2.69%.
 
 | stage | cell | output | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
 |---|---|---|---|---|---|---|
 | u1 | inv_1 | u1/Y fall | 52.82 | 52.03 | 37.90 | 37.86 |
-| u2 | nand2_1 | u2/Y rise | 74.99 | 74.51 | 72.17 | 72.20 |
-| u3 | xnor3_1 | u3/X rise | 160.14 | 165.41 | 61.14 | 56.83 |
+| u2 | nand2_1 | u2/Y rise | 75.14 | 74.51 | 72.12 | 72.20 |
+| u3 | xnor3_1 | u3/X rise | 160.12 | 165.41 | 61.14 | 56.83 |
 | u4 | a2111oi_1 | u4/Y fall | 91.90 | 93.70 | 85.87 | 87.67 |
 | u5 | inv_1 | u5/Y rise | 86.13 | 93.34 | 62.30 | 70.62 |
 
 ## path_xnor3, input fall
 
-Path delay: OpenSTA 875.34, ngspice 878.94, error -0.41%.
+Path delay: OpenSTA 875.45, ngspice 878.94, error -0.40%.
 
 | stage | cell | output | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
 |---|---|---|---|---|---|---|
 | u1 | inv_1 | u1/Y rise | 93.01 | 91.88 | 64.35 | 59.98 |
-| u2 | nand2_1 | u2/Y fall | 64.66 | 64.87 | 53.16 | 54.98 |
-| u3 | xnor3_1 | u3/X fall | 220.74 | 227.59 | 52.02 | 50.57 |
+| u2 | nand2_1 | u2/Y fall | 65.02 | 64.87 | 52.59 | 54.98 |
+| u3 | xnor3_1 | u3/X fall | 220.49 | 227.59 | 52.02 | 50.57 |
 | u4 | a2111oi_1 | u4/Y rise | 410.86 | 406.96 | 419.26 | 428.33 |
 | u5 | inv_1 | u5/Y fall | 86.08 | 87.65 | 89.45 | 89.39 |
 
 ## path_ebufn, input rise
 
-Path delay: OpenSTA 715.65, ngspice 733.28, error -2.40%.
+Path delay: OpenSTA 718.83, ngspice 733.28, error -1.97%.
 
 | stage | cell | output | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
 |---|---|---|---|---|---|---|
-| u1 | nand2_1 | u1/Y fall | 106.70 | 102.85 | 87.81 | 87.71 |
-| u2 | ebufn_8 | u2/Z fall | 175.26 | 177.91 | 54.12 | 54.27 |
+| u1 | nand2_1 | u1/Y fall | 109.35 | 102.85 | 88.97 | 87.71 |
+| u2 | ebufn_8 | u2/Z fall | 175.79 | 177.91 | 54.12 | 54.27 |
 | u3 | mux2i_1 | u3/Y rise | 128.12 | 131.39 | 158.50 | 158.08 |
 | u4 | inv_1 | u4/Y fall | 114.71 | 118.73 | 85.39 | 102.16 |
 | u5 | o2bb2ai_4 | u5/Y rise | 117.85 | 124.99 | 77.27 | 78.35 |
@@ -45,16 +45,16 @@ Path delay: OpenSTA 715.65, ngspice 733.28, error -2.40%.
 
 ## path_ebufn, input fall
 
-Path delay: OpenSTA 787.05, ngspice 798.90, error -1.48%.
+Path delay: OpenSTA 789.94, ngspice 798.90, error -1.12%.
 
 | stage | cell | output | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
 |---|---|---|---|---|---|---|
-| u1 | nand2_1 | u1/Y rise | 163.61 | 165.24 | 101.60 | 100.58 |
-| u2 | ebufn_8 | u2/Z rise | 183.17 | 182.08 | 132.55 | 132.17 |
+| u1 | nand2_1 | u1/Y rise | 166.30 | 165.24 | 102.20 | 100.58 |
+| u2 | ebufn_8 | u2/Z rise | 183.37 | 182.08 | 132.55 | 132.17 |
 | u3 | mux2i_1 | u3/Y fall | 91.58 | 93.58 | 67.05 | 67.93 |
-| u4 | inv_1 | u4/Y rise | 159.36 | 162.91 | 173.43 | 182.24 |
+| u4 | inv_1 | u4/Y rise | 159.35 | 162.91 | 173.43 | 182.24 |
 | u5 | o2bb2ai_4 | u5/Y fall | 71.47 | 74.56 | 40.12 | 41.55 |
-| u6 | inv_1 | u6/Y rise | 117.85 | 120.52 | 131.95 | 133.14 |
+| u6 | inv_1 | u6/Y rise | 117.86 | 120.52 | 131.95 | 133.14 |
 
 ## path_adder, input rise
 
@@ -71,7 +71,7 @@ Path delay: OpenSTA 1042.93, ngspice 1036.25, error +0.64%.
 
 ## path_adder, input fall
 
-Path delay: OpenSTA 837.35, ngspice 840.40, error -0.36%.
+Path delay: OpenSTA 837.36, ngspice 840.40, error -0.36%.
 
 | stage | cell | output | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
 |---|---|---|---|---|---|---|
@@ -79,8 +79,8 @@ Path delay: OpenSTA 837.35, ngspice 840.40, error -0.36%.
 | u2 | fa_2 | u2/COUT rise | 148.65 | 152.71 | 44.56 | 44.03 |
 | u3 | a2111oi_1 | u3/Y fall | 59.56 | 61.37 | 54.18 | 53.22 |
 | u4 | fa_2 | u4/SUM fall | 340.66 | 339.73 | 60.07 | 59.93 |
-| u5 | xnor3_1 | u5/X fall | 149.99 | 148.06 | 52.89 | 49.65 |
-| u6 | nand2_1 | u6/Y rise | 58.90 | 58.61 | 36.92 | 38.95 |
+| u5 | xnor3_1 | u5/X fall | 149.99 | 148.06 | 52.90 | 49.65 |
+| u6 | nand2_1 | u6/Y rise | 58.91 | 58.61 | 36.92 | 38.95 |
 
 ## SDF read back
 
@@ -88,14 +88,14 @@ OpenSTA wrote each chain's SDF and read it back without the SPEF, and the path's
 
 | chain | input | reported (ns) | from the SDF (ns) | allowed difference (ns) |
 |---|---|---|---|---|
-| path_xnor3 | rise | 0.465984 | 0.465984 | 4.5e-06 |
-| path_xnor3 | fall | 0.875339 | 0.875338 | 4.5e-06 |
-| path_ebufn | rise | 0.715649 | 0.715648 | 5.0e-06 |
-| path_ebufn | fall | 0.787051 | 0.787051 | 5.0e-06 |
-| path_adder | rise | 1.042927 | 1.042924 | 5.0e-06 |
-| path_adder | fall | 0.837348 | 0.837346 | 5.0e-06 |
+| path_xnor3 | rise | 0.466121 | 0.466119 | 4.5e-06 |
+| path_xnor3 | fall | 0.875448 | 0.875447 | 4.5e-06 |
+| path_ebufn | rise | 0.718834 | 0.718832 | 5.0e-06 |
+| path_ebufn | fall | 0.789937 | 0.789936 | 5.0e-06 |
+| path_adder | rise | 1.042928 | 1.042925 | 5.0e-06 |
+| path_adder | fall | 0.837356 | 0.837354 | 5.0e-06 |
 
-- worst path: path_xnor3 from an input rise, error -2.72%, 0.272 of the bound
-- ngspice decks: 77.8 CPU s of ngspice, 26.5 s wall, 6 decks (0 from the cache), 46 points
-- 6 paths compared, 0 outside the bound, 0 problems, in 27.3 s
+- worst path: path_xnor3 from an input rise, error -2.69%, 0.269 of the bound
+- ngspice decks: 63.8 CPU s of ngspice, 24.1 s wall, 6 decks (0 from the cache), 46 points
+- 6 paths compared, 0 outside the bound, 0 problems, in 24.8 s
 - verdict: pass
