@@ -391,8 +391,8 @@ proc ::nisense::unseen::plan {decks results tables points_of corner_name listed}
 }
 
 # POINTS in runs of at most most_deck_points, as even as they come, each a
-# deck of its own. ngspice's compose takes no more than about a thousand
-# values, and a deck with more prints no point at all.
+# deck of its own. ngspice's compose refused the 1009 values of one deck
+# (where 640 had run), and such a deck prints no point at all.
 proc ::nisense::unseen::deck_parts {points} {
     variable most_deck_points
     set count [llength $points]
