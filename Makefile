@@ -53,7 +53,7 @@ check-z: ci
 check-steps:
 	$(NISENSE) steps --corner $(CORNER) --workers $(WORKERS)
 
-# the tables of the CI library against ngspice at 13 points of each grid
+# the tables of the CI library against ngspice at 29 points of each grid
 # cell of the CI set, and of the full library in every cell; each builds its
 # library first, from the cache where the decks have run
 check-unseen: ci

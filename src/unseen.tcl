@@ -5,7 +5,7 @@ namespace eval ::nisense::unseen {
     # the points judged in each grid cell, as fractions of its slew and load
     # intervals: the centre, the midpoints of the four sides, and a quarter,
     # a third, two thirds and three quarters of the way along each axis
-    # through the centre
+    # through the centre and along each side
     variable kinds [dict create \
         centre              {0.5 0.5} \
         slew_low            {0.5 0} \
@@ -20,6 +20,16 @@ namespace eval ::nisense::unseen {
         slew_two_thirds     [list [expr {2.0 / 3}] 0.5] \
         load_third          [list 0.5 [expr {1.0 / 3}]] \
         load_two_thirds     [list 0.5 [expr {2.0 / 3}]]]
+    # on a side the lookup is linear along one axis, and its error peaks
+    # where the table bends most, which need not be the side's midpoint
+    foreach {name fraction} [list quarter 0.25 third [expr {1.0 / 3}] \
+            two_thirds [expr {2.0 / 3}] three_quarters 0.75] {
+        dict set kinds slew_low_$name [list $fraction 0]
+        dict set kinds slew_high_$name [list $fraction 1]
+        dict set kinds load_low_$name [list 0 $fraction]
+        dict set kinds load_high_$name [list 1 $fraction]
+    }
+    unset name fraction
     # the most points an unseen deck runs
     variable most_deck_points 500
 }
@@ -100,6 +110,12 @@ proc ::nisense::unseen::point {grid i j kind} {
     set gi [expr {$a == 0 ? $i : $i + 1}]
     set gj [expr {$b == 0 ? $j : $j + 1}]
     return [dict create kind $kind i $i j $j slew $slew load $load gi $gi gj $gj]
+}
+
+# The points judged in each grid cell, in words.
+proc ::nisense::unseen::points_words {} {
+    variable kinds
+    return "[dict size $kinds] points of each grid cell: its centre, and the points a quarter, a third, half, two thirds and three quarters of the way along each of its four sides and along each axis through the centre"
 }
 
 # The place a FRACTION of the way along interval K of AXIS, its ends exact.
@@ -633,7 +649,7 @@ proc ::nisense::unseen::report {result corner_name command} {
     set commit [::nisense::util::commit_words]
     set lines [list "# Unseen points ($corner_name, [dict get $result which] set)" "" \
         "Written by `$command` at $commit, from the library [file tail [dict get $result library]]." \
-        "Each table is looked up bilinearly at 13 points of each grid cell judged (its centre, the midpoints of its four sides, and a quarter, a third, two thirds and three quarters of the way along each axis through the centre; a side that two judged cells share runs once, under the first) and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
+        "Each table is looked up bilinearly at the [points_words] judged (a side that two judged cells share runs once, under the first) and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
         "Times are in ps and loads in fF, and share is the larger ratio of error to allowed error." "" \
         "| cell | output | grid |" "|---|---|---|"]
     dict for {cell outputs} [dict get $result grids] {
