@@ -141,7 +141,7 @@ Where the covering part is not built yet, the table says so and names its row in
      - Take each ceiling from the neighbour's output transition alone, check by one run at twice the ceiling and keep the finer run (step doubling), set ``num_threads=1`` in ``.spiceinit``, and sweep both input edges of an arc in one deck so the models load once.
      - ``decks/arc_sweep.sp`` holds the scheme, and ``tests/stepdoubling.test`` runs its control block on stubbed crossings (a pair that agrees at once, a ceiling that halves twice, one that never converges, a check run that loses a crossing, the neighbour's ceiling, a zero ceiling, an output edge just under and just over 20 ceilings, and an output that settles after the second doubling of its stop time against one that needs a third). ``make check-steps`` in CI compares 64 points of one a2111oi_1 and one xnor3_1 deck with the reference, each within 0.5% or 0.2 ps. Run on its own at commit 3f4ca48 with every deck simulated (``reports/steps_tt.md``), the worst of the 64 points used 0.130 of its allowed error. Built side by side from empty build trees on two workers (``bin/side-by-side``), the full library of commit 88c544d took 4119 CPU s against 18,730 s for commit e8bbbe0 (22%), and the CI sample 411 against 2028 CPU s. One deck an arc instead of one an edge was kept after a throw-away run of the CI sample on two workers with the code of commit 54718fb: 508 CPU s and 270 s wall against 539 CPU s and 276 s, though with 17 decks instead of 34 the workers ran decks 94% of the time against 98%, because the last deck ran alone.
    * - S2
-     - Bilinear error can peak away from a grid cell's centre, so centres alone passed tables that missed between them.
+     - Bilinear error can peak off a cell's centre and side midpoints, so those alone passed tables that missed between them.
      - high
-     - Judge 13 points a cell and refine on any miss.
-     - ``unseen-between-1`` and ``unseen-offgrid-1`` to ``-4``.
+     - Judge 29 points a cell, five a side, and refine on any miss.
+     - ``unseen-between-1`` and ``unseen-offgrid-1`` to ``-5``.

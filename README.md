@@ -15,8 +15,8 @@ The kit's Liberty is read for its header and its index points only, never for a 
 | `make check-committed` | holds each committed cell file under `liberty/committed/` against the decks, grid and Liberty-writing code of the tree and against its own recorded body, and fails naming `make committed` when one differs |
 | `make check-z` | builds the CI library and sets OpenSTA's `report_dcalc` against ngspice on every table of ebufn_8's three-state output Z, into `build/reports/zgate_ci_tt.md` |
 | `make check-steps` | the accuracy check of the step control against a reference at a 400th of the faster edge, into `build/reports/steps_tt.md` |
-| `make check-unseen` | builds the CI library (`make ci`, from the cache where its decks have run) and compares its tables with ngspice at 13 points of each grid cell of the CI set, into `build/reports/unseen_ci_tt.md` |
-| `make check-unseen-full` | the same for the full library (`make`) at 13 points of every grid cell, into `build/reports/unseen_full_tt.md` |
+| `make check-unseen` | builds the CI library (`make ci`, from the cache where its decks have run) and compares its tables with ngspice at 29 points of each grid cell of the CI set, into `build/reports/unseen_ci_tt.md` |
+| `make check-unseen-full` | the same for the full library (`make`) at 29 points of every grid cell, into `build/reports/unseen_full_tt.md` |
 | `make check-ecsm` | builds the CI library and plays every ECSM waveform of the CI sample into inv_1, against the full-resolution waveform of the same run and against the cell driving inv_1, into `build/reports/playback_ci_tt.md` and `.tsv`, which list the committed cells as NLDM only |
 | `make check-ecsm-full` | the same for the full library, into `build/reports/playback_full_tt.md` |
 | `make check-paths` | builds the CI library, times three chains of cells in OpenSTA with a SPEF we write against ngspice on the decks of OpenSTA's `write_path_spice`, and reads each chain's SDF back, into `build/reports/paths_ci_tt.md` |
@@ -271,26 +271,27 @@ Each cell output has one grid, shared by all its arcs, and `config/grids.tcl` ho
 A grid starts from the kit's index points for the cell and only gains points; a grid file that lacks one of them, does not parse, or has an axis that does not increase or holds more than 11 points fails the build.
 
 The unseen-point check (`nisense unseen`, `src/unseen.tcl`) looks every delay and transition table of the written library (combinational and three_state_enable, the disable tables being one-dimensional) up between its grid points, bilinearly and linear in the index values as OpenSTA does (`src/lookup.tcl`), and sets the value against ngspice at the same point.
-Each grid cell judged gives 13 points, placed linearly in the index values: its centre, the midpoints of its four sides, and the points a quarter, a third, two thirds and three quarters of the way along each axis through the centre.
+Each grid cell judged gives 29 points, placed linearly in the index values: its centre, and the points a quarter, a third, half, two thirds and three quarters of the way along each of its four sides and along each axis through the centre.
 The centre alone is not enough, because the bilinear error peaks away from it wherever a surface bends inside an interval or its two axes bend in opposite directions.
+A side's midpoint alone is not enough either: on a side the lookup is linear along one axis, and its error peaks where the table bends most along it.
 A side that two judged cells share runs once and counts for both.
 The worst error must lie within 5% or 2 ps of ngspice, whichever is larger; a miss, a failed deck or point, a table missing from the library or a line that does not parse fails the check.
 A timing group that the library lacks fails it too, unless `signoff/pending` lists its arc as left out (a `brief:arc` row); the summary counts such arcs apart, and a listed arc whose group the library holds fails the check until its row is removed.
-`make check-unseen` checks the CI library at the CI set of each table: for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, and the two corner cells off that diagonal (the last slew interval with the first load interval, and the reverse), which is eight cells and 104 places on a 7 by 7 grid.
-`make check-unseen-full` checks every grid cell of the full library (408 places on a 7 by 7 grid).
+`make check-unseen` checks the CI library at the CI set of each table: for each slew interval i of n, the load interval round(i (m - 1) / (n - 1)) of m, and the two corner cells off that diagonal (the last slew interval with the first load interval, and the reverse), which is eight cells and 232 places on a 7 by 7 grid.
+`make check-unseen-full` checks every grid cell of the full library (744 places on a 7 by 7 grid).
 The points of one arc, side state and input edge run in one deck of their own (`decks/arc_unseen.sp`) through the pool and its cache, with the same guess, step doubling and point line as a grid deck, which `decks/arc_sweep.sp` holds in sections that both decks place.
 Its step doubling compares only the crossings of the delay and the transition, because an unseen point reads nothing else, and on slow output edges the early ECSM crossings can keep halving the ceiling past the last halving allowed.
 Each point takes its ceiling and stop time from the grid point at the heavier-load, slower-slew corner of its own cell on its own side, never from another point, because two CI cells of one slew row can lie more than 30 times apart in load (design review finding 13), and a point that has not settled runs again with its stop time doubled, twice at most.
 
-`make refine` starts every output from the kit's index points, characterises it, writes its Liberty with no arc left out, and checks the 13 points of every grid cell.
-Where any point of a cell misses, the axis whose side midpoints miss by more (the slew axis on a tie) gains the arithmetic midpoint of the cell's interval, and the other axis gains its midpoint as well when its own sides miss.
+`make refine` starts every output from the kit's index points, characterises it, writes its Liberty with no arc left out, and checks the 29 points of every grid cell.
+Where any point of a cell misses, the axis whose sides' points miss by more (the slew axis on a tie) gains the arithmetic midpoint of the cell's interval, and the other axis gains its midpoint as well when its own sides miss.
 The outputs whose grids changed are characterised and checked again at every point, up to 11 points an axis.
 A timing group (an arc under one side state) whose table still misses then is left out whole and listed with its measured error, because OpenSTA warns on a group with a table missing and times that edge at zero (design review finding 15).
 `make refine` works out CI's time for the new grids from each CI cell's fitted cost of a deck and a point in its own run, CI's worker count, and the rest of CI as the last measured clean-clone CI run gave it (`config/unseen.tcl`, which names that run).
 A deck's cost is fitted as a fixed term plus a term a point, over the decks of the cell that ran, and the fixed term is held no lower than the cell's model load, the median time that ngspice took before its first transient (each arc deck prints it with `rusage totalcputime`, whose output is the elapsed time).
 A free fit can put the fixed term below zero when the larger decks of a cell cost more a point, and its estimate then falls short of CI's time. In the committed grid file the floor holds every cell but fa_2 and nand2_1, whose fixed terms equal their model loads, and `tests/unseen.test` holds a fit whose free term would be -6.67 s (`unseen-refine-18`).
 When that estimate passes 50 minutes, `make refine` stops with the estimate and writes no grid file, so the CI sample must shrink first, with the reason here.
-Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each round's missed cells with the worst share of each cell's points and of its side midpoints, and the points added.
+Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each round's missed cells with the worst share of each cell's points and of the points on its sides along each axis, and the points added.
 
 The committed grids come from `make refine WORKERS=7` at commit ab0bd35 (`reports/refine_tt.md`), which judged the 13 points of every grid cell.
 Its grid decks and most of its unseen decks came from the cache of the runs just before it, so the seven workers did not measure every cost again, and the grid file keeps each cell's cost from the run that last measured it.
