@@ -1,12 +1,12 @@
 /* sky130_fd_sc_hd__mux2i_1 at corner tt for the CI library, NLDM only, copied from
    build/full/lib/tt/cells/sky130_fd_sc_hd__mux2i_1.lib
-   without its ECSM waveforms by bin/nisense committed --write --corner tt at commit 33e7601, with changes to the work tree that were not committed.
+   without its ECSM waveforms by bin/nisense committed --write --corner tt at commit 57f85af.
    nisense committed --check compares the record below with the tree and with
    the cell group after it, and make committed writes the file again.
 record cell sky130_fd_sc_hd__mux2i_1
 record corner tt
 record command {bin/nisense committed --write --corner tt}
-record commit {commit 33e7601, with changes to the work tree that were not committed}
+record commit {commit 57f85af}
 record deck A0-Y-00 1fc43ae3cd5d655f0727c0259cc0ecc83dc4e8ebec6505edfdc4118c127b5056
 record deck A0-Y-10 7ce5464d5a5026751f5dcb366e75d6d01e12e676dfc6599c7b3d6b3c32976c0a
 record deck A1-Y-01 4febc820d67f248e8e3df6ddc093248136450ae2a068ac79a79916776c504261
