@@ -649,7 +649,7 @@ proc ::nisense::unseen::report {result corner_name command} {
     set commit [::nisense::util::commit_words]
     set lines [list "# Unseen points ($corner_name, [dict get $result which] set)" "" \
         "Written by `$command` at $commit, from the library [file tail [dict get $result library]]." \
-        "Each table is looked up bilinearly at the [points_words] judged (a side that two judged cells share runs once, under the first) and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
+        "Each table is looked up bilinearly in the grid cells judged, at the [points_words] (a side that two judged cells share runs once, under the first), and set against ngspice there; a point passes when its delay and its transition both lie within [dict get $settings bound_pct]% or [dict get $settings bound_ps] ps of ngspice's, whichever is larger." \
         "Times are in ps and loads in fF, and share is the larger ratio of error to allowed error." "" \
         "| cell | output | grid |" "|---|---|---|"]
     dict for {cell outputs} [dict get $result grids] {
