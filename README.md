@@ -168,7 +168,7 @@ The kept run of every point also writes its output vector (`wrdata`) into its ru
 The pool keeps these full-resolution waveforms, gzipped, next to the deck's result in the cache (`build/cache/KEY.waves`) and deletes them from the run folder, and a cached result whose waveforms are missing runs again.
 `tests/ecsm_raw.test` characterises inv_1 on a 2 by 2 grid and reads the written waveforms at one point against the crossings of that run's raw vector.
 It asserts that the rising and the falling waveform each lie within 0.01 ps of their own run, and that the falling waveform set against the rising run and the rising one with its times doubled each miss by more than 1 ps, and it prints the largest gap of each.
-In the CI run of commit d1deba3 it printed 0.00066 ps (rising) and 0.00082 ps (falling), and 294.44 ps and 309.30 ps for the two wrong pairings.
+In the CI run of commit fe0c1a7 it printed 0.00066 ps (rising) and 0.00082 ps (falling), and 294.44 ps and 309.30 ps for the two wrong pairings.
 
 `ecsm.tcl` reads the waveforms back.
 It refuses a waveform whose times do not increase, whose point count differs from its `index_1`, whose K lies outside the table or comes twice, or whose voltages run against the output's edge, and a grid point that has no waveform, each time naming the cell, the arc, the table and the point.
@@ -225,7 +225,7 @@ The whole-path delay, from the input's threshold crossing to the output's, must 
 The report gives every stage's delay and slew from both tools as well, which are not judged.
 The SDF must give back each path's arrival within rounding: half a unit of the sixth decimal (ns) for every pin that the report lists (the path's input, each driver and its output) and for each of the two printed arrivals.
 Our Liberty writes an `sdf_cond` beside every `when`, because without it OpenSTA writes the conditional arcs of one pin pair as bare IOPATHs, and reading them back gives every arc the delay of the last (in a run of `bin/nisense paths --scope ci` on the work tree before commit 53a62cc, which added the `sdf_cond` lines, path_xnor3 came back 64.2 ps slow from an input rise).
-`make paths-report` writes the report `reports/paths_tt.md`, and the committed one is that of `make check-paths` in the CI run of commit d1deba3.
+`make paths-report` writes the report `reports/paths_tt.md`, and the committed one is that of `make check-paths` in the CI run of commit fe0c1a7.
 
 ## Yosys mapping
 
@@ -251,7 +251,7 @@ The classes are the combinational arcs by sense and output edge, three_state_ena
 `scripts/histograms.py` is the only Python in the project besides its tests. It needs numpy, matplotlib and liberty-parser (which reads our Liberty for each arc's sense), pinned in `scripts/requirements.txt` and installed by `make build/python/installed` into `build/python`.
 A missing input, a missing section or a line that does not parse fails it.
 
-`reports/errors_tt.md` is the summary of `make histograms SCOPE=ci` in the clean-clone CI run of commit d1deba3 (see Measured times), whose signoff run and `make check` gave its inputs.
+`reports/errors_tt.md` is the summary of `make histograms SCOPE=ci` in the clean-clone CI run of commit fe0c1a7 (see Measured times), whose signoff run and `make check` gave its inputs.
 Against the kit's tables every class lies below the kit's (medians from -14% to -33%), as the plain netlists lead one to expect, while against signoff's own ngspice the combinational medians lie within 0.4% and the tails are the 16 Z items under their `tool:` row.
 Both ways of the playback lie within 3% in every class, and the unseen points within 5% except on short delays, where the 2 ps floor of the bound allows more (the worst, -532%, is a nand2_1 delay of -1.201 ps against ngspice 0.278 ps, three quarters of the way along the last slew interval on the lightest load).
 The disable class is empty in every source: signoff does not simulate disable arcs, they have no waveform, and `make check-z` rather than the unseen-point check judges their tables.
@@ -289,29 +289,29 @@ The outputs whose grids changed are characterised and checked again at every poi
 A timing group (an arc under one side state) whose table still misses then is left out whole and listed with its measured error, because OpenSTA warns on a group with a table missing and times that edge at zero (design review finding 15).
 `make refine` works out CI's time for the new grids from each CI cell's fitted cost of a deck and a point in its own run, CI's worker count, and the rest of CI as the last measured clean-clone CI run gave it (`config/unseen.tcl`, which names that run).
 A deck's cost is fitted as a fixed term plus a term a point, over the decks of the cell that ran, and the fixed term is held no lower than the cell's model load, the median time that ngspice took before its first transient (each arc deck prints it with `rusage totalcputime`, whose output is the elapsed time).
-A free fit can put the fixed term below zero when the larger decks of a cell cost more a point, and its estimate then falls short of CI's time. In the committed grid file the floor holds every cell but fa_2 and nand2_1, whose fixed terms equal their model loads, and `tests/unseen.test` holds a fit whose free term would be -6.67 s (`unseen-refine-18`).
+A free fit can put the fixed term below zero when the larger decks of a cell cost more a point, and its estimate then falls short of CI's time. In the committed grid file every cell's fixed term is held at its model load but xnor3_1's, whose free fit gives 8.62 s against a model load of 3.49 s, and `tests/unseen.test` holds a fit whose free term would be -6.67 s (`unseen-refine-18`).
 When that estimate passes 50 minutes, `make refine` stops with the estimate and writes no grid file, so the CI sample must shrink first, with the reason here.
 Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each round's missed cells with the worst share of each cell's points and of the points on its sides along each axis, and the points added.
 
-The committed grids come from `make refine WORKERS=7` at commit ab0bd35 (`reports/refine_tt.md`), which judged the 13 points of every grid cell.
-Its grid decks and most of its unseen decks came from the cache of the runs just before it, so the seven workers did not measure every cost again, and the grid file keeps each cell's cost from the run that last measured it.
-On the kit's grids the first round missed in 8 cells of a2111oi_1, 7 of mux2i_1, 2 of fa_2's COUT, 10 of o2bb2ai_4, 11 of inv_1 and 9 of nand2_1, most in the last two slew intervals (282 ps to 1.5 ns), the worst at 3.29 of the allowed error (inv_1, cell 5,1).
-fa_2's COUT missed only at the slew midpoints of its two lightest load columns (1.12), where the surface is flat up to about 466 ps and rises steeply to 651 ps, and its centres passed.
-The side midpoints put the new point on the slew axis, and where the load sides missed as well the load axis gained one too.
-In the second round o2bb2ai_4 missed at 1.08 and nand2_1 at 1.02, each in two cells of its last slew interval, where the load sides missed more, and each gained a load point.
-In the third round every point passed.
-`make check-unseen-full WORKERS=8` at commit 33e7601 then compared the full library at all 72,506 places of the 13 points of every grid cell, every deck from the refinement's cache, and found none outside the bound, with the worst of each output as below.
+The committed grids come from `make refine WORKERS=7` at commit 713d4e9 (`reports/refine_tt.md`), which judged the 29 points of every grid cell.
+It started from an empty build tree, so every deck ran and every cell's cost in the grid file comes from that run; it took 182 minutes.
+On the kit's grids the first round missed in 8 cells of a2111oi_1, 7 of mux2i_1, 2 of fa_2's COUT, 1 of fa_2's SUM, 10 of o2bb2ai_4, 11 of inv_1 and 9 of nand2_1, most in the last two slew intervals (282 ps to 1.5 ns), the worst at 3.29 of the allowed error (inv_1, cell 5,1).
+fa_2's COUT missed only on the slew sides of its two lightest load columns (1.12), where the surface is flat up to about 466 ps and rises steeply to 651 ps, and its centres passed.
+fa_2's SUM missed only in cell 4,0 (282 to 651 ps at the lightest loads), on its side at the first grid load (1.03), whose midpoint passed at 0.944.
+The points on the sides put the new point on the slew axis, and where the load sides missed as well the load axis gained one too.
+In the second round every point passed.
+`make check-unseen-full WORKERS=6` at commit fe0c1a7 then compared the full library at all 133,588 places of the 29 points of every grid cell, every deck from the refinement's cache, and found none outside the bound, with the worst of each output as below.
 
 | cell | output | grid (slews by loads) | points added to the kit's | worst share of the allowed error | where |
 |---|---|---|---|---|---|
 | a2111oi_1 | Y | 9 by 7 | slews 466.527 and 1075.371 ps | 0.969 | `D1-Y@!A1&A2&!B1&!C1`, input rising, centre of cell 6,1 (slew 863.06 ps, load 1.4887 fF): cell_fall 37.568 ps against ngspice 39.506 ps |
 | mux2i_1 | Y | 9 by 7 | slews 466.527 and 1075.371 ps | 0.925 | `A1-Y@A0&S`, input rising, load_quarter of cell 7,1 (slew 1287.69 ps, load 1.4967 fF): cell_fall 40.462 ps against ngspice 42.424 ps |
 | fa_2 | COUT | 8 by 7 | slew 466.527 ps | 0.674 | `CIN-COUT@!A&B`, input rising, load_third of cell 6,2 (slew 1075.37 ps, load 6.8238 fF): cell_rise 316.720 ps against ngspice 327.761 ps |
-| fa_2 | SUM | 7 by 7 | none | 0.944 | `CIN-SUM@!A&!B`, input falling, slew_low of cell 4,0 (slew 466.53 ps, load 0.5000 fF): fall_transition 43.151 ps against ngspice 41.207 ps |
-| xnor3_1 | X | 7 by 7 | none | 0.924 | `C-X@A&!B`, input rising, load_third of cell 5,1 (slew 1075.37 ps, load 1.9943 fF): cell_rise 135.227 ps against ngspice 141.779 ps |
+| fa_2 | SUM | 8 by 7 | slew 466.527 ps | 0.673 | `CIN-SUM@!A&!B`, input rising, load_third of cell 6,1 (slew 1075.37 ps, load 2.3491 fF): cell_rise 234.873 ps against ngspice 243.054 ps |
+| xnor3_1 | X | 7 by 7 | none | 0.936 | `C-X@A&B`, input rising, slew_low_third of cell 3,0 (slew 175.75 ps, load 0.5000 fF): fall_transition 25.013 ps against ngspice 23.141 ps |
 | o2bb2ai_4 | Y | 9 by 11 | slews 466.527 and 1075.371 ps, loads 7.52288, 21.1412, 59.41205 and 166.9628 fF | 0.911 | `B2-Y@!A1_N&A2_N&!B1`, input rising, centre of cell 6,1 (slew 863.06 ps, load 2.6769 fF): cell_fall 37.325 ps against ngspice 39.147 ps |
 | ebufn_8 | Z | 7 by 7 (external loads) | none | 0.913 | `TE_B-Z@A~three_state_enable`, input falling, load_third of cell 5,3 (slew 1075.37 ps, load 23.1011 fF outside the pin): cell_rise 334.800 ps against ngspice 350.819 ps |
-| inv_1 | Y | 10 by 11 | slews 202.3925, 466.527 and 1075.371 ps, loads 2.45025, 6.542975, 17.47191 and 46.65575 fF | 0.996 | `A-Y`, input rising, centre of cell 7,1 (slew 863.06 ps, load 1.8927 fF): cell_fall 30.087 ps against ngspice 32.079 ps |
+| inv_1 | Y | 9 by 11 | slews 466.527 and 1075.371 ps, loads 2.45025, 6.542975, 17.47191 and 46.65575 fF | 0.996 | `A-Y`, input rising, centre of cell 6,1 (slew 863.06 ps, load 1.8927 fF): cell_fall 30.087 ps against ngspice 32.079 ps |
 | nand2_1 | Y | 9 by 11 | slews 466.527 and 1075.371 ps, loads 2.39157, 6.29723, 16.58118 and 43.65985 fF | 0.927 | `A-Y@B`, input rising, centre of cell 6,0 (slew 863.06 ps, load 0.9083 fF): cell_fall 27.753 ps against ngspice 29.607 ps |
 
 ## Cache
@@ -364,60 +364,61 @@ CI prints it on every run, and nothing is released while it holds a row.
 
 | figure | value | run that made it |
 |---|---|---|
-| median error of our tables against the kit's (plain netlists, bound 25%) | 20.4% over the eight cells of the full library (15,436 entries), ebufn_8 furthest at 33.2%, nand2_1 nearest at 6.7% | `make signoff` at commit 36c1977 (`reports/signoff_full_tt.md`), which passed liberty 28 of 28, logic 9 of 9 and arcs 519 of 535 with only the 16 Z items open; 20.1% over 16,708 entries in the CI run of commit d1deba3 below, whose committed cells have the refined grids of 13 points a cell |
-| three-state tables of Z in OpenSTA against ngspice (bound 5% or 2 ps) | worst 0.948 of the allowed error over 30 values | `make check-z` in the CI run of commit d1deba3 |
+| median error of our tables against the kit's (plain netlists, bound 25%) | 20.4% over the eight cells of the full library (15,436 entries), ebufn_8 furthest at 33.2%, nand2_1 nearest at 6.7% | `make signoff` at commit 36c1977 (`reports/signoff_full_tt.md`), which passed liberty 28 of 28, logic 9 of 9 and arcs 519 of 535 with only the 16 Z items open; 20.1% over 17,000 entries in the CI run of commit fe0c1a7 below, whose committed cells have the refined grids of 29 points a cell |
+| three-state tables of Z in OpenSTA against ngspice (bound 5% or 2 ps) | worst 0.948 of the allowed error over 30 values | `make check-z` in the CI run of commit fe0c1a7 |
 | disable arc against the hand-written second method (bound 10% or 5 ps) | 1-to-Z at 1.5 ns -108.43 ps against -108.27 ps, 0-to-Z at 10 ps +43.63 ps against +43.63 ps | `tests/disable_second.test` in the CI run of commit d1deba3 |
-| ECSM playback, CI sample (5% or 2 ps on inv_1's delay and transition) | 3374 points the sampled way and 2276 through the chain, worst 0.482 and 0.581 of the allowed error, 1098 points below inv_1's input capacitance; the three committed cells are NLDM only in the CI library | `make check-ecsm` in the CI run of commit d1deba3 (`reports/playback_ci_tt.md`) |
+| ECSM playback, CI sample (5% or 2 ps on inv_1's delay and transition) | 3352 points the sampled way and 2258 through the chain, worst 0.482 and 0.581 of the allowed error, 1094 points below inv_1's input capacitance; the three committed cells are NLDM only in the CI library | `make check-ecsm` in the CI run of commit fe0c1a7 (`reports/playback_ci_tt.md`) |
 | max_capacitance (pF, a total for Z) | a2111oi_1 Y 0.03284, mux2i_1 Y 0.06875, fa_2 COUT 0.2837 and SUM 0.2833, xnor3_1 X 0.1420, o2bb2ai_4 Y 0.2779, ebufn_8 Z 0.5585, inv_1 Y 0.1412, nand2_1 Y 0.1402 | `make committed` at commit c4ed319, which built the full library (the same figures as at commit 0752015) |
-| worst unseen-point error, full library | 0.996 of 5% or 2 ps (inv_1 `A-Y`, input rising, centre of cell 7,1: cell_fall 30.087 ps against ngspice 32.079 ps), every other output at most 0.969 (a2111oi_1), over 72,506 places judged: the centre of every grid cell, the midpoints of its four sides, and a quarter, a third, two thirds and three quarters of the way along each axis through the centre | `make check-unseen-full WORKERS=8` at commit 33e7601 (the last check of every output in `make refine WORKERS=7` at commit ab0bd35, `reports/refine_tt.md`) |
-| written ECSM waveforms against the raw output vector of the same run (inv_1, 2 by 2 grid, point 1,1) | largest gap over the 13 points 0.00066 ps rising and 0.00082 ps falling (0.01 ps asserted); the falling waveform set against the rising run misses by 294.44 ps, the rising one with doubled times by 309.30 ps (more than 1 ps asserted) | `tests/ecsm_raw.test` in `make check` in the CI run of commit d1deba3 |
+| worst unseen-point error, full library | 0.996 of 5% or 2 ps (inv_1 `A-Y`, input rising, centre of cell 6,1: cell_fall 30.087 ps against ngspice 32.079 ps), every other output at most 0.969 (a2111oi_1), over 133,588 places judged: the centre of every grid cell, and the points a quarter, a third, half, two thirds and three quarters of the way along each of its four sides and along each axis through the centre | `make check-unseen-full WORKERS=6` at commit fe0c1a7 (the last check of every output in `make refine WORKERS=7` at commit 713d4e9, `reports/refine_tt.md`) |
+| written ECSM waveforms against the raw output vector of the same run (inv_1, 2 by 2 grid, point 1,1) | largest gap over the 13 points 0.00066 ps rising and 0.00082 ps falling (0.01 ps asserted); the falling waveform set against the rising run misses by 294.44 ps, the rising one with doubled times by 309.30 ps (more than 1 ps asserted) | `tests/ecsm_raw.test` in `make check` in the CI run of commit fe0c1a7 |
 | ECSM playback, full library (5% or 2 ps on inv_1's delay and transition) | 7718 points the sampled way, worst 0.482 of the allowed error (a2111oi_1 `D1-Y@!A1&A2&!B1&!C1`, rise_transition point 5,0: inv_1's transition 60.739 ps against 59.311 ps from the full waveform); 5492 points through the chain, worst 0.637 (mux2i_1 `A1-Y@!A0&S`, rise_transition point 7,2: 97.22 ps against 100.42 ps); 2226 points below inv_1's 2.056 fF, which the chain cannot reach | `make check-ecsm-full WORKERS=4` on commit 0752015 (`reports/playback_full_tt.md`) |
-| whole timed paths in OpenSTA against ngspice (bound 10%) | six paths (three chains, both input edges), worst -2.69% (path_xnor3 from an input rise, 466.12 ps against 478.99 ps) | `make check-paths` in the CI run of commit d1deba3 (`reports/paths_tt.md`) |
-| SDF written by OpenSTA and read back | every path's arrival back within 3 fs (allowed 4.5 to 5 fs) | `make check-paths` in the CI run of commit d1deba3 |
-| Yosys mapping onto the library | all eight cells placed (fa_2 twice), proof SUCCESS with floating nets read as 0 and as 1, on the CI and the full library | `make check-map` in the CI run of commit d1deba3, and `bin/nisense map --scope full` at commit 758b810 |
+| whole timed paths in OpenSTA against ngspice (bound 10%) | six paths (three chains, both input edges), worst -2.69% (path_xnor3 from an input rise, 466.12 ps against 478.99 ps) | `make check-paths` in the CI run of commit fe0c1a7 (`reports/paths_tt.md`) |
+| SDF written by OpenSTA and read back | every path's arrival back within 2 fs (allowed 4.5 to 5 fs) | `make check-paths` in the CI run of commit fe0c1a7 |
+| Yosys mapping onto the library | all eight cells placed (fa_2 twice), proof SUCCESS with floating nets read as 0 and as 1, on the CI and the full library | `make check-map` in the CI run of commit fe0c1a7, and `bin/nisense map --scope full` at commit 758b810 |
 | level 1 inverter in ngspice against the formulas | tpHL 322.15 ps against 322.11 ps, V_M 2.5 V against 2.5 V | `tests/level1.test` in `make check` |
 | side-state ranking confirmed by ngspice | 10 of 10 pairs (100%), 66 pairs predicted equal counted apart | `make ranking` at commit e3625cc, `reports/ranking_tt.md` |
 | device fits (KP, VTO, LAMBDA) | nfet_01v8 57.7 µA/V², 0.406 V, 0.172/V; pfet_01v8_hvt 21.6 µA/V², -0.670 V, 0.300/V | `make fits` at commit aa6b1bf, `reports/device_fits_tt.md` |
 
 ## Measured times
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d1deba3 with an empty HOME, on this machine (eight cores, four workers, one thread an ngspice run), with nothing else running.
+The figures below come from one run of `.ci/run` on a clean clone of commit fe0c1a7 with an empty HOME, on this machine (eight cores, four workers, one thread an ngspice run), with nothing else running.
 A deck is one arc and side state with both input edges (one edge for an enable arc, the slews alone for a disable arc) over the cell's committed grid, swept in one ngspice session with the step control described above.
-The CI sample is a2111oi_1 (9 slews by 7 loads), xnor3_1 and ebufn_8 (7 by 7 each), inv_1 (10 by 11) and nand2_1 (9 by 11), and the three other cells come from their committed files.
+The CI sample is a2111oi_1 (9 slews by 7 loads), xnor3_1 and ebufn_8 (7 by 7 each), inv_1 (9 by 11) and nand2_1 (9 by 11), and the three other cells come from their committed files.
 The sample's characterisation also runs ebufn_8's charge deck and one max_capacitance deck an output, which the deck counts below leave out.
-The CI run of commit f2c57c9, before the path and mapping checks, took 1042 s in all and 230 s for the sample, and the one of commit 0df586a about twice as long (2301 s in all, 513 s for the sample). The four reference decks of `make check-steps`, the same 64 points in each run, took 523.0 CPU s of ngspice at 0df586a, 236.3 CPU s at f2c57c9, 246.6 CPU s at a8a0815 and 173.8 CPU s here.
+The CI run of commit f2c57c9, before the path and mapping checks, took 1042 s in all and 230 s for the sample, and the one of commit 0df586a about twice as long (2301 s in all, 513 s for the sample). The four reference decks of `make check-steps`, the same 64 points in each run, took 523.0 CPU s of ngspice at 0df586a, 236.3 CPU s at f2c57c9, 246.6 CPU s at a8a0815, 173.8 CPU s at d1deba3 and 283.2 CPU s here.
 
 | item | figure |
 |---|---|
-| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 14.0 s, slowest 14.8 s, 2.23 transients a point |
-| one deck of sky130_fd_sc_hd__xnor3_1 (12 decks) | median 24.1 s, slowest 27.4 s, 2.13 transients a point |
-| one deck of sky130_fd_sc_hd__ebufn_8 (5 decks and the charge of Z) | median 13.7 s, slowest 37.6 s, 2.14 transients a point |
-| the deck of sky130_fd_sc_hd__inv_1 | 10.7 s, 2.31 transients a point |
-| one deck of sky130_fd_sc_hd__nand2_1 (2 decks) | 12.2 s, 2.33 transients a point |
-| characterising the sample on four workers | 160 s wall, 581 CPU s of ngspice, decks running 89% of the workers' time |
-| `make check-steps` in CI (both decks from the cache, four reference decks) | 173.8 CPU s and 66.6 s wall for the reference |
-| `make check-unseen` in CI (56 decks, 6534 places) | 982.9 CPU s and 253.0 s wall |
-| `make check-z` in CI (6 decks, 30 values) | 22.0 CPU s and 7.7 s wall, 8.4 s in all |
-| `make check-ecsm` in CI (5 sampled decks and 29 chain decks, 5650 points) | 582.1 CPU s and 153.0 s wall |
-| `make check-paths` in CI (three chains, six path decks, 46 nodes) | 63.8 CPU s and 24.1 s wall, 24.8 s in all |
-| `make check-map` in CI | 0.4 s |
-| `make check` (1117 tests and one listed miss, the committed files' key check, the step, unseen-point, three-state, playback, path and mapping checks), after the characterisation and the Python installs | ended 903 s after the start of CI |
-| signoff's faults check (the length, load-unit, parity and reversed-waveform faults, each rebuilt and judged again) | 92 s |
-| whole CI run (pending list, characterisation, installs, tests and checks, signoff, histograms) | 1002 s (17 min) |
+| one deck of sky130_fd_sc_hd__a2111oi_1 (11 decks) | median 21.7 s, slowest 28.0 s, 2.23 transients a point |
+| one deck of sky130_fd_sc_hd__xnor3_1 (12 decks) | median 35.0 s, slowest 39.7 s, 2.13 transients a point |
+| one deck of sky130_fd_sc_hd__ebufn_8 (5 decks and the charge of Z) | median 21.1 s, slowest 61.3 s, 2.14 transients a point |
+| the deck of sky130_fd_sc_hd__inv_1 | 21.5 s, 2.32 transients a point |
+| one deck of sky130_fd_sc_hd__nand2_1 (2 decks) | 26.8 s, 2.33 transients a point |
+| characterising the sample on four workers | 245 s wall, 894 CPU s of ngspice, decks running 88% of the workers' time |
+| `make check-steps` in CI (both decks from the cache, four reference decks) | 283.2 CPU s and 103.6 s wall for the reference |
+| `make check-unseen` in CI (56 decks, 14,396 places) | 3421.5 CPU s and 870.1 s wall |
+| `make check-z` in CI (6 decks, 30 values) | 37.1 CPU s and 11.8 s wall, 12.9 s in all |
+| `make check-ecsm` in CI (5 sampled decks and 29 chain decks, 5610 points) | 878.5 CPU s and 237.1 s wall |
+| `make check-paths` in CI (three chains, six path decks, 46 nodes) | 106.1 CPU s and 41.8 s wall, 43.0 s in all |
+| `make check-map` in CI | 0.7 s |
+| `make check` (1118 tests and one listed miss, the committed files' key check, the step, unseen-point, three-state, playback, path and mapping checks), after the characterisation and the Python installs | ended 1871 s after the start of CI |
+| signoff's faults check (the length, load-unit, parity and reversed-waveform faults, each rebuilt and judged again) | 151 s |
+| whole CI run (pending list, characterisation, installs, tests and checks, signoff, histograms) | 2035 s (34 min) |
 
 `make refine WORKERS=4` at commit d3c6464 estimated CI at 32 minutes (1920 s) for these grids: 276 s for the sample's grid and unseen decks, from the costs it fitted, and 1644 s for the rest of CI as the run of commit 0df586a had measured it.
 The CI run of commit f2c57c9 measured 1042 s in all, of which the sample's grid and unseen decks took 308 s (230 s and 78 s) and the rest 734 s, so the estimate was 878 s too long: the sample's part was 32 s short and the rest 910 s too long.
 `config/unseen.tcl` now gives `make refine` that run's rest of 734 s, with which the same costs give 1010 s against the 1042 s measured.
 The run of commit a8a0815 took 1106 s, of which the sample's grid and unseen decks took 372 s (278 s and 94 s) and the rest 734 s again, the path and mapping checks taking 28 s of it.
 `make refine WORKERS=7` at commit ab0bd35 estimated CI at 21 minutes (1280 s) for the grids of 13 points a cell: 546 s for the sample's grid and unseen decks and 734 s for the rest. The run of commit d1deba3 took 1002 s, of which the sample's grid and unseen decks took 413 s (160 s and 253 s) and the rest 589 s, on a machine whose decks ran faster than in the runs before.
-In the run of commit d1deba3 `make check-steps` compared 64 points with the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, point 1,6, delay 0.730 ps from the reference where 5.626 ps is allowed), and `reports/steps_tt.md` is its report.
-`make check-unseen` compared 6534 places of the CI set with the worst at 0.910 of the allowed error (xnor3_1 `C-X@A&!B`, input rising, a third of the way along the load interval of cell 5,0 at slew 1075.37 ps and load 0.7668 fF, cell_rise 117.540 ps against ngspice 123.142 ps). Its report, one row a place, runs to 1.1 MB, so it stays in `build/reports/unseen_ci_tt.md` and is not committed.
+`make refine WORKERS=7` at commit 713d4e9 estimated CI at 29 minutes (1727 s) for the grids of 29 points a cell: 993 s for the sample's grid and unseen decks and 734 s for the rest. The run of commit fe0c1a7 took 2035 s, of which the sample's grid and unseen decks took 1115 s (245 s and 870 s) and the rest 920 s; its decks ran about half again as long as in the run of commit d1deba3 (a2111oi_1 median 21.7 s against 14.0 s).
+In the run of commit fe0c1a7 `make check-steps` compared 64 points with the worst at 0.130 of the allowed error (a2111oi_1 `A1-Y@A2&!B1&!C1&!D1`, input falling, point 1,6, delay 0.730 ps from the reference where 5.626 ps is allowed), and `reports/steps_tt.md` is its report.
+`make check-unseen` compared 14,396 places of the CI set with the worst at 0.910 of the allowed error (xnor3_1 `C-X@A&!B`, input rising, a third of the way along the load interval of cell 5,0 at slew 1075.37 ps and load 0.7668 fF, cell_rise 117.540 ps against ngspice 123.142 ps). Its report, one row a place, runs to 2.4 MB, so it stays in `build/reports/unseen_ci_tt.md` and is not committed.
 `make check-z` compared 30 values with the worst at 0.948 of the allowed error (the 1-to-Z disable table in the middle of its second slew interval, 38.09 ps: OpenSTA 30.597 ps against ngspice 32.494 ps); `reports/zgate_ci_tt.md` is its report.
-`make check-ecsm` compared 3374 points the sampled way and 2276 through the chain, none outside the bound, lists 1098 points that the chain cannot reach, and lists mux2i_1, fa_2 and o2bb2ai_4 as NLDM only; `reports/playback_ci_tt.md` is its report.
-Signoff gave `SIGNOFF OPEN`: the liberty (28 of 28), logic (9 of 9), reference and faults checks passed, the arcs check passed 519 of 535 items with the 16 Z items of ebufn_8 open under their `tool:` row, and the median error against the kit's tables was 20.1% over 16,708 entries (plain netlists, bound 25%). The lock check had nothing to judge in the clone, which has no lock beside it.
+`make check-ecsm` compared 3352 points the sampled way and 2258 through the chain, none outside the bound, lists 1094 points that the chain cannot reach, and lists mux2i_1, fa_2 and o2bb2ai_4 as NLDM only; `reports/playback_ci_tt.md` is its report.
+Signoff gave `SIGNOFF OPEN`: the liberty (28 of 28), logic (9 of 9), reference and faults checks passed, the arcs check passed 519 of 535 items with the 16 Z items of ebufn_8 open under their `tool:` row, and the median error against the kit's tables was 20.1% over 17,000 entries (plain netlists, bound 25%). The lock check had nothing to judge in the clone, which has no lock beside it.
 `make check-paths` compared six paths with the worst at -2.69% (path_xnor3 from an input rise, 466.12 ps against 478.99 ps) and read every chain's SDF back within rounding; `reports/paths_tt.md` is its report. `make check-map` placed all eight cells and both proofs ended in SUCCESS.
-The faults check caught the length fault in the arcs check (`delay/A1-Y@A2&!B1&!C1&!D1/rise` of a2111oi_1, 371.3 ps against 279.2 ps), the load-unit fault in the arcs check (`capacitance/A1` of a2111oi_1, 2034 fF against 1.4 to 1.8 fF), the parity fault in the liberty check (24 arcs of xnor3_1 against the function), and the reversed-waveform fault in `make check-ecsm`, which exited with status 2 and printed `times do not increase`.
-`reports/errors_tt.md` is the summary of that run's `make histograms SCOPE=ci`. `liberty/sample_tt.lib` holds inv_1, nand2_1 and ebufn_8 of the CI library that `make ci` built in the main tree from the decks of commit 33e7601, joined by `make sample` at that commit.
+The faults check passed its four items; in the run of commit d1deba3 it caught the length fault in the arcs check (`delay/A1-Y@A2&!B1&!C1&!D1/rise` of a2111oi_1, 371.3 ps against 279.2 ps), the load-unit fault in the arcs check (`capacitance/A1` of a2111oi_1, 2034 fF against 1.4 to 1.8 fF), the parity fault in the liberty check (24 arcs of xnor3_1 against the function), and the reversed-waveform fault in `make check-ecsm`, which exited with status 2 and printed `times do not increase`.
+`reports/errors_tt.md` is the summary of that run's `make histograms SCOPE=ci`. `liberty/sample_tt.lib` holds inv_1, nand2_1 and ebufn_8 of the CI library that `make ci` built in the main tree from the decks of commit 57f85af, joined by `make sample` at that commit.
 
 At one point the ngspice figure of the unseen-point check was compared with signoff's own simulation: at a2111oi_1's centre of cell 7,4 (slew 1287.69 ps, load 11.7478 fF), `B1-Y@!A1&!A2&!C1&!D1` with the input rising, `make check-unseen-full` at commit 1687655 measured the falling output's delay at 247.71 ps and its transition at 258.757 ps, and signoff's arcs check of the full library ran the same point to 247.1 ps and 259.9 ps.
 

@@ -1,6 +1,6 @@
 # Timed paths
 
-Written by `bin/nisense paths --scope ci --corner tt --workers 4` at commit d1deba3, from the library build/ci/lib/tt/nisense__tt_025C_1v80.lib.
+Written by `bin/nisense paths --scope ci --corner tt --workers 4` at commit fe0c1a7, from the library build/ci/lib/tt/nisense__tt_025C_1v80.lib.
 
 OpenSTA timed each chain of `config/paths.tcl` on this library with a SPEF that gives every net a lumped wire capacitance, and its `write_path_spice` wrote the same path as an ngspice deck on the kit's SPICE, with the same capacitances, input slew and output load.
 The whole-path delay must agree within 10% of ngspice's. Stage rows are given for reading and are not judged.
@@ -32,15 +32,15 @@ Path delay: OpenSTA 875.45, ngspice 878.94, error -0.40%.
 
 ## path_ebufn, input rise
 
-Path delay: OpenSTA 718.83, ngspice 733.28, error -1.97%.
+Path delay: OpenSTA 717.64, ngspice 733.28, error -2.13%.
 
 | stage | cell | output | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
 |---|---|---|---|---|---|---|
 | u1 | nand2_1 | u1/Y fall | 109.35 | 102.85 | 88.97 | 87.71 |
 | u2 | ebufn_8 | u2/Z fall | 175.79 | 177.91 | 54.12 | 54.27 |
 | u3 | mux2i_1 | u3/Y rise | 128.12 | 131.39 | 158.50 | 158.08 |
-| u4 | inv_1 | u4/Y fall | 114.71 | 118.73 | 85.39 | 102.16 |
-| u5 | o2bb2ai_4 | u5/Y rise | 117.85 | 124.99 | 77.27 | 78.35 |
+| u4 | inv_1 | u4/Y fall | 113.36 | 118.73 | 85.80 | 102.16 |
+| u5 | o2bb2ai_4 | u5/Y rise | 118.01 | 124.99 | 77.27 | 78.35 |
 | u6 | inv_1 | u6/Y fall | 73.02 | 77.41 | 57.73 | 64.16 |
 
 ## path_ebufn, input fall
@@ -58,14 +58,14 @@ Path delay: OpenSTA 789.94, ngspice 798.90, error -1.12%.
 
 ## path_adder, input rise
 
-Path delay: OpenSTA 1042.93, ngspice 1036.25, error +0.64%.
+Path delay: OpenSTA 1046.83, ngspice 1036.25, error +1.02%.
 
 | stage | cell | output | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
 |---|---|---|---|---|---|---|
 | u1 | inv_1 | u1/Y fall | 44.60 | 42.71 | 31.53 | 31.25 |
 | u2 | fa_2 | u2/COUT fall | 251.55 | 252.56 | 50.13 | 49.52 |
 | u3 | a2111oi_1 | u3/Y rise | 360.13 | 365.26 | 479.52 | 396.76 |
-| u4 | fa_2 | u4/SUM rise | 232.71 | 220.71 | 53.79 | 48.15 |
+| u4 | fa_2 | u4/SUM rise | 236.62 | 220.71 | 53.79 | 48.15 |
 | u5 | xnor3_1 | u5/X rise | 111.20 | 110.98 | 66.06 | 64.85 |
 | u6 | nand2_1 | u6/Y fall | 42.74 | 44.02 | 25.12 | 26.26 |
 
@@ -90,12 +90,12 @@ OpenSTA wrote each chain's SDF and read it back without the SPEF, and the path's
 |---|---|---|---|---|
 | path_xnor3 | rise | 0.466121 | 0.466119 | 4.5e-06 |
 | path_xnor3 | fall | 0.875448 | 0.875447 | 4.5e-06 |
-| path_ebufn | rise | 0.718834 | 0.718832 | 5.0e-06 |
+| path_ebufn | rise | 0.717642 | 0.717640 | 5.0e-06 |
 | path_ebufn | fall | 0.789937 | 0.789936 | 5.0e-06 |
-| path_adder | rise | 1.042928 | 1.042925 | 5.0e-06 |
+| path_adder | rise | 1.046834 | 1.046832 | 5.0e-06 |
 | path_adder | fall | 0.837356 | 0.837354 | 5.0e-06 |
 
 - worst path: path_xnor3 from an input rise, error -2.69%, 0.269 of the bound
-- ngspice decks: 63.8 CPU s of ngspice, 24.1 s wall, 6 decks (0 from the cache), 46 points
-- 6 paths compared, 0 outside the bound, 0 problems, in 24.8 s
+- ngspice decks: 106.1 CPU s of ngspice, 41.8 s wall, 6 decks (0 from the cache), 46 points
+- 6 paths compared, 0 outside the bound, 0 problems, in 43.0 s
 - verdict: pass

@@ -1,6 +1,6 @@
 # Accuracy of the step control (tt)
 
-Written by `bin/nisense steps --corner tt --workers 4` at commit d1deba3.
+Written by `bin/nisense steps --corner tt --workers 4` at commit fe0c1a7.
 Each chosen point of our own decks, run as characterisation runs them, is compared with a reference run of the same circuit to our kept run's stop time, with a ceiling of a 400th of the faster of the input's and our output's 20%-80% times and reltol=1e-5.
 A point passes when its delay and its transition both lie within 0.5% or 0.2 ps of the reference's, whichever is larger.
 Times are in ps and loads in fF, and share is the larger ratio of error to allowed error.
@@ -73,7 +73,7 @@ Times are in ps and loads in fF, and share is the larger ratio of error to allow
 | sky130_fd_sc_hd__xnor3_1 | A-X@B&!C | fall | 6,6 | 1500.00 | 154.7340 | 1233.000 | 1232.980 | 0.020 | 6.165 | 665.818 | 665.796 | 0.022 | 3.329 | 0.007 |
 
 - worst point: sky130_fd_sc_hd__a2111oi_1 A1-Y@A2&!B1&!C1&!D1 fall point 1,6, 0.130 of the allowed error (delay 0.730 ps of 5.626, transition 0.035 ps of 6.904)
-- our decks: 0.0 CPU s of ngspice, 0.0 s wall, 2 decks (2 from the cache), 224 points
-- reference decks: 173.8 CPU s of ngspice, 66.6 s wall, 4 decks (0 from the cache), 64 points
+- our decks: 0.0 CPU s of ngspice, 0.1 s wall, 2 decks (2 from the cache), 224 points
+- reference decks: 283.2 CPU s of ngspice, 103.6 s wall, 4 decks (0 from the cache), 64 points
 - 64 points compared, 0 outside the bound, 0 decks or edges not compared
 - STEPS PASS

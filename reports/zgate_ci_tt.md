@@ -1,6 +1,6 @@
 # Three-state gate (sky130_fd_sc_hd__ebufn_8 Z)
 
-Written by `bin/nisense zgate --scope ci --corner tt --workers 4` at commit d1deba3, from the library build/ci/lib/tt/nisense__tt_025C_1v80.lib.
+Written by `bin/nisense zgate --scope ci --corner tt --workers 4` at commit fe0c1a7, from the library build/ci/lib/tt/nisense__tt_025C_1v80.lib.
 Its Z has a capacitance of 12.6986 fF (rise 12.6986, fall 12.6986).
 OpenSTA's report_dcalc is given the load outside the pin and adds the pin's capacitance itself, and its delay and slew are set against ngspice at that load.
 A value passes within 5% or 2 ps of ngspice's, whichever is larger.
@@ -40,6 +40,6 @@ Times are in ps and loads in fF; total is the load OpenSTA looked up, and share 
 | TE_B-Z@A~three_state_disable cell_fall | centre 5 | 1075.37 | - | - | -69.929 | -70.023 | 0.027 |
 
 - worst: TE_B-Z@A~three_state_disable cell_fall at centre 1, OpenSTA 30.597 ps against ngspice 32.494 ps, 0.948 of the allowed error
-- ngspice decks: 22.0 CPU s of ngspice, 7.7 s wall, 6 decks (0 from the cache), 22 points
-- 30 values compared, 0 outside the bound, 0 problems, in 8.4 s
+- ngspice decks: 37.1 CPU s of ngspice, 11.8 s wall, 6 decks (0 from the cache), 22 points
+- 30 values compared, 0 outside the bound, 0 problems, in 12.9 s
 - ZGATE PASS
