@@ -296,7 +296,7 @@ Otherwise it writes the grid file and `reports/refine_tt.md`, which holds each r
 The committed grids come from `make refine WORKERS=7` at commit 713d4e9 (`reports/refine_tt.md`), which judged the 29 points of every grid cell.
 It started from an empty build tree, so every deck ran and every cell's cost in the grid file comes from that run; it took 182 minutes.
 On the kit's grids the first round missed in 8 cells of a2111oi_1, 7 of mux2i_1, 2 of fa_2's COUT, 1 of fa_2's SUM, 10 of o2bb2ai_4, 11 of inv_1 and 9 of nand2_1, most in the last two slew intervals (282 ps to 1.5 ns), the worst at 3.29 of the allowed error (inv_1, cell 5,1).
-fa_2's COUT missed only on the slew sides of its two lightest load columns (1.12), where the surface is flat up to about 466 ps and rises steeply to 651 ps, and its centres passed.
+fa_2's COUT missed only on the slew sides of its two lightest load columns (1.12), where the surface is flat up to about 466 ps and rises steeply to 651 ps.
 fa_2's SUM missed only in cell 4,0 (282 to 651 ps at the lightest loads), on its side at the first grid load (1.03), whose midpoint passed at 0.944.
 The points on the sides put the new point on the slew axis, and where the load sides missed as well the load axis gained one too.
 In the second round every point passed.
